@@ -1,0 +1,28 @@
+CORNER ?= typical
+CONFIG := signoff/pathgate.toml
+PYTHON ?= python3
+
+.PHONY: lane check test signoff bands proof plots
+
+lane:
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+bands:
+	$(PYTHON) -m benches.band_sweep
+
+proof:
+	$(PYTHON) behav/realign_proof.py
+
+plots:
+	$(PYTHON) doc/plots/channel_loss.py
+	$(PYTHON) doc/plots/lane_eye.py
