@@ -1,0 +1,143 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pathgate import edges
+from pathgate.wave import read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def square(crossings, stop, ramp=0.1, start_high=False):
+    """Piecewise-linear +-1 wave crossing zero at the given times."""
+    level = 1.0 if start_high else -1.0
+    time, value = [0.0], [level]
+    for crossing in crossings:
+        time += [crossing - ramp / 2, crossing + ramp / 2]
+        value += [level, -level]
+        level = -level
+    time.append(stop)
+    value.append(level)
+    return np.array(time), np.array(value)
+
+
+def test_edges_of_a_square_wave():
+    time, value = square([1.0, 2.5, 4.0], 5.0)
+    assert edges.edges(time, value) == pytest.approx([1.0, 2.5, 4.0])
+    assert edges.edges(time, value + 0.5, level=0.5) == pytest.approx([1.0, 2.5, 4.0])
+
+
+def test_edges_ignore_a_runt_within_the_hysteresis():
+    time = np.array([0.0, 1.0, 1.1, 1.2, 1.3, 2.0, 2.2, 3.0])
+    value = np.array([-1.0, -1.0, 0.02, -0.02, -1.0, -1.0, 1.0, 1.0])
+    assert len(edges.edges(time, value)) == 3
+    assert edges.edges(time, value, hysteresis=0.1) == pytest.approx([2.1])
+
+
+def test_edges_take_the_last_crossing_of_a_ragged_transition():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([-1.0, 0.05, -0.05, 0.05, 1.0, 1.0])
+    assert edges.edges(time, value, hysteresis=0.5) == pytest.approx([2.5])
+
+
+def test_edges_reject_bad_input():
+    with pytest.raises(ValueError):
+        edges.edges([0.0, 1.0], [0.0, 1.0], hysteresis=-0.1)
+    with pytest.raises(ValueError):
+        edges.edges([0.0, 1.0], [0.0])
+    with pytest.raises(ValueError):
+        edges.edges(["a", "b"], [0.0, 1.0])
+
+
+def test_bit_boundaries_split_runs_into_whole_bits():
+    assert edges.bit_boundaries([0.0, 1.0, 3.0], 1.0, after=2) == pytest.approx([0, 1, 2, 3, 4, 5])
+    assert edges.bit_boundaries([0.0, 2.2], 1.0) == pytest.approx([0, 1.1, 2.2])
+
+
+def test_bit_boundaries_reject_garbled_edges():
+    with pytest.raises(ValueError):
+        edges.bit_boundaries([0.0, 0.3], 1.0)
+    with pytest.raises(ValueError):
+        edges.bit_boundaries([1.0, 0.0], 1.0)
+    with pytest.raises(ValueError):
+        edges.bit_boundaries([], 1.0)
+    with pytest.raises(ValueError):
+        edges.bit_boundaries([0.0, 1.0], 0.0)
+
+
+def test_edges_per_bit_and_errors():
+    counts = edges.edges_per_bit([0.5, 1.5, 1.7, 3.5], [0, 1, 2, 3, 4])
+    assert list(counts) == [1, 2, 0, 1]
+    assert edges.edge_errors(counts) == (1, 1)
+    assert edges.edge_errors(counts, first_bit=2) == (0, 1)
+    assert list(edges.edges_per_bit([0.5, 1.5, 1.7, 3.5], [0, 1, 2, 3, 4], offset=0.6)) == [1, 1, 1, 0]
+
+
+def test_edge_errors_in_both_orders():
+    assert edges.edge_errors([0, 1, 3]) == (2, 1)
+    assert edges.edge_errors([3, 1, 0]) == (2, 1)
+    assert edges.edge_errors([1, 1, 3, 0, 0], first_bit=3) == (0, 2)
+
+
+def test_edge_errors_reject_a_bit_outside_the_count():
+    with pytest.raises(ValueError):
+        edges.edge_errors([1, 1], first_bit=2)
+    with pytest.raises(ValueError):
+        edges.edge_errors([], first_bit=0)
+
+
+def test_delays_after_take_the_next_clock_edge():
+    assert edges.delays_after([0.0, 1.0], [0.3, 0.8, 1.4]) == pytest.approx([0.3, 0.4])
+    assert edges.delays_after([1.0], [0.9, 1.2]) == pytest.approx([0.2])
+    assert edges.delays_after([0.9, 1.2], [1.0, 2.0]) == pytest.approx([0.1, 0.8])
+
+
+def test_delays_after_reject_missing_edges():
+    with pytest.raises(ValueError):
+        edges.delays_after([0.0, 2.0], [0.5, 1.5])
+    with pytest.raises(ValueError):
+        edges.delays_after([0.0], [])
+    with pytest.raises(ValueError):
+        edges.delays_after([0.0, np.nan], [0.5])
+
+
+def test_spread_in_both_orders():
+    assert edges.spread([0.1, 0.5, 0.3]) == pytest.approx(0.4)
+    assert edges.spread([0.5, 0.1, 0.3]) == pytest.approx(0.4)
+    with pytest.raises(ValueError):
+        edges.spread([])
+
+
+def test_sampling_offset():
+    clock = 0.31 + np.arange(10.0)
+    assert edges.sampling_offset([0.0, 2.0, 5.0], clock, 1.0) == pytest.approx((0.31, 0.31, 0.31))
+    late = np.sort(np.append(clock[clock != 5.31], 5.5))
+    assert edges.sampling_offset([0.0, 2.0, 5.0], late, 1.0) == pytest.approx((0.31, 0.31, 0.5))
+    assert edges.sampling_offset([0.0, 2 * 62.5e-12], clock * 62.5e-12, 62.5e-12) == pytest.approx((0.31, 0.31, 0.31))
+
+
+def test_narrowest_bit_in_both_orders():
+    assert edges.narrowest_bit([0.0, 0.9, 2.0, 4.1], 1.0) == pytest.approx(0.9)
+    assert edges.narrowest_bit([0.0, 2.1, 3.2, 4.1], 1.0) == pytest.approx(0.9)
+    assert edges.narrowest_bit([0.0, 2.7, 3.7], 1.0) == pytest.approx(0.7)
+
+
+def test_narrowest_bit_rejects_garbled_edges():
+    with pytest.raises(ValueError):
+        edges.narrowest_bit([0.0], 1.0)
+    with pytest.raises(ValueError):
+        edges.narrowest_bit([0.0, 0.2, 1.2], 1.0)
+
+
+def test_clock_and_data_from_a_wrdata_case():
+    ui = 62.5e-12
+    waves = read_wrdata(CASES / "edges_clock_data.txt", ["clock", "data"])
+    clock = edges.edges(waves["time"], waves["clock"], hysteresis=0.03)
+    data = edges.edges(waves["time"], waves["data"], hysteresis=0.03)
+    assert data / ui == pytest.approx([2.0, 3.0, 6.0], abs=1e-6)
+    assert edges.delays_after(data, clock) / ui == pytest.approx([0.5, 0.5, 0.75], abs=1e-6)
+    bounds = edges.bit_boundaries(data, ui, after=2)
+    counts = edges.edges_per_bit(clock, bounds, offset=0.0)
+    assert list(counts) == [1, 1, 1, 2, 1, 1]
+    assert edges.edge_errors(counts) == (1, 0)
