@@ -21,7 +21,7 @@ bands:
 	$(PYTHON) -m benches.band_sweep
 
 proof:
-	$(PYTHON) behav/realign_proof.py
+	$(PYTHON) -m behav.realign_proof
 
 plots:
 	$(PYTHON) doc/plots/channel_loss.py

@@ -13,8 +13,8 @@ xqvbe nvbe nsense vss vss npn13G2 Nx=1
 xmvbe pgate nvbe nsense vss sg13_lv_nmos w=4u l=0.5u ng=2 ; follower, low vgs keeps xqvbe vce below 1.6 v
 xrsense nsense vss vss rppd w=0.5u l=35u b=0 ; about 50 ua of vbe/r
 xmpd pgate pgate vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ; hv, more than 1.5 v across at 2.625 v
-xmps ngate pgate vcc vcc sg13_hv_pmos w=20u l=1u ng=4
-xmref ngate ngate vss vss sg13_lv_nmos w=3u l=1u ng=1 ; one eighth of a tail
+xmps ngate pgate vcc vcc sg13_hv_pmos w=40u l=1u ng=8 ; twice the reference, so the tail gates charge within a nanosecond of power-up
+xmref ngate ngate vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ; a quarter of a tail
 
 * clock followers
 * one vbe of shift puts the clock pairs level with the data pair emitters. the tails are nmos
@@ -33,7 +33,7 @@ xqm0hp m0n m0p m0hold vss npn13G2 Nx=1
 xqm0hn m0p m0n m0hold vss npn13G2 Nx=1
 xqm0ct m0track ckfn m0tail vss npn13G2 Nx=1
 xqm0ch m0hold ckfp m0tail vss npn13G2 Nx=1
-xmm0 m0tail ngate vss vss sg13_lv_nmos w=24u l=1u ng=8 ; 8 x xmref, l=1u holds the ratio at 0.47 v of vds
+xmm0 m0tail ngate vss vss sg13_lv_nmos w=12u l=0.5u ng=4 ; 4 x xmref, short for a small gate load on ngate
 
 * rising-edge slave, drives q0
 xrs0p vcc q0p vss rppd w=4u l=3.5u b=0
@@ -44,7 +44,7 @@ xqs0hp q0n q0p s0hold vss npn13G2 Nx=1
 xqs0hn q0p q0n s0hold vss npn13G2 Nx=1
 xqs0ct s0track ckfp s0tail vss npn13G2 Nx=1
 xqs0ch s0hold ckfn s0tail vss npn13G2 Nx=1
-xms0 s0tail ngate vss vss sg13_lv_nmos w=24u l=1u ng=8
+xms0 s0tail ngate vss vss sg13_lv_nmos w=12u l=0.5u ng=4
 
 * falling-edge master, open while ck is high
 xrm1p vcc m1p vss rppd w=4u l=3.5u b=0
@@ -55,7 +55,7 @@ xqm1hp m1n m1p m1hold vss npn13G2 Nx=1
 xqm1hn m1p m1n m1hold vss npn13G2 Nx=1
 xqm1ct m1track ckfp m1tail vss npn13G2 Nx=1
 xqm1ch m1hold ckfn m1tail vss npn13G2 Nx=1
-xmm1 m1tail ngate vss vss sg13_lv_nmos w=24u l=1u ng=8
+xmm1 m1tail ngate vss vss sg13_lv_nmos w=12u l=0.5u ng=4
 
 * falling-edge slave
 xrs1p vcc s1p vss rppd w=4u l=3.5u b=0
@@ -66,7 +66,7 @@ xqs1hp s1n s1p s1hold vss npn13G2 Nx=1
 xqs1hn s1p s1n s1hold vss npn13G2 Nx=1
 xqs1ct s1track ckfn s1tail vss npn13G2 Nx=1
 xqs1ch s1hold ckfp s1tail vss npn13G2 Nx=1
-xms1 s1tail ngate vss vss sg13_lv_nmos w=24u l=1u ng=8
+xms1 s1tail ngate vss vss sg13_lv_nmos w=12u l=0.5u ng=4
 
 * align latch, moves q1 to the rising edge
 xra1p vcc q1p vss rppd w=4u l=3.5u b=0
@@ -77,7 +77,7 @@ xqa1hp q1n q1p a1hold vss npn13G2 Nx=1
 xqa1hn q1p q1n a1hold vss npn13G2 Nx=1
 xqa1ct a1track ckfp a1tail vss npn13G2 Nx=1
 xqa1ch a1hold ckfn a1tail vss npn13G2 Nx=1
-xma1 a1tail ngate vss vss sg13_lv_nmos w=24u l=1u ng=8
+xma1 a1tail ngate vss vss sg13_lv_nmos w=12u l=0.5u ng=4
 
 * wire estimates
 cw_ckfp ckfp vss 6f

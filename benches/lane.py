@@ -1,0 +1,301 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from benches.codes import replica_codes
+from pathgate import edges
+from pathgate.compare import compare, serialise
+from pathgate.energy import energy_per_bit, mean_current
+from pathgate.eye import eye_width
+from pathgate.prbs import prbs
+from pathgate.pwl import write_pwl
+from pathgate.wave import crossings, read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UI = 62.5e-12
+BIT_RATE = 1 / UI
+
+POWER_UP = 64
+SETTLE = 16
+IDLE = 16
+PREAMBLE = [1, 0, 1, 0]
+PAYLOAD = 127
+FLUSH = 40
+PREAMBLE_START = POWER_UP + SETTLE + IDLE
+LAST_BIT = PREAMBLE_START + len(PREAMBLE) + PAYLOAD - 1
+FIRST_COMPARED = PREAMBLE_START + 7
+STEP = 1e-12
+RAMP = 1e-9
+
+# the eight cmos streams in the order of their bits in time within a 2 GHz group
+STREAM_ORDER = [7, 3, 5, 1, 6, 2, 4, 0]
+
+SUPPLIES = {
+    "front": "vcc", "osc": "vcc", "clk": "vcc", "match": "vcc", "ddff": "vcc", "tree": "vcc", "conv": "vcc",
+    "ctl": "vcc", "conv_cmos": "vdd", "tspc": "vdd", "ctl_cmos": "vdd",
+}
+PORT_OF_SUPPLY = {
+    "front": "vcc_front", "osc": "vcc_osc", "clk": "vcc_clk", "match": "vcc_match", "ddff": "vcc_ddff",
+    "tree": "vcc_tree", "conv": "vcc_conv", "ctl": "vcc_ctl", "conv_cmos": "vdd_conv", "tspc": "vdd_tspc",
+    "ctl_cmos": "vdd_ctl",
+}
+
+
+def stimulus():
+    """Victim bits and the two neighbours' bits, one per UI from time zero."""
+    length = PREAMBLE_START + len(PREAMBLE) + PAYLOAD + FLUSH
+    victim = np.concatenate([np.zeros(PREAMBLE_START, int), PREAMBLE, prbs(7, PAYLOAD), np.zeros(FLUSH, int)])
+    return victim.astype(int), prbs(9, length).astype(int), prbs(11, length).astype(int)
+
+
+def corner():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VCC", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"lane: run through signoff (missing {', '.join(missing)})")
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        if not pathlib.Path(os.environ[name]).is_file():
+            raise SystemExit(f"lane: {name} names no file")
+    return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ["header", "netlist", "dir", "corner", "vcc", "vdd"]}
+
+
+def run(folder, name, lines):
+    """Run one deck in folder; any ngspice error stops the bench."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}): {failed[:3]}")
+    return text
+
+
+def drivers(folder, vtt, tag, victim, first, second):
+    """Driver and channel lines, each lane fed from a PWL file of its bits."""
+    hold = len(victim) * UI + 2e-9
+    names = []
+    for lane, bits, offset in (("victim", victim, vtt), ("first", first, 0.0), ("second", second, 0.0)):
+        names.append(f"{tag}_{lane}.pwl")
+        write_pwl(folder / names[-1], bits, offset=offset, hold=hold)
+    return [
+        f".include {ROOT / 'channel' / 'driver.sp'}",
+        f".include {ROOT / 'channel' / 'channel_long.sp'}",
+        f'xdrv txp txn 0 channel_driver file="{names[0]}"',
+        f'xdra txap txan 0 channel_driver file="{names[1]}"',
+        f'xdrb txbp txbn 0 channel_driver file="{names[2]}"',
+        "xch txp txn padp padn txap txan rxap rxan txbp txbn rxbp rxbn 0 channel_long",
+        "rrxap rxap 0 50", "rrxan rxan 0 50", "rrxbp rxbp 0 50", "rrxbn rxbn 0 50",
+    ]
+
+
+def header(env, title):
+    return [f"pathgate lane {title}", f".include {env['header']}", f".include {env['netlist']}"]
+
+
+def control_sources(codes):
+    """Static control pins at vdd levels, as the register block drives them."""
+    bits = {f"code{index}": (codes["ctle"] >> index) & 1 for index in range(3)}
+    bits |= {f"dac{index}": (codes["dac"] >> index) & 1 for index in range(6)}
+    bits |= {f"band{index}": (codes["band"] >> index) & 1 for index in range(2)}
+    bits |= {f"trim{index}": (codes["dcc"] >> index) & 1 for index in range(4)}
+    bits |= {f"dtrim{index}": (codes["d"] >> index) & 1 for index in range(2)}
+    return [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in bits.items()]
+
+
+def ctle_run(env, folder, codes, neighbours):
+    """Pad to CTLE output with the limamp as its load; returns time and the CTLE's differential output."""
+    name = f"ctle_{codes['ctle']}_{'on' if neighbours else 'quiet'}"
+    stop = stimulus()[0].size * UI
+    victim, first, second = stimulus()
+    if not neighbours:
+        first, second = np.zeros_like(first), np.zeros_like(second)
+    lines = header(env, name) + drivers(folder, 0.8 * float(env["vcc"]), name, victim, first, second)
+    lines += [
+        "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
+        "xterm padp padn vtt vcc 0 rx_term",
+    ] + [f"xls{index} k{index} hk{index} vdd vcc 0 lvlshift" for index in range(3)] + [
+        f"vk{index} k{index} 0 {'{vdd}' if (codes['ctle'] >> index) & 1 else 0}" for index in range(3)
+    ] + [
+        "xctle padp padn eqp eqn hk0 hk1 hk2 vcc 0 ctle",
+        "xlim eqp eqn datp datn vcc 0 limamp",
+        ".control", "set num_threads=1", "save v(eqp) v(eqn)",
+        f"tran {STEP} {stop} 0 {STEP}",
+        f"wrdata {name}.txt v(eqp)-v(eqn)",
+        ".endc", ".end",
+    ]
+    run(folder, name, lines)
+    waves = read_wrdata(folder / f"{name}.txt", ["eq"])
+    return waves["time"], waves["eq"]
+
+
+def ctle_eye(time, value):
+    start = (PREAMBLE_START + 2) * UI
+    stop = (LAST_BIT + 1) * UI
+    return eye_width(time, value, UI, start, stop)
+
+
+LANE_VECTORS = (["eq", "dat", "md", "ck", "osc"] + [f"s{index}" for index in range(8)] + ["clk2", "wclk"]
+                + [f"w{stream}_{bit}" for stream in range(8) for bit in range(8)]
+                + [f"i_{name}" for name in SUPPLIES])
+
+
+def slice_lines(env, folder, codes, tag, bits):
+    ports = ["padp", "padn"] + [f"code{i}" for i in range(3)] + [f"dac{i}" for i in range(6)]
+    ports += ["band0", "band1"] + [f"trim{i}" for i in range(4)] + ["dtrim0", "dtrim1"]
+    ports += [f"w{stream}_{bit}" for stream in range(8) for bit in range(8)]
+    ports += ["wclk", "fll_clk", "iref", "vbias"] + list(PORT_OF_SUPPLY.values()) + ["0"]
+    lines = [f".include {ROOT / 'lane' / 'rx_slice.sp'}"]
+    lines += drivers(folder, 0.8 * float(env["vcc"]), tag, *bits)
+    lines += [f"vm_{name} {rail} {PORT_OF_SUPPLY[name]} 0" for name, rail in SUPPLIES.items()]
+    lines += control_sources(codes)
+    lines += ["rref vcc iref 10k", "xslice " + " ".join(ports) + " rx_slice"]
+    return lines
+
+
+def lane_run(env, folder, codes):
+    """The whole lane from a supply ramp with the stimulus idle.
+
+    The slice's operating point does not converge in ngspice, so the run starts from zero (uic) and
+    ramps both supplies, and the tail mirrors settle during the power-up bits.
+    """
+    stop = stimulus()[0].size * UI
+    lines = header(env, "transistors") + slice_lines(env, folder, codes, "lane", stimulus())
+    lines += [f"vcc vcc 0 pwl(0 0 {RAMP} {{vcc}})", f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})"]
+    probes = ["v(xslice.eqp)-v(xslice.eqn)", "v(xslice.datp)-v(xslice.datn)", "v(xslice.mdp)-v(xslice.mdn)",
+              "v(xslice.ckp)-v(xslice.ckn)", "v(xslice.oscp)-v(xslice.oscn)"]
+    probes += [f"v(xslice.s{index})" for index in range(8)] + ["v(xslice.clk2)", "v(wclk)"]
+    probes += [f"v(w{stream}_{bit})" for stream in range(8) for bit in range(8)]
+    probes += [f"i(vm_{name})" for name in SUPPLIES]
+    lines += [
+        ".option klu",
+        ".control", "set num_threads=1",
+        f"tran {STEP} {stop} 0 {STEP} uic",
+        "wrdata lane.txt " + " ".join(probes),
+        ".endc", ".end",
+    ]
+    run(folder, "lane", lines)
+    return read_wrdata(folder / "lane.txt", LANE_VECTORS)
+
+
+def sample(time, value, instants):
+    return np.interp(instants, time, value)
+
+
+def stream_bits(waves, vdd):
+    """Bits of the eight cmos streams at the falling 2 GHz edges, on which the word shift registers sample."""
+    time = waves["time"]
+    instants = crossings(time, waves["clk2"], vdd / 2, direction=-1)
+    instants = instants[instants > PREAMBLE_START * UI]
+    groups = np.array([[sample(time, waves[f"s{index}"], instant) > vdd / 2 for index in range(8)]
+                       for instant in instants]).astype(int)
+    return serialise(groups, STREAM_ORDER), np.repeat(instants, 8)
+
+
+def word_bits(waves, vdd):
+    """Serial bits of the 64-bit words, read on the rising edge of wclk."""
+    time = waves["time"]
+    instants = crossings(time, waves["wclk"], vdd / 2, direction=1)
+    instants = instants[instants > PREAMBLE_START * UI]
+    serial = []
+    for instant in instants:
+        for bit in range(8):
+            group = [int(sample(time, waves[f"w{stream}_{bit}"], instant) > vdd / 2) for stream in range(8)]
+            serial += [group[column] for column in STREAM_ORDER]
+    return np.array(serial, int), np.repeat(instants, 64)
+
+
+def main():
+    env = corner()
+    folder = pathlib.Path(env["dir"])
+    codes = replica_codes(env, folder, run)
+    codes |= {"dcc": 8, "d": 2}
+
+    # ctle code matched to the long channel on transistors
+    eyes = {}
+    for code in range(8):
+        time, value = ctle_run(env, folder, codes | {"ctle": code}, True)
+        eyes[code] = ctle_eye(time, value)
+        print(f"eye_code{code}_ui = {eyes[code]:.4f}")
+    best = max(eyes.values())
+    open_codes = [code for code, eye in eyes.items() if eye >= best - 0.02]
+    codes["ctle"] = open_codes[len(open_codes) // 2]
+    time, value = ctle_run(env, folder, codes, False)
+    quiet = ctle_eye(time, value)
+    print("codes: band, dac from a replica sweep on transistors at this corner, ctle from a ctle-only eye sweep;"
+          " the logic does not set them yet")
+    for name in ["band", "dac", "ctle", "dcc", "d"]:
+        print(f"code_{name} = {codes[name]}")
+
+    waves = lane_run(env, folder, codes)
+    report(analyse(waves, env), eyes[codes["ctle"]], quiet)
+
+
+def analyse(waves, env):
+    """The lane's figures from its waveforms."""
+    vdd = float(env["vdd"])
+    time = waves["time"]
+    victim = stimulus()[0]
+    end = time[-1]
+    figures = {}
+
+    received, instants = stream_bits(waves, vdd)
+    result = compare(victim, received, instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end, 2 * UI)
+    figures |= {"errors": result.errors, "bits_compared": result.bits_compared,
+                "first_good_bit": result.first_good_bit}
+
+    # words, read as the logic reads them
+    word_received, word_instants = word_bits(waves, vdd)
+    words = compare(victim, word_received, word_instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end, 2 * UI)
+    compared = np.arange(FIRST_COMPARED, LAST_BIT + 1)
+    wrong = word_received[compared - words.lag] != victim[compared]
+    figures["word_errors"] = len(set(((compared - words.lag) // 64)[wrong]))
+
+    figures["eye_ui"] = ctle_eye(time, waves["eq"])
+
+    # sampling point and clock edges at the ddff
+    data_edges = edges.edges(time, waves["md"])
+    clock_edges = edges.edges(time, waves["ck"])
+    burst = data_edges[data_edges > (PREAMBLE_START - 1) * UI]
+    earliest, median, latest = edges.sampling_offset(burst[:-1], clock_edges, UI)
+    boundaries = edges.bit_boundaries(burst, UI, after=FLUSH // 2)
+    counts = edges.edges_per_bit(clock_edges, boundaries, offset=(median - 0.5) * UI)
+    added, lost = edges.edge_errors(counts[:LAST_BIT - PREAMBLE_START + 1], first_bit=7)
+    figures |= {"d_ui": median, "d_min_ui": earliest, "d_max_ui": latest,
+                "narrowest_bit_ui": edges.narrowest_bit(burst, UI), "added_edges": added, "lost_edges": lost}
+
+    # oscillator swing at the end of the idle bits against its settled swing
+    osc = waves["osc"]
+    idle = (time > (PREAMBLE_START - 4) * UI) & (time < PREAMBLE_START * UI)
+    settled = time > end - 8 * UI
+    figures["clock_swing_ratio"] = np.ptp(osc[idle]) / np.ptp(osc[settled])
+
+    supplies = {}
+    for name, rail in SUPPLIES.items():
+        amps = mean_current(time, waves[f"i_{name}"], PREAMBLE_START * UI, (LAST_BIT + 1) * UI)
+        supplies[name] = (float(env[rail]), amps)
+    total, shares = energy_per_bit(supplies, BIT_RATE)
+    figures["energy_pj_per_bit"] = total
+    figures |= {f"energy_{name}_pj": share for name, share in shares.items()}
+    return figures
+
+
+def report(figures, eye_on, eye_quiet):
+    figures = dict(figures)
+    figures["crosstalk_penalty_ui"] = eye_quiet - eye_on
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

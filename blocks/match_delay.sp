@@ -1,0 +1,150 @@
+.subckt match_delay inp inn outp outn vload isteer_m band0 band1 trim0 trim1 vcc vss
+
+* copies of the oscillator's band reference and tail bias, on the third steering output
+xrr0 vcc ra vss rppd w=1u l=67.6u b=0 ; about 90 ua in band 0
+xrr1 vcc rb1 vss rppd w=1u l=296u b=0 ; band0 adds 23 percent
+xmrb1 rb1 band0 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
+xrr2 vcc rb2 vss rppd w=1u l=118u b=0 ; band1 adds 57 percent
+xmrb2 rb2 band1 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
+* the branch that needs both bits evens out the step from band 2 to band 3
+xrr3 vcc rb3 vss rppd w=1u l=615u b=0 ; 11 percent more
+xmrb3 rb3 band0 rb4 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmrb4 rb4 band1 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
+xqra ra ra re vss npn13G2 Nx=1
+xrre re vss vss rppd w=1u l=3.3u b=0 ; about 0.1 v of degeneration
+xqrb pb ra rf vss npn13G2 Nx=1
+xrrf rf vss vss rppd w=1u l=3.3u b=0
+xmpb pb pb vcc vcc sg13_hv_pmos w=10u l=1u m=1 ; keeps the mirror's vce near 1 v at fast
+xmpt ta pb vcc vcc sg13_hv_pmos w=10u l=1u m=5 ; five times the reference
+xmma ta ta vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+xmms ta isteer_m vss vss sg13_hv_nmos w=5u l=0.45u ng=1 ; takes the steering current out of the mux tails
+xmmx isteer_m isteer_m vss vss sg13_hv_nmos w=5u l=0.45u ng=1
+
+* data followers, as in the oscillator
+xqfp vcc inp selp vss npn13G2 Nx=1
+xqfn vcc inn seln vss npn13G2 Nx=1
+xmfp selp ta vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+xmfn seln ta vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+cw_selp selp vss 6f
+cw_seln seln vss 6f
+
+* fixed levels for the multiplexer inputs
+xrthb vcc hb vss rppd w=1u l=4u b=0
+xqth vcc hb hp vss npn13G2 Nx=1
+xrth hp hn vss rppd w=2u l=6u b=0 ; 0.3 v at the follower's current
+xmth hn ta vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+
+* select-path cell, a copy of c2 with its inputs held, so the data only moves its select pair
+xlm1p m1p vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
+xlm1n m1n vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
+xqm1a0 m1n hn m1_e0 vss npn13G2 Nx=1
+xqm1b0 m1p hp m1_e0 vss npn13G2 Nx=1
+xqm1a1 m1n hp m1_e1 vss npn13G2 Nx=1
+xqm1b1 m1p hn m1_e1 vss npn13G2 Nx=1
+xqm1s0 m1_e0 seln m1_t vss npn13G2 Nx=1
+xqm1s1 m1_e1 selp m1_t vss npn13G2 Nx=1
+xmm1t m1_t ta vss vss sg13_hv_nmos w=40u l=0.45u ng=8
+xqm1xa m1p m1n m1_x vss npn13G2 Nx=1
+xqm1xb m1n m1p m1_x vss npn13G2 Nx=1
+xmm1x m1_x isteer_m vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+cw_m1p m1p vss 4f
+cw_m1n m1n vss 4f
+
+* output cell, a copy of co, so the data sees the clock's last ring stage
+xlm2p m2p vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
+xlm2n m2n vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
+xqm2a0 m2n m1p m2_e0 vss npn13G2 Nx=1
+xqm2b0 m2p m1n m2_e0 vss npn13G2 Nx=1
+xqm2a1 m2n m1p m2_e1 vss npn13G2 Nx=1
+xqm2b1 m2p m1n m2_e1 vss npn13G2 Nx=1
+xqm2s0 m2_e0 hn m2_t vss npn13G2 Nx=1
+xqm2s1 m2_e1 hp m2_t vss npn13G2 Nx=1
+xmm2t m2_t ta vss vss sg13_hv_nmos w=50u l=0.45u ng=10
+xqm2xa m2p m2n m2_x vss npn13G2 Nx=1
+xqm2xb m2n m2p m2_x vss npn13G2 Nx=1
+xmm2x m2_x isteer_m vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+cw_m2p m2p vss 4f
+cw_m2n m2n vss 4f
+
+* d trim, 2.5 ps a step of extra load on the output cell; a set bit delays the data
+xct0p m2p t0p cap_cmim w=2.8u l=2.8u
+xct0n m2n t0n cap_cmim w=2.8u l=2.8u
+xst0p t0p trim0 vss vss sg13_hv_nmos w=2u l=0.45u
+xst0n t0n trim0 vss vss sg13_hv_nmos w=2u l=0.45u
+xct1p m2p t1p cap_cmim w=4u l=4u
+xct1n m2n t1n cap_cmim w=4u l=4u
+xst1p t1p trim1 vss vss sg13_hv_nmos w=4u l=0.45u
+xst1n t1n trim1 vss vss sg13_hv_nmos w=4u l=0.45u
+
+* dcc copy at its middle code (trim3 set), inverters left out
+xdrref vcc d_nbias vss rppd w=1u l=16.8u b=0
+xdqref d_nbias d_bref d_eref vss npn13G2 Nx=1
+xdrer d_eref vss vss rppd w=1u l=3.45u b=0
+xdrx d_nbias d_bref vss rppd w=0.5u l=19u b=0
+xdrshift vcc d_top1 vss rppd w=12u l=1.12u b=0
+xdr1p d_top1 d_mp vss rppd w=3u l=1.23u b=0
+xdr1n d_top1 d_mn vss rppd w=3u l=1.23u b=0
+xdcslow d_mp d_mn cap_cmim w=3.7u l=3.7u
+xdq1p d_mn m2p d_e1 vss npn13G2 Nx=2
+xdq1n d_mp m2n d_e1 vss npn13G2 Nx=2
+xdqt1 d_e1 d_nbias d_t1 vss npn13G2 Nx=4
+xdret1 d_t1 vss vss rppd w=2u l=1.6u b=0
+xdqtr0 d_c0 d_nbias d_tr0 vss npn13G2 Nx=1
+xdrtr0 d_tr0 vss vss rppd w=0.5u l=20.6u b=0
+xdmsp0 d_mp vcc d_c0 vss sg13_hv_nmos w=1u l=0.45u
+xdmsn0 d_mn vss d_c0 vss sg13_hv_nmos w=1u l=0.45u
+xdqtr1 d_c1 d_nbias d_tr1 vss npn13G2 Nx=1
+xdrtr1 d_tr1 vss vss rppd w=0.5u l=9.64u b=0
+xdmsp1 d_mp vcc d_c1 vss sg13_hv_nmos w=2u l=0.45u
+xdmsn1 d_mn vss d_c1 vss sg13_hv_nmos w=2u l=0.45u
+xdqtr2 d_c2 d_nbias d_tr2 vss npn13G2 Nx=1
+xdrtr2 d_tr2 vss vss rppd w=0.5u l=4.42u b=0
+xdmsp2 d_mp vcc d_c2 vss sg13_hv_nmos w=4u l=0.45u
+xdmsn2 d_mn vss d_c2 vss sg13_hv_nmos w=4u l=0.45u
+xdqtr3 d_c3 d_nbias d_tr3 vss npn13G2 Nx=1
+xdrtr3 d_tr3 vss vss rppd w=1u l=4.15u b=0
+xdmsp3 d_mp vss d_c3 vss sg13_hv_nmos w=8u l=0.45u ng=2
+xdmsn3 d_mn vcc d_c3 vss sg13_hv_nmos w=8u l=0.45u ng=2
+xdr2p vcc d_outp vss rppd w=6u l=2.04u b=0
+xdr2n vcc d_outn vss rppd w=6u l=2.04u b=0
+xdq2p d_outn d_mp d_e2 vss npn13G2 Nx=3
+xdq2n d_outp d_mn d_e2 vss npn13G2 Nx=3
+xdqt2 d_e2 d_nbias d_t2 vss npn13G2 Nx=10
+xdret2 d_t2 vss vss rppd w=6u l=2.08u b=0
+cw_d_mp d_mp vss 4f
+cw_d_mn d_mn vss 4f
+cw_d_outp d_outp vss 6f
+cw_d_outn d_outn vss 6f
+cw_d_nbias d_nbias vss 3f
+
+* clkbuf copy
+xkrref vcc k_nref vss rppd w=0.5u l=32u b=0
+xkqref k_nref k_nref k_eref vss npn13G2 Nx=1
+xkreref k_eref vss vss rppd w=1u l=2.5u b=0
+xkqmir k_pgate k_nref k_emir vss npn13G2 Nx=1
+xkremir k_emir vss vss rppd w=1u l=2.5u b=0
+xkrvbe vcc k_nvbe vss rppd w=0.5u l=55u b=0
+xkqvbe k_nvbe k_nsense vss vss npn13G2 Nx=1
+xkmvbe k_pgate k_nvbe k_nsense vss sg13_lv_nmos w=4u l=0.5u ng=2
+xkrsense k_nsense vss vss rppd w=0.5u l=35u b=0
+xkmpd k_pgate k_pgate vcc vcc sg13_hv_pmos w=20u l=1u ng=4
+xkmps k_ngate k_pgate vcc vcc sg13_hv_pmos w=40u l=1u ng=8
+xkmref k_ngate k_ngate vss vss sg13_lv_nmos w=3u l=0.5u ng=1
+xkrap vcc k_ap vss rppd w=8u l=2.55u b=0
+xkran vcc k_an vss rppd w=8u l=2.55u b=0
+xkqap k_an d_outp k_atail vss npn13G2 Nx=2
+xkqan k_ap d_outn k_atail vss npn13G2 Nx=2
+xkrat k_atail k_adrain vss rppd w=4u l=2.8u b=0
+xkmat k_adrain k_ngate vss vss sg13_lv_nmos w=30u l=0.5u ng=10
+xkrbp vcc outp vss rppd w=20u l=2.15u b=0
+xkrbn vcc outn vss rppd w=20u l=2.15u b=0
+xkqbp outn k_ap k_btail vss npn13G2 Nx=6
+xkqbn outp k_an k_btail vss npn13G2 Nx=6
+xkrbt k_btail k_bdrain vss rppd w=12u l=2.8u b=0
+xkmbt k_bdrain k_ngate vss vss sg13_lv_nmos w=90u l=0.5u ng=30
+cw_k_ap k_ap vss 3f
+cw_k_an k_an vss 3f
+cw_k_outp outp vss 10f
+cw_k_outn outn vss 10f
+
+.ends match_delay

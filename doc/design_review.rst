@@ -1,0 +1,150 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit existed, against the specification alone, by reviewers who
+worked concrete cases through it. A second reading of the plan added DR-16 to DR-19. The table keeps each
+failing case, its severity, the fix taken into the design and the test or run that covers it, with that
+test's status at the last CI run. Status words mean: met (the covering row or test passes), printed (the
+figure is printed and judged by no row yet), pending (listed in signoff/pending), not built (the covering
+part does not exist yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-1
+     - The gated oscillator launches each clock edge from its data edge, so sampling 0.5 UI after the edge
+       leaves only (eye - 0.5 UI) on the late side of a lone bit after a long run.
+     - serious
+     - Sample d = 0.31 UI after the data edge, set by the ring tap and match_delay, with a 2-bit trim.
+     - lane prints d_ui and narrowest_bit_ui; rows jtol_160mhz, prbs_long, ctle_eye.
+     - printed
+   * - DR-2
+     - Triode PMOS loads make the cell delay follow 1/beta, so f spreads about 2:1 over corners and a tail DAC
+       only changes the swing. No band brackets 8 GHz at the extremes.
+     - serious
+     - The DAC steers constant tail current between multiplexer and cross-coupled pair; a replica-bias loop
+       holds the loads at an rppd reference chosen by the band bits.
+     - make bands (replica at dac 0 and 63, every band, four corners); row osc_freq_error; logic case with no
+       fitting band.
+     - see doc/band_coverage.rst
+   * - DR-3
+     - match_delay had no tuning, so it drifted 0.07 to 0.10 UI from the tuned ring at the corner extremes.
+     - major
+     - match_delay copies the tuned cells under the same band, vload and a third DAC output.
+     - lane prints d_ui at every corner; prbs_long at slow and fast.
+     - printed
+   * - DR-4
+     - sg13_lv tails and sinks at VCC - VBE exceed 1.5 V; the off HBT of a follower-fed stage sees 2 VBE.
+     - major
+     - Limits per device; sg13_hv, rppd or a cascode above 1.2 V; followers only where a stack needs them.
+     - ctle_ac, gvco_ddj and cmos_demux print vce_max_v and lv_max_v at every corner.
+     - printed
+   * - DR-5
+     - Replica and main differed in load, loop and random mismatch by more than the 0.4 % row.
+     - major
+     - Identical loads (the replica drives a dcc copy); the main measured in both loops.
+     - osc_freq_error on both oscillators; a fixed-seed mismatch run of main against replica.
+     - pending
+   * - DR-6
+     - The FLL ran once after reset, so a few kelvin of drift after lock moved the ring by up to 0.8 %.
+     - serious
+     - The FLL keeps counting once locked and moves the dac by one code when the error exceeds half a step
+       (DR-16).
+     - model case ramping the ring by +5 K after lock; logic case for the tracking step.
+     - not built
+   * - DR-7
+     - With 16 UI of flush the last group could complete too late, so bits_compared read 123.
+     - major
+     - 40 UI of flush; the comparer requires the last compared bit to be sampled 2 UI before the record ends.
+     - bits_compared at every corner; tests/test_compare.py with the last bit at each of the 8 group positions.
+     - met (test)
+   * - DR-8
+     - Random jitter in the model against silent transistors made the jitter agreement fail a correct model.
+     - major
+     - The comparison runs the model without random jitter, on the lane's own stimulus, seeds, codes and corner.
+     - rows model_eye_agreement and model_jitter_agreement.
+     - not built
+   * - DR-9
+     - The clock edges between ddff, dividers and TSPC were not fixed, and the lane stopped before the TSPC.
+     - major
+     - Each divider toggles on the edge opposite to the stage before it; the TSPC samples on the opposite
+       2 GHz edge; the lane runs through the word latch.
+     - lane errors and word_errors; cmos_demux with the offset swept by a quarter period either way.
+     - printed
+   * - DR-10
+     - Silent devices leave a ring at its balanced point for 1.2 to 2.2 ns after the operating point.
+     - major
+     - Initial conditions on a ring node in every deck; a separate power-up deck.
+     - lane and gvco_ddj print clock_swing_ratio at the end of the idle bits.
+     - printed
+   * - DR-11
+     - Eq. (7) of the burst-mode paper is the small-angle form of Eq. (6), too pessimistic above 400 MHz.
+     - minor
+     - make jtol holds the model within a stated band below Eq. (6).
+     - make jtol; a test of the bound against hand values.
+     - not built
+   * - DR-12
+     - The lane left out the TSPC and the replica's divider chain, and had no quiet-neighbour run.
+     - minor
+     - The lane contains every block of the energy row, and a CTLE-only run with quiet neighbours.
+     - row energy with each block's share; crosstalk_penalty.
+     - printed
+   * - DR-13
+     - CI came to 32 to 54 minutes against its 30 minute aim.
+     - major
+     - Model parameters read at run time; faults on single-corner short rows.
+     - wall time of each CI run recorded with its landing.
+     - printed
+   * - DR-14
+     - The CTLE targets equalled the rows, so the best long-channel code was the last one.
+     - minor
+     - At the slow corner at most 1 dB at code 0 and at least 8 dB at code 7.
+     - rows ctle_boost_low and ctle_boost_high; trained codes printed.
+     - see the pending list
+   * - DR-15
+     - The oscillator's wiring was not settled by the reference text, and three readings fail in a binary
+       timing model.
+     - serious
+     - The wiring is chosen in a behavioural lane of band-limited cells and must pass a stated proof.
+     - behav/realign_proof.py (doc/gvco_wiring.rst); gvco_ddj and lane print added and lost clock edges.
+     - see doc/gvco_wiring.rst
+   * - DR-16
+     - One count of the 4096-cycle FLL window is 0.024 %, a dac step about 0.5 %. Tracking on any error over
+       one count moves a locked code off its best value and back every window, and the main ring can then
+       sit 0.55 % off.
+     - serious
+     - Track only when the count is off by 12 or more (0.29 %, over half a step). The logic bench's drift case
+       checks that the code does not alternate.
+     - logic bench, drift case.
+     - not built
+   * - DR-17
+     - The main-to-replica budget of 0.1 % (3 sigma) needs over 200 um2 of gate a load, more than the cell can
+       drive; realistic loads give about 0.75 % (3 sigma), and no run looks at mismatch.
+     - serious
+     - A steering trim for the main ring alone, set at bring-up by counting wclk against refclk with the input
+       idle; a fixed-seed mismatch run of the main-to-replica difference.
+     - mismatch run of gvco_pair; osc_freq_error on the main ring.
+     - pending
+   * - DR-18
+     - Between bursts the ring free-runs, so a burst can start at any phase, while the transistor lane tries
+       one phase a corner.
+     - major
+     - Sweep the first data edge over 32 phases of the clock period on the transistor oscillator at every
+       corner, requiring one clock edge a UI from the 8th bit, and start the lane's burst at the worst phase.
+     - 32-phase sweep on transistors.
+     - pending
+   * - DR-19
+     - If both the word latch and the logic used the rising edge of wclk, the word would change about 0.1 ns
+       after the edge while the logic captures it after its clock tree.
+     - major
+     - The word latch updates on the falling edge of wclk and the logic captures on the rising edge; the flow's
+       input delays come from the simulated tspc_demux8 outputs.
+     - lane reads the word on the rising edge of wclk; flow input delays.
+     - printed
