@@ -1,0 +1,234 @@
+"""Replica oscillator at dac 0 and 63 of every band at the four corners, written to doc/band_coverage.rst."""
+
+import argparse
+import os
+import pathlib
+import textwrap
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from benches.codes import frequency
+from benches.lane import run
+from pathgate.wave import read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pathgate.limits.toml"
+PAGE = ROOT / "doc" / "band_coverage.rst"
+CORNERS = ["typical", "slow", "fast", "cold"]
+TARGET = 8e9
+SETTLE = 0.8e-9
+STOP = 2.5e-9
+STEP = 0.5e-12
+PARALLEL = 2
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def spiceinit(folder):
+    """One thread a run and the kit's compiled models, as signoff sets them for its own runs."""
+    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    lines = ["set num_threads=1"] + [f"osdi {KIT / 'osdi' / name}" for name in models]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def header(corner):
+    """Model and parameter lines of a corner, as signoff writes them for a deck."""
+    models = KIT / "models"
+    process = corner["process"]
+    lines = [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{corner.get('hbt', 'typ')}",
+        f".lib {models / 'cornerDIO.lib'} dio_{process}",
+        f".include {models / 'sg13g2_bondpad.lib'}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return lines
+
+
+def deck(corner, name, band, dac):
+    """Both rings of gvco_pair with idac, the main ring in its select-high loop, each into a dcc."""
+    levels = {f"d{bit}": (dac >> bit) & 1 for bit in range(6)} | {f"band{bit}": (band >> bit) & 1 for bit in range(2)}
+    lines = [f"replica band {band} dac {dac}"] + header(corner)
+    lines += [f".include {ROOT / 'blocks' / cell}.sp" for cell in ("gvco_pair", "idac", "dcc")]
+    lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "rdd vdd 0 10k"]
+    lines += [f"v{pin} {pin} 0 {'{vcc}' if level else 0}" for pin, level in levels.items()]
+    lines += [
+        "vdatp datp 0 {vcc-0.02}",
+        "vdatn datn 0 {vcc-0.32}",
+        "xdac d0 d1 d2 d3 d4 d5 band0 band1 vload isteer isteer_r isteer_m vcc 0 idac",
+        "xmis isteer_m isteer_m 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
+        "xosc datp datn clkp clkn rclkp rclkn vload isteer isteer_r band0 band1 vcc 0 gvco_pair",
+        "xdcc clkp clkn ckp ckn 0 0 0 vcc vcc 0 dcc",
+        "xdccr rclkp rclkn rckp rckn 0 0 0 vcc vcc 0 dcc",
+        "cw_ckp ckp 0 10f", "cw_ckn ckn 0 10f", "cw_rckp rckp 0 10f", "cw_rckn rckn 0 10f",
+        # a short push on one node of each ring starts it, because .ic there stops the operating point
+        "ikick xosc.c1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)",
+        "ikickr xosc.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)",
+        ".option rshunt=1e9",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP} {STOP} 0 {STEP}",
+        f"wrdata {name}.txt v(rclkp)-v(rclkn) v(clkp)-v(clkn)",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def measure(folder, corner, band, dac):
+    """Replica and main frequency of one run."""
+    name = f"{corner['name']}_b{band}_d{dac}"
+    run(folder, name, deck(corner, name, band, dac))
+    waves = read_wrdata(folder / f"{name}.txt", ["replica", "main"])
+    return tuple(frequency(waves["time"], waves[ring], SETTLE) for ring in ("replica", "main"))
+
+
+def overlaps(limits):
+    """Overlap of each band with the next, as a share of the lower band's width."""
+    shares = []
+    for band in range(len(limits) - 1):
+        low, high = limits[band]
+        shares.append((high - limits[band + 1][0]) / (high - low))
+    return shares
+
+
+def nearest_code(limits):
+    """Band whose range holds the target most centrally, and the dac by linear interpolation in it."""
+    fitting = [band for band, (low, high) in enumerate(limits) if low <= TARGET <= high]
+    if not fitting:
+        return None
+    band = min(fitting, key=lambda b: abs(np.log(TARGET / limits[b][0]) - np.log(limits[b][1] / TARGET)))
+    low, high = limits[band]
+    dac = int(round(63 * (high - TARGET) / (high - low)))
+    return band, min(max(dac, 0), 63)
+
+
+def sweep(folder):
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    jobs = [(name, band, dac) for name in CORNERS for band in range(4) for dac in (0, 63)]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        found = list(pool.map(lambda job: measure(folder, corners[job[0]], job[1], job[2]), jobs))
+    table = {job: result for job, result in zip(jobs, found)}
+
+    # dac 63 is the low end of a band: limits are (dac 63, dac 0)
+    limits = {name: [(table[(name, b, 63)][0], table[(name, b, 0)][0]) for b in range(4)] for name in CORNERS}
+
+    # codes for gvco_ddj: from the interpolated dac, step towards the target until it is passed
+    codes = {}
+    for name in CORNERS:
+        choice = nearest_code(limits[name])
+        if choice is None:
+            codes[name] = None
+            continue
+        band, dac = choice
+        tried = {0: limits[name][band][1], 63: limits[name][band][0]}
+        tried[dac] = measure(folder, corners[name], band, dac)[0]
+        step = 1 if tried[dac] > TARGET else -1
+        while (tried[dac] > TARGET) == (step > 0) and 0 <= dac + step <= 63 and dac + step not in tried:
+            dac += step
+            tried[dac] = measure(folder, corners[name], band, dac)[0]
+        best = min(tried, key=lambda code: abs(tried[code] - TARGET))
+        codes[name] = (band, best, tried[best])
+
+    # the widest band's step at the low-frequency end, where a step is the largest share of f
+    ratio = lambda key: limits[key[0]][key[1]][1] / limits[key[0]][key[1]][0]
+    widest = max(((name, band) for name in CORNERS for band in range(4)), key=ratio)
+    name, band = widest
+    ends = [measure(folder, corners[name], band, dac)[0] for dac in (62, 31, 32)]
+    steps = {"62 to 63": ends[0] / limits[name][band][0] - 1, "31 to 32": ends[1] / ends[2] - 1}
+    return table, limits, codes, widest, steps
+
+
+def rst_table(headers, rows):
+    cells = [headers] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(headers))]
+    rule = " ".join("=" * width for width in widths)
+    text = lambda row: " ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return [rule, text(cells[0]), rule] + [text(row) for row in cells[1:]] + [rule, ""]
+
+
+def page(table, limits, codes, widest, steps):
+    lines = [
+        "Band coverage",
+        "=============",
+        "",
+        "This page is generated by ``make bands`` (``python3 -m benches.band_sweep``) and is not edited by hand. Each",
+        "figure comes from a transistor simulation of the schematic, gvco_pair with idac and each ring driving a dcc,",
+        "at the corners of the specification. The frequency is measured on each ring over 1.7 ns after a 0.8 ns start.",
+        "Band and dac bits are driven at vcc level, and the main ring runs in its select-high loop.",
+        "",
+        "Frequencies",
+        "-----------",
+        "",
+        "Frequencies are in GHz at dac 63 and dac 0.",
+        "",
+    ]
+    rows = []
+    for name in CORNERS:
+        for band in range(4):
+            low, high = table[(name, band, 63)], table[(name, band, 0)]
+            rows.append([name, band] + [f"{value / 1e9:.3f}" for value in (low[0], high[0], low[1], high[1])])
+    lines += rst_table(["Corner", "Band", "Replica, 63", "Replica, 0", "Main, 63", "Main, 0"], rows)
+
+    lines += [
+        "Coverage",
+        "--------",
+        "",
+        "The four bands must hold 8 GHz at every corner, and each band must overlap the next by at least a third of",
+        "its own width. The mean dac step is a band's width over 63 codes as a share of its lowest frequency.",
+        "",
+    ]
+    rows, verdict = [], True
+    for name in CORNERS:
+        low = min(band[0] for band in limits[name])
+        high = max(band[1] for band in limits[name])
+        holds = low <= TARGET <= high
+        shares = overlaps(limits[name])
+        step = max((band[1] - band[0]) / 63 / band[0] for band in limits[name])
+        verdict &= holds and min(shares) >= 1 / 3 and step <= 0.005
+        rows.append([name, f"{low / 1e9:.3f}", f"{high / 1e9:.3f}", "yes" if holds else "no",
+                     ", ".join(f"{share:.2f}" for share in shares), f"{100 * step:.3f}"])
+    lines += rst_table(["Corner", "Lowest, GHz", "Highest, GHz", "Holds 8 GHz", "Overlaps 0-1, 1-2, 2-3",
+                        "Mean step, %"], rows)
+    name, band = widest
+    verdict &= max(steps.values()) <= 0.005
+    lines += textwrap.wrap(
+        f"The widest band is band {band} at the {name} corner. Its measured step from dac 62 to 63 is "
+        f"{100 * steps['62 to 63']:.3f} % of f, and from dac 31 to 32 {100 * steps['31 to 32']:.3f} %, against the "
+        "limit of 0.5 %.", 112)
+    lines += [
+        "",
+        "Every corner meets the coverage, overlap and step rules." if verdict
+        else "At least one corner misses the coverage, overlap or step rule, as the tables show.",
+        "",
+        "Codes for gvco_ddj",
+        "------------------",
+        "",
+        "The band whose range holds 8 GHz most centrally, and the dac nearest 8 GHz on transistors, searched from",
+        "the dac interpolated between the band's ends.",
+        "",
+    ]
+    rows = [[name, "none", "", ""] if codes[name] is None
+            else [name, codes[name][0], codes[name][1], f"{codes[name][2] / 1e9:.4f}"] for name in CORNERS]
+    lines += rst_table(["Corner", "Band", "Dac", "Replica, GHz"], rows)
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", default=str(ROOT / "build" / "band_sweep"))
+    folder = pathlib.Path(parser.parse_args().folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    PAGE.write_text(page(*sweep(folder)))
+    print(f"wrote {PAGE.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,124 @@
+.subckt idac d0 d1 d2 d3 d4 d5 band0 band1 vload isteer isteer_r isteer_m vcc vss
+
+* isteer, isteer_r and isteer_m each source (code + 4)/108 of the band reference into a diode-connected
+* sg13_hv_nmos w=5u l=0.45u at the far end, about 55 ua at code 63 in band 0 at typical.
+
+* band reference, the same as in gvco_pair so that the steering keeps its share of the cell current
+xrr0 vcc ra vss rppd w=1u l=67.6u b=0
+xrr1 vcc rb1 vss rppd w=1u l=296u b=0
+xmrb1 rb1 band0 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
+xrr2 vcc rb2 vss rppd w=1u l=118u b=0
+xmrb2 rb2 band1 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
+xrr3 vcc rb3 vss rppd w=1u l=712u b=0
+xmrb3 rb3 band0 rb4 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmrb4 rb4 band1 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
+xqra ra ra re vss npn13G2 Nx=1
+xrre re vss vss rppd w=1u l=3.3u b=0
+
+* bias
+xqrb pb ra rf vss npn13G2 Nx=1
+xrrf rf vss vss rppd w=1u l=3.3u b=0
+xmpb pb pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
+xmpn na pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
+xmna na na vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xmdn pd na vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; a quarter of the reference
+xmpd pd pd vcc vcc sg13_hv_pmos w=1u l=3u m=27 ; 27 units, so one unit is 1/108 of the reference
+
+* bit inverters
+xmi0n d0b d0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmi0p d0b d0 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmi1n d1b d1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmi1p d1b d1 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmi2n d2b d2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmi2p d2b d2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmi3n d3b d3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmi3p d3b d3 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmi4n d4b d4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmi4p d4b d4 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmi5n d5b d5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmi5p d5b d5 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+
+* isteer steering
+xmsaf isteer pd vcc vcc sg13_hv_pmos w=1u l=3u m=4 ; four units always on keep the cross-coupled pairs conducting at code 0
+xmsa0 sa0 pd vcc vcc sg13_hv_pmos w=1u l=3u m=1
+xmoa0 isteer d0b sa0 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmda0 vss d0 sa0 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsa1 sa1 pd vcc vcc sg13_hv_pmos w=1u l=3u m=2
+xmoa1 isteer d1b sa1 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmda1 vss d1 sa1 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsa2 sa2 pd vcc vcc sg13_hv_pmos w=1u l=3u m=4
+xmoa2 isteer d2b sa2 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmda2 vss d2 sa2 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsa3 sa3 pd vcc vcc sg13_hv_pmos w=1u l=3u m=8
+xmoa3 isteer d3b sa3 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmda3 vss d3 sa3 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsa4 sa4 pd vcc vcc sg13_hv_pmos w=1u l=3u m=16
+xmoa4 isteer d4b sa4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmda4 vss d4 sa4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsa5 sa5 pd vcc vcc sg13_hv_pmos w=1u l=3u m=32
+xmoa5 isteer d5b sa5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmda5 vss d5 sa5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+
+* isteer_r steering
+xmsrf isteer_r pd vcc vcc sg13_hv_pmos w=1u l=3u m=4
+xmsr0 sr0 pd vcc vcc sg13_hv_pmos w=1u l=3u m=1
+xmor0 isteer_r d0b sr0 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdr0 vss d0 sr0 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsr1 sr1 pd vcc vcc sg13_hv_pmos w=1u l=3u m=2
+xmor1 isteer_r d1b sr1 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdr1 vss d1 sr1 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsr2 sr2 pd vcc vcc sg13_hv_pmos w=1u l=3u m=4
+xmor2 isteer_r d2b sr2 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdr2 vss d2 sr2 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsr3 sr3 pd vcc vcc sg13_hv_pmos w=1u l=3u m=8
+xmor3 isteer_r d3b sr3 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdr3 vss d3 sr3 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsr4 sr4 pd vcc vcc sg13_hv_pmos w=1u l=3u m=16
+xmor4 isteer_r d4b sr4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdr4 vss d4 sr4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsr5 sr5 pd vcc vcc sg13_hv_pmos w=1u l=3u m=32
+xmor5 isteer_r d5b sr5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdr5 vss d5 sr5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+
+* isteer_m steering
+xmsmf isteer_m pd vcc vcc sg13_hv_pmos w=1u l=3u m=4
+xmsm0 sm0 pd vcc vcc sg13_hv_pmos w=1u l=3u m=1
+xmom0 isteer_m d0b sm0 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdm0 vss d0 sm0 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsm1 sm1 pd vcc vcc sg13_hv_pmos w=1u l=3u m=2
+xmom1 isteer_m d1b sm1 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdm1 vss d1 sm1 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsm2 sm2 pd vcc vcc sg13_hv_pmos w=1u l=3u m=4
+xmom2 isteer_m d2b sm2 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdm2 vss d2 sm2 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsm3 sm3 pd vcc vcc sg13_hv_pmos w=1u l=3u m=8
+xmom3 isteer_m d3b sm3 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdm3 vss d3 sm3 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsm4 sm4 pd vcc vcc sg13_hv_pmos w=1u l=3u m=16
+xmom4 isteer_m d4b sm4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdm4 vss d4 sm4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsm5 sm5 pd vcc vcc sg13_hv_pmos w=1u l=3u m=32
+xmom5 isteer_m d5b sm5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdm5 vss d5 sm5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+
+* replica load and swing reference
+xmrl rep vload vcc vcc sg13_hv_pmos w=12.5u l=0.4u ng=2 ; a quarter of a cell load
+xmrs rep na vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ; 2.5 times the reference, a quarter of a cell's current
+* the swing follows vcc, 0.36 v at 2.5 v, and the ring nodes swing about 0.2 v of it at 8 ghz
+xrsa vcc sref vss rppd w=1u l=14u b=0
+xrsb sref vss vss rppd w=1u l=83u b=0
+
+* replica bias amplifier
+xma1 o1d sref at vss sg13_hv_nmos w=10u l=0.45u ng=2
+xma2 o1 rep at vss sg13_hv_nmos w=10u l=0.45u ng=2
+xmat at na vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmp1 o1d o1d vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmp2 o1 o1d vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmo vload o1 vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
+xmos vload na vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+* miller compensation with about 20 kohm of zero, settling a band step in under 100 ns
+xrz vload vz vss rppd w=1u l=80u b=0
+xcc vz o1 cap_cmim w=30u l=30u
+xcl vload vss cap_cmim w=30u l=30u
+
+.ends idac
