@@ -1,6 +1,7 @@
 CORNER ?= typical
 CONFIG := signoff/pathgate.toml
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
 .PHONY: lane check test signoff bands proof plots
 
@@ -15,7 +16,7 @@ test:
 signoff:
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 bands:
 	$(PYTHON) -m benches.band_sweep

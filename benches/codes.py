@@ -3,8 +3,8 @@ import numpy as np
 from pathgate.wave import crossings, read_wrdata
 
 TARGET_HZ = 8e9
-SETTLE = 1.5e-9
-STOP = 3.5e-9
+SETTLE = 0.8e-9
+STOP = 2.5e-9
 STEP = 0.5e-12
 
 # a short push on one node of each ring starts it; an initial condition there stops the operating point
@@ -51,8 +51,9 @@ def replica_frequency(env, folder, run, band, dac):
 def replica_codes(env, folder, run, report=print):
     """Band and dac nearest the target, by the replica's frequency on transistors at this corner.
 
-    A band fits when its frequencies at dac 0 and 63 bracket the target; among fitting bands the one whose
-    bracket is most central wins, then a binary search of the dac, with the nearest of the last two kept.
+    A band fits when its frequencies at dac 0 and 63 bracket the target, and the fitting band whose bracket
+    holds the target most centrally wins. The dac is interpolated in that band and checked with its
+    neighbour towards the target, and the nearer of the two is kept.
     """
     limits = {}
     for band in range(4):
@@ -67,17 +68,16 @@ def replica_codes(env, folder, run, report=print):
         return abs(np.log(TARGET_HZ / low) - np.log(high / TARGET_HZ))
 
     band = min(fitting, key=centrality)
-    rising = limits[band][1] > limits[band][0]
-    low, high = 0, 63
-    tried = {0: limits[band][0], 63: limits[band][1]}
-    while high - low > 1:
-        middle = (low + high) // 2
-        tried[middle] = replica_frequency(env, folder, run, band, middle)
-        if (tried[middle] < TARGET_HZ) == rising:
-            low = middle
-        else:
-            high = middle
-    dac = min((low, high), key=lambda code: abs(tried[code] - TARGET_HZ))
+    at_zero, at_top = limits[band]
+    dac = int(np.clip(round(63 * (at_zero - TARGET_HZ) / (at_zero - at_top)), 0, 63))
+    tried = {0: at_zero, 63: at_top}
+    if dac not in tried:
+        tried[dac] = replica_frequency(env, folder, run, band, dac)
+    rising = at_top > at_zero
+    neighbour = dac + 1 if (tried[dac] < TARGET_HZ) == rising else dac - 1
+    if 0 <= neighbour <= 63 and neighbour not in tried:
+        tried[neighbour] = replica_frequency(env, folder, run, band, neighbour)
+    dac = min((code for code in tried if abs(code - dac) <= 1), key=lambda code: abs(tried[code] - TARGET_HZ))
     report(f"replica_ghz = {tried[dac] / 1e9:.4f}")
     report(f"replica_error_pct = {100 * (tried[dac] / TARGET_HZ - 1):.3f}")
     return {"band": band, "dac": dac}

@@ -11,14 +11,14 @@ from pathgate.compare import compare, serialise
 from pathgate.energy import energy_per_bit, mean_current
 from pathgate.eye import eye_width
 from pathgate.prbs import prbs
-from pathgate.pwl import write_pwl
+from pathgate.pwl import waveform
 from pathgate.wave import crossings, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 BIT_RATE = 1 / UI
 
-POWER_UP = 64
+POWER_UP = 96
 SETTLE = 16
 IDLE = 16
 PREAMBLE = [1, 0, 1, 0]
@@ -28,6 +28,7 @@ PREAMBLE_START = POWER_UP + SETTLE + IDLE
 LAST_BIT = PREAMBLE_START + len(PREAMBLE) + PAYLOAD - 1
 FIRST_COMPARED = PREAMBLE_START + 7
 STEP = 1e-12
+MAX_STEP = 2.5e-12
 RAMP = 1e-9
 
 # the eight cmos streams in the order of their bits in time within a 2 GHz group
@@ -77,22 +78,29 @@ def run(folder, name, lines):
     return text
 
 
-def drivers(folder, vtt, tag, victim, first, second):
-    """Driver and channel lines, each lane fed from a PWL file of its bits."""
+def pwl_source(name, node, time, value):
+    points = [f"{t:.6e} {v:.6e}" for t, v in zip(time, value)]
+    rows = [" ".join(points[index:index + 6]) for index in range(0, len(points), 6)]
+    return [f"{name} {node} 0 pwl("] + [f"+ {row}" for row in rows] + ["+ )"]
+
+
+def drivers(vtt, victim, first, second):
+    """The bench driver on each lane and the long channel.
+
+    The sources are inline PWL, so that their corners are breakpoints and the time step need not be capped.
+    Each side has 50 ohm and 200 fF of pad, as in channel/driver.sp.
+    """
     hold = len(victim) * UI + 2e-9
-    names = []
-    for lane, bits, offset in (("victim", victim, vtt), ("first", first, 0.0), ("second", second, 0.0)):
-        names.append(f"{tag}_{lane}.pwl")
-        write_pwl(folder / names[-1], bits, offset=offset, hold=hold)
-    return [
-        f".include {ROOT / 'channel' / 'driver.sp'}",
-        f".include {ROOT / 'channel' / 'channel_long.sp'}",
-        f'xdrv txp txn 0 channel_driver file="{names[0]}"',
-        f'xdra txap txan 0 channel_driver file="{names[1]}"',
-        f'xdrb txbp txbn 0 channel_driver file="{names[2]}"',
-        "xch txp txn padp padn txap txan rxap rxan txbp txbn rxbp rxbn 0 channel_long",
-        "rrxap rxap 0 50", "rrxan rxan 0 50", "rrxbp rxbp 0 50", "rrxbn rxbn 0 50",
-    ]
+    lines = [f".include {ROOT / 'channel' / 'channel_long.sp'}"]
+    for lane, bits, offset in (("v", victim, vtt), ("a", first, 0.0), ("b", second, 0.0)):
+        time, positive, negative = waveform(bits, offset=offset, hold=hold)
+        lines += pwl_source(f"vs{lane}p", f"s{lane}p", time, positive)
+        lines += pwl_source(f"vs{lane}n", f"s{lane}n", time, negative)
+        lines += [f"rs{lane}p s{lane}p t{lane}p 50", f"rs{lane}n s{lane}n t{lane}n 50",
+                  f"cp{lane}p t{lane}p 0 200f", f"cp{lane}n t{lane}n 0 200f"]
+    lines += ["xch tvp tvn padp padn tap tan rxap rxan tbp tbn rxbp rxbn 0 channel_long",
+              "rrxap rxap 0 50", "rrxan rxan 0 50", "rrxbp rxbp 0 50", "rrxbn rxbn 0 50"]
+    return lines
 
 
 def header(env, title):
@@ -116,7 +124,7 @@ def ctle_run(env, folder, codes, neighbours):
     victim, first, second = stimulus()
     if not neighbours:
         first, second = np.zeros_like(first), np.zeros_like(second)
-    lines = header(env, name) + drivers(folder, 0.8 * float(env["vcc"]), name, victim, first, second)
+    lines = header(env, name) + drivers(0.8 * float(env["vcc"]), victim, first, second)
     lines += [
         "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
         "xterm padp padn vtt vcc 0 rx_term",
@@ -126,7 +134,7 @@ def ctle_run(env, folder, codes, neighbours):
         "xctle padp padn eqp eqn hk0 hk1 hk2 vcc 0 ctle",
         "xlim eqp eqn datp datn vcc 0 limamp",
         ".control", "set num_threads=1", "save v(eqp) v(eqn)",
-        f"tran {STEP} {stop} 0 {STEP}",
+        f"tran {STEP} {stop} 0 {MAX_STEP}",
         f"wrdata {name}.txt v(eqp)-v(eqn)",
         ".endc", ".end",
     ]
@@ -146,13 +154,13 @@ LANE_VECTORS = (["eq", "dat", "md", "ck", "osc"] + [f"s{index}" for index in ran
                 + [f"i_{name}" for name in SUPPLIES])
 
 
-def slice_lines(env, folder, codes, tag, bits):
+def slice_lines(env, codes, bits):
     ports = ["padp", "padn"] + [f"code{i}" for i in range(3)] + [f"dac{i}" for i in range(6)]
     ports += ["band0", "band1"] + [f"trim{i}" for i in range(4)] + ["dtrim0", "dtrim1"]
     ports += [f"w{stream}_{bit}" for stream in range(8) for bit in range(8)]
     ports += ["wclk", "fll_clk", "iref", "vbias"] + list(PORT_OF_SUPPLY.values()) + ["0"]
     lines = [f".include {ROOT / 'lane' / 'rx_slice.sp'}"]
-    lines += drivers(folder, 0.8 * float(env["vcc"]), tag, *bits)
+    lines += drivers(0.8 * float(env["vcc"]), *bits)
     lines += [f"vm_{name} {rail} {PORT_OF_SUPPLY[name]} 0" for name, rail in SUPPLIES.items()]
     lines += control_sources(codes)
     lines += ["rref vcc iref 10k", "xslice " + " ".join(ports) + " rx_slice"]
@@ -160,13 +168,13 @@ def slice_lines(env, folder, codes, tag, bits):
 
 
 def lane_run(env, folder, codes):
-    """The whole lane from a supply ramp with the stimulus idle.
+    """The whole lane from a supply ramp, with the stimulus idle for the power-up bits.
 
-    The slice's operating point does not converge in ngspice, so the run starts from zero (uic) and
-    ramps both supplies, and the tail mirrors settle during the power-up bits.
+    The slice's operating point does not converge in ngspice, so the run starts from zero (uic) and ramps
+    both supplies, which also serves as the power-up deck of DR-10.
     """
     stop = stimulus()[0].size * UI
-    lines = header(env, "transistors") + slice_lines(env, folder, codes, "lane", stimulus())
+    lines = header(env, "transistors") + slice_lines(env, codes, stimulus())
     lines += [f"vcc vcc 0 pwl(0 0 {RAMP} {{vcc}})", f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})"]
     probes = ["v(xslice.eqp)-v(xslice.eqn)", "v(xslice.datp)-v(xslice.datn)", "v(xslice.mdp)-v(xslice.mdn)",
               "v(xslice.ckp)-v(xslice.ckn)", "v(xslice.oscp)-v(xslice.oscn)"]
@@ -174,9 +182,9 @@ def lane_run(env, folder, codes):
     probes += [f"v(w{stream}_{bit})" for stream in range(8) for bit in range(8)]
     probes += [f"i(vm_{name})" for name in SUPPLIES]
     lines += [
-        ".option klu",
+        ".option klu rshunt=1e9",
         ".control", "set num_threads=1",
-        f"tran {STEP} {stop} 0 {STEP} uic",
+        f"tran {STEP} {stop} 0 {MAX_STEP} uic",
         "wrdata lane.txt " + " ".join(probes),
         ".endc", ".end",
     ]
@@ -234,30 +242,15 @@ def main():
         print(f"code_{name} = {codes[name]}")
 
     waves = lane_run(env, folder, codes)
-    report(analyse(waves, env), eyes[codes["ctle"]], quiet)
+    report(analyse(waves, env) | {"crosstalk_penalty_ui": quiet - eyes[codes["ctle"]]})
+    report(comparison(waves, env))
 
 
 def analyse(waves, env):
-    """The lane's figures from its waveforms."""
-    vdd = float(env["vdd"])
+    """The lane's figures from its waveforms, all but the bit comparison."""
     time = waves["time"]
-    victim = stimulus()[0]
     end = time[-1]
-    figures = {}
-
-    received, instants = stream_bits(waves, vdd)
-    result = compare(victim, received, instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end, 2 * UI)
-    figures |= {"errors": result.errors, "bits_compared": result.bits_compared,
-                "first_good_bit": result.first_good_bit}
-
-    # words, read as the logic reads them
-    word_received, word_instants = word_bits(waves, vdd)
-    words = compare(victim, word_received, word_instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end, 2 * UI)
-    compared = np.arange(FIRST_COMPARED, LAST_BIT + 1)
-    wrong = word_received[compared - words.lag] != victim[compared]
-    figures["word_errors"] = len(set(((compared - words.lag) // 64)[wrong]))
-
-    figures["eye_ui"] = ctle_eye(time, waves["eq"])
+    figures = {"eye_ui": ctle_eye(time, waves["eq"])}
 
     # sampling point and clock edges at the ddff
     data_edges = edges.edges(time, waves["md"])
@@ -286,9 +279,26 @@ def analyse(waves, env):
     return figures
 
 
-def report(figures, eye_on, eye_quiet):
-    figures = dict(figures)
-    figures["crosstalk_penalty_ui"] = eye_quiet - eye_on
+def comparison(waves, env):
+    """Errors at the eight cmos streams and word errors at the word latch."""
+    vdd = float(env["vdd"])
+    victim = stimulus()[0]
+    end = waves["time"][-1]
+    received, instants = stream_bits(waves, vdd)
+    result = compare(victim, received, instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end, 2 * UI)
+    figures = {"errors": result.errors, "bits_compared": result.bits_compared,
+               "first_good_bit": result.first_good_bit}
+
+    # words, read as the logic reads them
+    word_received, word_instants = word_bits(waves, vdd)
+    words = compare(victim, word_received, word_instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end, 2 * UI)
+    compared = np.arange(FIRST_COMPARED, LAST_BIT + 1)
+    wrong = word_received[compared - words.lag] != victim[compared]
+    figures["word_errors"] = len(set(((compared - words.lag) // 64)[wrong]))
+    return figures
+
+
+def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
