@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches.codes import frequency
-from benches.lane import run
+from benches.spice import run
 from pathgate.wave import read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

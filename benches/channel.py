@@ -1,11 +1,11 @@
 import os
 import pathlib
-import subprocess
 import sys
 import tempfile
 
 import numpy as np
 
+from benches.spice import run
 from pathgate.channel import (differential_s21, group_delay, loss_db, magnitude_db, pulse_error_pct, pulse_response,
                               read_ac)
 from pathgate.prbs import prbs
@@ -53,17 +53,6 @@ def copy(channel, driven, sources):
         else:
             lines.append(f"r{node} {node} 0 50")
     return lines
-
-
-def run(folder, name, lines):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = log.read_text() if log.exists() else ""
-    if result.returncode != 0 or "error" in text.lower():
-        raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
 
 
 def ac_analysis(channel, folder, step=FREQ_STEP, stop=FREQ_STOP):

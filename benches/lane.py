@@ -1,11 +1,11 @@
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 from benches.codes import replica_codes
+from benches.spice import run
 from pathgate import edges
 from pathgate.compare import compare, serialise
 from pathgate.energy import energy_per_bit, mean_current
@@ -29,6 +29,8 @@ LAST_BIT = PREAMBLE_START + len(PREAMBLE) + PAYLOAD - 1
 FIRST_COMPARED = PREAMBLE_START + 7
 STEP = 1e-12
 MAX_STEP = 2.5e-12
+# 50 mV, against 0.56 V of differential swing, so a glitch at the sampler input is not taken for an edge
+HYSTERESIS = 0.05
 RAMP = 1e-9
 
 # the eight cmos streams in the order of their bits in time within a 2 GHz group
@@ -61,21 +63,6 @@ def corner():
         if not pathlib.Path(os.environ[name]).is_file():
             raise SystemExit(f"lane: {name} names no file")
     return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ["header", "netlist", "dir", "corner", "vcc", "vdd"]}
-
-
-def run(folder, name, lines):
-    """Run one deck in folder; any ngspice error stops the bench."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}): {failed[:3]}")
-    return text
 
 
 def pwl_source(name, node, time, value):
@@ -253,8 +240,8 @@ def analyse(waves, env):
     figures = {"eye_ui": ctle_eye(time, waves["eq"])}
 
     # sampling point and clock edges at the ddff
-    data_edges = edges.edges(time, waves["md"])
-    clock_edges = edges.edges(time, waves["ck"])
+    data_edges = edges.edges(time, waves["md"], hysteresis=HYSTERESIS)
+    clock_edges = edges.edges(time, waves["ck"], hysteresis=HYSTERESIS)
     burst = data_edges[data_edges > (PREAMBLE_START - 1) * UI]
     earliest, median, latest = edges.sampling_offset(burst[:-1], clock_edges, UI)
     boundaries = edges.bit_boundaries(burst, UI, after=FLUSH // 2)

@@ -49,4 +49,48 @@ Each group of eight consecutive bits leaves on the eight CMOS streams in a fixed
 the CML tree (doc/cml_tree.rst). Which group of eight starts a word depends on the dividers' start phase, so
 the word boundary is found by the comparison or by the logic.
 
-RESULTS
+Codes
+-----
+
+The logic does not train the slice yet. The codes below come from the lane bench at each corner: the band and
+dac from a transistor sweep of the replica oscillator (nearest to 8 GHz), and the CTLE code as the middle of the
+codes whose eye, in a pad-to-limamp run on the long channel with both neighbours switching, lies within 0.02 UI
+of the widest.
+
+======= ==== === ================= ==================== =========================
+Corner  Band Dac Replica frequency CTLE code, long      Eye at that code
+======= ==== === ================= ==================== =========================
+typical 1    33  8.0075 GHz        3                    0.80 UI
+slow    3    9   8.0055 GHz        3                    0.81 UI
+fast    0    61  7.9972 GHz        3                    0.80 UI
+cold    2    21  8.0286 GHz        2                    0.81 UI
+======= ==== === ================= ==================== =========================
+
+No code has been trained on the short channel. The CTLE's own bench suggests code 1 there, from a
+peak-distortion estimate outside CI.
+
+Crosstalk penalty
+-----------------
+
+At the slow corner the eye at the CTLE output on the long channel, code 3, is 0.81 UI with both neighbours
+switching and 0.92 UI with them quiet, a penalty of 0.11 UI (lane bench, schematic).
+
+Blocks
+------
+
+================= ======= =================================================================================
+Block             Current Figures (schematic, own bench or private deck at the four corners)
+================= ======= =================================================================================
+ctle              5.7 mA  0.2 dB of boost at code 0 and 8.3 dB at code 7 at slow
+limamp            14.4 mA 18.6 dB and 12.1 GHz at typical, 13.6 dB and 11.3 GHz at slow
+gvco_pair, idac   16.0 mA both rings and the DAC, band 1 dac 33 at typical
+dcc               5.0 mA  trim range -8.5 to +7.1 % of duty around code 8
+clkbuf            12.1 mA 5.1 to 9.5 ps of delay over the corners
+ddff              8.5 mA  0 errors in 254 bits at 19 ps after the data edge, 60 ps window, at every corner
+cml tree          35.0 mA 0 errors in 320 bits at every corner
+cml2cmos          1.2 mA  duty 47.6 to 51.7 % at 2 GHz
+================= ======= =================================================================================
+
+The lane's own supply currents at slow give 18.6 pJ/bit for the whole slice with the replica chain, the clock
+buffers and the CMOS demultiplexers. The lane does not deliver bits yet, so this figure was taken with the
+oscillators not settled and is not the energy row's figure.

@@ -24,7 +24,7 @@ part does not exist yet).
      - serious
      - Sample d = 0.31 UI after the data edge, set by the ring tap and match_delay, with a 2-bit trim.
      - lane prints d_ui and narrowest_bit_ui; rows jtol_160mhz, prbs_long, ctle_eye.
-     - printed
+     - pending, the lane does not deliver bits yet
    * - DR-2
      - Triode PMOS loads make the cell delay follow 1/beta, so f spreads about 2:1 over corners and a tail DAC
        only changes the swing. No band brackets 8 GHz at the extremes.
@@ -33,19 +33,20 @@ part does not exist yet).
        holds the loads at an rppd reference chosen by the band bits.
      - make bands (replica at dac 0 and 63, every band, four corners); row osc_freq_error; logic case with no
        fitting band.
-     - see doc/band_coverage.rst
+     - bands met at four corners (doc/band_coverage.rst); osc_freq_error pending
    * - DR-3
      - match_delay had no tuning, so it drifted 0.07 to 0.10 UI from the tuned ring at the corner extremes.
      - major
      - match_delay copies the tuned cells under the same band, vload and a third DAC output.
      - lane prints d_ui at every corner; prbs_long at slow and fast.
-     - printed
+     - pending, the lane does not deliver bits yet
    * - DR-4
      - sg13_lv tails and sinks at VCC - VBE exceed 1.5 V; the off HBT of a follower-fed stage sees 2 VBE.
      - major
      - Limits per device; sg13_hv, rppd or a cascode above 1.2 V; followers only where a stack needs them.
      - ctle_ac, gvco_ddj and cmos_demux print vce_max_v and lv_max_v at every corner.
-     - printed
+     - printed; cmos_demux reaches 1.57 V across an sg13_lv device at fast, and the ddff and CML tree latches
+       peak at 0.31 to 0.41 V of base-collector forward bias for a few ps at each clock edge
    * - DR-5
      - Replica and main differed in load, loop and random mismatch by more than the 0.4 % row.
      - major
@@ -77,13 +78,13 @@ part does not exist yet).
      - Each divider toggles on the edge opposite to the stage before it; the TSPC samples on the opposite
        2 GHz edge; the lane runs through the word latch.
      - lane errors and word_errors; cmos_demux with the offset swept by a quarter period either way.
-     - printed
+     - cmos_demux met at four corners; lane pending
    * - DR-10
      - Silent devices leave a ring at its balanced point for 1.2 to 2.2 ns after the operating point.
      - major
      - Initial conditions on a ring node in every deck; a separate power-up deck.
      - lane and gvco_ddj print clock_swing_ratio at the end of the idle bits.
-     - printed
+     - printed; the lane's own power-up is too short for the oscillator bias (pending)
    * - DR-11
      - Eq. (7) of the burst-mode paper is the small-angle form of Eq. (6), too pessimistic above 400 MHz.
      - minor
@@ -95,26 +96,27 @@ part does not exist yet).
      - minor
      - The lane contains every block of the energy row, and a CTLE-only run with quiet neighbours.
      - row energy with each block's share; crosstalk_penalty.
-     - printed
+     - pending (18.6 pJ/bit printed at slow, oscillators unsettled)
    * - DR-13
      - CI came to 32 to 54 minutes against its 30 minute aim.
      - major
      - Model parameters read at run time; faults on single-corner short rows.
      - wall time of each CI run recorded with its landing.
-     - printed
+     - recorded with the landing: the spec check took 32 minutes on 8 cores
    * - DR-14
      - The CTLE targets equalled the rows, so the best long-channel code was the last one.
      - minor
      - At the slow corner at most 1 dB at code 0 and at least 8 dB at code 7.
      - rows ctle_boost_low and ctle_boost_high; trained codes printed.
-     - see the pending list
+     - met (0.19 dB and 8.25 dB at slow)
    * - DR-15
      - The oscillator's wiring was not settled by the reference text, and three readings fail in a binary
        timing model.
      - serious
-     - The wiring is chosen in a behavioural lane of band-limited cells and must pass a stated proof.
+     - The wiring is chosen in a behavioural model of band-limited cells and must pass a stated proof. Two
+       adjacent cells that flip polarity with the data pass it, and the opposite-cell reading fails.
      - behav/realign_proof.py (doc/gvco_wiring.rst); gvco_ddj and lane print added and lost clock edges.
-     - see doc/gvco_wiring.rst
+     - proof met (32 of 32 phases in five conditions); gvco_ddj 0 added and 0 lost
    * - DR-16
      - One count of the 4096-cycle FLL window is 0.024 %, a dac step about 0.5 %. Tracking on any error over
        one count moves a locked code off its best value and back every window, and the main ring can then
@@ -139,7 +141,7 @@ part does not exist yet).
      - Sweep the first data edge over 32 phases of the clock period on the transistor oscillator at every
        corner, requiring one clock edge a UI from the 8th bit, and start the lane's burst at the worst phase.
      - 32-phase sweep on transistors.
-     - pending
+     - pending; 8 start phases at slow and typical in gvco_ddj, run outside CI, realigned
    * - DR-19
      - If both the word latch and the logic used the rising edge of wclk, the word would change about 0.1 ns
        after the edge while the logic captures it after its clock tree.
@@ -147,4 +149,4 @@ part does not exist yet).
      - The word latch updates on the falling edge of wclk and the logic captures on the rising edge; the flow's
        input delays come from the simulated tspc_demux8 outputs.
      - lane reads the word on the rising edge of wclk; flow input delays.
-     - printed
+     - tspc_demux8 latches on the falling edge; flow not built

@@ -14,12 +14,12 @@ from benches.lane import LANE_VECTORS, LAST_BIT, PREAMBLE_START, UI  # noqa: E40
 from pathgate.eye import eye_centre, eye_width  # noqa: E402
 from pathgate.wave import read_wrdata  # noqa: E402
 
-# the lane run that make lane CORNER=typical leaves behind
+# the lane run that make lane CORNER=typical leaves behind, unless another is named
 RUN = ROOT / "build" / "signoff" / "pathgate.sim.lane" / "spec" / "lane" / "typical" / "lane.txt"
 
 
 def main():
-    waves = read_wrdata(RUN, LANE_VECTORS)
+    waves = read_wrdata(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else RUN, LANE_VECTORS)
     time, value = waves["time"], waves["eq"]
     start, stop = (PREAMBLE_START + 2) * UI, (LAST_BIT + 1) * UI
     width = eye_width(time, value, UI, start, stop)

@@ -17,7 +17,36 @@ control are sg13_lv CMOS on VDD (1.2 V).
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from ngspice on the schematic (transistors, estimated wire loads, no extracted layout) at the
+corners of the specification: typical (tt, 25 C), slow (ss, 125 C, VCC 2.375 V), fast (ff, -40 C, VCC 2.625 V)
+and cold (ss, -40 C, VCC 2.375 V). The run that made each one is named in the table. Rows of the
+specification that are not met stand in `signoff/pending` with their figures, and the model, the logic, the
+flow and the oscillator layout are not built yet. A short transistor run proves no error rate.
+
+| Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
+|---|---|---|---|---|---|---|
+| Long channel loss at 8 GHz | 7.25 dB | | | | channel_long_loss, 7.0 to 7.5: met | channel bench, channel model |
+| Short channel loss at 8 GHz | 2.64 dB | | | | channel_short_loss, 2.5 to 2.8: met | channel bench, channel model |
+| Far-end coupling at 8 GHz, each neighbour | -25.58 dB | | | | channel_fext, -26 to -25: met | channel bench, channel model |
+| CTLE boost at code 0 | 0.22 dB | 0.19 dB | | | ctle_boost_low, at most 2 at slow: met | ctle_ac, schematic |
+| CTLE boost at code 7 | 9.98 dB | 8.25 dB | | | ctle_boost_high, at least 6 at slow: met | ctle_ac, schematic |
+| Clock DDJ, PRBS7 through the limamp | | 0.045 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, schematic |
+| Clock DDJ, six mismatch samples | worst 0.097 UIpp, two samples without an operating point | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, schematic |
+| Added and lost clock edges, PRBS7 | | 0 and 0 | | | printed (DR-15) | gvco_ddj, schematic |
+| Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 328 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, schematic |
+| Converted 2 GHz clock duty | 49.1 % | 47.6 % | 50.0 % | 51.7 % | printed, 45 to 55 % | cmos_demux, schematic |
+| Replica covers 8 GHz, four bands | yes | yes | yes | yes | printed (DR-2), step at most 0.488 % | make bands, schematic |
+| Replica frequency error at the swept codes | 0.094 % | 0.069 % | -0.034 % | 0.357 % | osc_freq_error needs the logic's codes: pending | lane bench, schematic |
+| CTLE eye, long channel, neighbours on, best code | 0.81 UI | 0.82 UI | 0.82 UI | 0.81 UI | ctle_eye needs the whole lane: pending | lane bench, ctle-only runs, schematic |
+| Lane: bits compared, errors, first good bit | not delivered | not delivered | see pending | not delivered | prbs_typical, prbs_long, bits_compared, burst_lock: pending | lane bench, schematic |
+| Lane energy | | 18.6 pJ/bit | | | energy, at most 25 at typical: pending | lane bench, schematic |
+| Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
+
+![CTLE output eye at typical](doc/img/lane_eye.png)
+
+The eye above is the CTLE output in the transistor lane at typical (lane bench, `doc/plots/lane_eye.py`,
+schematic). The datasheet (doc/datasheet.rst) gives the ports, the trained codes and the crosstalk penalty, and
+doc/design_review.rst the review findings with the status of each covering test.
 
 ## Tools
 
