@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from pathgate.wave import crossings, read_wrdata
@@ -7,8 +9,14 @@ SETTLE = 0.8e-9
 STOP = 2.5e-9
 STEP = 0.5e-12
 
-# a short push on one node of each ring starts it; an initial condition there stops the operating point
-KICKS = ["ikick xosc.c1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)", "ikickr xosc.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)"]
+PARALLEL = 4
+
+
+def kicks(pair):
+    """A short push on one node of each ring of the gvco_pair instance, because an initial condition there
+    stops the operating point."""
+    return [f"ikick {pair}.c1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)",
+            f"ikickr {pair}.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)"]
 
 
 def replica_deck(env, name, band, dac):
@@ -26,7 +34,7 @@ def replica_deck(env, name, band, dac):
         "xdcc oscp oscn dccp dccn 0 0 0 vcc vcc 0 dcc",
         "xdccr roscp roscn rdccp rdccn 0 0 0 vcc vcc 0 dcc",
         "cw_dccp dccp 0 10f", "cw_dccn dccn 0 10f", "cw_rdccp rdccp 0 10f", "cw_rdccn rdccn 0 10f",
-    ] + KICKS
+    ] + kicks("xosc")
     lines += [".option rshunt=1e9", ".control", "set num_threads=1", f"tran {STEP} {STOP} 0 {STEP}",
               f"wrdata {name}.txt v(roscp)-v(roscn) v(oscp)-v(oscn)", ".endc", ".end"]
     return lines
@@ -55,10 +63,13 @@ def replica_codes(env, folder, run, report=print):
     holds the target most centrally wins. The dac is interpolated in that band and checked with its
     neighbour towards the target, and the nearer of the two is kept.
     """
-    limits = {}
-    for band in range(4):
-        limits[band] = tuple(replica_frequency(env, folder, run, band, dac) for dac in (0, 63))
-        report(f"replica_band{band}_ghz = {limits[band][0] / 1e9:.4f} {limits[band][1] / 1e9:.4f}")
+    ends = [(band, dac) for band in range(4) for dac in (0, 63)]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        found = list(pool.map(lambda code: replica_frequency(env, folder, run, *code), ends))
+    limits = {band: (found[2 * band], found[2 * band + 1]) for band in range(4)}
+    for band, (low, high) in limits.items():
+        report(f"replica_band{band}_dac0_ghz = {low / 1e9:.4f}")
+        report(f"replica_band{band}_dac63_ghz = {high / 1e9:.4f}")
     fitting = [band for band, (low, high) in limits.items() if min(low, high) <= TARGET_HZ <= max(low, high)]
     if not fitting:
         raise ValueError("no band brackets the target frequency")

@@ -1,10 +1,11 @@
 import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches.codes import replica_codes
+from benches.codes import kicks, replica_codes
 from benches.spice import run
 from pathgate import edges
 from pathgate.compare import compare, serialise
@@ -18,20 +19,21 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 BIT_RATE = 1 / UI
 
-POWER_UP = 96
 SETTLE = 16
 IDLE = 16
 PREAMBLE = [1, 0, 1, 0]
 PAYLOAD = 127
 FLUSH = 40
-PREAMBLE_START = POWER_UP + SETTLE + IDLE
+PREAMBLE_START = SETTLE + IDLE
 LAST_BIT = PREAMBLE_START + len(PREAMBLE) + PAYLOAD - 1
 FIRST_COMPARED = PREAMBLE_START + 7
 STEP = 1e-12
 MAX_STEP = 2.5e-12
 # 50 mV, against 0.56 V of differential swing, so a glitch at the sampler input is not taken for an edge
 HYSTERESIS = 0.05
-RAMP = 1e-9
+# data edges closer than this to the one before are runts
+RUNT_UI = 0.25
+PARALLEL = 4
 
 # the eight cmos streams in the order of their bits in time within a 2 GHz group
 STREAM_ORDER = [7, 3, 5, 1, 6, 2, 4, 0]
@@ -155,23 +157,19 @@ def slice_lines(env, codes, bits):
 
 
 def lane_run(env, folder, codes):
-    """The whole lane from a supply ramp, with the stimulus idle for the power-up bits.
-
-    The slice's operating point does not converge in ngspice, so the run starts from zero (uic) and ramps
-    both supplies, which also serves as the power-up deck of DR-10.
-    """
+    """The whole lane from the slice's operating point, both rings started by a short push."""
     stop = stimulus()[0].size * UI
     lines = header(env, "transistors") + slice_lines(env, codes, stimulus())
-    lines += [f"vcc vcc 0 pwl(0 0 {RAMP} {{vcc}})", f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})"]
+    lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"] + kicks("xslice.xosc")
     probes = ["v(xslice.eqp)-v(xslice.eqn)", "v(xslice.datp)-v(xslice.datn)", "v(xslice.mdp)-v(xslice.mdn)",
               "v(xslice.ckp)-v(xslice.ckn)", "v(xslice.oscp)-v(xslice.oscn)"]
     probes += [f"v(xslice.s{index})" for index in range(8)] + ["v(xslice.clk2)", "v(wclk)"]
     probes += [f"v(w{stream}_{bit})" for stream in range(8) for bit in range(8)]
     probes += [f"i(vm_{name})" for name in SUPPLIES]
     lines += [
-        ".option klu rshunt=1e9",
+        ".option klu",
         ".control", "set num_threads=1",
-        f"tran {STEP} {stop} 0 {MAX_STEP} uic",
+        f"tran {STEP} {stop} 0 {MAX_STEP}",
         "wrdata lane.txt " + " ".join(probes),
         ".endc", ".end",
     ]
@@ -209,80 +207,105 @@ def word_bits(waves, vdd):
 def main():
     env = corner()
     folder = pathlib.Path(env["dir"])
-    codes = replica_codes(env, folder, run)
+    notes = []
+    codes = replica_codes(env, folder, run, report=notes.append)
     codes |= {"dcc": 8, "d": 2}
 
     # ctle code matched to the long channel on transistors
-    eyes = {}
-    for code in range(8):
-        time, value = ctle_run(env, folder, codes | {"ctle": code}, True)
-        eyes[code] = ctle_eye(time, value)
-        print(f"eye_code{code}_ui = {eyes[code]:.4f}")
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = list(pool.map(lambda code: ctle_run(env, folder, codes | {"ctle": code}, True), range(8)))
+    eyes = {code: ctle_eye(*waves) for code, waves in enumerate(runs)}
     best = max(eyes.values())
     open_codes = [code for code, eye in eyes.items() if eye >= best - 0.02]
     codes["ctle"] = open_codes[len(open_codes) // 2]
-    time, value = ctle_run(env, folder, codes, False)
-    quiet = ctle_eye(time, value)
+    notes += [f"eye_code{code}_ui = {eye:.4f}" for code, eye in eyes.items()]
+
+    # the quiet ctle run goes beside the lane
+    with ThreadPoolExecutor(2) as pool:
+        quiet = pool.submit(ctle_run, env, folder, codes, False)
+        waves = lane_run(env, folder, codes)
+        quiet_eye = ctle_eye(*quiet.result())
+
+    comparison(waves, env)
     print("codes: band, dac from a replica sweep on transistors at this corner, ctle from a ctle-only eye sweep;"
           " the logic does not set them yet")
     for name in ["band", "dac", "ctle", "dcc", "d"]:
         print(f"code_{name} = {codes[name]}")
+    for line in notes:
+        print(line)
+    report(analyse(waves, env, {"crosstalk_penalty_ui": lambda: quiet_eye - eyes[codes["ctle"]]}))
 
-    waves = lane_run(env, folder, codes)
-    report(analyse(waves, env) | {"crosstalk_penalty_ui": quiet - eyes[codes["ctle"]]})
-    report(comparison(waves, env))
 
+def analyse(waves, env, extra):
+    """The lane's figures other than the bit comparison, each measured on its own.
 
-def analyse(waves, env):
-    """The lane's figures from its waveforms, all but the bit comparison."""
+    A figure that cannot be measured is named on stderr and left out, so that it fails its row, if it has
+    one, without holding back the others.
+    """
     time = waves["time"]
     end = time[-1]
-    figures = {"eye_ui": ctle_eye(time, waves["eq"])}
+    measures = {"eye_ui": lambda: ctle_eye(time, waves["eq"])} | extra
 
-    # sampling point and clock edges at the ddff
-    data_edges = edges.edges(time, waves["md"], hysteresis=HYSTERESIS)
-    clock_edges = edges.edges(time, waves["ck"], hysteresis=HYSTERESIS)
-    burst = data_edges[data_edges > (PREAMBLE_START - 1) * UI]
-    earliest, median, latest = edges.sampling_offset(burst[:-1], clock_edges, UI)
-    boundaries = edges.bit_boundaries(burst, UI, after=FLUSH // 2)
-    counts = edges.edges_per_bit(clock_edges, boundaries, offset=(median - 0.5) * UI)
-    added, lost = edges.edge_errors(counts[:LAST_BIT - PREAMBLE_START + 1], first_bit=7)
-    figures |= {"d_ui": median, "d_min_ui": earliest, "d_max_ui": latest,
+    # sampling point and clock edges at the ddff, runts merged
+    def sampler():
+        raw = edges.edges(time, waves["md"], hysteresis=HYSTERESIS)
+        raw = raw[raw > (PREAMBLE_START - 1) * UI]
+        burst, runts = edges.merge_runts(raw, UI, RUNT_UI)
+        clock_edges = edges.edges(time, waves["ck"], hysteresis=HYSTERESIS)
+        earliest, median, latest = edges.sampling_offset(burst[:-1], clock_edges, UI)
+        boundaries = edges.bit_boundaries(burst, UI, after=FLUSH // 2)
+        counts = edges.edges_per_bit(clock_edges, boundaries, offset=(median - 0.5) * UI)
+        added, lost = edges.edge_errors(counts[:LAST_BIT - PREAMBLE_START + 1], first_bit=7)
+        return {"runts": runts, "d_ui": median, "d_min_ui": earliest, "d_max_ui": latest,
                 "narrowest_bit_ui": edges.narrowest_bit(burst, UI), "added_edges": added, "lost_edges": lost}
 
     # oscillator swing at the end of the idle bits against its settled swing
-    osc = waves["osc"]
-    idle = (time > (PREAMBLE_START - 4) * UI) & (time < PREAMBLE_START * UI)
-    settled = time > end - 8 * UI
-    figures["clock_swing_ratio"] = np.ptp(osc[idle]) / np.ptp(osc[settled])
+    def swing():
+        osc = waves["osc"]
+        idle = (time > (PREAMBLE_START - 4) * UI) & (time < PREAMBLE_START * UI)
+        settled = time > end - 8 * UI
+        return np.ptp(osc[idle]) / np.ptp(osc[settled])
 
-    supplies = {}
-    for name, rail in SUPPLIES.items():
-        amps = mean_current(time, waves[f"i_{name}"], PREAMBLE_START * UI, (LAST_BIT + 1) * UI)
-        supplies[name] = (float(env[rail]), amps)
-    total, shares = energy_per_bit(supplies, BIT_RATE)
-    figures["energy_pj_per_bit"] = total
-    figures |= {f"energy_{name}_pj": share for name, share in shares.items()}
+    def energy():
+        supplies = {}
+        for name, rail in SUPPLIES.items():
+            amps = mean_current(time, waves[f"i_{name}"], PREAMBLE_START * UI, (LAST_BIT + 1) * UI)
+            supplies[name] = (float(env[rail]), amps)
+        total, shares = energy_per_bit(supplies, BIT_RATE)
+        return {"energy_pj_per_bit": total} | {f"energy_{name}_pj": share for name, share in shares.items()}
+
+    measures |= {"sampler": sampler, "clock_swing_ratio": swing, "energy": energy}
+    figures = {}
+    for name, measure in measures.items():
+        try:
+            value = measure()
+        except (RuntimeError, ValueError) as error:
+            print(f"lane: {name} not measured: {error}", file=sys.stderr)
+            continue
+        figures |= value if isinstance(value, dict) else {name: value}
     return figures
 
 
 def comparison(waves, env):
-    """Errors at the eight cmos streams and word errors at the word latch."""
+    """Prints the errors at the eight cmos streams, then the word errors at the word latch."""
     vdd = float(env["vdd"])
     victim = stimulus()[0]
     end = waves["time"][-1]
     received, instants = stream_bits(waves, vdd)
     result = compare(victim, received, instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end, 2 * UI)
-    figures = {"errors": result.errors, "bits_compared": result.bits_compared,
-               "first_good_bit": result.first_good_bit}
+    report({"errors": result.errors, "bits_compared": result.bits_compared, "first_good_bit": result.first_good_bit})
 
     # words, read as the logic reads them
-    word_received, word_instants = word_bits(waves, vdd)
-    words = compare(victim, word_received, word_instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end, 2 * UI)
+    try:
+        word_received, word_instants = word_bits(waves, vdd)
+        words = compare(victim, word_received, word_instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end,
+                        2 * UI)
+    except (RuntimeError, ValueError) as error:
+        print(f"lane: word_errors not measured: {error}", file=sys.stderr)
+        return
     compared = np.arange(FIRST_COMPARED, LAST_BIT + 1)
     wrong = word_received[compared - words.lag] != victim[compared]
-    figures["word_errors"] = len(set(((compared - words.lag) // 64)[wrong]))
-    return figures
+    report({"word_errors": len(set(((compared - words.lag) // 64)[wrong]))})
 
 
 def report(figures):

@@ -1,24 +1,24 @@
 .subckt cml_demux dp dn ckp ckn q0p q0n q1p q1n vcc vss
 
 * clock followers
-xqfp vcc ckp cfp vss npn13G2 Nx=1 $ drives five clock bases
+xqfp vcc ckp cfp vss npn13G2 Nx=1 ; drives five clock bases
 xqfn vcc ckn cfn vss npn13G2 Nx=1
-xrfp cfp vss vss rppd w=1u l=12u b=0 $ about 0.5 ma
+xrfp cfp vss vss rppd w=1u l=12u b=0 ; about 0.5 ma
 xrfn cfn vss vss rppd w=1u l=12u b=0
 cw_cfp cfp vss 6f
 cw_cfn cfn vss 6f
 
 * side 0 master, transparent while ck is low
 xra1p vcc a1p vss rppd w=1u l=1.53u b=0
-xra1n vcc a1n vss rppd w=1u l=1.53u b=0 $ 430 ohm, 0.28 v swing at 0.65 ma
-xqa1 a1n dp a1t vss npn13G2 Nx=1 $ about 0.65 ma
+xra1n vcc a1n vss rppd w=1u l=1.53u b=0 ; 430 ohm, 0.28 v swing at 0.65 ma
+xqa1 a1n dp a1t vss npn13G2 Nx=1 ; about 0.65 ma
 xqa2 a1p dn a1t vss npn13G2 Nx=1
 xqa3 a1n a1p a1h vss npn13G2 Nx=1
 xqa4 a1p a1n a1h vss npn13G2 Nx=1
 xqa5 a1t cfn a1e vss npn13G2 Nx=1
 xqa6 a1h cfp a1e vss npn13G2 Nx=1
-xma1 a1e bias a1s vss sg13_lv_nmos w=36u l=0.5u ng=6 $ 3 x reference
-xrsa1 a1s vss vss rppd w=1u l=1.25u b=0 $ 0.2 v degeneration, same ratio as the reference
+xma1 a1e bias a1s vss sg13_lv_nmos w=36u l=0.5u ng=6 ; 3 x reference
+xrsa1 a1s vss vss rppd w=1u l=1.25u b=0 ; 0.2 v degeneration, same ratio as the reference
 cw_a1p a1p vss 3f
 cw_a1n a1n vss 3f
 
@@ -80,8 +80,8 @@ cw_q1n q1n vss 3f
 
 * tail reference
 * the tails are nmos because an npn13G2 tail under the follower-fed clock pairs saturates at the cold corner
-xrref vcc bias vss rppd w=1u l=27.5u b=0 $ 0.22 ma
-xmref bias bias rs vss sg13_lv_nmos w=12u l=0.5u ng=2 $ about 0.2 v overdrive
-xrsr rs vss vss rppd w=1u l=4u b=0 $ 0.2 v, trims the ss to ff spread of the mirror
+xrref vcc bias vss rppd w=1u l=27.5u b=0 ; 0.22 ma
+xmref bias bias rs vss sg13_lv_nmos w=12u l=0.5u ng=2 ; about 0.2 v overdrive
+xrsr rs vss vss rppd w=1u l=4u b=0 ; 0.2 v, trims the ss to ff spread of the mirror
 
 .ends cml_demux

@@ -30,6 +30,27 @@ def edges(time, value, level=0.0, hysteresis=0.0):
     return raw[np.searchsorted(raw, time[changes], side="right") - 1]
 
 
+def merge_runts(data_edges, ui, closest=0.25):
+    """Data edges with runts removed, and the count of runts.
+
+    An edge less than closest (in UI) after the edge before it is a runt. It and the edge before it form a
+    glitch that leaves the state as it was, so both are dropped, and the next edge is judged against the
+    last edge kept.
+    """
+    data_edges = _sorted_times(data_edges, "data")
+    if ui <= 0 or closest <= 0:
+        raise ValueError("ui and the closest spacing must be positive")
+    kept = []
+    runts = 0
+    for edge in data_edges:
+        if kept and edge - kept[-1] < closest * ui:
+            runts += 1
+            kept.pop()
+        else:
+            kept.append(edge)
+    return np.array(kept), runts
+
+
 def bit_boundaries(data_edges, ui, after=0):
     """Bit boundaries from the first data edge on: each run between edges split into whole UIs, then after more."""
     data_edges = _sorted_times(data_edges, "data")

@@ -141,3 +141,31 @@ def test_clock_and_data_from_a_wrdata_case():
     counts = edges.edges_per_bit(clock, bounds, offset=0.0)
     assert list(counts) == [1, 1, 1, 2, 1, 1]
     assert edges.edge_errors(counts) == (1, 0)
+
+
+def test_merge_runts_drops_a_glitch_and_counts_it():
+    merged, runts = edges.merge_runts([0.0, 3.0, 3.1, 5.0, 7.0], 1.0)
+    assert runts == 1
+    assert merged == pytest.approx([0.0, 5.0, 7.0])
+
+
+def test_merge_runts_keeps_edges_at_the_limit_and_counts_each_runt():
+    merged, runts = edges.merge_runts([0.0, 0.25, 2.0, 2.2, 4.0, 4.1], 1.0)
+    assert runts == 2
+    assert merged == pytest.approx([0.0, 0.25])
+    merged, runts = edges.merge_runts([0.0, 2.0, 2.2, 2.3], 1.0)
+    assert (runts, list(merged)) == (1, pytest.approx([0.0, 2.3]))
+
+
+def test_merge_runts_scales_with_the_ui():
+    assert edges.merge_runts([0.0, 0.3, 1.0], 2.0)[1] == 1
+    assert edges.merge_runts([0.0, 0.3, 1.0], 1.0)[1] == 0
+
+
+def test_merge_runts_rejects_bad_input():
+    with pytest.raises(ValueError):
+        edges.merge_runts([], 1.0)
+    with pytest.raises(ValueError):
+        edges.merge_runts([1.0, 0.5], 1.0)
+    with pytest.raises(ValueError):
+        edges.merge_runts([0.0, 1.0], 0.0)
