@@ -167,7 +167,8 @@ def lane_run(env, folder, codes):
     probes += [f"v(w{stream}_{bit})" for stream in range(8) for bit in range(8)]
     probes += [f"i(vm_{name})" for name in SUPPLIES]
     lines += [
-        ".option klu",
+        # the sparse solver, because the operating point of the npn13G2 stages fails under klu
+        ".option rshunt=1e9",
         ".control", "set num_threads=1",
         f"tran {STEP} {stop} 0 {MAX_STEP}",
         "wrdata lane.txt " + " ".join(probes),

@@ -34,13 +34,19 @@ xqth vcc hb hp vss npn13G2 Nx=1
 xrth hp hn vss rppd w=2u l=6u b=0 ; 0.3 v at the follower's current
 xmth hn ta vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 
+* held ring levels for the select-path cell's multiplexer inputs
+* hp and hn sit a vbe lower, where they saturate the select pair below them
+xrrh vcc rh vss rppd w=1u l=1.3u b=0 ; about 0.05 v, a ring node held high
+xrrl rh rl vss rppd w=1u l=7.7u b=0 ; 0.3 v, a ring node held low
+xmrl rl ta vss vss sg13_hv_nmos w=5u l=0.45u ng=1 ; a quarter of the follower current
+
 * select-path cell, a copy of c2 with its inputs held, so the data only moves its select pair
 xlm1p m1p vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
 xlm1n m1n vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
-xqm1a0 m1n hn m1_e0 vss npn13G2 Nx=1
-xqm1b0 m1p hp m1_e0 vss npn13G2 Nx=1
-xqm1a1 m1n hp m1_e1 vss npn13G2 Nx=1
-xqm1b1 m1p hn m1_e1 vss npn13G2 Nx=1
+xqm1a0 m1n rl m1_e0 vss npn13G2 Nx=1
+xqm1b0 m1p rh m1_e0 vss npn13G2 Nx=1
+xqm1a1 m1n rh m1_e1 vss npn13G2 Nx=1
+xqm1b1 m1p rl m1_e1 vss npn13G2 Nx=1
 xqm1s0 m1_e0 seln m1_t vss npn13G2 Nx=1
 xqm1s1 m1_e1 selp m1_t vss npn13G2 Nx=1
 xmm1t m1_t ta vss vss sg13_hv_nmos w=40u l=0.45u ng=8

@@ -38,8 +38,8 @@ flow and the oscillator layout are not built yet. A short transistor run proves 
 | Replica covers 8 GHz, four bands | yes | yes | yes | yes | printed (DR-2), step at most 0.488 % | make bands, schematic |
 | Replica frequency error at the swept codes | 0.094 % | 0.069 % | -0.034 % | 0.357 % | osc_freq_error needs the logic's codes: pending | lane bench, schematic |
 | CTLE eye, long channel, neighbours on, best code | 0.81 UI | 0.82 UI | 0.82 UI | 0.81 UI | ctle_eye needs the whole lane: pending | lane bench, ctle-only runs, schematic |
-| Lane: bits compared, errors, first good bit | not delivered | not delivered | see pending | not delivered | prbs_typical, prbs_long, bits_compared, burst_lock: pending | lane bench, schematic |
-| Lane energy | | 18.6 pJ/bit | | | energy, at most 25 at typical: pending | lane bench, schematic |
+| Lane: bits compared, errors, first good bit | not run: the slice's operating point is not found | not run | not run | not run | prbs_typical, prbs_long, bits_compared, burst_lock: pending | lane bench, schematic |
+| Lane energy | | 18.6 pJ/bit, earlier landing, from a supply ramp | | | energy, at most 25 at typical: pending | lane bench, schematic |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
 
 ![CTLE output eye at typical](doc/img/lane_eye.png)
