@@ -23,6 +23,37 @@ def swing(time, value, start, stop):
     return float(np.ptp(value[window]))
 
 
+def edge_directions(time, value, edge_times):
+    """+1 for each rising edge and -1 for each falling one, read halfway to the next edge or to the record's end."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.size == 0:
+        raise ValueError("no edges")
+    after = np.append(edge_times[1:], time[-1])
+    return np.where(np.interp((edge_times + after) / 2, time, value) > 0, 1, -1)
+
+
+def edge_terms(delays, clock_rising, data_rising):
+    """Additive fit of the delays: rising less falling clock edge, and after rising less after falling data edge."""
+    delays = np.asarray(delays, dtype=float)
+    senses = [np.asarray(clock_rising, dtype=bool), np.asarray(data_rising, dtype=bool)]
+    if any(sense.shape != delays.shape or sense.all() or not sense.any() for sense in senses):
+        raise ValueError("the split needs both senses of clock edge and of data edge")
+    terms = np.column_stack([np.ones(delays.size)] + [np.where(sense, 0.5, -0.5) for sense in senses])
+    if np.linalg.matrix_rank(terms) < 3:
+        raise ValueError("the clock edge sense follows the data edge sense, so the two terms can't be told apart")
+    fit = np.linalg.lstsq(terms, delays, rcond=None)[0]
+    return float(fit[1]), float(fit[2])
+
+
+def realignment(delays, clock_rising):
+    """The larger peak-to-peak spread of the delays to rising and to falling clock edges, each about its own mean."""
+    delays = np.asarray(delays, dtype=float)
+    rising = np.asarray(clock_rising, dtype=bool)
+    if rising.shape != delays.shape or rising.all() or not rising.any():
+        raise ValueError("the split needs delays to both rising and falling clock edges")
+    return max(edges.spread(delays[rising]), edges.spread(delays[~rising]))
+
+
 def main(folder):
     waves = read_wrdata(folder / "gvco_ddj.txt", ["data", "osc", "clock", "replica"])
     time = waves["time"]
@@ -40,6 +71,17 @@ def main(folder):
     delays = edges.delays_after(data[checked], clock)
     d = np.median(delays)
 
+    # duty and realignment parts, by the sense of the clock edge that follows each data edge
+    # either sense of clock edge can follow either sense of data edge, so the data edge gets its own term
+    following = np.searchsorted(clock, data[checked], side="right")
+    clock_rising = edge_directions(time, waves["clock"], clock)[following] > 0
+    data_rising = edge_directions(time, waves["data"], data)[checked] > 0
+    try:
+        split = [*edge_terms(delays, clock_rising, data_rising), realignment(delays, clock_rising)]
+    except ValueError as error:
+        split = None
+        print(f"no duty split: {error}")
+
     # one window a bit, centred on the clock edge that should fall in it
     bounds = edges.bit_boundaries(data, UI, after=len(BURST) - sent[-1])
     counts = edges.edges_per_bit(clock, bounds, d - UI / 2)
@@ -51,6 +93,10 @@ def main(folder):
 
     print(f"data_edges_checked = {np.count_nonzero(checked)}")
     print(f"ddj_uipp = {edges.spread(delays) / UI:.4f}")
+    if split:
+        print(f"duty_error_ui = {split[0] / UI:.4f}")
+        print(f"data_skew_ui = {split[1] / UI:.4f}")
+        print(f"realign_uipp = {split[2] / UI:.4f}")
     print(f"d_ui = {d / UI:.4f}")
     print(f"clock_swing_ratio = {idle / np.median(settled):.4f}")
     print(f"added_edges = {added}")

@@ -1,3 +1,5 @@
+import os
+import pathlib
 import subprocess
 
 
@@ -14,3 +16,15 @@ def run(folder, name, lines):
     if result.returncode != 0 or failed:
         raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}): {failed[:3]}")
     return text
+
+
+def signoff_env(bench, keys=("header", "netlist", "dir", "corner")):
+    """The SIGNOFF_* variables that signoff sets for a command bench; a missing one or a missing file fails."""
+    names = [f"SIGNOFF_{key.upper()}" for key in keys]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{bench}: run through signoff (missing {', '.join(missing)})")
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        if name in names and not pathlib.Path(os.environ[name]).is_file():
+            raise SystemExit(f"{bench}: {name} names no file")
+    return {key: os.environ[name] for key, name in zip(keys, names)}

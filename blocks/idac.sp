@@ -21,8 +21,10 @@ xrrf rf vss vss rppd w=1u l=3.3u b=0
 xmpb pb pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 xmpn na pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 xmna na na vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xmdn pd na vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; a quarter of the reference
-xmpd pd pd vcc vcc sg13_hv_pmos w=1u l=3u m=27 ; 27 units, so one unit is 1/108 of the reference
+* pd drives 600 um2 of steering gate, so it gets four times its former current to settle within tens of ns
+* four 1 um devices rather than one of 4 um keep the narrow-width offset that the bands are tuned with
+xmdn pd na vss vss sg13_hv_nmos w=1u l=0.45u m=4
+xmpd pd pd vcc vcc sg13_hv_pmos w=1u l=3u m=108 ; 108 units, so one unit is 1/108 of the reference
 
 * bit inverters
 xmi0n d0b d0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -111,14 +113,20 @@ xrsb sref vss vss rppd w=1u l=83u b=0
 * replica bias amplifier
 xma1 o1d sref at vss sg13_hv_nmos w=10u l=0.45u ng=2
 xma2 o1 rep at vss sg13_hv_nmos w=10u l=0.45u ng=2
-xmat at na vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xmp1 o1d o1d vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
-xmp2 o1 o1d vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
-xmo vload o1 vcc vcc sg13_hv_pmos w=8u l=0.4u ng=2
-xmos vload na vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-* miller compensation with about 20 kohm of zero, settling a band step in under 100 ns
-xrz vload vz vss rppd w=1u l=80u b=0
-xcc vz o1 cap_cmim w=30u l=30u
-xcl vload vss cap_cmim w=30u l=30u
+xmat at na vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ; three quarters of the reference
+xmp1 o1d o1d vcc vcc sg13_hv_pmos w=6u l=0.4u ng=1
+xmp2 o1 o1d vcc vcc sg13_hv_pmos w=6u l=0.4u ng=1
+xmo vload o1 vcc vcc sg13_hv_pmos w=48u l=0.4u ng=8 ; eight times xmp2, so o1 sits near o1d
+
+* output sink, about 0.4 ma
+* its gate comes from a wide diode so that it stays saturated with vload at 0.45 v (slow, band 3)
+xmsb nsb pb vcc vcc sg13_hv_pmos w=5u l=1u ng=1
+xmsd nsb nsb vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+xmos vload nsb vss vss sg13_hv_nmos w=128u l=0.45u ng=16
+
+* miller compensation with a 2.5 kohm nulling resistor
+* vload has no capacitor of its own, because the ring loads' 2 to 2.5 pf of gate is already the second pole
+xrz vload vz vss rppd w=1u l=10u b=0
+xcc vz o1 cap_cmim w=24u l=24u
 
 .ends idac
