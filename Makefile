@@ -2,8 +2,9 @@ CORNER ?= typical
 CONFIG := signoff/pathgate.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+MODEL_PARAMS ?= tests/cases/model_params.txt
 
-.PHONY: lane check test signoff bands proof plots
+.PHONY: lane check test signoff bands proof plots logic model jtol
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -21,9 +22,20 @@ signoff:
 bands:
 	$(PYTHON) -m benches.band_sweep
 
+logic:
+	$(PYTHON) -m benches.logic
+
+model:
+	$(PYTHON) -m pathgate.model $(MODEL_PARAMS) --jtol-mhz 160
+
+jtol:
+	$(PYTHON) -m pathgate.jtol $(MODEL_PARAMS) --out build/jtol
+
 proof:
 	$(PYTHON) -m behav.realign_proof
 
 plots:
 	$(PYTHON) doc/plots/channel_loss.py
 	$(PYTHON) doc/plots/lane_eye.py
+	$(PYTHON) -m benches.logic --case long
+	$(PYTHON) doc/plots/training_trace.py
