@@ -6,13 +6,14 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches.codes import kicks, replica_codes
-from benches.spice import run
+from benches.spice import run, signoff_env
 from pathgate import edges
-from pathgate.compare import compare, serialise
+from pathgate.compare import IncompleteRecord, compare, serialise
 from pathgate.energy import energy_per_bit, mean_current
 from pathgate.eye import eye_width
 from pathgate.prbs import prbs
 from pathgate.pwl import waveform
+from pathgate.raw import last_point, nodesets
 from pathgate.wave import crossings, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -34,6 +35,11 @@ HYSTERESIS = 0.05
 # data edges closer than this to the one before are runts
 RUNT_UI = 0.25
 PARALLEL = 4
+# points of the supply sweep that leads to the slice's operating point
+SWEEP_POINTS = 50
+# ngspice's last resort for an operating point is a transient of up to 10 us, hours on the whole slice; two
+# 1 ps steps keep a failure short, and run() fails any deck that falls back to it
+OPTRAN = "optran 1 1 1 1p 2p 0"
 
 # the eight cmos streams in the order of their bits in time within a 2 GHz group
 STREAM_ORDER = [7, 3, 5, 1, 6, 2, 4, 0]
@@ -57,14 +63,7 @@ def stimulus():
 
 
 def corner():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VCC", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"lane: run through signoff (missing {', '.join(missing)})")
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not pathlib.Path(os.environ[name]).is_file():
-            raise SystemExit(f"lane: {name} names no file")
-    return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ["header", "netlist", "dir", "corner", "vcc", "vdd"]}
+    return signoff_env("lane", ("header", "netlist", "dir", "corner", "vcc", "vdd"))
 
 
 def pwl_source(name, node, time, value):
@@ -96,13 +95,15 @@ def header(env, title):
     return [f"pathgate lane {title}", f".include {env['header']}", f".include {env['netlist']}"]
 
 
-def control_sources(codes):
-    """Static control pins at vdd levels, as the register block drives them."""
+def control_sources(codes, ramp=None):
+    """Static control pins at vdd levels, as the register block drives them; with ramp, scaled by that node."""
     bits = {f"code{index}": (codes["ctle"] >> index) & 1 for index in range(3)}
     bits |= {f"dac{index}": (codes["dac"] >> index) & 1 for index in range(6)}
     bits |= {f"band{index}": (codes["band"] >> index) & 1 for index in range(2)}
     bits |= {f"trim{index}": (codes["dcc"] >> index) & 1 for index in range(4)}
     bits |= {f"dtrim{index}": (codes["d"] >> index) & 1 for index in range(2)}
+    if ramp:
+        return [f"e{name} {name} 0 {ramp} 0 {'{vdd}' if level else 0}" for name, level in bits.items()]
     return [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in bits.items()]
 
 
@@ -144,22 +145,51 @@ LANE_VECTORS = (["eq", "dat", "md", "ck", "osc"] + [f"s{index}" for index in ran
 
 
 def slice_lines(env, codes, bits):
-    ports = ["padp", "padn"] + [f"code{i}" for i in range(3)] + [f"dac{i}" for i in range(6)]
-    ports += ["band0", "band1"] + [f"trim{i}" for i in range(4)] + ["dtrim0", "dtrim1"]
-    ports += [f"w{stream}_{bit}" for stream in range(8) for bit in range(8)]
-    ports += ["wclk", "fll_clk", "iref", "vbias"] + list(PORT_OF_SUPPLY.values()) + ["0"]
     lines = [f".include {ROOT / 'lane' / 'rx_slice.sp'}"]
     lines += drivers(0.8 * float(env["vcc"]), *bits)
     lines += [f"vm_{name} {rail} {PORT_OF_SUPPLY[name]} 0" for name, rail in SUPPLIES.items()]
     lines += control_sources(codes)
-    lines += ["rref vcc iref 10k", "xslice " + " ".join(ports) + " rx_slice"]
+    lines += ["rref vcc iref 10k", "xslice " + " ".join(slice_ports()) + " rx_slice"]
     return lines
+
+
+def slice_ports():
+    ports = ["padp", "padn"] + [f"code{i}" for i in range(3)] + [f"dac{i}" for i in range(6)]
+    ports += ["band0", "band1"] + [f"trim{i}" for i in range(4)] + ["dtrim0", "dtrim1"]
+    ports += [f"w{stream}_{bit}" for stream in range(8) for bit in range(8)]
+    return ports + ["wclk", "fll_clk", "iref", "vbias"] + list(PORT_OF_SUPPLY.values()) + ["0"]
+
+
+def operating_point(env, folder, codes):
+    """Node sets for the slice's operating point, from a DC sweep of every supply and control level up from zero.
+
+    gmin and source stepping fail on the whole slice, while each point of the sweep starts from the one before.
+    The pads sit at the levels of an idle input on 50 ohm each side.
+    """
+    vtt = 0.8 * float(env["vcc"])
+    lines = header(env, "supply sweep") + [f".include {ROOT / 'lane' / 'rx_slice.sp'}"]
+    lines += ["vramp ramp 0 1", "evcc vcc 0 ramp 0 {vcc}", "evdd vdd 0 ramp 0 {vdd}"]
+    lines += [f"vm_{name} {rail} {PORT_OF_SUPPLY[name]} 0" for name, rail in SUPPLIES.items()]
+    lines += control_sources(codes, ramp="ramp")
+    lines += ["rpadp padp idlep 50", "rpadn padn idlen 50",
+              f"eidlep idlep 0 ramp 0 {vtt - 0.2:.4f}", f"eidlen idlen 0 ramp 0 {vtt + 0.2:.4f}"]
+    lines += ["rref vcc iref 10k", "xslice " + " ".join(slice_ports()) + " rx_slice"]
+    # 400 iterations a point, because with the default 50 a step where a stage turns on falls back to gmin
+    # and source stepping, which fail at slow and fast
+    lines += [".option rshunt=1e9 itl2=400", ".control", "set num_threads=1", OPTRAN,
+              f"dc vramp 0 1 {1 / SWEEP_POINTS}", "set filetype=ascii", "write supply_sweep.raw", ".endc", ".end"]
+    run(folder, "supply_sweep", lines)
+    voltages = last_point(folder / "supply_sweep.raw")
+    if abs(voltages.get("vcc", 0.0) - float(env["vcc"])) > 1e-6:
+        raise RuntimeError("supply sweep did not reach the full supply")
+    ports = set(slice_ports()) - {"padp", "padn", "0"}
+    return nodesets(voltages, lambda name: name.startswith("xslice.") or name in ports)
 
 
 def lane_run(env, folder, codes):
     """The whole lane from the slice's operating point, both rings started by a short push."""
     stop = stimulus()[0].size * UI
-    lines = header(env, "transistors") + slice_lines(env, codes, stimulus())
+    lines = header(env, "transistors") + slice_lines(env, codes, stimulus()) + operating_point(env, folder, codes)
     lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"] + kicks("xslice.xosc")
     probes = ["v(xslice.eqp)-v(xslice.eqn)", "v(xslice.datp)-v(xslice.datn)", "v(xslice.mdp)-v(xslice.mdn)",
               "v(xslice.ckp)-v(xslice.ckn)", "v(xslice.oscp)-v(xslice.oscn)"]
@@ -169,7 +199,7 @@ def lane_run(env, folder, codes):
     lines += [
         # the sparse solver, because the operating point of the npn13G2 stages fails under klu
         ".option rshunt=1e9",
-        ".control", "set num_threads=1",
+        ".control", "set num_threads=1", OPTRAN,
         f"tran {STEP} {stop} 0 {MAX_STEP}",
         "wrdata lane.txt " + " ".join(probes),
         ".endc", ".end",
@@ -210,7 +240,7 @@ def main():
     folder = pathlib.Path(env["dir"])
     notes = []
     codes = replica_codes(env, folder, run, report=notes.append)
-    codes |= {"dcc": 8, "d": 2}
+    codes |= {"dcc": 8, "d": 0}
 
     # ctle code matched to the long channel on transistors
     with ThreadPoolExecutor(PARALLEL) as pool:
@@ -296,17 +326,27 @@ def comparison(waves, env):
     result = compare(victim, received, instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end, 2 * UI)
     report({"errors": result.errors, "bits_compared": result.bits_compared, "first_good_bit": result.first_good_bit})
 
-    # words, read as the logic reads them
+    # words, read as the logic reads them, over the compared bits that the latched words cover, because the
+    # run ends less than a word after the last bit
     try:
         word_received, word_instants = word_bits(waves, vdd)
-        words = compare(victim, word_received, word_instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end,
-                        2 * UI)
     except (RuntimeError, ValueError) as error:
         print(f"lane: word_errors not measured: {error}", file=sys.stderr)
         return
-    compared = np.arange(FIRST_COMPARED, LAST_BIT + 1)
-    wrong = word_received[compared - words.lag] != victim[compared]
-    report({"word_errors": len(set(((compared - words.lag) // 64)[wrong]))})
+    for last in range(LAST_BIT, FIRST_COMPARED + 62, -1):
+        try:
+            words = compare(victim, word_received, word_instants, PREAMBLE_START, FIRST_COMPARED, last, end, 2 * UI)
+        except IncompleteRecord:
+            continue
+        except (RuntimeError, ValueError) as error:
+            print(f"lane: word_errors not measured: {error}", file=sys.stderr)
+            return
+        compared = np.arange(FIRST_COMPARED, last + 1)
+        wrong = word_received[compared - words.lag] != victim[compared]
+        report({"word_bits_compared": words.bits_compared,
+                "word_errors": len(set(((compared - words.lag) // 64)[wrong]))})
+        return
+    print("lane: word_errors not measured: the latched words cover fewer than 64 compared bits", file=sys.stderr)
 
 
 def report(figures):

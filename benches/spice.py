@@ -4,7 +4,11 @@ import subprocess
 
 
 def run(folder, name, lines):
-    """Write lines as folder/name.sp and run ngspice on it; an error line, a stalled time step or a bad exit fails."""
+    """Write lines as folder/name.sp and run ngspice on it.
+
+    An error line, a stalled time step, a bad exit or a fall-back to the transient operating point fails, the
+    last because that state is not the circuit's operating point.
+    """
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n")
@@ -12,7 +16,7 @@ def run(folder, name, lines):
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
     failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-              or "timestep too small" in line.lower()]
+              or "timestep too small" in line.lower() or "transient op started" in line.lower()]
     if result.returncode != 0 or failed:
         raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}): {failed[:3]}")
     return text

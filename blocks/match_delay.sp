@@ -28,19 +28,14 @@ xmfn seln ta vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 cw_selp selp vss 6f
 cw_seln seln vss 6f
 
-* fixed levels for the multiplexer inputs
-xrthb vcc hb vss rppd w=1u l=4u b=0
-xqth vcc hb hp vss npn13G2 Nx=1
-xrth hp hn vss rppd w=2u l=6u b=0 ; 0.3 v at the follower's current
-xmth hn ta vss vss sg13_hv_nmos w=20u l=0.45u ng=4
-
 * held ring levels for the select-path cell's multiplexer inputs
-* hp and hn sit a vbe lower, where they saturate the select pair below them
 xrrh vcc rh vss rppd w=1u l=1.3u b=0 ; about 0.05 v, a ring node held high
 xrrl rh rl vss rppd w=1u l=7.7u b=0 ; 0.3 v, a ring node held low
 xmrl rl ta vss vss sg13_hv_nmos w=5u l=0.45u ng=1 ; a quarter of the follower current
 
 * select-path cell, a copy of c2 with its inputs held, so the data only moves its select pair
+* the ring's clock edge follows the c1 crossing through c2 and co, while the data here crosses c2's copy only,
+* so the sample lands about one cell delay (d) after the data edge at the ddff
 xlm1p m1p vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
 xlm1n m1n vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
 xqm1a0 m1n rl m1_e0 vss npn13G2 Nx=1
@@ -56,29 +51,13 @@ xmm1x m1_x isteer_m vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 cw_m1p m1p vss 4f
 cw_m1n m1n vss 4f
 
-* output cell, a copy of co, so the data sees the clock's last ring stage
-xlm2p m2p vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
-xlm2n m2n vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
-xqm2a0 m2n m1p m2_e0 vss npn13G2 Nx=1
-xqm2b0 m2p m1n m2_e0 vss npn13G2 Nx=1
-xqm2a1 m2n m1p m2_e1 vss npn13G2 Nx=1
-xqm2b1 m2p m1n m2_e1 vss npn13G2 Nx=1
-xqm2s0 m2_e0 hn m2_t vss npn13G2 Nx=1
-xqm2s1 m2_e1 hp m2_t vss npn13G2 Nx=1
-xmm2t m2_t ta vss vss sg13_hv_nmos w=50u l=0.45u ng=10
-xqm2xa m2p m2n m2_x vss npn13G2 Nx=1
-xqm2xb m2n m2p m2_x vss npn13G2 Nx=1
-xmm2x m2_x isteer_m vss vss sg13_hv_nmos w=10u l=0.45u ng=2
-cw_m2p m2p vss 4f
-cw_m2n m2n vss 4f
-
-* d trim, 2.5 ps a step of extra load on the output cell; a set bit delays the data
-xct0p m2p t0p cap_cmim w=2.8u l=2.8u
-xct0n m2n t0n cap_cmim w=2.8u l=2.8u
+* d trim, 2.5 ps a step of extra load on the select-path cell; a set bit delays the data
+xct0p m1p t0p cap_cmim w=2.8u l=2.8u
+xct0n m1n t0n cap_cmim w=2.8u l=2.8u
 xst0p t0p trim0 vss vss sg13_hv_nmos w=2u l=0.45u
 xst0n t0n trim0 vss vss sg13_hv_nmos w=2u l=0.45u
-xct1p m2p t1p cap_cmim w=4u l=4u
-xct1n m2n t1n cap_cmim w=4u l=4u
+xct1p m1p t1p cap_cmim w=4u l=4u
+xct1n m1n t1n cap_cmim w=4u l=4u
 xst1p t1p trim1 vss vss sg13_hv_nmos w=4u l=0.45u
 xst1n t1n trim1 vss vss sg13_hv_nmos w=4u l=0.45u
 
@@ -91,8 +70,8 @@ xdrshift vcc d_top1 vss rppd w=12u l=1.12u b=0
 xdr1p d_top1 d_mp vss rppd w=3u l=1.23u b=0
 xdr1n d_top1 d_mn vss rppd w=3u l=1.23u b=0
 xdcslow d_mp d_mn cap_cmim w=3.7u l=3.7u
-xdq1p d_mn m2p d_e1 vss npn13G2 Nx=2
-xdq1n d_mp m2n d_e1 vss npn13G2 Nx=2
+xdq1p d_mn m1p d_e1 vss npn13G2 Nx=2
+xdq1n d_mp m1n d_e1 vss npn13G2 Nx=2
 xdqt1 d_e1 d_nbias d_t1 vss npn13G2 Nx=4
 xdret1 d_t1 vss vss rppd w=2u l=1.6u b=0
 xdqtr0 d_c0 d_nbias d_tr0 vss npn13G2 Nx=1

@@ -150,3 +150,90 @@ part does not exist yet).
        input delays come from the simulated tspc_demux8 outputs.
      - lane reads the word on the rising edge of wclk; flow input delays.
      - tspc_demux8 latches on the falling edge; flow not built
+
+Review of the first transistor lane and of the changed plan
+-----------------------------------------------------------
+
+DR-20 to DR-23 came from rerunning the first transistor lane at typical outside CI and reading its netlists.
+DR-24 to DR-28 came from reading the changed plan again, and DR-29 from a first-edge sweep of the transistor
+oscillator at cold. Figures named here come from the schematic unless the row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-20
+     - From a 1 ns supply ramp with ``uic`` the replica-bias loop had not settled, so the main ring ran at 4.75
+       to 6.4 GHz against 8.0 GHz, and the slice's operating point failed with both solvers.
+     - serious
+     - The lane starts from the slice's operating point, reached through a DC sweep of every supply from zero
+       whose last point gives the node sets. idac's amplifier is faster. The supply ramp has its own bench.
+     - lane from the operating point at four corners; power_up bench at four corners.
+     - met at typical (lane); power_up settles within 34 ns at four corners (doc/power_up.rst); the sweep
+       still fails at fast and cold
+   * - DR-21
+     - Two data edges 9 to 20 ps apart at the ddff input stopped the edge finder, so no lane figure was
+       printed.
+     - major
+     - The comparison is printed first. Edges closer than 0.25 UI are counted as runts and merged.
+     - lane prints runts; tests of the merge with a known runt.
+     - met; 0 runts at typical
+   * - DR-22
+     - The dcc trim is a register that nothing sets, and clock DDJ with mismatch reached 0.097 UIpp.
+     - serious
+     - The mismatch DDJ is split into duty and realignment parts; a duty detector read by the sequencer, or a
+       smaller duty spread in gvco_pair, is still to come.
+     - clock_ddj_mismatch; gvco_ddj prints duty_error_ui, data_skew_ui and realign_uipp.
+     - pending; the split shows the excess is mostly duty error
+   * - DR-23
+     - 8 GHz sits 2.6 % inside the top of the best band at slow and 1 % inside the bottom at fast.
+     - serious
+     - Each corner needs a band with 3 % to spare at the nearer end, on the extracted pair.
+     - osc_coverage (gvco_tune, extracted pair); crossed-corner table.
+     - pending; gvco_pair not drawn
+   * - DR-24
+     - Setting the main trim while tracking holds the replica turns the replica's lock residual into a fixed
+       main-to-replica offset.
+     - serious
+     - Tracking is held during the trim; the first count after the trim is the target; the threshold is half
+       the measured step plus two counts.
+     - logic bench drift cases.
+     - met on the model with its test parameters (drift_5k, ramp_60k)
+   * - DR-25
+     - A straight line between dac 0 and 63 puts the model's frequency 0.63 % off at mid-band.
+     - serious
+     - The model takes f at dac 0, 16, 32, 48 and 63 and interpolates piecewise-cubic.
+     - osc_freq_error with the model's frequency beside the transistors'.
+     - model built; its characterisation bench is not, so osc_freq_error is pending
+   * - DR-26
+     - A trim of a quarter dac step reaches only about 0.5 % either way.
+     - serious
+     - A 5-bit trim on the main ring alone, at least 1.0 % either way in steps of at most 0.1 %.
+     - main_trim_reach and main_trim_step (gvco_tune); logic case with the trim at an end code.
+     - logic case met on the model; the trim is not yet in idac and gvco_pair
+   * - DR-27
+     - A trim set at 25 C over-corrects by about 0.2 % at 85 C, because the offset falls with temperature.
+     - serious
+     - The trim is tracked on the main ring in idle gaps; the model's offset scales with temperature.
+     - logic bench drift case with a 60 K ramp and a 3-sigma offset.
+     - met on the model with its test parameters (main ring at most 0.17 % off)
+   * - DR-28
+     - A working lane has more clock edges, about 3.5 CPU s a bit, so CI grows past 30 minutes.
+     - minor
+     - Only block runs and training come before the transistor lane; other runs take the spare cores.
+     - CI wall time at each landing.
+     - pending; the lane still runs its replica and CTLE sweeps first
+   * - DR-29
+     - A data edge that lands while the ring output switches leaves a runt that dcc and clkbuf can square
+       into an extra clock pulse, in a window a few picoseconds wide.
+     - serious
+     - The first-edge sweep is refined down to 1/128 of the period around the smallest ring runt at every
+       corner.
+     - refined phase sweep at four corners, recorded by its make target.
+     - not built

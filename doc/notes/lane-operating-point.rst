@@ -1,27 +1,22 @@
 Lane operating point
 ====================
 
-The lane deck now starts from the operating point of the whole slice, with a short current push on one node
-of each ring, and the supply ramp has moved to the power_up bench. The operating point is solved with the
-sparse solver, because the npn13G2 stages lose it under KLU (a singular matrix at the replica's select
-follower, xosc.hb). At typical a transient of the whole slice runs about 20 % slower with the sparse solver
-than with KLU.
+The lane deck starts from the operating point of the whole slice, with a short current push on one node of
+each ring, and the supply ramp lives in the power_up bench. The operating point is solved with the sparse
+solver, because the npn13G2 stages lose it under KLU (a singular matrix at the replica's select follower,
+xosc.hb).
 
-The operating point of the whole slice is still fragile in ngspice. Every block reaches its own, and the
-failures come from the slice as a whole. The runs made so far, all with `.option rshunt=1e9`:
+ngspice does not find the slice's operating point by itself. Every block reaches its own, but on the whole
+slice dynamic gmin stepping, source stepping and the transient operating point failed at typical, and the
+slice deck failed at slow and cold in every variant tried: node sets taken from an earlier converged run, a
+gmin of 1e-9 S, `.option rshunt=1e9`, and (as a diagnostic only) HBT self-heating switched off. Each failure
+begins with the VBIC model's temperature limiter receiving NaN in the first iteration, which happens in
+gvco_pair, ddff, dcc, clkbuf and cml_div2 alone as well. At 125 C even a single npn13G2 diode fed by a
+resistor gives NaN in the first Newton step, so source stepping, which starts every junction from its default
+guess, cannot pass.
 
-- Without the TSPC stages (their outputs left on the shunt resistors) the slice converged at typical by
-  dynamic gmin stepping in 82 s. With the first TSPC stages it did not, because their dynamic nodes float
-  while the 2 GHz clock is static. Weak keepers on those nodes fixed that part.
-- With the keepers and the faster idac amplifier, the lane deck converged at typical, but the transient
-  stopped at its first time point in match_delay, whose select pair sat in saturation (see
-  match-delay-select-saturation.rst).
-- With match_delay mended, gmin stepping, source stepping and the transient operating point all failed at
-  typical. Node sets for every net of the slice taken from the converged run above did not help (13 minutes
-  of direct iteration, then gmin stepping), nor did a gmin of 1e-9 S, nor (as a diagnostic only) switching
-  off the HBTs' self-heating. The same deck of the slice with static pad drive fails at slow and cold as well.
-
-Each failure begins with the VBIC model's temperature limiter receiving NaN in the first iteration, in
-gvco_pair, ddff, dcc, clkbuf and cml_div2 alone as well, so a first Newton step that leaves a stage far from
-any solution is the likely cause. The next step is to find the device that returns NaN at the starting point
-and to give its stage a bias that holds from zero, rather than further solver options.
+The fix is a continuation in the bench rather than a change of solver. The lane first runs a DC sweep of one
+source that scales every supply, control level and pad level together from zero to full in 50 steps, so each
+point starts from the solution of the one before. The last point's node voltages become node sets for the
+lane's own operating point, which then converges by direct iteration. At typical the sweep took 181 s of one
+thread and the operating point 83 s, both on an idle machine, with the TSPC stages as landed.

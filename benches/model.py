@@ -1,0 +1,560 @@
+import contextlib
+import os
+import pathlib
+import re
+import resource
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from benches import logic
+from benches.codes import frequency, kicks
+from benches.gvco_ddj_post import edge_directions
+from benches.spice import run, signoff_env
+from pathgate import characterise, edges
+from pathgate.channel import read_ac
+from pathgate.model import Q_BER, RJ_PS, Model
+from pathgate.model_params import BANDS, CODES, DAC_CODES, RUNS, UI, parameters_from_results, write_parameters
+from pathgate.pwl import waveform
+from pathgate.wave import read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TARGET_HZ = 8e9
+PARALLEL = 4
+STEP = 0.5e-12
+
+# ring runs: 1.6 ns gave the same replica frequency as the lane's 2.5 ns run within 0.002 % at typical
+RING_SETTLE = 0.8e-9
+RING_STOP = 1.6e-9
+HOT_KELVIN = 10
+
+# ctle step at the pads, and the driver pulse into each channel
+START = 100e-12
+CTLE_STEP_V = 0.2
+CTLE_LENGTH = 1.2e-9
+PULSE_LENGTH = 2e-9
+PULSE_EDGE = 25e-12
+# open-circuit differential pulse that puts 0.4 V on a matched pad, one bit of the bench driver
+PULSE_SOURCE_V = 0.8
+LANES = {"victim": "v", "fext_a": "a", "fext_b": "b"}
+
+# realignment run: idle zeros, 1010, a run of nine zeros, runs of 1 to 7 of each sense, then 8 ones
+IDLE_UI = 16
+RUN_BITS = ([1, 0, 1, 0] + [0] * 8 + [bit for length in range(1, RUNS) for bit in [1] * length + [0] * length]
+            + [1] * RUNS + [0] * 2)
+FIRST_RUN_EDGE = 4
+REALIGN_STOP_UI = IDLE_UI + len(RUN_BITS) + 4
+DATA_SWING = 0.6
+HYSTERESIS = 0.05
+DCC_TRIM_PINS = "0 0 0 vcc"
+
+# parameters this bench does not simulate, each with its reason in doc/notes/model-bench-parameters.rst
+SAMPLER_OFFSET_V = 0.0
+SAMPLER_APERTURE_PS = 2.5
+TRIM_PCT_PER_CODE = 0.07
+OFFSET_SCALE_PER_K = 0.0
+
+
+def corner():
+    return signoff_env("model", ("header", "netlist", "dir", "corner", "vcc", "vdd"))
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def fail(what, error):
+    print(f"model: {what}: {error}", file=sys.stderr, flush=True)
+
+
+@contextlib.contextmanager
+def stage(name):
+    """Prints the CPU seconds (this process and its simulators) and wall seconds of a stage."""
+    def cpu():
+        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    cpu_start, wall_start = cpu(), time.monotonic()
+    try:
+        yield
+    finally:
+        report({f"cpu_{name}_s": round(cpu() - cpu_start, 1),
+                f"wall_{name}_s": round(time.monotonic() - wall_start, 1)})
+
+
+def header(env, title):
+    return [title, f".include {env['header']}", f".include {env['netlist']}",
+            "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "rdd vdd 0 10k"]
+
+
+def corner_temperature(env):
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    found = re.findall(r"^\s*\.temp\s+(\S+)", pathlib.Path(env["header"]).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise ValueError("the corner header sets no temperature")
+    return float(found[-1])
+
+
+def control_pins(band, dac):
+    bits = {f"d{index}": (dac >> index) & 1 for index in range(6)}
+    bits |= {f"b{index}": (band >> index) & 1 for index in range(2)}
+    return [f"v{pin} {pin} 0 {'{vcc}' if level else 0}" for pin, level in bits.items()]
+
+
+def ring_deck(env, name, band, dac, data_high=True, temperature=None):
+    """Both rings with the idac and a dcc on each, the main ring held in one data loop."""
+    high, low = ("datp", "datn") if data_high else ("datn", "datp")
+    lines = header(env, f"ring band {band} dac {dac} data {'high' if data_high else 'low'}")
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    lines += control_pins(band, dac)
+    lines += [
+        f"v{high} {high} 0 {{vcc-0.02}}", f"v{low} {low} 0 {{vcc-0.32}}",
+        "xdac d0 d1 d2 d3 d4 d5 b0 b1 vload isteer isteer_r isteer_m vcc 0 idac",
+        "xmis isteer_m isteer_m 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
+        "xosc datp datn oscp oscn roscp roscn vload isteer isteer_r b0 b1 vcc 0 gvco_pair",
+        f"xdcc oscp oscn dccp dccn {DCC_TRIM_PINS} vcc 0 dcc",
+        f"xdccr roscp roscn rdccp rdccn {DCC_TRIM_PINS} vcc 0 dcc",
+        "cw_dccp dccp 0 10f", "cw_dccn dccn 0 10f", "cw_rdccp rdccp 0 10f", "cw_rdccn rdccn 0 10f",
+    ] + kicks("xosc")
+    lines += [".option rshunt=1e9", ".control", "set num_threads=1", f"tran {STEP} {RING_STOP} 0 {STEP}",
+              f"wrdata {name}.txt v(roscp)-v(roscn) v(oscp)-v(oscn)", ".endc", ".end"]
+    return lines
+
+
+def ring_run(env, folder, band, dac, data_high=True, temperature=None):
+    """Replica and main ring frequencies (Hz) at these codes."""
+    name = f"ring_b{band}_d{dac}_{'high' if data_high else 'low'}" + ("_hot" if temperature is not None else "")
+    run(folder, name, ring_deck(env, name, band, dac, data_high, temperature))
+    waves = read_wrdata(folder / f"{name}.txt", ["replica", "main"])
+    return (frequency(waves["time"], waves["replica"], RING_SETTLE),
+            frequency(waves["time"], waves["main"], RING_SETTLE))
+
+
+def ctle_run(env, folder, code):
+    """Differential CTLE output for a 1 ps step of CTLE_STEP_V at the pads, the limamp as its load."""
+    name = f"ctle_step_{code}"
+    half = CTLE_STEP_V / 4
+    lines = header(env, f"ctle step code {code}") + [
+        "xterm padp padn vtt vcc 0 rx_term",
+        f"vsp padp vtt pwl(0 {-half} {START} {-half} {START + 1e-12} {half})",
+        f"vsn padn vtt pwl(0 {half} {START} {half} {START + 1e-12} {-half})",
+    ]
+    lines += [f"vk{index} k{index} 0 {'{vdd}' if (code >> index) & 1 else 0}" for index in range(3)]
+    lines += [f"xls{index} k{index} hk{index} vdd vcc 0 lvlshift" for index in range(3)]
+    lines += ["xctle padp padn eqp eqn hk0 hk1 hk2 vcc 0 ctle", "xlim eqp eqn datp datn vcc 0 limamp",
+              ".control", "set num_threads=1", f"tran {STEP} {START + CTLE_LENGTH} 0 {STEP}",
+              f"wrdata {name}.txt v(eqp)-v(eqn)", ".endc", ".end"]
+    run(folder, name, lines)
+    waves = read_wrdata(folder / f"{name}.txt", ["eq"])
+    return (*characterise.after_start(waves["time"], waves["eq"], START), CTLE_STEP_V)
+
+
+def pwl(name, node, reference, points):
+    return f"{name} {node} {reference} pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
+
+
+def channel_run(env, folder, channel):
+    """Pulse at the victim's pads for one bit of the bench driver on each lane, the others quiet.
+
+    One copy of the channel a driven lane. Every driver has 50 ohm and 200 fF a side, the victim's far end
+    the rx_term and the ctle at code 0, a neighbour's far end 50 ohm a side.
+    """
+    name = f"channel_{channel}_pulse"
+    vtt = 0.8 * float(env["vcc"])
+    lines = header(env, f"channel {channel} pulse") + [f".include {ROOT / 'channel' / f'channel_{channel}.sp'}"]
+    corners = [0.0, START - PULSE_EDGE / 2, START + PULSE_EDGE / 2, START + UI - PULSE_EDGE / 2,
+               START + UI + PULSE_EDGE / 2]
+    shape = [0, 0, 1, 1, 0]
+    for table, driven in LANES.items():
+        for lane in "vab":
+            offset = vtt if lane == "v" else 0.0
+            for side, sign in (("p", 1), ("n", -1)):
+                node = f"{driven}s{lane}{side}"
+                if lane == driven:
+                    points = [(t, offset + sign * PULSE_SOURCE_V / 2 * level) for t, level in zip(corners, shape)]
+                    lines.append(pwl(f"v{node}", node, 0, points))
+                else:
+                    lines.append(f"v{node} {node} 0 {offset:.4f}")
+                lines += [f"r{node} {node} {driven}t{lane}{side} 50", f"c{node} {driven}t{lane}{side} 0 200f"]
+        prefix = driven
+        lines += [
+            f"x{prefix}ch {prefix}tvp {prefix}tvn {prefix}padp {prefix}padn {prefix}tap {prefix}tan {prefix}rap "
+            f"{prefix}ran {prefix}tbp {prefix}tbn {prefix}rbp {prefix}rbn 0 channel_{channel}",
+            f"r{prefix}rap {prefix}rap 0 50", f"r{prefix}ran {prefix}ran 0 50",
+            f"r{prefix}rbp {prefix}rbp 0 50", f"r{prefix}rbn {prefix}rbn 0 50",
+            f"x{prefix}term {prefix}padp {prefix}padn {prefix}vtt vcc 0 rx_term",
+            f"x{prefix}ctle {prefix}padp {prefix}padn {prefix}eqp {prefix}eqn 0 0 0 vcc 0 ctle",
+        ]
+    probes = " ".join(f"v({driven}padp)-v({driven}padn)" for driven in LANES.values())
+    lines += [".control", "set num_threads=1", f"tran {STEP} {START + PULSE_LENGTH} 0 {STEP}",
+              f"wrdata {name}.txt {probes}", ".endc", ".end"]
+    run(folder, name, lines)
+    waves = read_wrdata(folder / f"{name}.txt", list(LANES))
+    return {(channel, table): characterise.after_start(waves["time"], waves[table], START) for table in LANES}
+
+
+def limamp_run(env, folder):
+    """Small-signal gain and bandwidth, and the limited swing of a DC sweep, behind the ctle's 60 ohm."""
+    name = "limamp"
+    lines = header(env, "limamp gain and swing") + [
+        "vcm cm 0 {vcc-0.17}", "vin in 0 dc 0 ac 1",
+        "edp srcp cm in 0 0.5", "edn srcn cm in 0 -0.5",
+        "rsrcp srcp inp 60", "rsrcn srcn inn 60",
+        "xlim inp inn outp outn vcc 0 limamp",
+        # two select pairs of about 3 mA, 20 fF a side, as in limamp_tr
+        "xla1 ca1 outp ea1 0 npn13G2 Nx=2", "xlb1 cb1 outn ea1 0 npn13G2 Nx=2", "xrt1 ea1 0 0 rppd w=2u l=3.4u b=0",
+        "xra1 vcc ca1 0 rppd w=2u l=0.5u b=0", "xrb1 vcc cb1 0 rppd w=2u l=0.5u b=0",
+        "xla2 ca2 outp ea2 0 npn13G2 Nx=2", "xlb2 cb2 outn ea2 0 npn13G2 Nx=2", "xrt2 ea2 0 0 rppd w=2u l=3.4u b=0",
+        "xra2 vcc ca2 0 rppd w=2u l=0.5u b=0", "xrb2 vcc cb2 0 rppd w=2u l=0.5u b=0",
+        "cl_outp outp 0 20f", "cl_outn outn 0 20f",
+        ".control", "set num_threads=1",
+        "ac dec 40 100meg 100g", f"wrdata {name}_ac.txt v(outp)-v(outn) v(inp)-v(inn)",
+        "dc vin -0.4 0.4 0.005", f"wrdata {name}_dc.txt v(outp)-v(outn)",
+        ".endc", ".end",
+    ]
+    run(folder, name, lines)
+    ac = read_ac(folder / f"{name}_ac.txt", ["out", "in"])
+    transfer = ac["out"] / ac["in"]
+    sweep = read_wrdata(folder / f"{name}_dc.txt", ["out"])
+    return {"limamp_gain": characterise.low_frequency_gain(ac["freq"], transfer),
+            "limamp_bandwidth_ghz": characterise.bandwidth(ac["freq"], transfer) / 1e9,
+            "limamp_swing_v": characterise.limited_swing(sweep["out"])}
+
+
+def realign_run(env, folder, band, dac):
+    """Data through the limamp into the pair, match_delay, dcc and clkbuf: realignment by run, clock and data
+    path delays, duty and skew."""
+    name = "realign"
+    bits = np.concatenate([np.zeros(IDLE_UI, int), RUN_BITS])
+    stop = REALIGN_STOP_UI * UI
+    times, positive, negative = waveform(bits, amplitude=DATA_SWING, hold=stop + 1e-9)
+    lines = header(env, "realignment by run length") + control_pins(band, dac) + [
+        "vcm cm 0 {vcc-0.17}",
+        pwl("vdp", "srcp", "cm", zip(times, positive)), pwl("vdn", "srcn", "cm", zip(times, negative)),
+        "rsrcp srcp inp 60", "rsrcn srcn inn 60", "cw_inp inp 0 5f", "cw_inn inn 0 5f",
+        "xlim inp inn datp datn vcc 0 limamp",
+        "xdac d0 d1 d2 d3 d4 d5 b0 b1 vload isteer isteer_r isteer_m vcc 0 idac",
+        "xmd datp datn mdp mdn vload isteer_m b0 b1 0 0 vcc 0 match_delay",
+        "cw_mdp mdp 0 10f", "cw_mdn mdn 0 10f",
+        "xosc datp datn oscp oscn roscp roscn vload isteer isteer_r b0 b1 vcc 0 gvco_pair",
+        f"xdcc oscp oscn dccp dccn {DCC_TRIM_PINS} vcc 0 dcc",
+        f"xdccr roscp roscn rdccp rdccn {DCC_TRIM_PINS} vcc 0 dcc",
+        "cw_rdccp rdccp 0 10f", "cw_rdccn rdccn 0 10f",
+        "xbuf dccp dccn ckp ckn vcc 0 clkbuf", "cw_ckp ckp 0 20f", "cw_ckn ckn 0 20f",
+    ] + kicks("xosc")
+    lines += [".option rshunt=1e9", ".control", "set num_threads=1", f"tran {STEP} {stop} 0 {STEP}",
+              f"wrdata {name}.txt v(datp)-v(datn) v(oscp)-v(oscn) v(ckp)-v(ckn) v(mdp)-v(mdn)", ".endc", ".end"]
+    run(folder, name, lines)
+    waves = read_wrdata(folder / f"{name}.txt", ["data", "osc", "clock", "md"])
+    return realign_figures(waves)
+
+
+def realign_figures(waves):
+    time = waves["time"]
+    found = {name: edges.edges(time, waves[name], hysteresis=HYSTERESIS) for name in ("data", "osc", "clock", "md")}
+    sent = int(np.count_nonzero(np.diff(np.concatenate([[0], RUN_BITS]))))
+    data = found["data"][found["data"] > (IDLE_UI - 0.5) * UI]
+    if data.size != sent:
+        raise ValueError(f"{data.size} data edges at the limamp output where {sent} were sent")
+    data = data[FIRST_RUN_EDGE:]
+
+    # delay to the ddff clock by run length, with duty and skew apart
+    following = np.searchsorted(found["clock"], data, side="right")
+    if following[-1] >= found["clock"].size:
+        raise ValueError("the last data edge has no clock edge after it")
+    clock_rising = edge_directions(time, waves["clock"], found["clock"])[following] > 0
+    data_rising = edge_directions(time, waves["data"], data) > 0
+    table, duty, skew = characterise.realignment_terms(found["clock"][following] - data,
+                                                       characterise.run_lengths(data, UI, RUNS),
+                                                       clock_rising, data_rising, RUNS)
+    figures = {}
+    for name, value in (("clock_duty_ps", duty), ("osc_skew_ps", skew)):
+        if value is None:
+            fail(f"{name} not measured", "the edges of the run can't tell it from the run lengths")
+        else:
+            figures[name] = 1e12 * value
+
+    osc = found["osc"][(found["osc"] > data[0]) & (found["osc"] < data[-1])]
+    clock_delay = characterise.mean_delay(osc, found["clock"])
+    figures |= {"osc_realign_ps": [1e12 * (table[run] - clock_delay) for run in range(1, RUNS + 1)],
+                "clock_delay_ps": 1e12 * clock_delay,
+                "match_delay_ps": 1e12 * characterise.mean_delay(data, found["md"])}
+
+    sampled = found["md"][found["md"] > data[0]]
+    figures["realign_d_ui"] = float(np.median(edges.delays_after(sampled[:-1], found["clock"]))) / UI
+    return figures
+
+
+def characterisation(env, folder):
+    """Every block run at this corner; returns the measured results, a failed block left out."""
+    results = {"replica_hz": {band: {} for band in range(BANDS)}, "ctle_step": {}, "pulse": {}}
+    failed = []
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        # band ends first, then the blocks that need no code
+        ends = {(band, dac): pool.submit(ring_run, env, folder, band, dac) for band in range(BANDS) for dac in (0, 63)}
+        channels = {channel: pool.submit(channel_run, env, folder, channel) for channel in ("long", "short")}
+        limamp = pool.submit(limamp_run, env, folder)
+
+        for (band, dac), future in ends.items():
+            try:
+                results["replica_hz"][band][dac] = future.result()[0]
+            except (RuntimeError, ValueError, OSError) as error:
+                fail(f"replica band {band} dac {dac} not measured", error)
+                failed.append("replica")
+        limits = {band: (points[0], points[63]) for band, points in results["replica_hz"].items()
+                  if 0 in points and 63 in points}
+        fitting = characterise.bracketing_bands(limits, TARGET_HZ)
+        # tuning points, both loops and the realignment near 8 GHz
+        later = {}
+        if fitting:
+            band = min(fitting, key=lambda band: abs(np.log(TARGET_HZ ** 2 / (limits[band][0] * limits[band][1]))))
+            dac = characterise.interpolated_dac(*limits[band], TARGET_HZ)
+            results["near_code"] = (band, dac)
+            later["realign"] = pool.submit(realign_run, env, folder, band, dac)
+            later["main_low"] = pool.submit(ring_run, env, folder, band, dac, False)
+            later["hot"] = pool.submit(ring_run, env, folder, band, dac, False,
+                                       corner_temperature(env) + HOT_KELVIN)
+            for each in fitting:
+                for code in DAC_CODES[1:-1]:
+                    later[(each, code)] = pool.submit(ring_run, env, folder, each, code)
+            # the replica deck holds the main ring in its data-high loop, so a shared code is run once
+            later["main_high"] = later.get((band, dac)) or pool.submit(ring_run, env, folder, band, dac, True)
+        else:
+            fail("oscillator", "no band brackets 8 GHz at dac 0 and 63, so the ring is characterised no further")
+            failed.append("oscillator")
+        ctle = {code: pool.submit(ctle_run, env, folder, code) for code in range(CODES)}
+
+        for key, future in later.items():
+            try:
+                value = future.result()
+            except (RuntimeError, ValueError, OSError) as error:
+                fail(f"{key} not measured", error)
+                failed.append(str(key))
+                continue
+            if isinstance(key, tuple):
+                results["replica_hz"][key[0]][key[1]] = value[0]
+            else:
+                results[key] = value
+        for code, future in ctle.items():
+            try:
+                results["ctle_step"][code] = future.result()
+            except (RuntimeError, ValueError, OSError) as error:
+                fail(f"ctle code {code} not measured", error)
+                failed.append("ctle")
+        for channel, future in channels.items():
+            try:
+                results["pulse"] |= future.result()
+            except (RuntimeError, ValueError, OSError) as error:
+                fail(f"channel {channel} not measured", error)
+                failed.append("channel")
+        try:
+            results["limamp"] = limamp.result()
+        except (RuntimeError, ValueError, OSError) as error:
+            fail("limamp not measured", error)
+            failed.append("limamp")
+    return results, failed
+
+
+def print_characterisation(results):
+    figures = {}
+    for band, points in results["replica_hz"].items():
+        figures |= {f"replica_band{band}_dac{dac}_ghz": hz / 1e9 for dac, hz in sorted(points.items())}
+    if "near_code" in results:
+        figures |= {"near_band": results["near_code"][0], "near_dac": results["near_code"][1]}
+    for loop in ("high", "low"):
+        if f"main_{loop}" in results:
+            replica, main = results[f"main_{loop}"]
+            figures |= {f"near_replica_{loop}_ghz": replica / 1e9, f"near_main_{loop}_ghz": main / 1e9,
+                        f"main_{loop}_offset_pct": characterise.offset_pct(main, replica)}
+    if "hot" in results and "main_low" in results:
+        figures["osc_temp_pct_per_k"] = characterise.temperature_pct_per_k(results["hot"][0], results["main_low"][0],
+                                                                           HOT_KELVIN)
+    for code, (times, value, step) in sorted(results["ctle_step"].items()):
+        figures[f"ctle_code{code}_dc_gain"] = float(value[-1] / step)
+        figures[f"ctle_code{code}_peak_gain"] = float(np.max(value) / step)
+    for (channel, table), (times, value) in sorted(results["pulse"].items()):
+        figures[f"channel_{channel}_{table}_peak_v"] = float(value[np.argmax(np.abs(value))])
+    figures |= results.get("limamp", {})
+    if "realign" in results:
+        for name, value in results["realign"].items():
+            if name == "osc_realign_ps":
+                figures |= {f"osc_realign_run{run}_ps": delay for run, delay in enumerate(value, 1)}
+            else:
+                figures[name] = value
+    report(figures)
+    return figures
+
+
+def parameters(results, figures):
+    """The model's parameters from the block results; raises KeyError naming what is missing."""
+    needed = ["limamp", "realign", "main_low", "hot"]
+    missing = [name for name in needed if name not in results]
+    if len(results["ctle_step"]) < CODES:
+        missing.append("ctle")
+    if len(results["pulse"]) < 2 * len(LANES):
+        missing.append("channel")
+    if any(not {0, 63} <= set(points) for points in results["replica_hz"].values()):
+        missing.append("replica")
+    if missing:
+        raise KeyError(", ".join(missing))
+    realign = results["realign"]
+    scalars = results["limamp"] | {
+        "match_delay_ps": realign["match_delay_ps"], "clock_delay_ps": realign["clock_delay_ps"],
+        "clock_duty_ps": realign.get("clock_duty_ps", 0.0), "osc_skew_ps": realign.get("osc_skew_ps", 0.0),
+        "osc_offset_pct": figures["main_low_offset_pct"], "osc_temp_pct_per_k": figures["osc_temp_pct_per_k"],
+        "sampler_offset_v": SAMPLER_OFFSET_V, "sampler_aperture_ps": SAMPLER_APERTURE_PS,
+        "osc_trim_pct_per_code": TRIM_PCT_PER_CODE, "osc_offset_scale_per_k": OFFSET_SCALE_PER_K,
+    }
+    realign_s = {run: delay * 1e-12 for run, delay in enumerate(realign["osc_realign_ps"], 1)}
+    return parameters_from_results(scalars | {"pulse": results["pulse"], "ctle_step": results["ctle_step"],
+                                              "replica_hz": results["replica_hz"], "realign_s": realign_s})
+
+
+def training(folder, params):
+    """Bring-up by the logic's testbench on the model, long and short channel; returns each case's values."""
+    lane = logic.LaneModel()
+    lane.base = params
+    work = folder / "logic"
+    work.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(3) as pool:
+        model = pool.submit(Model, params, folder / "model", "long")
+        binary = logic.build(lane, work)
+        cases = {name: pool.submit(logic.run_case, binary, lane, work, name, [f"+channel={name}"], {}, False)
+                 for name in ("long", "short")}
+        results = {}
+        for name, future in cases.items():
+            try:
+                results[name] = future.result()
+            except (RuntimeError, ValueError, OSError) as error:
+                fail(f"training on the {name} channel", error)
+        return results, model.result()
+
+
+def main():
+    env = corner()
+    folder = pathlib.Path(env["dir"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params = folder / "model_params.txt"
+    params.unlink(missing_ok=True)
+    for built in ("model", "logic"):
+        shutil.rmtree(folder / built, ignore_errors=True)
+    problems = 0
+
+    with stage("characterisation"):
+        results, failed = characterisation(env, folder)
+        figures = print_characterisation(results)
+        problems += len(failed)
+        try:
+            write_parameters(params, parameters(results, figures))
+            print(f"model: parameters written to {params}; sampler offset {SAMPLER_OFFSET_V} V and aperture"
+                  f" {SAMPLER_APERTURE_PS} ps, trim step {TRIM_PCT_PER_CODE} % a code and offset scale"
+                  f" {OFFSET_SCALE_PER_K} /K are not simulated here")
+        except KeyError as error:
+            fail("no parameter file", f"blocks not measured: {error.args[0]}")
+            problems += 1
+        except ValueError as error:
+            fail("no parameter file", error)
+            problems += 1
+
+    codes = None
+    model = None
+    if params.is_file():
+        with stage("training"):
+            try:
+                cases, model = training(folder, params)
+            except (RuntimeError, ValueError, OSError) as error:
+                fail("training", error)
+                cases = {}
+            for name, result in cases.items():
+                print(f"model: training on the {name} channel: {result['checks']} checks,"
+                      f" {len(result['failed'])} failed")
+                if result["failed"]:
+                    fail(f"training on the {name} channel", "failed checks: " + "; ".join(result["failed"]))
+            found = {name: result["values"] for name, result in cases.items()}
+            if all(name in found and {"band", "dac", "trim", "ctle_code"} <= set(found[name])
+                   for name in ("long", "short")):
+                codes = {name: int(found["long"][name]) for name in ("band", "dac", "trim")}
+                codes |= {"ctle_long": int(found["long"]["ctle_code"]), "ctle_short": int(found["short"]["ctle_code"])}
+                report({"code_band": codes["band"], "code_dac": codes["dac"], "code_trim": codes["trim"],
+                        "ctle_code_long": codes["ctle_long"], "ctle_code_short": codes["ctle_short"]})
+                if any(int(found["short"][name]) != codes[name] for name in ("band", "dac", "trim")):
+                    print("model: the short channel's case found band {band:.0f}, dac {dac:.0f}, trim {trim:.0f};"
+                          " the long channel's codes are used".format(**found["short"]))
+            else:
+                fail("training", "a case gave no codes")
+                problems += 1
+    else:
+        fail("training skipped", "no parameter file")
+
+    if codes and model:
+        with stage("oscillators"):
+            problems += oscillators(env, folder, model, codes)
+    else:
+        fail("oscillators on transistors skipped", "no trained codes or no model build")
+
+    if model and codes:
+        with stage("jtol"):
+            model.codes = {name: codes[name] for name in ("band", "dac", "trim")} | {"ctle": codes["ctle_long"]}
+            try:
+                value, early, late = model.jitter_tolerance(160e6)
+                report({"jtol_uipp": value, "jtol_margin_early_ui": early / UI, "jtol_margin_late_ui": late / UI})
+                print(f"model: jtol_uipp at 160 MHz on the long channel at the trained codes, BER 1e-12 estimate with"
+                      f" {Q_BER} x {RJ_PS} ps rms random jitter")
+            except (RuntimeError, ValueError, OSError) as error:
+                fail("jtol_uipp", error)
+                problems += 1
+    else:
+        fail("jtol skipped", "no parameter file or no trained codes")
+    return 1 if problems else 0
+
+
+def oscillators(env, folder, model, codes):
+    """Replica and main ring on transistors at the trained codes, each beside the model's frequency."""
+    band, dac = codes["band"], codes["dac"]
+    print("model: the idac has no main trim input, so the transistor rings run at the trained band and dac alone")
+    with ThreadPoolExecutor(2) as pool:
+        high = pool.submit(ring_run, env, folder, band, dac, True)
+        low = pool.submit(ring_run, env, folder, band, dac, False)
+        try:
+            model_main, model_replica = model.frequencies(band, dac, codes["trim"])
+        except (RuntimeError, ValueError, OSError) as error:
+            fail("model frequencies", error)
+            model_main = model_replica = None
+        measured = {}
+        for loop, future in (("high", high), ("low", low)):
+            try:
+                measured[loop] = future.result()
+            except (RuntimeError, ValueError, OSError) as error:
+                fail(f"ring in the data-{loop} loop", error)
+    rings = {}
+    if "high" in measured:
+        rings["replica"] = measured["high"][0]
+        rings["main_high"] = measured["high"][1]
+    if "low" in measured:
+        rings["main_low"] = measured["low"][1]
+    figures = {}
+    for name, hz in rings.items():
+        figures[f"{name}_ghz"] = hz / 1e9
+        if model_main is not None:
+            figures[f"{name}_model_ghz"] = (model_replica if name == "replica" else model_main) / 1e9
+        figures[f"{name}_error_pct"] = 100 * (hz / TARGET_HZ - 1)
+    report(figures)
+    if len(rings) < 3:
+        fail("freq_error_pct", "not every ring was measured")
+        return 1
+    report({"freq_error_pct": characterise.worst_error_pct(rings.values(), TARGET_HZ)})
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError) as error:
+        fail("stopped", error)
+        sys.exit(1)

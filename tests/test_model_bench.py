@@ -1,0 +1,240 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+from pathgate import characterise
+from pathgate.model_params import RUNS, UI
+
+ENV = {"header": "header.spice", "netlist": "cells.spice"}
+
+
+def square(time, edge_times, first=-1.0, width=1e-12):
+    """A +-1 waveform that crosses zero exactly at each of edge_times."""
+    count = np.sum(0.5 * (1 + np.tanh((time[:, None] - np.asarray(edge_times)[None, :]) / width)), axis=1)
+    return first * np.cos(math.pi * count)
+
+
+def test_square_crosses_at_its_edges():
+    time = np.arange(0, 400e-12, 0.1e-12)
+    value = square(time, [100e-12, 250e-12])
+    assert value[0] == pytest.approx(-1)
+    assert value[np.searchsorted(time, 180e-12)] == pytest.approx(1)
+    assert abs(np.interp(100e-12, time, value)) < 1e-6
+
+
+def test_bracketing_bands():
+    ends = {0: (7.4e9, 6.1e9), 1: (8.9e9, 7.3e9), 2: (10.4e9, 8.5e9), 3: (7.0e9, 9.0e9)}
+    assert characterise.bracketing_bands(ends, 8e9) == [1, 3]
+    assert characterise.bracketing_bands(ends, 20e9) == []
+
+
+def test_interpolated_dac():
+    assert characterise.interpolated_dac(9e9, 7e9, 8e9) == 32
+    assert characterise.interpolated_dac(7e9, 9e9, 7.5e9) == 16
+    assert characterise.interpolated_dac(9e9, 8.5e9, 8e9) == 63
+    with pytest.raises(ValueError):
+        characterise.interpolated_dac(8e9, 8e9, 8e9)
+
+
+def test_after_start():
+    time = np.linspace(0, 1e-9, 1001)
+    value = 0.3 + np.where(time > 0.2e-9, 0.5, 0.0)
+    shifted, level = characterise.after_start(time, value, 0.1e-9)
+    assert shifted[0] == 0 and level[0] == 0
+    assert level[-1] == pytest.approx(0.5)
+    assert np.interp(0.15e-9, shifted, level) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        characterise.after_start(time, value, 2e-9)
+    with pytest.raises(ValueError):
+        characterise.after_start(time, np.where(time > 0.5e-9, np.nan, value), 0.1e-9)
+
+
+def test_single_pole_gain_and_bandwidth():
+    freq = np.logspace(8, 11, 121)
+    response = 10 / (1 + 1j * freq / 12e9)
+    assert characterise.low_frequency_gain(freq, response) == pytest.approx(10, rel=1e-3)
+    assert characterise.bandwidth(freq, response) == pytest.approx(12e9, rel=0.01)
+    with pytest.raises(ValueError):
+        characterise.bandwidth(freq, np.full(freq.size, 10 + 0j))
+    with pytest.raises(ValueError):
+        characterise.low_frequency_gain(freq[::-1], response)
+
+
+def test_limited_swing():
+    sweep = np.linspace(-0.4, 0.4, 161)
+    assert characterise.limited_swing(0.3 * np.tanh(10 * sweep / 0.3)) == pytest.approx(0.3, rel=1e-3)
+    with pytest.raises(ValueError):
+        characterise.limited_swing(np.sin(10 * sweep))
+    with pytest.raises(ValueError):
+        characterise.limited_swing([0.1, np.nan, 0.2])
+
+
+def test_mean_delay():
+    start = np.array([0.0, 100e-12, 200e-12])
+    assert characterise.mean_delay(start, start + 20e-12) == pytest.approx(20e-12)
+    assert characterise.mean_delay(start, np.array([30e-12, 110e-12, 240e-12])) == pytest.approx(26.6667e-12)
+    with pytest.raises(ValueError):
+        characterise.mean_delay(start, start[:2] + 20e-12)
+    with pytest.raises(ValueError):
+        characterise.mean_delay([], start)
+
+
+def test_offset_and_temperature_signs():
+    assert characterise.offset_pct(8.08e9, 8e9) == pytest.approx(1.0)
+    assert characterise.offset_pct(7.92e9, 8e9) == pytest.approx(-1.0)
+    assert characterise.temperature_pct_per_k(7.96e9, 8e9, 10) == pytest.approx(-0.05)
+    with pytest.raises(ValueError):
+        characterise.temperature_pct_per_k(8e9, 8e9, 0)
+    with pytest.raises(ValueError):
+        characterise.offset_pct(8e9, 0)
+
+
+def test_worst_error():
+    assert characterise.worst_error_pct([7.98e9, 8.02e9, 8.032e9], 8e9) == pytest.approx(0.4)
+    assert characterise.worst_error_pct([7.968e9, 8.0e9], 8e9) == pytest.approx(0.4)
+    with pytest.raises(ValueError):
+        characterise.worst_error_pct([], 8e9)
+
+
+def test_ring_deck_holds_each_loop():
+    high = bench.ring_deck(ENV, "r", 1, 33, data_high=True)
+    low = bench.ring_deck(ENV, "r", 1, 33, data_high=False)
+    assert "vdatp datp 0 {vcc-0.02}" in high and "vdatn datn 0 {vcc-0.32}" in high
+    assert "vdatn datn 0 {vcc-0.02}" in low and "vdatp datp 0 {vcc-0.32}" in low
+    assert "vd0 d0 0 {vcc}" in high and "vd1 d1 0 0" in high and "vd5 d5 0 {vcc}" in high
+    assert "vb0 b0 0 {vcc}" in high and "vb1 b1 0 0" in high
+    assert not any(line.startswith(".temp") for line in high)
+    assert ".temp 35" in bench.ring_deck(ENV, "r", 1, 33, temperature=35)
+
+
+def realign_waves(realign_ps, clock_delay=20e-12, match_delay=40e-12, limamp_delay=15e-12, skew=0.0):
+    """Waves of the realignment run from known delays, the ring free before the first data edge."""
+    bits = np.concatenate([np.zeros(bench.IDLE_UI, int), bench.RUN_BITS])
+    changes = np.nonzero(np.diff(np.concatenate([[0], bits])))[0]
+    data = changes * UI + limamp_delay
+    runs = characterise.run_lengths(data, UI, RUNS)
+    osc = list(np.arange(0.4 * UI, data[0], UI))
+    for index, (edge, run) in enumerate(zip(data, runs)):
+        stop = data[index + 1] if index + 1 < data.size else data[-1] + 8 * UI
+        sense = 0.5 if bits[changes[index]] == 1 else -0.5
+        osc += list(np.arange(edge + realign_ps[run - 1] + skew * sense, stop, UI))
+    osc = np.array(osc)
+    time = np.arange(0, data[-1] + 10 * UI, 0.25e-12)
+    return {"time": time, "data": square(time, data), "osc": square(time, osc),
+            "clock": square(time, osc + clock_delay), "md": square(time, data + match_delay)}
+
+
+def test_realign_figures_known_delays():
+    table = np.array([26.0, 27.0, 28.0, 29.0, 30.0, 31.0, 32.0, 33.0]) * 1e-12
+    figures = bench.realign_figures(realign_waves(table))
+    assert figures["osc_realign_ps"] == pytest.approx(list(table * 1e12), abs=0.05)
+    assert figures["clock_delay_ps"] == pytest.approx(20, abs=0.05)
+    assert figures["match_delay_ps"] == pytest.approx(40, abs=0.05)
+    assert figures["osc_skew_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["realign_d_ui"] == pytest.approx((np.median(table) + 20e-12 - 40e-12) / UI, abs=0.02)
+
+
+def test_realign_figures_take_the_skew_out():
+    table = np.full(RUNS, 30e-12)
+    figures = bench.realign_figures(realign_waves(table, skew=2e-12))
+    assert figures["osc_skew_ps"] == pytest.approx(2, abs=0.05)
+    assert figures["osc_realign_ps"] == pytest.approx([30] * RUNS, abs=0.05)
+    assert figures.get("clock_duty_ps", 0) == pytest.approx(0, abs=0.05)
+
+
+def test_realignment_terms():
+    lengths = np.array([8, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7, 8])
+    data_rising = np.arange(lengths.size) % 2 == 0
+    clock_rising = np.array([1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1], dtype=bool)
+    base = 30e-12 + 0.5e-12 * lengths
+    delays = base + np.where(clock_rising, 0.5, -0.5) * 3e-12 + np.where(data_rising, 0.5, -0.5) * -1e-12
+    table, duty, skew = characterise.realignment_terms(delays, lengths, clock_rising, data_rising, RUNS)
+    assert duty == pytest.approx(3e-12, abs=1e-15)
+    assert skew == pytest.approx(-1e-12, abs=1e-15)
+    assert table[4] == pytest.approx(32e-12, abs=1e-15)
+    _, duty, skew = characterise.realignment_terms(delays, lengths, data_rising, data_rising, RUNS)
+    assert duty is None and skew is not None
+    with pytest.raises(ValueError):
+        characterise.realignment_terms(delays, np.where(lengths == 5, 4, lengths), clock_rising, data_rising, RUNS)
+    with pytest.raises(ValueError):
+        characterise.realignment_terms(delays[:-1], lengths, clock_rising, data_rising, RUNS)
+
+
+def test_run_lengths():
+    edges = np.array([0.0, 1.0, 3.02, 13.0]) * UI
+    assert list(characterise.run_lengths(edges, UI, RUNS)) == [8, 1, 2, 8]
+    with pytest.raises(ValueError):
+        characterise.run_lengths(edges[::-1], UI, RUNS)
+
+
+def test_realign_figures_missing_edge_fails():
+    waves = realign_waves(np.full(RUNS, 30e-12))
+    cut = waves["time"] > (bench.IDLE_UI + 20) * UI
+    waves["data"] = np.where(cut, waves["data"][np.argmax(cut)], waves["data"])
+    with pytest.raises(ValueError):
+        bench.realign_figures(waves)
+
+
+def test_parameters_name_missing_blocks():
+    results = {"replica_hz": {band: {0: 9e9, 63: 7e9} for band in range(4)}, "ctle_step": {}, "pulse": {}}
+    with pytest.raises(KeyError) as error:
+        bench.parameters(results, {})
+    for name in ("limamp", "realign", "ctle", "channel"):
+        assert name in error.value.args[0]
+    assert "replica" not in error.value.args[0]
+
+
+class Captured(Exception):
+    pass
+
+
+def captured_deck(monkeypatch, function, *arguments):
+    lines = []
+
+    def fake_run(folder, name, deck):
+        lines.extend(deck)
+        raise Captured
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    with pytest.raises(Captured):
+        function(ENV | {"vcc": "2.5", "vdd": "1.2"}, None, *arguments)
+    return lines
+
+
+def pwl_levels(line):
+    values = [float(token) for token in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[1::2])
+
+
+def test_channel_pulse_is_one_driver_bit(monkeypatch):
+    lines = captured_deck(monkeypatch, bench.channel_run, "long")
+    sources = {line.split()[0]: line for line in lines if "pwl(" in line}
+    assert set(sources) == {"vvsvp", "vvsvn", "vasap", "vasan", "vbsbp", "vbsbn"}
+    victim = pwl_levels(sources["vvsvp"]) - pwl_levels(sources["vvsvn"])
+    assert victim[0] == pytest.approx(0) and victim.max() == pytest.approx(0.8)
+    neighbour = pwl_levels(sources["vasap"]) - pwl_levels(sources["vasan"])
+    assert neighbour.max() == pytest.approx(0.8) and neighbour.min() == pytest.approx(0)
+    assert any(line.startswith("xvterm vpadp vpadn") for line in lines)
+
+
+def test_ctle_step_amplitude(monkeypatch):
+    lines = captured_deck(monkeypatch, bench.ctle_run, 5)
+    sources = {line.split()[0]: line for line in lines if "pwl(" in line}
+    step = pwl_levels(sources["vsp"]) - pwl_levels(sources["vsn"])
+    assert step[-1] - step[0] == pytest.approx(bench.CTLE_STEP_V)
+    assert "vk0 k0 0 {vdd}" in lines and "vk1 k1 0 0" in lines and "vk2 k2 0 {vdd}" in lines
+
+
+def test_corner_temperature(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text("* cold\n.temp 25\n.param vdd=1.2\n.temp -40\n")
+    assert bench.corner_temperature({"header": header}) == -40
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    assert bench.corner_temperature({"header": header}) == 125
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    header.write_text("* no temperature\n.param vdd=1.2\n")
+    with pytest.raises(ValueError):
+        bench.corner_temperature({"header": header})
