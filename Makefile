@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 MODEL_PARAMS ?= tests/cases/model_params.txt
 
-.PHONY: lane check test signoff bands proof plots logic model jtol
+.PHONY: lane check test signoff bands proof plots logic model jtol crossed
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -30,6 +30,9 @@ model:
 
 jtol:
 	$(PYTHON) -m pathgate.jtol $(MODEL_PARAMS) --out build/jtol
+
+crossed:
+	$(PYTHON) -m benches.crossed
 
 proof:
 	$(PYTHON) -m behav.realign_proof

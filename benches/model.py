@@ -30,6 +30,9 @@ STEP = 0.5e-12
 RING_SETTLE = 0.8e-9
 RING_STOP = 1.6e-9
 HOT_KELVIN = 10
+# the temperature coefficient is taken 10 K inside the specification's range, because at 135 C the ring's
+# operating point was lost at slow
+HOTTEST_C = 125
 
 # ctle step at the pads, and the driver pulse into each channel
 START = 100e-12
@@ -91,6 +94,11 @@ def header(env, title):
             "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "rdd vdd 0 10k"]
 
 
+def drift_kelvin(env):
+    """The temperature step of the drift run: up, unless that leaves the specification's range."""
+    return HOT_KELVIN if corner_temperature(env) + HOT_KELVIN <= HOTTEST_C else -HOT_KELVIN
+
+
 def corner_temperature(env):
     if os.environ.get("SIGNOFF_TEMP"):
         return float(os.environ["SIGNOFF_TEMP"])
@@ -129,7 +137,7 @@ def ring_deck(env, name, band, dac, data_high=True, temperature=None):
 
 def ring_run(env, folder, band, dac, data_high=True, temperature=None):
     """Replica and main ring frequencies (Hz) at these codes."""
-    name = f"ring_b{band}_d{dac}_{'high' if data_high else 'low'}" + ("_hot" if temperature is not None else "")
+    name = f"ring_b{band}_d{dac}_{'high' if data_high else 'low'}" + ("_drift" if temperature is not None else "")
     run(folder, name, ring_deck(env, name, band, dac, data_high, temperature))
     waves = read_wrdata(folder / f"{name}.txt", ["replica", "main"])
     return (frequency(waves["time"], waves["replica"], RING_SETTLE),
@@ -318,8 +326,9 @@ def characterisation(env, folder):
             results["near_code"] = (band, dac)
             later["realign"] = pool.submit(realign_run, env, folder, band, dac)
             later["main_low"] = pool.submit(ring_run, env, folder, band, dac, False)
+            results["drift_kelvin"] = drift_kelvin(env)
             later["hot"] = pool.submit(ring_run, env, folder, band, dac, False,
-                                       corner_temperature(env) + HOT_KELVIN)
+                                       corner_temperature(env) + results["drift_kelvin"])
             for each in fitting:
                 for code in DAC_CODES[1:-1]:
                     later[(each, code)] = pool.submit(ring_run, env, folder, each, code)
@@ -374,7 +383,7 @@ def print_characterisation(results):
                         f"main_{loop}_offset_pct": characterise.offset_pct(main, replica)}
     if "hot" in results and "main_low" in results:
         figures["osc_temp_pct_per_k"] = characterise.temperature_pct_per_k(results["hot"][0], results["main_low"][0],
-                                                                           HOT_KELVIN)
+                                                                           results["drift_kelvin"])
     for code, (times, value, step) in sorted(results["ctle_step"].items()):
         figures[f"ctle_code{code}_dc_gain"] = float(value[-1] / step)
         figures[f"ctle_code{code}_peak_gain"] = float(np.max(value) / step)

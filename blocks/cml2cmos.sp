@@ -4,13 +4,13 @@
 * one vbe down lets the gain stage swing 0.7 v with its collectors still above the bases
 xqfp vcc inp fp vss npn13G2 Nx=1
 xqfn vcc inn fn vss npn13G2 Nx=1
-xrfp fp vss vss rppd w=0.5u l=50u b=0 $ 60 ua, only the pair's bases to drive
+xrfp fp vss vss rppd w=0.5u l=50u b=0 ; 60 ua, only the pair's bases to drive
 xrfn fn vss vss rppd w=0.5u l=50u b=0
 
 * tail reference, 60 ua mirrored five times
 xrref vcc nref vss rppd w=0.5u l=55u b=0
 xqref nref nref eref vss npn13G2 Nx=1
-xreref eref vss vss rppd w=1u l=10u b=0 $ 0.15 v of degeneration, so the tail stays out of saturation at cold
+xreref eref vss vss rppd w=1u l=10u b=0 ; 0.15 v of degeneration, so the tail stays out of saturation at cold
 xqtail tail nref etail vss npn13G2 Nx=5
 xretail etail vss vss rppd w=1u l=2u b=0
 
@@ -18,8 +18,8 @@ xretail etail vss vss rppd w=1u l=2u b=0
 * the common drop in rcom holds the off transistor below 1.6 v of vce when both followers sit at 2 vbe
 xq1 cn fp tail vss npn13G2 Nx=1
 xq2 cp fn tail vss npn13G2 Nx=1
-xrcom vcc ctop vss rppd w=1u l=3u b=0 $ 0.4 v, also carries the second followers
-xrcp ctop cp vss rppd w=1u l=8.5u b=0 $ 0.7 v swing, base-collector forward bias below 0.25 v at 125 c
+xrcom vcc ctop vss rppd w=1u l=3u b=0 ; 0.4 v, also carries the second followers
+xrcp ctop cp vss rppd w=1u l=8.5u b=0 ; 0.7 v swing, base-collector forward bias below 0.25 v at 125 c
 xrcn ctop cn vss rppd w=1u l=8.5u b=0
 
 * second followers and divider to the vdd domain
@@ -38,14 +38,14 @@ xcsn sn tn cap_cmim w=3u l=3u
 xrbias vdd nbias vss rppd w=1u l=30u b=0
 xmbias nbias nbias vss vss sg13_lv_nmos w=1u l=0.5u
 xmtail ts nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-xmn1 mirror tn ts vss sg13_lv_nmos w=6u l=0.13u ng=2 $ wide, so 0.4 v of input steers the whole tail
+xmn1 mirror tn ts vss sg13_lv_nmos w=6u l=0.13u ng=2 ; wide, so 0.4 v of input steers the whole tail
 xmn2 amp tp ts vss sg13_lv_nmos w=6u l=0.13u ng=2
 xmp1 mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmp2 amp mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * output buffer
 * sized for the 2 ghz clock net, about 0.2 pf with eight demultiplexer inputs and the divider
-xmp3 first amp vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ threshold near the middle of the amp swing
+xmp3 first amp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ; threshold near the middle of the amp swing
 xmn3 first amp vss vss sg13_lv_nmos w=1u l=0.13u
 xmp4 second first vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmn4 second first vss vss sg13_lv_nmos w=3u l=0.13u

@@ -52,28 +52,75 @@ the word boundary is found by the comparison or by the logic.
 Codes
 -----
 
-The logic does not train the slice yet. The codes below come from the lane bench at each corner: the band and
-dac from a transistor sweep of the replica oscillator (nearest to 8 GHz), and the CTLE code as the middle of the
-codes whose eye, in a pad-to-limamp run on the long channel with both neighbours switching, lies within 0.02 UI
-of the widest.
+The bring-up logic (doc/logic.rst) sets the codes by counting the replica oscillator against refclk, trimming
+the main ring in the idle input, and searching the CTLE codes with the PRBS checker. The model bench trained
+them on the real-number model with block parameters simulated at typical (benches/model.py, run outside CI);
+the transistor oscillators at those codes are within 0.09 % of 8 GHz. The trim acts on the model only until
+idac carries the main ring's trim.
 
-======= ==== === ================= ==================== =========================
-Corner  Band Dac Replica frequency CTLE code, long      Eye at that code
-======= ==== === ================= ==================== =========================
-typical 1    33  8.0075 GHz        3                    0.80 UI
-slow    3    9   8.0055 GHz        3                    0.81 UI
-fast    0    61  7.9972 GHz        3                    0.80 UI
-cold    2    21  8.0286 GHz        2                    0.81 UI
-======= ==== === ================= ==================== =========================
+======= ==== === ==== ================ ================= =============================================
+Corner  Band Dac Trim CTLE code, long  CTLE code, short  Run
+======= ==== === ==== ================ ================= =============================================
+typical 1    33  16   3                3                 model bench, model, outside CI
+======= ==== === ==== ================ ================= =============================================
 
-No code has been trained on the short channel. The CTLE's own bench suggests code 1 there, from a
-peak-distortion estimate outside CI.
+Every CTLE code gave an error-free burst on both channels in that run, so the search's centre code is the same
+for both, and the short channel gets no less boost than the long one.
+
+The transistor lane does not take these codes yet. It picks its own at each corner: the band and dac from a
+transistor sweep of the replica oscillator (nearest to 8 GHz), and the CTLE code as the middle of the codes
+whose eye, in a pad-to-limamp run on the long channel with both neighbours switching, lies within 0.02 UI of the
+widest. At typical that gave band 1, dac 33 and CTLE code 2 (lane bench, schematic), with the d trim at 0.
 
 Crosstalk penalty
 -----------------
 
-At the slow corner the eye at the CTLE output on the long channel, code 3, is 0.81 UI with both neighbours
-switching and 0.92 UI with them quiet, a penalty of 0.11 UI (lane bench, schematic).
+At typical the eye at the CTLE output on the long channel, code 2, is 0.836 UI with both neighbours switching,
+and 0.095 UI wider with them quiet (lane bench, ctle-only runs, schematic). The earlier landing gave 0.11 UI at
+slow, code 3.
+
+Energy
+------
+
+The lane at typical (lane bench, schematic, 0 errors in 124 bits) draws 21.9 pJ/bit for the whole slice with
+the replica chain, the clock buffers and the CMOS demultiplexers.
+
+=================================== ==========
+Supply group                        pJ/bit
+=================================== ==========
+front end (rx_term, ctle, limamp)   3.18
+oscillators and idac                4.28
+clock (dcc, clkbuf)                 2.70
+match_delay                         3.19
+ddff                                1.35
+cml tree                            5.47
+cml2cmos, VCC side                  0.94
+controls, VCC side                  0.27
+cml2cmos, VDD side                  0.24
+tspc                                0.19
+controls, VDD side                  0.05
+=================================== ==========
+
+Registers
+---------
+
+======= =========== ====== ====== ===========================================================================
+Address Name        Access Reset  Content
+======= =========== ====== ====== ===========================================================================
+0       control     rw     0x02   bit 0 start (write 1, reads 0), bit 1 track, bit 2 manual
+1       status      r             Status bits below
+2       step        r      0      Step running, or the step that failed (0 idle, 1 fll, 2 trim, 3 ctle, 4
+                                  locked)
+3       band        rw     0      Band, live
+4       dac         rw     32     Dac code, live
+5       ctle        rw     0      CTLE code, live
+6       dcc_trim    rw     8      dcc trim, bits 3 to 0
+7       d_trim      rw     0      match_delay trim, bits 1 to 0
+8       main_trim   rw     16     Main ring trim, live
+9       errors_low  rw     0      Error count, bits 7 to 0. A write clears the count
+10      errors_high rw     0      Error count, bits 15 to 8. A write clears the count
+11      clean       r      0      Bit n set when CTLE code n was clean in the last search
+======= =========== ====== ====== ===========================================================================
 
 Blocks
 ------
@@ -90,7 +137,3 @@ ddff              8.5 mA  0 errors in 254 bits at 19 ps after the data edge, 60 
 cml tree          35.0 mA 0 errors in 320 bits at every corner
 cml2cmos          1.2 mA  duty 47.6 to 51.7 % at 2 GHz
 ================= ======= =================================================================================
-
-The lane's own supply currents at slow give 18.6 pJ/bit for the whole slice with the replica chain, the clock
-buffers and the CMOS demultiplexers. The lane does not deliver bits yet, so this figure was taken with the
-oscillators not settled and is not the energy row's figure.

@@ -176,7 +176,7 @@ Address Name        Access Reset  Content
 4       dac         rw     32     Dac code, live
 5       ctle        rw     0      CTLE code, live
 6       dcc_trim    rw     8      dcc trim, bits 3 to 0
-7       d_trim      rw     1      match_delay trim, bits 1 to 0
+7       d_trim      rw     0      match_delay trim, bits 1 to 0
 8       main_trim   rw     16     Main ring trim, live
 9       errors_low  rw     0      Error count, bits 7 to 0. A write clears the count
 10      errors_high rw     0      Error count, bits 15 to 8. A write clears the count

@@ -54,7 +54,7 @@ module pg_regs (
       ctle_set <= 3'd0;
       trim_set <= 5'd16;
       dcc_trim <= 4'd8;
-      d_trim <= 2'd1;
+      d_trim <= 2'd0;
       error_count <= '0;
     end else begin
       start <= wr && addr == CONTROL && wdata[0];

@@ -15,8 +15,22 @@ gvco_pair, ddff, dcc, clkbuf and cml_div2 alone as well. At 125 C even a single 
 resistor gives NaN in the first Newton step, so source stepping, which starts every junction from its default
 guess, cannot pass.
 
-The fix is a continuation in the bench rather than a change of solver. The lane first runs a DC sweep of one
-source that scales every supply, control level and pad level together from zero to full in 50 steps, so each
-point starts from the solution of the one before. The last point's node voltages become node sets for the
-lane's own operating point, which then converges by direct iteration. At typical the sweep took 181 s of one
-thread and the operating point 83 s, both on an idle machine, with the TSPC stages as landed.
+The lane therefore first runs a DC sweep of one source that scales every supply, control level and pad level
+together from zero to full in 50 steps, with 400 iterations allowed a point. Most points converge from the one
+before; where a stage turns on, a point falls back to gmin stepping (4 points at typical, 3 at slow). The last
+point's node voltages become node sets for the lane's own operating point. At typical the sweep took 181 s of
+one thread and the lane's operating point then converged by direct iteration (83 s), both on an idle machine.
+
+At the other corners, all outside CI:
+
+- slow: the sweep passes (256 s), but the lane deck's own operating point from its node sets did not finish
+  in over 20 minutes of gmin stepping, so the lane deck now allows direct iteration only and fails if that
+  fails.
+- cold: the sweep passes up to 82 % of full supply (VCC 1.95 V, VDD 0.93 V) and fails before 85 %, with
+  50, 100 and 200 points alike, so a stage's solution ends there (a fold) rather than the step being too
+  coarse. Which stage it is has not been found.
+- fast: the sweep also fails before full supply (not bisected).
+
+Source stepping is switched off in both decks, because it restarts from zero supply and never passed on the
+whole slice, and ngspice's last resort, a transient operating point of up to 10 us, is cut to two 1 ps steps.
+The bench fails a deck that reaches it, because that state is not the operating point.

@@ -17,11 +17,13 @@ control are sg13_lv CMOS on VDD (1.2 V).
 
 ## Results
 
-Every figure is from ngspice on the schematic (transistors, estimated wire loads, no extracted layout) at the
-corners of the specification: typical (tt, 25 C), slow (ss, 125 C, VCC 2.375 V), fast (ff, -40 C, VCC 2.625 V)
-and cold (ss, -40 C, VCC 2.375 V). The run that made each one is named in the table. Rows of the
-specification that are not met stand in `signoff/pending` with their figures, and the model, the logic, the
-flow and the oscillator layout are not built yet. A short transistor run proves no error rate.
+Figures marked schematic are from ngspice on the transistor schematic (estimated wire loads, no extracted
+layout) at the corners of the specification: typical (tt, 25 C), slow (ss, 125 C, VCC 2.375 V), fast (ff,
+-40 C, VCC 2.625 V) and cold (ss, -40 C, VCC 2.375 V). Figures marked model are from the real-number
+SystemVerilog model. The run that made each one is named in the table; "signoff sim" runs were made with
+`signoff sim signoff/pathgate.toml BENCH --corner CORNER` on the landed sources, outside the CI run. Rows of the
+specification that are not met stand in `signoff/pending` with their figures. The flow and the oscillator
+layout are not built yet. A short transistor run proves no error rate.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -32,15 +34,27 @@ flow and the oscillator layout are not built yet. A short transistor run proves 
 | CTLE boost at code 7 | 9.98 dB | 8.25 dB | | | ctle_boost_high, at least 6 at slow: met | ctle_ac, schematic |
 | Clock DDJ, PRBS7 through the limamp | | 0.045 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, schematic |
 | Clock DDJ, six mismatch samples | worst 0.097 UIpp, two samples without an operating point | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, schematic |
-| Added and lost clock edges, PRBS7 | | 0 and 0 | | | printed (DR-15) | gvco_ddj, schematic |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 328 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, schematic |
-| Converted 2 GHz clock duty | 49.1 % | 47.6 % | 50.0 % | 51.7 % | printed, 45 to 55 % | cmos_demux, schematic |
+| Lane: errors, bits compared, first good bit | 0, 124, 1 | not run: the lane's own operating point is not found | not run: the supply sweep fails before full supply | not run, as fast | prbs_typical: met; prbs_long, bits_compared, burst_lock: pending | lane, signoff sim, schematic |
+| Lane: word errors (64-bit words read on wclk) | 0 in 97 bits | | | | printed | lane, signoff sim, schematic |
+| Lane: runts at the ddff input, sampling point d | 0, 0.28 UI (0.19 to 0.32) | | | | printed (DR-1, DR-21) | lane, signoff sim, schematic |
+| Lane: narrowest bit at the ddff input | 0.77 UI | | | | printed (DR-1) | lane, signoff sim, schematic |
+| CTLE eye, long channel, neighbours on, chosen code | 0.84 UI (code 2) | 0.82 UI (code 3), earlier landing | 0.82 UI, earlier landing | 0.81 UI, earlier landing | ctle_eye, at least 0.55 at slow | lane, ctle-only runs, schematic |
+| Crosstalk penalty on that eye | 0.095 UI | | | | crosstalk_penalty, printed | lane, ctle-only runs, schematic |
+| Lane energy, whole slice | 21.9 pJ/bit | | | | energy, at most 25 at typical: met | lane, signoff sim, schematic |
+| Power-up settling, vload and both rings | 31.0 ns | 33.2 ns | 32.6 ns | 28.3 ns | printed (DR-20), doc/power_up.rst | power_up, signoff sim, schematic |
+| Oscillator frequency error at the trained codes | 0.087 % | not trained | | | osc_freq_error, at most 0.4: pending | model bench outside CI, schematic beside model |
+| Jitter tolerance at 160 MHz | 1.81 UIpp | | | | jtol_160mhz, at least 0.5: pending | model bench outside CI, model (0.5 ps rms) |
+| Trained codes, long and short channel | band 1, dac 33, trim 16, CTLE 3 and 3 | | | | ctle_code_long, ctle_code_short, printed | model bench outside CI, model |
+| Logic bench cases and failures | 8 cases, 1 failure | | | | logic_cases: met; logic_failures: pending | logic bench, model |
+| Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, Icarus |
 | Replica covers 8 GHz, four bands | yes | yes | yes | yes | printed (DR-2), step at most 0.488 % | make bands, schematic |
-| Replica frequency error at the swept codes | 0.094 % | 0.069 % | -0.034 % | 0.357 % | osc_freq_error needs the logic's codes: pending | lane bench, schematic |
-| CTLE eye, long channel, neighbours on, best code | 0.81 UI | 0.82 UI | 0.82 UI | 0.81 UI | ctle_eye needs the whole lane: pending | lane bench, ctle-only runs, schematic |
-| Lane: bits compared, errors, first good bit | not run: the slice's operating point is not found | not run | not run | not run | prbs_typical, prbs_long, bits_compared, burst_lock: pending | lane bench, schematic |
-| Lane energy | | 18.6 pJ/bit, earlier landing, from a supply ramp | | | energy, at most 25 at typical: pending | lane bench, schematic |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
+
+The crossed corners (doc/crossed_corners.rst, `make crossed`, outside CI) held the CTLE boost rows and the
+CMOS demultiplexer at all four crossings. gvco_ddj missed at three of them because its deck takes the band and
+dac of the nearest locked corner, which leaves the ring 25 to 35 % off 8 GHz, and lost its operating point at
+the fourth; power_up has no codes for them.
 
 ![CTLE output eye at typical](doc/img/lane_eye.png)
 
@@ -56,7 +70,8 @@ figure against the specification's rows. Only its last line `SIGNOFF PASS` means
 means that everything that failed is listed in `signoff/pending`, which `make check` prints first.
 
 ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest
-(`requirements.txt`) and GNU make are needed as well.
+(`requirements.txt`), Verilator 5 (model and logic bench), Icarus Verilog (reset test), Yosys with read_slang
+(synthesis check of the logic) and GNU make are needed as well.
 
 ## Use
 
@@ -65,7 +80,8 @@ make lane CORNER=typical     # the transistor lane at one corner (typical, slow,
 make check                   # the project's tests, then signoff run
 ```
 
-Other targets: `make bands` sweeps the replica oscillator at dac 0 and 63 of every band at all four corners
+Other targets: `make logic` runs the logic bench around the model, `make model` and `make jtol` run the model
+with its test parameters, `make crossed` runs the crossed corners, `make bands` sweeps the replica oscillator at dac 0 and 63 of every band at all four corners
 (results in `doc/band_coverage.rst`), `make proof` reruns the behavioural realignment proof of the oscillator
 wiring (`behav/realign_results.txt`), and `make plots` redraws the figures in `doc/img/`.
 
@@ -78,7 +94,10 @@ wiring (`behav/realign_results.txt`), and `make plots` redraws the figures in `d
 | channel/ | the short and long coupled RLGC channels and the bench driver |
 | benches/ | ngspice decks and the command benches (channel, lane) |
 | behav/ | the behavioural oscillator used to settle its wiring |
-| pathgate/ | the measurements (PRBS, PWL, channel checks, edges, eye, comparison, energy) |
+| pathgate/ | the measurements (PRBS, PWL, channel checks, edges, eye, comparison, energy) and the model's runner |
+| rtl/ | the bring-up logic, synthesisable SystemVerilog |
+| model/ | the real-number SystemVerilog model of the lane |
+| corners/ | the crossed corners, run outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | reference pages, the design review, failure notes and plots |
 | tests/ | tests of the measurements, and the planted faults |
