@@ -273,7 +273,11 @@ def realign_figures(waves):
     data = data[FIRST_RUN_EDGE:]
 
     # delay to the ddff clock by run length, with duty and skew apart
-    following = np.searchsorted(found["clock"], data, side="right")
+    # the clock edge taken is the first whose ring edge can follow the data edge; the first clock edge after the
+    # data edge gave a realignment delay of -24.5 ps at slow
+    osc = found["osc"][(found["osc"] > data[0]) & (found["osc"] < data[-1])]
+    clock_delay = characterise.mean_delay(osc, found["clock"])
+    following = np.searchsorted(found["clock"], data + clock_delay, side="right")
     if following[-1] >= found["clock"].size:
         raise ValueError("the last data edge has no clock edge after it")
     clock_rising = edge_directions(time, waves["clock"], found["clock"])[following] > 0
@@ -288,8 +292,6 @@ def realign_figures(waves):
         else:
             figures[name] = 1e12 * value
 
-    osc = found["osc"][(found["osc"] > data[0]) & (found["osc"] < data[-1])]
-    clock_delay = characterise.mean_delay(osc, found["clock"])
     figures |= {"osc_realign_ps": [1e12 * (table[run] - clock_delay) for run in range(1, RUNS + 1)],
                 "clock_delay_ps": 1e12 * clock_delay,
                 "match_delay_ps": 1e12 * characterise.mean_delay(data, found["md"])}

@@ -24,7 +24,8 @@ part does not exist yet).
      - serious
      - Sample d = 0.31 UI after the data edge, set by the ring tap and match_delay, with a 2-bit trim.
      - lane prints d_ui and narrowest_bit_ui; rows jtol_160mhz, prbs_long, ctle_eye.
-     - pending, the lane does not deliver bits yet
+     - printed; d 0.28 UI and narrowest bit 0.77 UI at typical with 0 errors in 124 bits (lane, schematic);
+       other corners not run
    * - DR-2
      - Triode PMOS loads make the cell delay follow 1/beta, so f spreads about 2:1 over corners and a tail DAC
        only changes the swing. No band brackets 8 GHz at the extremes.
@@ -39,7 +40,7 @@ part does not exist yet).
      - major
      - match_delay copies the tuned cells under the same band, vload and a third DAC output.
      - lane prints d_ui at every corner; prbs_long at slow and fast.
-     - pending, the lane does not deliver bits yet
+     - met at typical (lane, 0 errors); the lane has not run at the other corners
    * - DR-4
      - sg13_lv tails and sinks at VCC - VBE exceed 1.5 V; the off HBT of a follower-fed stage sees 2 VBE.
      - major
@@ -59,7 +60,7 @@ part does not exist yet).
      - The FLL keeps counting once locked and moves the dac by one code when the error exceeds half a step
        (DR-16).
      - model case ramping the ring by +5 K after lock; logic case for the tracking step.
-     - not built
+     - met on the model with its test parameters (logic bench drift_5k, one dac move)
    * - DR-7
      - With 16 UI of flush the last group could complete too late, so bits_compared read 123.
      - major
@@ -71,32 +72,33 @@ part does not exist yet).
      - major
      - The comparison runs the model without random jitter, on the lane's own stimulus, seeds, codes and corner.
      - rows model_eye_agreement and model_jitter_agreement.
-     - not built
+     - model built, random jitter off by default; the lane does not run the model on its stimulus yet
    * - DR-9
      - The clock edges between ddff, dividers and TSPC were not fixed, and the lane stopped before the TSPC.
      - major
      - Each divider toggles on the edge opposite to the stage before it; the TSPC samples on the opposite
        2 GHz edge; the lane runs through the word latch.
      - lane errors and word_errors; cmos_demux with the offset swept by a quarter period either way.
-     - cmos_demux met at four corners; lane pending
+     - cmos_demux met at four corners; lane 0 errors in 124 bits and 0 word errors in 97 bits at typical
    * - DR-10
      - Silent devices leave a ring at its balanced point for 1.2 to 2.2 ns after the operating point.
      - major
      - Initial conditions on a ring node in every deck; a separate power-up deck.
      - lane and gvco_ddj print clock_swing_ratio at the end of the idle bits.
-     - printed; the lane's own power-up is too short for the oscillator bias (pending)
+     - the lane starts from the slice's operating point with a push on each ring; power_up bench at four corners
    * - DR-11
      - Eq. (7) of the burst-mode paper is the small-angle form of Eq. (6), too pessimistic above 400 MHz.
      - minor
      - make jtol holds the model within a stated band below Eq. (6).
      - make jtol; a test of the bound against hand values.
-     - not built
+     - make jtol with the model's test parameters: 0.883 to 0.930 of the bound from 10 MHz to 1 GHz, held within
+       0.85 to 1.0
    * - DR-12
      - The lane left out the TSPC and the replica's divider chain, and had no quiet-neighbour run.
      - minor
      - The lane contains every block of the energy row, and a CTLE-only run with quiet neighbours.
      - row energy with each block's share; crosstalk_penalty.
-     - pending (18.6 pJ/bit printed at slow, oscillators unsettled)
+     - met at typical: 21.9 pJ/bit (lane, schematic)
    * - DR-13
      - CI came to 32 to 54 minutes against its 30 minute aim.
      - major
@@ -125,7 +127,8 @@ part does not exist yet).
      - Track only when the count is off by 12 or more (0.29 %, over half a step). The logic bench's drift case
        checks that the code does not alternate.
      - logic bench, drift case.
-     - not built
+     - met on the model with its test parameters; the threshold is half the measured step plus two counts
+       (DR-24)
    * - DR-17
      - The main-to-replica budget of 0.1 % (3 sigma) needs over 200 um2 of gate a load, more than the cell can
        drive; realistic loads give about 0.75 % (3 sigma), and no run looks at mismatch.
@@ -210,7 +213,8 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - serious
      - The model takes f at dac 0, 16, 32, 48 and 63 and interpolates piecewise-cubic.
      - osc_freq_error with the model's frequency beside the transistors'.
-     - model built; its characterisation bench is not, so osc_freq_error is pending
+     - model bench outside CI at typical: 0.087 % at the trained codes, model beside transistors; slow not
+       trained
    * - DR-26
      - A trim of a quarter dac step reaches only about 0.5 % either way.
      - serious

@@ -136,6 +136,14 @@ def test_realign_figures_known_delays():
     assert figures["realign_d_ui"] == pytest.approx((np.median(table) + 20e-12 - 40e-12) / UI, abs=0.02)
 
 
+def test_realign_figures_skip_the_clock_edge_of_the_ring_edge_before():
+    # a clock path longer than the realignment puts the previous ring edge's clock edge after the data edge
+    table = np.full(RUNS, 20e-12)
+    figures = bench.realign_figures(realign_waves(table, clock_delay=50e-12))
+    assert figures["clock_delay_ps"] == pytest.approx(50, abs=0.05)
+    assert figures["osc_realign_ps"] == pytest.approx([20] * RUNS, abs=0.05)
+
+
 def test_realign_figures_take_the_skew_out():
     table = np.full(RUNS, 30e-12)
     figures = bench.realign_figures(realign_waves(table, skew=2e-12))
