@@ -104,7 +104,7 @@ part does not exist yet).
      - major
      - Model parameters read at run time; faults on single-corner short rows.
      - wall time of each CI run recorded with its landing.
-     - recorded with the landing: the spec check took 32 minutes on 8 cores
+     - recorded with each landing: the CI run of commit db2ace9 took 70 minutes 47 s on 8 cores
    * - DR-14
      - The CTLE targets equalled the rows, so the best long-channel code was the last one.
      - minor
@@ -193,7 +193,8 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - The mismatch DDJ is split into duty and realignment parts; a duty detector read by the sequencer, or a
        smaller duty spread in gvco_pair, is still to come.
      - clock_ddj_mismatch; gvco_ddj prints duty_error_ui, data_skew_ui and realign_uipp.
-     - pending; the split shows the excess is mostly duty error
+     - pending; the split shows the excess is mostly duty error; in the CI run of db2ace9 all six samples lost
+       their operating point
    * - DR-23
      - 8 GHz sits 2.6 % inside the top of the best band at slow and 1 % inside the bottom at fast.
      - serious
@@ -232,7 +233,7 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - minor
      - Only block runs and training come before the transistor lane; other runs take the spare cores.
      - CI wall time at each landing.
-     - pending; the lane still runs its replica and CTLE sweeps first
+     - pending; the lane still runs its replica and CTLE sweeps first, and CI took 70 minutes 47 s
    * - DR-29
      - A data edge that lands while the ring output switches leaves a runt that dcc and clkbuf can square
        into an extra clock pulse, in a window a few picoseconds wide.

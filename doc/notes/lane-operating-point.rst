@@ -25,7 +25,7 @@ At the other corners, all outside CI:
 
 - slow: the sweep passes (256 s), but the lane deck's own operating point from its node sets did not finish
   in over 20 minutes of gmin stepping, so the lane deck now allows direct iteration only and fails if that
-  fails.
+  fails. In the CI run of commit db2ace9 it failed that way.
 - cold: the sweep passes up to 82 % of full supply (VCC 1.95 V, VDD 0.93 V) and fails before 85 %, with
   50, 100 and 200 points alike, so a stage's solution ends there (a fold) rather than the step being too
   coarse. Which stage it is has not been found.

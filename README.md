@@ -22,8 +22,11 @@ layout) at the corners of the specification: typical (tt, 25 C), slow (ss, 125 C
 -40 C, VCC 2.625 V) and cold (ss, -40 C, VCC 2.375 V). Figures marked model are from the real-number
 SystemVerilog model. The run that made each one is named in the table; "signoff sim" runs were made with
 `signoff sim signoff/pathgate.toml BENCH --corner CORNER` on the landed sources, outside the CI run. Rows of the
-specification that are not met stand in `signoff/pending` with their figures. The flow and the oscillator
-layout are not built yet. A short transistor run proves no error rate.
+specification that are not met stand in `signoff/pending` with their figures. "CI" marks the CI run of commit
+db2ace9 (`make check` on a clean clone, 8 cores, 70 minutes 47 s of wall time, verdict SIGNOFF OPEN with every
+failure on the pending list). The model bench's figures come from `signoff sim` on a copy of the configuration that adds its
+[[bench]] entry, at commit 4f38798. The flow and the oscillator layout are not built yet. A short transistor
+run proves no error rate.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -32,22 +35,22 @@ layout are not built yet. A short transistor run proves no error rate.
 | Far-end coupling at 8 GHz, each neighbour | -25.58 dB | | | | channel_fext, -26 to -25: met | channel bench, channel model |
 | CTLE boost at code 0 | 0.22 dB | 0.19 dB | | | ctle_boost_low, at most 2 at slow: met | ctle_ac, schematic |
 | CTLE boost at code 7 | 9.98 dB | 8.25 dB | | | ctle_boost_high, at least 6 at slow: met | ctle_ac, schematic |
-| Clock DDJ, PRBS7 through the limamp | | 0.045 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, schematic |
-| Clock DDJ, six mismatch samples | worst 0.097 UIpp, two samples without an operating point | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, schematic |
+| Clock DDJ, PRBS7 through the limamp | | 0.043 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, CI, schematic |
+| Clock DDJ, six mismatch samples | no sample reached its operating point (earlier landing: worst 0.097 UIpp) | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, CI, schematic |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 328 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, schematic |
-| Lane: errors, bits compared, first good bit | 0, 124, 1 | not run: the lane's own operating point is not found | not run: the supply sweep fails before full supply | not run, as fast | prbs_typical: met; prbs_long, bits_compared, burst_lock: pending | lane, signoff sim, schematic |
-| Lane: word errors (64-bit words read on wclk) | 0 in 97 bits | | | | printed | lane, signoff sim, schematic |
-| Lane: runts at the ddff input, sampling point d | 0, 0.28 UI (0.19 to 0.32) | | | | printed (DR-1, DR-21) | lane, signoff sim, schematic |
-| Lane: narrowest bit at the ddff input | 0.77 UI | | | | printed (DR-1) | lane, signoff sim, schematic |
-| CTLE eye, long channel, neighbours on, chosen code | 0.84 UI (code 2) | 0.82 UI (code 3), earlier landing | 0.82 UI, earlier landing | 0.81 UI, earlier landing | ctle_eye, at least 0.55 at slow | lane, ctle-only runs, schematic |
-| Crosstalk penalty on that eye | 0.095 UI | | | | crosstalk_penalty, printed | lane, ctle-only runs, schematic |
-| Lane energy, whole slice | 21.9 pJ/bit | | | | energy, at most 25 at typical: met | lane, signoff sim, schematic |
+| Lane: errors, bits compared, first good bit | 0, 124, 1 | not run: the lane deck's own operating point is not found | not run: the supply sweep fails before full supply | not run, as fast | prbs_typical: met; prbs_long, bits_compared, burst_lock: pending | lane, CI, schematic |
+| Lane: word errors (64-bit words read on wclk) | 0 in 97 bits | | | | printed | lane, CI, schematic |
+| Lane: runts at the ddff input, sampling point d | 0, 0.28 UI (0.19 to 0.32) | | | | printed (DR-1, DR-21) | lane, CI, schematic |
+| Lane: narrowest bit at the ddff input | 0.77 UI | | | | printed (DR-1) | lane, CI, schematic |
+| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI | 0.825 UI | 0.830 UI | 0.834 UI | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
+| Crosstalk penalty on that eye | 0.095 UI | 0.094 UI | 0.091 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
+| Lane energy, whole slice | 21.9 pJ/bit | | | | energy, at most 25 at typical: met | lane, CI, schematic |
 | Power-up settling, vload and both rings | 31.0 ns | 33.2 ns | 32.6 ns | 28.3 ns | printed (DR-20), doc/power_up.rst | power_up, signoff sim, schematic |
-| Oscillator frequency error at the trained codes | 0.087 % | not trained | | | osc_freq_error, at most 0.4: pending | model bench outside CI, schematic beside model |
-| Jitter tolerance at 160 MHz | 1.81 UIpp | | | | jtol_160mhz, at least 0.5: pending | model bench outside CI, model (0.5 ps rms) |
-| Trained codes, long and short channel | band 1, dac 33, trim 16, CTLE 3 and 3 | | | | ctle_code_long, ctle_code_short, printed | model bench outside CI, model |
-| Logic bench cases and failures | 8 cases, 1 failure | | | | logic_cases: met; logic_failures: pending | logic bench, model |
-| Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, Icarus |
+| Oscillator frequency error at the trained codes | 0.087 % | 0.206 % | 0.181 % | 0.087 % | osc_freq_error, at most 0.4: pending until the bench is in CI | model bench, signoff sim, schematic beside model |
+| Jitter tolerance at 160 MHz | 1.81 UIpp | 1.74 UIpp | 1.90 UIpp | 1.74 UIpp | jtol_160mhz, at least 0.5: pending until the bench is in CI | model bench, signoff sim, model (0.5 ps rms) |
+| Trained codes, long and short channel | band 1, dac 33, trim 16, CTLE 3 and 3 | band 3, dac 10, trim 17, CTLE 3 and 3 | CTLE 3 and 3 | CTLE 3 and 3 | ctle_code_long, ctle_code_short, printed | model bench, signoff sim, model |
+| Logic bench cases and failures | 8 cases, 1 failure | | | | logic_cases: met; logic_failures: pending | logic bench, CI, model |
+| Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, CI, Icarus |
 | Replica covers 8 GHz, four bands | yes | yes | yes | yes | printed (DR-2), step at most 0.488 % | make bands, schematic |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
 
