@@ -1,4 +1,3 @@
-import os
 import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -149,12 +148,14 @@ LANE_VECTORS = (["eq", "dat", "md", "ck", "osc"] + [f"s{index}" for index in ran
 
 
 def slice_lines(env, codes, bits):
+    return drivers(0.8 * float(env["vcc"]), *bits) + control_sources(codes) + slice_instance()
+
+
+def slice_instance():
+    """rx_slice with a current monitor on each supply group and its bias reference."""
     lines = [f".include {ROOT / 'lane' / 'rx_slice.sp'}"]
-    lines += drivers(0.8 * float(env["vcc"]), *bits)
     lines += [f"vm_{name} {rail} {PORT_OF_SUPPLY[name]} 0" for name, rail in SUPPLIES.items()]
-    lines += control_sources(codes)
-    lines += ["rref vcc iref 10k", "xslice " + " ".join(slice_ports()) + " rx_slice"]
-    return lines
+    return lines + ["rref vcc iref 10k", "xslice " + " ".join(slice_ports()) + " rx_slice"]
 
 
 def slice_ports():
@@ -171,15 +172,13 @@ def operating_point(env, folder, codes):
     The pads sit at the levels of an idle input on 50 ohm each side.
     """
     vtt = 0.8 * float(env["vcc"])
-    lines = header(env, "supply sweep") + [f".include {ROOT / 'lane' / 'rx_slice.sp'}"]
-    lines += ["vramp ramp 0 1", "evcc vcc 0 ramp 0 {vcc}", "evdd vdd 0 ramp 0 {vdd}"]
-    lines += [f"vm_{name} {rail} {PORT_OF_SUPPLY[name]} 0" for name, rail in SUPPLIES.items()]
+    lines = header(env, "supply sweep") + ["vramp ramp 0 1", "evcc vcc 0 ramp 0 {vcc}", "evdd vdd 0 ramp 0 {vdd}"]
     lines += control_sources(codes, ramp="ramp")
     lines += ["rpadp padp idlep 50", "rpadn padn idlen 50",
               f"eidlep idlep 0 ramp 0 {vtt - 0.2:.4f}", f"eidlen idlen 0 ramp 0 {vtt + 0.2:.4f}"]
-    lines += ["rref vcc iref 10k", "xslice " + " ".join(slice_ports()) + " rx_slice"]
-    # 400 iterations a point, because with the default 50 a step where a stage turns on falls back to gmin
-    # and source stepping, which fail at slow and fast
+    lines += slice_instance()
+    # 400 iterations a point, because with the default a point where a stage turns on falls back to gmin
+    # stepping, and at slow the sweep then failed
     lines += [".option rshunt=1e9 itl2=400", ".control", "set num_threads=1", OPTRAN_SWEEP,
               f"dc vramp 0 1 {1 / SWEEP_POINTS}", "set filetype=ascii", "write supply_sweep.raw", ".endc", ".end"]
     run(folder, "supply_sweep", lines)
