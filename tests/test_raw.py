@@ -1,14 +1,26 @@
-import pathlib
-
 import pytest
 
 from pathgate.raw import last_point, nodesets
 
-CASE = pathlib.Path(__file__).parent / "cases" / "raw_dc_two_points.raw"
+TWO_POINTS = (
+    "Title: two nodes\nDate: none\nPlotname: DC transfer characteristic\nFlags: real\n"
+    "No. Variables: 4\nNo. Points: 2\nVariables:\n"
+    "\t0\tv(v-sweep)\tvoltage\n\t1\tv(xa.mid)\tvoltage\n\t2\tv(xa.q1#bi)\tvoltage\n\t3\ti(vsup)\tcurrent\n"
+    "Values:\n"
+    " 0\t0.000000000000000e+00\n\t0.000000000000000e+00\n\t0.000000000000000e+00\n\t0.000000000000000e+00\n"
+    " 1\t1.000000000000000e+00\n\t7.250000000000000e-01\n\t8.100000000000000e-01\n\t-2.000000000000000e-03\n"
+)
 
 
-def test_last_point_keeps_node_voltages():
-    voltages = last_point(CASE)
+@pytest.fixture
+def case(tmp_path):
+    path = tmp_path / "two_points.raw"
+    path.write_text(TWO_POINTS)
+    return path
+
+
+def test_last_point_keeps_node_voltages(case):
+    voltages = last_point(case)
     assert voltages == {"v-sweep": 1.0, "xa.mid": 0.725}
 
 
@@ -23,7 +35,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_short_values_fail(tmp_path):
-    text = CASE.read_text().rsplit("\n", 2)[0] + "\n"
+    text = TWO_POINTS.rsplit("\n", 2)[0] + "\n"
     path = tmp_path / "short.raw"
     path.write_text(text)
     with pytest.raises(ValueError):
@@ -32,13 +44,13 @@ def test_short_values_fail(tmp_path):
 
 def test_garbled_value_fails(tmp_path):
     path = tmp_path / "garbled.raw"
-    path.write_text(CASE.read_text().replace("7.250000000000000e-01", "7.25e-01x"))
+    path.write_text(TWO_POINTS.replace("7.250000000000000e-01", "7.25e-01x"))
     with pytest.raises(ValueError):
         last_point(path)
 
 
 def test_binary_or_complex_raw_fails(tmp_path):
     path = tmp_path / "complex.raw"
-    path.write_text(CASE.read_text().replace("Flags: real", "Flags: complex"))
+    path.write_text(TWO_POINTS.replace("Flags: real", "Flags: complex"))
     with pytest.raises(ValueError):
         last_point(path)
