@@ -3,9 +3,9 @@
 * local clocks
 * the shift register runs on the complement of clk, so it samples on the falling edge while d moves on
 * the rising one
-xmpck ckb clk vdd vdd sg13_lv_pmos w=6u l=0.13u $ eight shift stages, edges sharp enough for the tspc hold
+xmpck ckb clk vdd vdd sg13_lv_pmos w=6u l=0.13u ; eight shift stages, edges sharp enough for the tspc hold
 xmnck ckb clk vss vss sg13_lv_nmos w=3u l=0.13u
-xmpwk wckb wclk vdd vdd sg13_lv_pmos w=4u l=0.13u $ eight word latch stages
+xmpwk wckb wclk vdd vdd sg13_lv_pmos w=4u l=0.13u ; eight word latch stages
 xmnwk wckb wclk vss vss sg13_lv_nmos w=2u l=0.13u
 
 * data input
@@ -20,14 +20,14 @@ xmndb dbuf dbar vss vss sg13_lv_nmos w=1u l=0.13u
 * every stage inverts, so odd taps carry d and even taps its complement. a stage feeds the next from its
 * dynamic output directly, because the dip on a held one only turns the next input pmos on while it is
 * clocked off
-xms0p1 s0p dbuf vdd vdd sg13_lv_pmos w=1u l=0.13u $ stacked pair twice the nmos, so x rises as fast as it falls
+xms0p1 s0p dbuf vdd vdd sg13_lv_pmos w=1u l=0.13u ; stacked pair twice the nmos, so x rises as fast as it falls
 xms0p2 s0x ckb s0p vdd sg13_lv_pmos w=1u l=0.13u
 xms0n1 s0x dbuf vss vss sg13_lv_nmos w=0.5u l=0.13u
 xms0p3 s0y ckb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xms0n2 s0y s0x s0n vss sg13_lv_nmos w=1u l=0.13u
 xms0n3 s0n ckb vss vss sg13_lv_nmos w=1u l=0.13u
 xms0p4 s0 s0y vdd vdd sg13_lv_pmos w=1u l=0.13u
-xms0n5 s0 s0y s0o vss sg13_lv_nmos w=1u l=0.13u $ output pull-down no stronger than the y discharge, which keeps the dip on a held one shallow
+xms0n5 s0 s0y s0o vss sg13_lv_nmos w=1u l=0.13u ; output pull-down no stronger than the y discharge, which keeps the dip on a held one shallow
 xms0n4 s0o ckb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 xms1p1 s1p s0 vdd vdd sg13_lv_pmos w=1u l=0.13u

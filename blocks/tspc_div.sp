@@ -10,14 +10,14 @@ xmnck clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 * tspc stages after "A 1.25 to 6 Gbps Burst-Mode Clock and Data Recovery Circuit" (Hsu), Appendix B.1.
 * each stage feeds its output back to its input and toggles on every edge, so no state can hold it and the
 * chain starts from any power-up state
-xmap1 ap half vdd vdd sg13_lv_pmos w=1u l=0.13u $ stacked pair twice the nmos, so x rises as fast as it falls
+xmap1 ap half vdd vdd sg13_lv_pmos w=1u l=0.13u ; stacked pair twice the nmos, so x rises as fast as it falls
 xmap2 ax clkb ap vdd sg13_lv_pmos w=1u l=0.13u
 xman1 ax half vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmap3 ay clkb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xman2 ay ax an vss sg13_lv_nmos w=1u l=0.13u
 xman3 an clkb vss vss sg13_lv_nmos w=1u l=0.13u
 xmap4 half ay vdd vdd sg13_lv_pmos w=1u l=0.13u
-xman5 half ay ao vss sg13_lv_nmos w=1u l=0.13u $ output pull-down no stronger than the y discharge, which keeps the dip on a held one shallow
+xman5 half ay ao vss sg13_lv_nmos w=1u l=0.13u ; output pull-down no stronger than the y discharge, which keeps the dip on a held one shallow
 xman4 ao clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmpca chalf half vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmnca chalf half vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -72,7 +72,7 @@ xmrn4 ro clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * output buffers
 xmpo8 word1 word vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmno8 word1 word vss vss sg13_lv_nmos w=1u l=0.13u
-xmpd8 div8 word1 vdd vdd sg13_lv_pmos w=8u l=0.13u $ eight wclk inputs and their wire
+xmpd8 div8 word1 vdd vdd sg13_lv_pmos w=8u l=0.13u ; eight wclk inputs and their wire
 xmnd8 div8 word1 vss vss sg13_lv_nmos w=4u l=0.13u
 xmpo16 sixteenth1 sixteenth vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmno16 sixteenth1 sixteenth vss vss sg13_lv_nmos w=0.5u l=0.13u
