@@ -234,7 +234,7 @@ def main():
     for name, result in results.items():
         values = result["values"]
         codes = ", ".join(f"{key.replace('_', ' ')} {values[key]:.0f}"
-                          for key in ("band", "dac", "trim", "ctle_code") if key in values)
+                          for key in ("band", "dac", "trim", "ctle_code", "ctle_margin") if key in values)
         print(f"logic: case {name}: {result['checks']} checks, {len(result['failed'])} failed"
               + (f"; {codes}" if codes else ""))
         for failed in result["failed"]:

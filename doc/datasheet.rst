@@ -64,8 +64,10 @@ Corner  Band Dac Trim CTLE code, long  CTLE code, short  Run
 typical 1    33  16   3                3                 model bench, model, outside CI
 ======= ==== === ==== ================ ================= =============================================
 
-Every CTLE code gave an error-free burst on both channels in that run, so the search's centre code is the same
-for both, and the short channel gets no less boost than the long one.
+Every CTLE code gave an error-free burst on both channels in that run, so the search's centre code was the same
+for both. The search now ranks the error-free codes by their late timing margin, found by delaying the sampling
+clock in steps of UI / 64 (sample_delay, doc/logic.rst). That delay exists in the logic and the model only; the
+slice has no such delay yet, and the table above predates the change.
 
 The transistor lane does not take these codes yet. It picks its own at each corner: the band and dac from a
 transistor sweep of the replica oscillator (nearest to 8 GHz), and the CTLE code as the middle of the codes
@@ -104,23 +106,25 @@ controls, VDD side                  0.05
 Registers
 ---------
 
-======= =========== ====== ====== ===========================================================================
-Address Name        Access Reset  Content
-======= =========== ====== ====== ===========================================================================
-0       control     rw     0x02   bit 0 start (write 1, reads 0), bit 1 track, bit 2 manual
-1       status      r             Status bits below
-2       step        r      0      Step running, or the step that failed (0 idle, 1 fll, 2 trim, 3 ctle, 4
-                                  locked)
-3       band        rw     0      Band, live
-4       dac         rw     32     Dac code, live
-5       ctle        rw     0      CTLE code, live
-6       dcc_trim    rw     8      dcc trim, bits 3 to 0
-7       d_trim      rw     0      match_delay trim, bits 1 to 0
-8       main_trim   rw     16     Main ring trim, live
-9       errors_low  rw     0      Error count, bits 7 to 0. A write clears the count
-10      errors_high rw     0      Error count, bits 15 to 8. A write clears the count
-11      clean       r      0      Bit n set when CTLE code n was clean in the last search
-======= =========== ====== ====== ===========================================================================
+======= ============ ====== ====== ===========================================================================
+Address Name         Access Reset  Content
+======= ============ ====== ====== ===========================================================================
+0       control      rw     0x02   bit 0 start (write 1, reads 0), bit 1 track, bit 2 manual
+1       status       r             Status bits below
+2       step         r      0      Step running, or the step that failed (0 idle, 1 fll, 2 trim, 3 ctle, 4
+                                   locked)
+3       band         rw     0      Band, live
+4       dac          rw     32     Dac code, live
+5       ctle         rw     0      CTLE code, live
+6       dcc_trim     rw     8      dcc trim, bits 3 to 0
+7       d_trim       rw     0      match_delay trim, bits 1 to 0
+8       main_trim    rw     16     Main ring trim, live
+9       errors_low   rw     0      Error count, bits 7 to 0. A write clears the count
+10      errors_high  rw     0      Error count, bits 15 to 8. A write clears the count
+11      clean        r      0      Bit n set when CTLE code n was clean in the last search
+12      sample_delay rw     0      Sampling clock delay in UI / 64, bits 5 to 0, live
+13      margin       r      0      Largest margin of the last CTLE search, in UI / 64
+======= ============ ====== ====== ===========================================================================
 
 Blocks
 ------

@@ -3,9 +3,9 @@ Bring-up logic
 
 The logic sets the slice's codes at bring-up and holds them against drift. It counts the replica oscillator
 and the main ring's word clock against the bench reference, searches the band, the dac and the main ring's
-trim, then searches the CTLE code with a PRBS7 checker, and keeps tracking both rings once locked. It also
-turns the 64-bit word at 250 MHz into 128 bits at 125 MHz. The logic is synthesisable SystemVerilog in
-``rtl/``, one module a file, for the sg13g2 standard cells at VDD.
+trim, then searches the CTLE code by the late timing margin that a PRBS7 checker sees, and keeps tracking both
+rings once locked. It also turns the 64-bit word at 250 MHz into 128 bits at 125 MHz. The logic is
+synthesisable SystemVerilog in ``rtl/``, one module a file, for the sg13g2 standard cells at VDD.
 
 ============== ====================== ==============================================================
 Module         Clocks                 Function
@@ -22,29 +22,30 @@ pg_gearbox     wclk                   Word capture, hclk and the 128-bit output
 Ports
 -----
 
-=========== ====== ===== ========== ===================================================================
-Port        Dir    Width Clock      Function
-=========== ====== ===== ========== ===================================================================
-refclk      in     1                Reference, 125 MHz
-rst_n       in     1     async      Reset, low active
-fll_clk     in     1                Replica oscillator over 64, 125 MHz at 8 GHz
-wclk        in     1                Main ring over 32, 250 MHz at 8 GHz
-word        in     64    wclk       Word latch output, which changes on the falling edge of wclk
-idle        in     1     async      High while no data is on the pad
-addr        in     4     refclk     Register address
-wdata       in     8     refclk     Write data
-wr          in     1     refclk     Write strobe, one cycle
-rdata       out    8     refclk     Read data of ``addr``, combinational
-band        out    2     refclk     Oscillator band, to the idac
-dac         out    6     refclk     Steering dac, to both rings and match_delay
-trim        out    5     refclk     Main ring's steering trim
-ctle_code   out    3     refclk     CTLE degeneration code
-dcc_trim    out    4     refclk     dcc trim, from its register
-d_trim      out    2     refclk     match_delay trim, from its register
-status      out    8     refclk     Status bits, as the status register
-hclk        out    1     wclk       wclk over 2
-data        out    128   hclk       Two words, ``data[63:0]`` the earlier, changing on the falling edge of hclk
-=========== ====== ===== ========== ===================================================================
+============ ====== ===== ========== ===================================================================
+Port         Dir    Width Clock      Function
+============ ====== ===== ========== ===================================================================
+refclk       in     1                Reference, 125 MHz
+rst_n        in     1     async      Reset, low active
+fll_clk      in     1                Replica oscillator over 64, 125 MHz at 8 GHz
+wclk         in     1                Main ring over 32, 250 MHz at 8 GHz
+word         in     64    wclk       Word latch output, which changes on the falling edge of wclk
+idle         in     1     async      High while no data is on the pad
+addr         in     4     refclk     Register address
+wdata        in     8     refclk     Write data
+wr           in     1     refclk     Write strobe, one cycle
+rdata        out    8     refclk     Read data of ``addr``, combinational
+band         out    2     refclk     Oscillator band, to the idac
+dac          out    6     refclk     Steering dac, to both rings and match_delay
+trim         out    5     refclk     Main ring's steering trim
+ctle_code    out    3     refclk     CTLE degeneration code
+dcc_trim     out    4     refclk     dcc trim, from its register
+d_trim       out    2     refclk     match_delay trim, from its register
+sample_delay out    6     refclk     Sampling clock delay, UI / 64 a step, set by the CTLE search
+status       out    8     refclk     Status bits, as the status register
+hclk         out    1     wclk       wclk over 2
+data         out    128   hclk       Two words, ``data[63:0]`` the earlier, changing on the falling edge of hclk
+============ ====== ===== ========== ===================================================================
 
 refclk, fll_clk and wclk are unrelated. rst_n is asserted at once in every domain and released by a
 two-stage synchroniser on each domain's own clock. idle is synchronised to refclk. The codes leave the
@@ -133,12 +134,43 @@ trim step.
 CTLE search
 -----------
 
-The search sets each code from 0 to 7 in turn, waits 512 refclk cycles and counts checked words. A code is
-clean after 1024 words (65536 bits) with no error, and is left at its first error. The search takes the
-centre of the longest run of clean codes, the lower of the two middle codes when the run is even. When no code
-is clean, ``ctle_fail`` is set and the code is 0. The search then waits another 512 cycles, so that errors
-from code 7 that are still in the handshake are not counted as the lane's. Words count only inside bursts, so
-the search needs data and times out on an idle input.
+The clock is launched by the data edge whose bit it samples, so the early side of every bit keeps d at every
+CTLE code, and the code acts only on the late side, which is the narrowest bit less d. In the lane model that
+late margin is 0.46 to 0.64 UI at every code on both channels, with the test parameters and with those that the
+model bench characterises at typical. Every code is therefore error-free at the normal sampling point, and an
+error count taken there cannot rank the codes. The search instead measures each code's late margin by
+delaying the sampling clock until errors appear.
+
+``sample_delay`` delays the clock of the ddff and the divider tree by n UI / 64, with n from 0 to 63. It is 0
+outside the search, or the register value in manual mode.
+
+The search takes the codes 0 to 7 in turn. After each code change it waits 512 refclk cycles and counts
+checked words at delay 0. A setting is clean after 1024 words (65536 bits) with no error, and is left at its
+first error. A code that is clean at delay 0 is then counted at rising delays, each after 64 refclk cycles,
+and its margin is its last clean delay. The first clean code climbs in steps of 4 and then in single steps
+from its last clean delay. The coarse step must stay below the width of the band of failing delays (8 steps on
+the short channel in the model), because past that band every sample takes the next bit and the checker sees
+no error. Every later code starts one step below the largest margin so far, because a code
+that fails there cannot be among the best.
+
+The best codes are the clean codes whose margin is at most one step below the largest. This tolerance absorbs
+the spread of a margin measured on 65536 bits, because the crosstalk that the neighbours add differs from one
+count to the next. The search takes the centre of the longest run of best codes. An even run takes the higher
+of its two middle codes, because the margin falls faster toward less boost (on the long channel in the logic
+bench, by 6 steps from code 5 down to code 0 and by 1 step up to code 7) and a channel loses more as it
+warms. When no code is clean, ``ctle_fail`` is set and the code is 0. The search then waits another
+512 cycles, so that errors of its last setting that are still in the handshake are not counted as the lane's.
+Words count only inside bursts, so the search needs data and times out on an idle input.
+
+The slice has no control that can move the sampling point this far late. The d trim delays the data by about
+2.5 ps a step, so it can only lower d, by 7.5 ps at most, and the early side that this stresses is the same at
+every code. The dcc trim moves half of the clock edges by about 5 ps at most. A dac offset moves only the later
+samples of a run of identical bits, and in the model it shifts the window of error-free dac codes with the
+CTLE code without narrowing it (45 to 48 dac codes wide at every code on the long channel). ``sample_delay``
+therefore needs a delay that the slice does not have yet, such as a phase interpolator between adjacent ring
+taps (UI / 4 apart) ahead of the dcc, with a copy of its delay at code 0 in match_delay. It exists in the lane
+model (``pg_gvco_pair``) and in the logic only. The model moves the delay one step a clock edge toward its
+code, so that no edge overtakes the one before it.
 
 PRBS check
 ----------
@@ -165,23 +197,25 @@ Registers
 All registers are in the refclk domain. Codes marked live read the value on the slice's port. Their written
 value is used only in manual mode.
 
-======= =========== ====== ====== ===========================================================================
-Address Name        Access Reset  Content
-======= =========== ====== ====== ===========================================================================
-0       control     rw     0x02   bit 0 start (write 1, reads 0), bit 1 track, bit 2 manual
-1       status      r             Status bits below
-2       step        r      0      Step running, or the step that failed (0 idle, 1 fll, 2 trim, 3 ctle, 4
-                                  locked)
-3       band        rw     0      Band, live
-4       dac         rw     32     Dac code, live
-5       ctle        rw     0      CTLE code, live
-6       dcc_trim    rw     8      dcc trim, bits 3 to 0
-7       d_trim      rw     0      match_delay trim, bits 1 to 0
-8       main_trim   rw     16     Main ring trim, live
-9       errors_low  rw     0      Error count, bits 7 to 0. A write clears the count
-10      errors_high rw     0      Error count, bits 15 to 8. A write clears the count
-11      clean       r      0      Bit n set when CTLE code n was clean in the last search
-======= =========== ====== ====== ===========================================================================
+======= ============ ====== ====== ===========================================================================
+Address Name         Access Reset  Content
+======= ============ ====== ====== ===========================================================================
+0       control      rw     0x02   bit 0 start (write 1, reads 0), bit 1 track, bit 2 manual
+1       status       r             Status bits below
+2       step         r      0      Step running, or the step that failed (0 idle, 1 fll, 2 trim, 3 ctle, 4
+                                   locked)
+3       band         rw     0      Band, live
+4       dac          rw     32     Dac code, live
+5       ctle         rw     0      CTLE code, live
+6       dcc_trim     rw     8      dcc trim, bits 3 to 0
+7       d_trim       rw     0      match_delay trim, bits 1 to 0
+8       main_trim    rw     16     Main ring trim, live
+9       errors_low   rw     0      Error count, bits 7 to 0. A write clears the count
+10      errors_high  rw     0      Error count, bits 15 to 8. A write clears the count
+11      clean        r      0      Bit n set when CTLE code n was clean in the last search
+12      sample_delay rw     0      Sampling clock delay in UI / 64, bits 5 to 0, live
+13      margin       r      0      Largest margin of the last CTLE search, in UI / 64
+======= ============ ====== ====== ===========================================================================
 
 The reset values of the live codes are those of the FLL and the search before a start. The error count sums
 error bits while locked, saturates at 65535, and clears at every start. Tracking runs while bit 1 of the control
@@ -230,9 +264,10 @@ ramp_60k       Offset 0.75 %, 60 K ramp from the end of the    As long, from the
                trim at 0.001 % of f a microsecond              end of the run
 ============== =============================================== ==========================================
 
-On the stand-in plant every code outside a window of codes has errors, and the no-clean-code case empties the
-window. The lane model has no parameter that spoils every code, so in that case the testbench inverts bit 0
-of the word whenever bits 1 and 9 are both set. A reversed move is a dac move opposite to the move before it.
+On the stand-in plant every code outside a window of codes has errors, the late margin is 40 steps at the
+centre of the window and 4 steps less a code away, and the no-clean-code case empties the window. The lane
+model has no parameter that spoils every code, so in that case the testbench inverts bit 0 of the word
+whenever bits 1 and 9 are both set. A reversed move is a dac move opposite to the move before it.
 
 The bench prints ``failures`` (failed checks of all cases, and the short channel's code not below the long
 channel's), ``cases`` and ``unknown_outputs``. The last comes from a reset test in Icarus (``iverilog
@@ -242,38 +277,44 @@ reset is held, on release, at every register address and 2 us later.
 Results
 -------
 
-Both runs used the same logic and testbench, at the settings above. The lane model run took 6 min 41 s with two
-cases at a time (10.6 CPU minutes), the stand-in run 35 s.
+Both runs used the same logic and testbench, at the settings above. The lane model run (``signoff sim
+signoff/pathgate.toml logic``) took 5 min 23 s with two cases at a time (8.3 CPU minutes), the stand-in run
+35 s.
 
 ========================================= ================================ ================================
 Figure                                    Lane model                       Stand-in plant
 ========================================= ================================ ================================
-Codes, long channel (band, dac, trim,     1, 31, 11, 3                     1, 31, 13, 3
+Codes, long channel (band, dac, trim,     1, 31, 11, 5                     1, 31, 13, 3
 CTLE)
-CTLE code, short channel                  3                                1
+CTLE code, short channel                  4                                2
 Clean CTLE codes, both channels           0 to 7                           1 to 5 long, 0 to 3 short
-Bring-up time, long channel               1037 us                          1022 us
+Best CTLE codes, long channel             3 to 7, margin 37 steps          3, margin 40 steps
+Best CTLE codes, short channel            0 to 7, margin 38 steps          1 and 2, margin 38 steps
+Bring-up time, long channel               1184 us                          1125 us
 Worst main ring error, long and short     0.007 %                          0.023 %
-Worst main ring error, +5 K               0.101 %, 1 dac move              0.138 %, 1 dac move
-Worst main ring error, 60 K ramp          0.173 %, 15 dac moves            0.159 %, 19 dac moves
+Worst main ring error, +5 K               0.107 %, 1 dac move              0.099 %, 1 dac move
+Worst main ring error, 60 K ramp          0.251 %, 15 dac moves            0.226 %, 19 dac moves
 Reversed dac moves, all cases             0                                0
 Errors while locked, all cases            0                                0
 no_band, dead_fll_clk, no_clean_code,     pass                             pass
 trim_end
-failures                                  1                                0
+failures                                  0                                0
 cases                                     8                                8
 unknown_outputs                           0                                0
 ========================================= ================================ ================================
 
-The failure on the lane model is the short channel's CTLE code. With the model's test parameters every code
-is clean on both channels, so the centre of the clean run is code 3 on each, and a count of bit errors cannot
-place the short channel's code below the long channel's. This case stays in the bench as a miss. The main ring
-errors are measured in the idle gaps only, where the ring runs free.
+A rerun of the long and short cases with every count printed gave the same codes. The long channel's margins
+rose from 31 steps at code 0 to 37 at code 5 and were 36 at codes 6 and 7, and the short channel's were 37 or
+38 at every code. The short channel's best codes therefore cover the whole range, and their centre lies below
+that of the long channel's. The main ring errors are measured in the idle gaps only, where the ring runs free.
+The search adds about 150 us to bring-up (1037 us for the long case with the earlier search), and its 2 us
+gaps are too short for the trim tracking to fill a window, so the main ring drifts longer under the 60 K ramp
+(0.173 % worst with the earlier search).
 
 The planted fault ``tests/faults/logic_track_sign.patch`` reverses the direction of the dac tracking step.
-On the stand-in plant it gave 6 failures in the full bench (drift_5k and ramp_60k each lost the replica, the
-main ring and the error-free lane). On the lane model, drift_5k and ramp_60k alone gave 5 failures (the
-replica in both, the main ring at 5.6 % and 11.7 % off, and errors in the ramp).
+On the lane model the full bench gave 5 failures with it (drift_5k and ramp_60k lost the replica, by 283 and
+540 counts, the main ring was 5.9 % and 11.7 % off, and the ramp made errors while locked). On the stand-in
+plant, with the earlier search, it gave 6 failures.
 
 .. image:: img/training_trace.png
 

@@ -4,11 +4,13 @@
 // f_main = f_replica (1 + offset (1 + k dtemp)) (1 + step (trim - 16))
 // the main ring's clock edges advance at 2 f_main, and a data edge at t moves the nearest one to
 // t + D(run) +- skew / 2 (+ after a rising data edge); at the ddff a rising clock edge comes duty / 2 late and a
-// falling one duty / 2 early
+// falling one duty / 2 early, and every edge comes a further n UI / 64 late, n stepping one code an edge toward
+// sample_delay
 module pg_gvco_pair (
   input logic [1:0] band,
   input logic [5:0] dac,
   input logic [4:0] trim,
+  input logic [5:0] sample_delay,
   input real dtemp,
   output logic fll_clk
 );
@@ -18,6 +20,7 @@ module pg_gvco_pair (
   localparam int POINTS = 5;
   localparam int RUNS = 8;
   localparam int TRIM_MIDDLE = 16;
+  localparam int DELAY_STEPS = 64;
 
   real dac_codes[POINTS];
   real band_ghz[BANDS * POINTS];
@@ -29,6 +32,7 @@ module pg_gvco_pair (
 
   real next_edge, queued_edge;
   bit queued, clock_rising;
+  int delay_now;
 
   // the half period is recomputed only when a control moves
   int cached_band, cached_dac, cached_trim;
@@ -41,6 +45,7 @@ module pg_gvco_pair (
     next_edge = 5;
     queued = 0;
     clock_rising = 0;
+    delay_now = 0;
     cached_band = -1;
     fll_clk = 0;
   end
@@ -203,10 +208,15 @@ module pg_gvco_pair (
     return next_edge;
   endfunction
 
-  // the same edge at the ddff, rising and falling in turn
+  // the same edge at the ddff, rising and falling in turn. the delay moves a step an edge, so that no edge
+  // overtakes the one before it
   function automatic real at_ddff(real edge_time);
+    int wanted;
     clock_rising = !clock_rising;
-    return edge_time + clock_delay_ps + (clock_rising ? duty_ps : -duty_ps) / 2;
+    wanted = $isunknown(sample_delay) ? 0 : int'(sample_delay);
+    if (wanted > delay_now) delay_now++;
+    else if (wanted < delay_now) delay_now--;
+    return edge_time + clock_delay_ps + (clock_rising ? duty_ps : -duty_ps) / 2 + delay_now * UI_PS / DELAY_STEPS;
   endfunction
 
   function automatic real fire();

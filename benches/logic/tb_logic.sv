@@ -15,6 +15,7 @@ module tb_logic;
   localparam logic [3:0] ERRORS_LOW = 4'd9;
   localparam logic [3:0] ERRORS_HIGH = 4'd10;
   localparam logic [3:0] CLEAN = 4'd11;
+  localparam logic [3:0] MARGIN = 4'd13;
 
   localparam logic [2:0] STEP_FLL = 3'd1;
   localparam logic [2:0] STEP_CTLE = 3'd3;
@@ -39,6 +40,7 @@ module tb_logic;
   logic [2:0]   ctle_code;
   logic [3:0]   dcc_trim;
   logic [1:0]   d_trim;
+  logic [5:0]   sample_delay;
   logic [7:0]   status;
   logic         hclk;
   logic [127:0] data;
@@ -47,16 +49,17 @@ module tb_logic;
   always #4000 refclk = ~refclk;
 
   pg_lane_model plant (
-    .band      (band),
-    .dac       (dac),
-    .trim      (trim),
-    .ctle_code (ctle_code),
-    .dcc_trim  (dcc_trim[2:0]),
-    .idle      (idle),
-    .dtemp     (dtemp),
-    .fll_clk   (plant_fll_clk),
-    .wclk      (wclk),
-    .word      (plant_word)
+    .band         (band),
+    .dac          (dac),
+    .trim         (trim),
+    .ctle_code    (ctle_code),
+    .dcc_trim     (dcc_trim[2:0]),
+    .sample_delay (sample_delay),
+    .idle         (idle),
+    .dtemp        (dtemp),
+    .fll_clk      (plant_fll_clk),
+    .wclk         (wclk),
+    .word         (plant_word)
   );
 
   // faults of the lane that the bench can set
@@ -64,25 +67,26 @@ module tb_logic;
   assign word = flip_words ? plant_word ^ {63'd0, plant_word[1] & plant_word[9]} : plant_word;
 
   pg_logic dut (
-    .refclk    (refclk),
-    .rst_n     (rst_n),
-    .fll_clk   (fll_clk),
-    .wclk      (wclk),
-    .word      (word),
-    .idle      (idle),
-    .addr      (addr),
-    .wdata     (wdata),
-    .wr        (wr),
-    .rdata     (rdata),
-    .band      (band),
-    .dac       (dac),
-    .trim      (trim),
-    .ctle_code (ctle_code),
-    .dcc_trim  (dcc_trim),
-    .d_trim    (d_trim),
-    .status    (status),
-    .hclk      (hclk),
-    .data      (data)
+    .refclk       (refclk),
+    .rst_n        (rst_n),
+    .fll_clk      (fll_clk),
+    .wclk         (wclk),
+    .word         (word),
+    .idle         (idle),
+    .addr         (addr),
+    .wdata        (wdata),
+    .wr           (wr),
+    .rdata        (rdata),
+    .band         (band),
+    .dac          (dac),
+    .trim         (trim),
+    .ctle_code    (ctle_code),
+    .dcc_trim     (dcc_trim),
+    .d_trim       (d_trim),
+    .sample_delay (sample_delay),
+    .status       (status),
+    .hclk         (hclk),
+    .data         (data)
   );
 
   wire busy = status[0];
@@ -204,6 +208,7 @@ module tb_logic;
   logic [1:0] ctle_state_before = '0;
 
   logic [2:0] ctle_counted = '0;
+  logic [5:0] delay_counted = '0;
 
   function automatic void trace_row(string kind, logic [2:0] code, int count_error, int errors);
     if (trace != 0)
@@ -218,11 +223,14 @@ module tb_logic;
       trace_row("main", ctle_code, int'(dut.fll.main_result) - MAIN_TARGET, 0);
     if (dut.ctle_search.state == 2'd2) begin
       ctle_counted = ctle_code;
+      delay_counted = sample_delay;
       if (dut.error_update)
         ctle_errors += int'(dut.error_delta);
     end
+    // one row a code, from its count at sample delay 0
     if (ctle_state_before == 2'd2 && dut.ctle_search.state != 2'd2) begin
-      trace_row("ctle", ctle_counted, 0, ctle_errors);
+      if (delay_counted == 0)
+        trace_row("ctle", ctle_counted, 0, ctle_errors);
       ctle_errors = 0;
     end
     ctle_state_before = dut.ctle_search.state;
@@ -267,6 +275,9 @@ module tb_logic;
     $display("tb: value ctle_code %0d", ctle_code);
     read_register(CLEAN, value);
     $display("tb: value clean_codes %0d", value);
+    read_register(MARGIN, value);
+    $display("tb: value ctle_margin %0d", value);
+    $display("tb: value ctle_best_codes %0d", dut.ctle_search.best_codes);
   endtask
 
   task automatic check_locked_run(input string prefix);
