@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches.codes import frequency
+from benches.rings import frequency
 from benches.spice import run
 from pathgate.wave import read_wrdata
 

@@ -4,15 +4,17 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches.codes import kicks, replica_codes
+from benches import model as model_bench
+from benches.rings import kicks
 from benches.spice import run, signoff_env
 from pathgate import edges
 from pathgate.compare import IncompleteRecord, compare, serialise
 from pathgate.energy import energy_per_bit, mean_current
 from pathgate.eye import eye_width
+from pathgate.model import clock_jitter, error_pct
 from pathgate.prbs import prbs
 from pathgate.pwl import waveform
-from pathgate.raw import last_point, nodesets
+from pathgate.raw import largest_difference, last_point, nodesets
 from pathgate.wave import crossings, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -33,16 +35,24 @@ MAX_STEP = 2.5e-12
 HYSTERESIS = 0.05
 # data edges closer than this to the one before are runts
 RUNT_UI = 0.25
-PARALLEL = 4
+# the dcc's middle code, since no bring-up step searches it
+DCC_CODE = 8
 # points of the supply sweep that leads to the slice's operating point
 SWEEP_POINTS = 50
 # the sweep may fall back to gmin stepping at a point but never to source stepping, which restarts from zero
-# supply and never passed on the whole slice; the lane's own operating point starts from the sweep's node
-# sets and may only iterate, because gmin stepping there took over 20 minutes at slow without an answer.
-# ngspice's last resort, a transient of up to 10 us (hours on the whole slice), is cut to two 1 ps steps, and
-# run() fails any deck that falls back to it
+# supply and never passed on the whole slice. The lane deck starts from the sweep's node sets and may only
+# iterate, because gmin stepping there took over 20 minutes at slow without an answer. ngspice's last resort, a
+# transient of up to 10 us (hours on the whole slice), is cut to two 1 ps steps. From the node sets that short
+# transient settles the internal device nodes that node sets cannot reach, so the lane accepts it and then
+# checks its start against the sweep
 OPTRAN_SWEEP = "optran 1 1 0 1p 2p 0"
 OPTRAN_LANE = "optran 1 0 0 1p 2p 0"
+# the bias and data nodes at the lane's first time point must sit this close to the sweep's solution. ngspice
+# converges a node to 0.1 % of its voltage, so two solutions of one circuit can differ by 2.5 mV on a VCC node,
+# while a wrong start is off by tenths of a volt
+START_TOLERANCE = 10e-3
+START_NODES = ["vbias", "xslice.vload", "xslice.isteer", "xslice.isteer_r", "xslice.isteer_m",
+               "xslice.eqp", "xslice.eqn", "xslice.datp", "xslice.datn", "xslice.mdp", "xslice.mdn"]
 
 # the eight cmos streams in the order of their bits in time within a 2 GHz group
 STREAM_ORDER = [7, 3, 5, 1, 6, 2, 4, 0]
@@ -75,18 +85,23 @@ def pwl_source(name, node, time, value):
     return [f"{name} {node} 0 pwl("] + [f"+ {row}" for row in rows] + ["+ )"]
 
 
-def drivers(vtt, victim, first, second):
+def drivers(vtt, victim, first, second, ramp=None):
     """The bench driver on each lane and the long channel.
 
     The sources are inline PWL, so that their corners are breakpoints and the time step need not be capped.
-    Each side has 50 ohm and 200 fF of pad, as in channel/driver.sp.
+    Each side has 50 ohm and 200 fF of pad, as in channel/driver.sp. With ramp, each source is its level at time
+    zero scaled by that node, for the supply sweep.
     """
     hold = len(victim) * UI + 2e-9
     lines = [f".include {ROOT / 'channel' / 'channel_long.sp'}"]
     for lane, bits, offset in (("v", victim, vtt), ("a", first, 0.0), ("b", second, 0.0)):
         time, positive, negative = waveform(bits, offset=offset, hold=hold)
-        lines += pwl_source(f"vs{lane}p", f"s{lane}p", time, positive)
-        lines += pwl_source(f"vs{lane}n", f"s{lane}n", time, negative)
+        if ramp:
+            lines += [f"es{lane}p s{lane}p 0 {ramp} 0 {positive[0]:.6e}",
+                      f"es{lane}n s{lane}n 0 {ramp} 0 {negative[0]:.6e}"]
+        else:
+            lines += pwl_source(f"vs{lane}p", f"s{lane}p", time, positive)
+            lines += pwl_source(f"vs{lane}n", f"s{lane}n", time, negative)
         lines += [f"rs{lane}p s{lane}p t{lane}p 50", f"rs{lane}n s{lane}n t{lane}n 50",
                   f"cp{lane}p t{lane}p 0 200f", f"cp{lane}n t{lane}n 0 200f"]
     lines += ["xch tvp tvn padp padn tap tan rxap rxan tbp tbn rxbp rxbn 0 channel_long",
@@ -165,18 +180,23 @@ def slice_ports():
     return ports + ["wclk", "fll_clk", "iref", "vbias"] + list(PORT_OF_SUPPLY.values()) + ["0"]
 
 
-def operating_point(env, folder, codes):
-    """Node sets for the slice's operating point, from a DC sweep of every supply and control level up from zero.
+def check_start(reference, measured, what):
+    node, distance = largest_difference(reference, measured)
+    if distance > START_TOLERANCE:
+        raise RuntimeError(f"{what} starts {distance * 1e3:.1f} mV from the swept operating point at {node}")
+
+
+def operating_point(env, folder, codes, bits):
+    """The slice's operating point as node sets and node voltages, from a DC sweep of every supply and control
+    level up from zero.
 
     gmin and source stepping fail on the whole slice, while each point of the sweep starts from the one before.
-    The pads sit at the levels of an idle input on 50 ohm each side.
+    The sweep deck is the lane deck at time zero: the same drivers, channel and codes, every level scaled by one
+    source, so that its last point is the lane's own operating point.
     """
     vtt = 0.8 * float(env["vcc"])
     lines = header(env, "supply sweep") + ["vramp ramp 0 1", "evcc vcc 0 ramp 0 {vcc}", "evdd vdd 0 ramp 0 {vdd}"]
-    lines += control_sources(codes, ramp="ramp")
-    lines += ["rpadp padp idlep 50", "rpadn padn idlen 50",
-              f"eidlep idlep 0 ramp 0 {vtt - 0.2:.4f}", f"eidlen idlen 0 ramp 0 {vtt + 0.2:.4f}"]
-    lines += slice_instance()
+    lines += drivers(vtt, *bits, ramp="ramp") + control_sources(codes, ramp="ramp") + slice_instance()
     # 400 iterations a point, because with the default a point where a stage turns on falls back to gmin
     # stepping, and at slow the sweep then failed
     lines += [".option rshunt=1e9 itl2=400", ".control", "set num_threads=1", OPTRAN_SWEEP,
@@ -186,13 +206,14 @@ def operating_point(env, folder, codes):
     if abs(voltages.get("vcc", 0.0) - float(env["vcc"])) > 1e-6:
         raise RuntimeError("supply sweep did not reach the full supply")
     ports = set(slice_ports()) - {"padp", "padn", "0"}
-    return nodesets(voltages, lambda name: name.startswith("xslice.") or name in ports)
+    return nodesets(voltages, lambda name: name.startswith("xslice.") or name in ports), voltages
 
 
 def lane_run(env, folder, codes):
     """The whole lane from the slice's operating point, both rings started by a short push."""
     stop = stimulus()[0].size * UI
-    lines = header(env, "transistors") + slice_lines(env, codes, stimulus()) + operating_point(env, folder, codes)
+    start, voltages = operating_point(env, folder, codes, stimulus())
+    lines = header(env, "transistors") + slice_lines(env, codes, stimulus()) + start
     lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"] + kicks("xslice.xosc")
     probes = ["v(xslice.eqp)-v(xslice.eqn)", "v(xslice.datp)-v(xslice.datn)", "v(xslice.mdp)-v(xslice.mdn)",
               "v(xslice.ckp)-v(xslice.ckn)", "v(xslice.oscp)-v(xslice.oscn)"]
@@ -205,9 +226,12 @@ def lane_run(env, folder, codes):
         ".control", "set num_threads=1", OPTRAN_LANE,
         f"tran {STEP} {stop} 0 {MAX_STEP}",
         "wrdata lane.txt " + " ".join(probes),
+        "wrdata start.txt " + " ".join(f"v({node})" for node in START_NODES),
         ".endc", ".end",
     ]
-    run(folder, "lane", lines)
+    run(folder, "lane", lines, transient_op=True)
+    first = read_wrdata(folder / "start.txt", START_NODES)
+    check_start(voltages, {node: first[node][0] for node in START_NODES}, "the lane")
     return read_wrdata(folder / "lane.txt", LANE_VECTORS)
 
 
@@ -240,43 +264,64 @@ def word_bits(waves, vdd):
 
 def main():
     env = corner()
-    folder = pathlib.Path(env["dir"])
-    notes = []
-    codes = replica_codes(env, folder, run, report=notes.append)
-    codes |= {"dcc": 8, "d": 0}
+    folder = pathlib.Path(env["dir"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
 
-    # ctle code matched to the long channel on transistors
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = list(pool.map(lambda code: ctle_run(env, folder, codes | {"ctle": code}, True), range(8)))
-    eyes = {code: ctle_eye(*waves) for code, waves in enumerate(runs)}
-    best = max(eyes.values())
-    open_codes = [code for code, eye in eyes.items() if eye >= best - 0.02]
-    codes["ctle"] = open_codes[len(open_codes) // 2]
-    notes += [f"eye_code{code}_ui = {eye:.4f}" for code, eye in eyes.items()]
+    # block simulations and the logic's training on the model come first, as in the model bench
+    trained, model, _ = model_bench.train(env, folder)
+    if not trained or not model:
+        print("lane: transistor lane not run: the logic found no codes on the model", file=sys.stderr)
+        return
+    codes = {"band": trained["band"], "dac": trained["dac"], "ctle": trained["ctle_long"], "dcc": DCC_CODE, "d": 0}
+    model.codes = {name: trained[name] for name in ("band", "dac", "trim")} | {"ctle": trained["ctle_long"]}
 
-    # the quiet ctle run goes beside the lane
-    with ThreadPoolExecutor(2) as pool:
-        quiet = pool.submit(ctle_run, env, folder, codes, False)
+    # the ctle-only runs and the model's run of the lane's stimulus take the spare cores beside the lane
+    with ThreadPoolExecutor(3) as pool:
+        eye_run = pool.submit(ctle_run, env, folder, codes, True)
+        quiet_run = pool.submit(ctle_run, env, folder, codes, False)
+        model_run = pool.submit(model.lane_figures)
         try:
             waves = lane_run(env, folder, codes)
         except (RuntimeError, ValueError) as error:
             waves = None
             print(f"lane: transistor lane not run: {error}", file=sys.stderr)
-        quiet_eye = ctle_eye(*quiet.result())
+        ctle_only = {}
+        for name, future in (("eye", eye_run), ("quiet", quiet_run)):
+            try:
+                ctle_only[name] = ctle_eye(*future.result())
+            except (RuntimeError, ValueError) as error:
+                print(f"lane: ctle-only run with neighbours {name}: {error}", file=sys.stderr)
+        try:
+            modelled = model_run.result()
+        except (RuntimeError, ValueError, OSError) as error:
+            modelled = {}
+            print(f"lane: the model's run of the lane's stimulus: {error}", file=sys.stderr)
 
     if waves is not None:
         comparison(waves, env)
-    print("codes: band, dac from a replica sweep on transistors at this corner, ctle from a ctle-only eye sweep;"
-          " the logic does not set them yet")
-    for name in ["band", "dac", "ctle", "dcc", "d"]:
+    print("codes: band, dac and ctle from the logic on the model at this corner; the transistor slice has no"
+          " main trim input, so the trim code acts on the model alone")
+    for name in ["ctle", "dcc", "d"]:
         print(f"code_{name} = {codes[name]}")
-    for line in notes:
-        print(line)
+    report({f"model_{name}": value for name, value in modelled.items()})
 
-    # eye at the ctle output from the ctle-only run at the chosen code, long channel, neighbours on
-    report({"eye_ui": eyes[codes["ctle"]], "crosstalk_penalty_ui": quiet_eye - eyes[codes["ctle"]]})
-    if waves is not None:
-        report(analyse(waves, env, {}))
+    # eye at the ctle output from the ctle-only run at the trained code, long channel, neighbours on
+    if "eye" in ctle_only:
+        report({"eye_ui": ctle_only["eye"]})
+        if "quiet" in ctle_only:
+            report({"crosstalk_penalty_ui": ctle_only["quiet"] - ctle_only["eye"]})
+    if waves is None:
+        return
+    figures = analyse(waves, env, {})
+    report(figures)
+    agreement = {}
+    for name, ours, theirs in (("eye_error_pct", "lane_eye_ui", "eye_ui"),
+                               ("jitter_error_pct", "lane_jitter_uipp", "jitter_uipp")):
+        if ours in figures and theirs in modelled:
+            agreement[name] = error_pct(modelled[theirs], figures[ours])
+        else:
+            print(f"lane: {name} not measured: a figure of the lane or of the model is missing", file=sys.stderr)
+    report(agreement)
 
 
 def analyse(waves, env, extra):
@@ -299,8 +344,10 @@ def analyse(waves, env, extra):
         boundaries = edges.bit_boundaries(burst, UI, after=FLUSH // 2)
         counts = edges.edges_per_bit(clock_edges, boundaries, offset=(median - 0.5) * UI)
         added, lost = edges.edge_errors(counts[:LAST_BIT - PREAMBLE_START + 1], first_bit=7)
+        jitter = clock_jitter(raw, clock_edges, (FIRST_COMPARED - 0.5) * UI)
         return {"runts": runts, "d_ui": median, "d_min_ui": earliest, "d_max_ui": latest,
-                "narrowest_bit_ui": edges.narrowest_bit(burst, UI), "added_edges": added, "lost_edges": lost}
+                "narrowest_bit_ui": edges.narrowest_bit(burst, UI), "added_edges": added, "lost_edges": lost,
+                "lane_jitter_uipp": jitter}
 
     # oscillator swing at the end of the idle bits against its settled swing
     def swing():

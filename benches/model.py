@@ -1,7 +1,5 @@
 import contextlib
-import os
 import pathlib
-import re
 import resource
 import shutil
 import sys
@@ -11,9 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches import logic
-from benches.codes import frequency, kicks
+from benches.rings import frequency, kicks
 from benches.gvco_ddj_post import edge_directions
-from benches.spice import run, signoff_env
+from benches.spice import corner_temperature, run, signoff_env
 from pathgate import characterise, edges
 from pathgate.channel import read_ac
 from pathgate.model import Q_BER, RJ_PS, Model
@@ -97,15 +95,6 @@ def header(env, title):
 def drift_kelvin(env):
     """The temperature step of the drift run: up, unless that leaves the specification's range."""
     return HOT_KELVIN if corner_temperature(env) + HOT_KELVIN <= HOTTEST_C else -HOT_KELVIN
-
-
-def corner_temperature(env):
-    if os.environ.get("SIGNOFF_TEMP"):
-        return float(os.environ["SIGNOFF_TEMP"])
-    found = re.findall(r"^\s*\.temp\s+(\S+)", pathlib.Path(env["header"]).read_text(), re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise ValueError("the corner header sets no temperature")
-    return float(found[-1])
 
 
 def control_pins(band, dac):
@@ -447,10 +436,12 @@ def training(folder, params):
         return results, model.result()
 
 
-def main():
-    env = corner()
-    folder = pathlib.Path(env["dir"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+def train(env, folder):
+    """Block simulations into the parameter file, then the logic's training on the model on both channels.
+
+    Returns the trained codes (None when training gave none), the model built for the long channel (None when
+    there is none) and the number of problems met.
+    """
     params = folder / "model_params.txt"
     params.unlink(missing_ok=True)
     for built in ("model", "logic"):
@@ -502,6 +493,14 @@ def main():
                 problems += 1
     else:
         fail("training skipped", "no parameter file")
+    return codes, model, problems
+
+
+def main():
+    env = corner()
+    folder = pathlib.Path(env["dir"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    codes, model, problems = train(env, folder)
 
     if codes and model:
         with stage("oscillators"):

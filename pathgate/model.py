@@ -170,6 +170,13 @@ def clock_jitter(data_edges, clock_edges, first_bit_time):
     return edges.spread(edges.delays_after(checked, clock_edges)) / UI
 
 
+def error_pct(model_value, transistor_value):
+    """The model's figure against the transistors' same figure, in percent of the transistors'."""
+    if transistor_value == 0:
+        raise ValueError("no transistor figure to compare with")
+    return 100 * abs(model_value - transistor_value) / abs(transistor_value)
+
+
 def sample_margins(level_edges, clock_edges, aperture, start, stop):
     """Early and late margin (seconds) of every sample between start and stop that has a data edge on both sides.
 

@@ -3,6 +3,13 @@ def last_point(path):
 
     Only v(...) vectors are kept. Internal device nodes (names with '#') and branch currents are dropped.
     """
+    names, values = point_values(path, -1)
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and name.endswith(")") and "#" not in name}
+
+
+def point_values(path, point):
+    """Names of an ngspice ascii raw file's vectors and their values at one point (-1 for the last)."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -35,17 +42,31 @@ def last_point(path):
     tokens = body.split()
     if points < 1 or len(tokens) != points * (count + 1):
         raise ValueError(f"{path}: {len(tokens)} values for {points} points of {count} variables")
-    last = tokens[-count - 1:]
-    if last[0] != str(points - 1):
-        raise ValueError(f"{path}: last point numbered {last[0]}, not {points - 1}")
+    number = point % points
+    row = tokens[number * (count + 1):(number + 1) * (count + 1)]
+    if row[0] != str(number):
+        raise ValueError(f"{path}: point {number} numbered {row[0]}")
     try:
-        values = [float(token) for token in last[1:]]
+        values = [float(token) for token in row[1:]]
     except ValueError:
-        raise ValueError(f"{path}: unreadable value in the last point") from None
-    return {name[2:-1]: value for name, value in zip(names, values)
-            if name.startswith("v(") and name.endswith(")") and "#" not in name}
+        raise ValueError(f"{path}: unreadable value in point {number}") from None
+    return names, values
 
 
 def nodesets(voltages, keep):
     """.nodeset lines for the nodes for which keep(name) is true, in name order."""
     return [f".nodeset v({name})={voltages[name]:.6g}" for name in sorted(voltages) if keep(name)]
+
+
+def largest_difference(reference, measured):
+    """The node of measured farthest from its value in reference, and that distance.
+
+    An empty measured set, or a node that reference lacks, fails.
+    """
+    if not measured:
+        raise ValueError("no node to compare")
+    missing = [name for name in measured if name not in reference]
+    if missing:
+        raise ValueError(f"nodes missing from the reference: {', '.join(sorted(missing))}")
+    name = max(sorted(measured), key=lambda node: abs(measured[node] - reference[node]))
+    return name, abs(measured[name] - reference[name])

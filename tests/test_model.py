@@ -379,3 +379,14 @@ def test_delays_by_run_sorts_the_delays():
         assert found[run] == pytest.approx(20e-12 + extra[run], abs=1e-16)
     with pytest.raises(ValueError):
         delays_by_run(data[:5], np.sort(clock))
+
+
+def test_error_pct_is_taken_against_the_transistors():
+    assert model.error_pct(0.9, 1.0) == pytest.approx(10.0)
+    assert model.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert model.error_pct(1.0, 0.9) == pytest.approx(11.111, abs=1e-3)
+
+
+def test_error_pct_without_a_transistor_figure_fails():
+    with pytest.raises(ValueError):
+        model.error_pct(0.5, 0.0)

@@ -233,16 +233,3 @@ def test_ctle_step_amplitude(monkeypatch):
     step = pwl_levels(sources["vsp"]) - pwl_levels(sources["vsn"])
     assert step[-1] - step[0] == pytest.approx(bench.CTLE_STEP_V)
     assert "vk0 k0 0 {vdd}" in lines and "vk1 k1 0 0" in lines and "vk2 k2 0 {vdd}" in lines
-
-
-def test_corner_temperature(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    header = tmp_path / "header.spice"
-    header.write_text("* cold\n.temp 25\n.param vdd=1.2\n.temp -40\n")
-    assert bench.corner_temperature({"header": header}) == -40
-    monkeypatch.setenv("SIGNOFF_TEMP", "125")
-    assert bench.corner_temperature({"header": header}) == 125
-    monkeypatch.delenv("SIGNOFF_TEMP")
-    header.write_text("* no temperature\n.param vdd=1.2\n")
-    with pytest.raises(ValueError):
-        bench.corner_temperature({"header": header})

@@ -1,6 +1,6 @@
 import pytest
 
-from pathgate.raw import last_point, nodesets
+from pathgate.raw import largest_difference, last_point, nodesets
 
 TWO_POINTS = (
     "Title: two nodes\nDate: none\nPlotname: DC transfer characteristic\nFlags: real\n"
@@ -22,6 +22,13 @@ def case(tmp_path):
 def test_last_point_keeps_node_voltages(case):
     voltages = last_point(case)
     assert voltages == {"v-sweep": 1.0, "xa.mid": 0.725}
+
+
+def test_misnumbered_point_fails(tmp_path):
+    path = tmp_path / "misnumbered.raw"
+    path.write_text(TWO_POINTS.replace(" 1\t1.0000", " 2\t1.0000"))
+    with pytest.raises(ValueError):
+        last_point(path)
 
 
 def test_nodesets_follow_the_filter():
@@ -54,3 +61,20 @@ def test_binary_or_complex_raw_fails(tmp_path):
     path.write_text(TWO_POINTS.replace("Flags: real", "Flags: complex"))
     with pytest.raises(ValueError):
         last_point(path)
+
+
+def test_largest_difference_picks_the_farthest_node_in_either_order():
+    reference = {"a": 1.0, "b": 2.0}
+    assert largest_difference(reference, {"a": 1.003, "b": 1.9995}) == ("a", pytest.approx(0.003))
+    assert largest_difference(reference, {"a": 1.0005, "b": 2.003}) == ("b", pytest.approx(0.003))
+    assert largest_difference(reference, {"a": 0.997, "b": 2.0}) == ("a", pytest.approx(0.003))
+
+
+def test_largest_difference_of_a_node_missing_from_the_reference_fails():
+    with pytest.raises(ValueError):
+        largest_difference({"a": 1.0}, {"a": 1.0, "b": 2.0})
+
+
+def test_largest_difference_of_nothing_fails():
+    with pytest.raises(ValueError):
+        largest_difference({"a": 1.0}, {})

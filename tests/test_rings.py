@@ -1,0 +1,22 @@
+import numpy as np
+import pytest
+
+from benches.rings import frequency
+
+
+def test_frequency_of_an_8_ghz_sine():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    value = np.sin(2 * np.pi * 8e9 * time + 0.3)
+    assert frequency(time, value, 0.4e-9) == pytest.approx(8e9, rel=1e-4)
+
+
+def test_frequency_counts_only_after_the_start():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    value = np.where(time < 1e-9, np.sin(2 * np.pi * 4e9 * time), np.sin(2 * np.pi * 8e9 * time))
+    assert frequency(time, value, 1.05e-9) == pytest.approx(8e9, rel=1e-3)
+
+
+def test_a_stopped_ring_fails():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    with pytest.raises(ValueError):
+        frequency(time, np.full_like(time, 0.2), 0.0)
