@@ -193,8 +193,9 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - The mismatch DDJ is split into duty and realignment parts; a duty detector read by the sequencer, or a
        smaller duty spread in gvco_pair, is still to come.
      - clock_ddj_mismatch; gvco_ddj prints duty_error_ui, data_skew_ui and realign_uipp.
-     - pending; the split shows the excess is mostly duty error; in the CI run of db2ace9 all six samples lost
-       their operating point
+     - pending; every sample loses its operating point in the bench, where gmin stepping ends in gvco_pair's
+       main ring; started by hand from a supply sweep, four of six meet 0.08 UIpp and two miss on duty error
+       (doc/notes/gvco-ddj-mismatch-figures.rst)
    * - DR-23
      - 8 GHz sits 2.6 % inside the top of the best band at slow and 1 % inside the bottom at fast.
      - serious

@@ -15,22 +15,27 @@ gvco_pair, ddff, dcc, clkbuf and cml_div2 alone as well. At 125 C even a single 
 resistor gives NaN in the first Newton step, so source stepping, which starts every junction from its default
 guess, cannot pass.
 
-The lane therefore first runs a DC sweep of one source that scales every supply, control level and pad level
-together from zero to full in 50 steps, with 400 iterations allowed a point. Most points converge from the one
-before; where a stage turns on, a point falls back to gmin stepping (4 points at typical, 3 at slow). The last
-point's node voltages become node sets for the lane's own operating point. At typical the sweep took 181 s of
-one thread and the lane's operating point then converged by direct iteration (83 s), both on an idle machine.
+The lane therefore first runs a DC sweep of one source that scales every supply, control level and driver
+level together from zero to full in 50 steps, with 400 iterations allowed a point. Most points converge from
+the one before; where a stage turns on, a point falls back to gmin stepping (4 points at typical, 3 at slow).
+The last point's node voltages become node sets for the lane's own operating point.
 
-At the other corners, all outside CI:
+The sweep deck first held the pads at idle levels through 50 ohm, and at slow the lane deck's operating point
+then failed by direct iteration. The sweep deck is now the lane deck at time zero: the same drivers, channel,
+neighbours and codes, each driver a source at its first PWL level scaled by the sweep. At typical the lane's
+operating point converges by direct iteration. At slow it still does not, because node sets reach only the
+named nodes and leave every internal device node at its default guess. ngspice's last resort, a transient
+operating point, is cut to two 1 ps steps; from the node sets it settles the internal nodes, and the lane
+accepts that start only when the bias and data nodes at its first time point (vbias, vload, the three steering
+currents' nodes and the CTLE, limamp and match_delay outputs) lie within 10 mV of the sweep's solution. In the CI
+run of commit db2ace9 the lane deck at slow started that way (with the idle-level sweep) and ran to its end
+before the bench refused it; its waveforms, read afterwards, give 0 errors in 124 bits, first good bit 1 and
+no runts.
 
-- slow: the sweep passes (256 s), but the lane deck's own operating point from its node sets did not finish
-  in over 20 minutes of gmin stepping, so the lane deck now allows direct iteration only and fails if that
-  fails. In the CI run of commit db2ace9 it failed that way.
-- cold: the sweep passes up to 82 % of full supply (VCC 1.95 V, VDD 0.93 V) and fails before 85 %, with
-  50, 100 and 200 points alike, so a stage's solution ends there (a fold) rather than the step being too
-  coarse. Which stage it is has not been found.
-- fast: the sweep also fails before full supply (not bisected).
-
-Source stepping is switched off in both decks, because it restarts from zero supply and never passed on the
-whole slice, and ngspice's last resort, a transient operating point of up to 10 us, is cut to two 1 ps steps.
-The bench fails a deck that reaches it, because that state is not the operating point.
+At fast and cold (-40 C) the sweep loses the bias core's npn13G2 (xbias.xq1) at 72 % and 82 % of full supply,
+where VCC reaches about two base-emitter voltages and the whole slice's bias turns on. The bias block alone
+passes the same sweep at cold, and 50, 100 and 200 points fail alike. At 25 C with the same models the sweep
+passes (fast in about 10 minutes of one thread under load), so a second sweep of temperature from 25 C to
+-40 C at full supply, starting from the first sweep's node sets, was tried. Its first point alone, at 25 C,
+did not converge within 20 minutes, and the whole temperature sweep ran over an hour without an answer at
+both corners, so it is not in the bench. No lane runs at fast and cold yet.
