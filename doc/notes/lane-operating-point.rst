@@ -37,5 +37,7 @@ where VCC reaches about two base-emitter voltages and the whole slice's bias tur
 passes the same sweep at cold, and 50, 100 and 200 points fail alike. At 25 C with the same models the sweep
 passes (fast in about 10 minutes of one thread under load), so a second sweep of temperature from 25 C to
 -40 C at full supply, starting from the first sweep's node sets, was tried. Its first point alone, at 25 C,
-did not converge within 20 minutes, and the whole temperature sweep ran over an hour without an answer at
-both corners, so it is not in the bench. No lane runs at fast and cold yet.
+did not converge by direct iteration within 20 minutes. At cold the temperature sweep failed after about an
+hour at its second point (20 C), again in xbias.xq1, and at fast it ran over an hour without an answer, so it
+is not in the bench. The bias core in the slice, rather than the sweep's path, is where the solution is lost.
+No lane runs at fast and cold yet.
