@@ -69,10 +69,10 @@ for both. The search now ranks the error-free codes by their late timing margin,
 clock in steps of UI / 64 (sample_delay, doc/logic.rst). That delay exists in the logic and the model only; the
 slice has no such delay yet, and the table above predates the change.
 
-The transistor lane does not take these codes yet. It picks its own at each corner: the band and dac from a
-transistor sweep of the replica oscillator (nearest to 8 GHz), and the CTLE code as the middle of the codes
-whose eye, in a pad-to-limamp run on the long channel with both neighbours switching, lies within 0.02 UI of the
-widest. At typical that gave band 1, dac 33 and CTLE code 2 (lane bench, schematic), with the d trim at 0.
+The transistor lane takes its band, dac and CTLE code from the same training on the model, made by the lane
+bench itself from its own block simulations at its corner, with the dcc trim at its middle code 8 and the d trim
+at 0. The slice has neither the main ring's trim nor the sampling-clock delay, so the trim code and the delay
+act on the model only.
 
 Crosstalk penalty
 -----------------
