@@ -42,14 +42,13 @@ SWEEP_POINTS = 50
 # the sweep may fall back to gmin stepping at a point but never to source stepping, which restarts from zero
 # supply and never passed on the whole slice. The lane deck starts from the sweep's node sets and may only
 # iterate, because gmin stepping there took over 20 minutes at slow without an answer. ngspice's last resort, a
-# transient of up to 10 us (hours on the whole slice), is cut to two 1 ps steps. From the node sets that short
-# transient settles the internal device nodes that node sets cannot reach, so the lane accepts it and then
-# checks its start against the sweep
+# transient of up to 10 us (hours on the whole slice), is cut to two 1 ps steps, and run() stops a deck that
+# falls back to it: at slow that start left the bias 100 mV and match_delay 160 mV from the sweep's solution
 OPTRAN_SWEEP = "optran 1 1 0 1p 2p 0"
 OPTRAN_LANE = "optran 1 0 0 1p 2p 0"
-# the bias and data nodes at the lane's first time point must sit this close to the sweep's solution. ngspice
-# converges a node to 0.1 % of its voltage, so two solutions of one circuit can differ by 2.5 mV on a VCC node,
-# while a wrong start is off by tenths of a volt
+# the bias and data nodes at the lane's first time point must sit this close to the sweep's solution, which
+# catches a sweep deck that is not the lane deck. ngspice converges a node to 0.1 % of its voltage, so two
+# solutions of one circuit can differ by 2.5 mV on a VCC node
 START_TOLERANCE = 10e-3
 START_NODES = ["vbias", "xslice.vload", "xslice.isteer", "xslice.isteer_r", "xslice.isteer_m",
                "xslice.eqp", "xslice.eqn", "xslice.datp", "xslice.datn", "xslice.mdp", "xslice.mdn"]
@@ -229,7 +228,7 @@ def lane_run(env, folder, codes):
         "wrdata start.txt " + " ".join(f"v({node})" for node in START_NODES),
         ".endc", ".end",
     ]
-    run(folder, "lane", lines, transient_op=True)
+    run(folder, "lane", lines)
     first = read_wrdata(folder / "start.txt", START_NODES)
     check_start(voltages, {node: first[node][0] for node in START_NODES}, "the lane")
     return read_wrdata(folder / "lane.txt", LANE_VECTORS)

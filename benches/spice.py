@@ -4,24 +4,31 @@ import re
 import subprocess
 
 
-def run(folder, name, lines, transient_op=False):
-    """Write lines as folder/name.sp and run ngspice on it.
+def run(folder, name, lines):
+    """Write lines as folder/name.sp and run ngspice on it, its output going to folder/name.log.
 
     An error line, a stalled time step, a bad exit or a fall-back to the transient operating point fails, the
-    last because that state is not the circuit's operating point. With transient_op, the fall-back is allowed,
-    and the caller must then check the state that it left against an operating point found otherwise.
+    last because that state is not the circuit's operating point. ngspice is stopped as soon as it falls back,
+    because the transient that follows can run for most of an hour on the whole slice.
     """
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = log.read_text(errors="replace") if log.exists() else ""
+    # line-buffered, so that the fall-back is seen when it happens
+    command = ["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name]
+    stopped = False
+    with open(log, "w") as out, subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+                                                 stderr=subprocess.STDOUT, text=True, errors="replace") as ngspice:
+        for line in ngspice.stdout:
+            out.write(line)
+            if "transient op started" in line.lower() and not stopped:
+                ngspice.kill()
+                stopped = True
+    text = log.read_text(errors="replace")
     failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-              or "timestep too small" in line.lower()
-              or ("transient op started" in line.lower() and not transient_op)]
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}): {failed[:3]}")
+              or "timestep too small" in line.lower() or "transient op started" in line.lower()]
+    if ngspice.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed on {deck} (exit {ngspice.returncode}): {failed[:3]}")
     return text
 
 
