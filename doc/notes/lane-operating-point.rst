@@ -23,14 +23,13 @@ The last point's node voltages become node sets for the lane's own operating poi
 The sweep deck first held the pads at idle levels through 50 ohm, and at slow the lane deck's operating point
 then failed by direct iteration. The sweep deck is now the lane deck at time zero: the same drivers, channel,
 neighbours and codes, each driver a source at its first PWL level scaled by the sweep. At typical the lane's
-operating point converges by direct iteration. At slow it still does not, because node sets reach only the
-named nodes and leave every internal device node at its default guess. ngspice's last resort, a transient
-operating point, is cut to two 1 ps steps; from the node sets it settles the internal nodes, and the lane
-accepts that start only when the bias and data nodes at its first time point (vbias, vload, the three steering
-currents' nodes and the CTLE, limamp and match_delay outputs) lie within 10 mV of the sweep's solution. In the CI
-run of commit db2ace9 the lane deck at slow started that way (with the idle-level sweep) and ran to its end
-before the bench refused it; its waveforms, read afterwards, give 0 errors in 124 bits, first good bit 1 and
-no runts.
+operating point converges by direct iteration. At slow it still does not, probably because node sets reach
+only the named nodes and leave every internal device node at its default guess. ngspice's last resort, a
+transient operating point cut to two 1 ps steps, did run from the node sets, but a lane deck at slow run that
+way outside CI started with vbias at 0.556 V against the sweep's 0.655 V, and the match_delay output 163 mV
+away. That start is not the operating point, so the bench stops ngspice as soon as it falls back, and the lane
+checks that its bias and data nodes at the first time point lie within 10 mV of the sweep's solution. No lane
+runs at slow yet.
 
 At fast and cold (-40 C) the sweep loses the bias core's npn13G2 (xbias.xq1) at 72 % and 82 % of full supply,
 where VCC reaches about two base-emitter voltages and the whole slice's bias turns on. The bias block alone
