@@ -302,7 +302,8 @@ def main():
           " main trim input, so the trim code acts on the model alone")
     for name in ["ctle", "dcc", "d"]:
         print(f"code_{name} = {codes[name]}")
-    report({f"model_{name}": value for name, value in modelled.items()})
+    # the model's figures keep their significant digits, because its error rate estimate is far below 1e-4
+    model_bench.report({f"model_{name}": value for name, value in modelled.items()})
 
     # eye at the ctle output from the ctle-only run at the trained code, long channel, neighbours on
     if "eye" in ctle_only:
