@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches import model as model_bench
-from benches.rings import kicks
+from benches.rings import KICK_START, kicks
 from benches.spice import run, signoff_env
 from pathgate import edges
 from pathgate.compare import IncompleteRecord, compare, serialise
@@ -14,7 +14,7 @@ from pathgate.eye import eye_width
 from pathgate.model import clock_jitter, error_pct
 from pathgate.prbs import prbs
 from pathgate.pwl import waveform
-from pathgate.raw import largest_difference, last_point, nodesets
+from pathgate.raw import largest_difference, last_point, node_cards
 from pathgate.wave import crossings, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -40,15 +40,17 @@ DCC_CODE = 8
 # points of the supply sweep that leads to the slice's operating point
 SWEEP_POINTS = 50
 # the sweep may fall back to gmin stepping at a point but never to source stepping, which restarts from zero
-# supply and never passed on the whole slice. The lane deck starts from the sweep's node sets and may only
-# iterate, because gmin stepping there took over 20 minutes at slow without an answer. ngspice's last resort, a
-# transient of up to 10 us (hours on the whole slice), is cut to two 1 ps steps, and run() stops a deck that
-# falls back to it: at slow that start left the bias 100 mV and match_delay 160 mV from the sweep's solution
+# supply and never passed on the whole slice. The lane deck holds every named node of the slice at the sweep's
+# last point with .ic while ngspice solves its operating point, so only the devices' internal nodes are solved
+# there; node sets, which ngspice lets go after the first iterations, failed by direct iteration at slow. ngspice's
+# last resort, a transient of up to 10 us (hours on the whole slice), is cut to two 1 ps steps, and run() stops a
+# deck that falls back to it: at slow that start left the bias 100 mV and match_delay 160 mV from the sweep's
+# solution
 OPTRAN_SWEEP = "optran 1 1 0 1p 2p 0"
 OPTRAN_LANE = "optran 1 0 0 1p 2p 0"
-# the bias and data nodes at the lane's first time point must sit this close to the sweep's solution, which
-# catches a sweep deck that is not the lane deck. ngspice converges a node to 0.1 % of its voltage, so two
-# solutions of one circuit can differ by 2.5 mV on a VCC node
+# the bias and data nodes, released at time zero, must still sit this close to the sweep's solution just before
+# the rings are pushed, which catches a sweep deck that is not the lane deck. ngspice converges a node to 0.1 %
+# of its voltage, so two solutions of one circuit can differ by 2.5 mV on a VCC node
 START_TOLERANCE = 10e-3
 START_NODES = ["vbias", "xslice.vload", "xslice.isteer", "xslice.isteer_r", "xslice.isteer_m",
                "xslice.eqp", "xslice.eqn", "xslice.datp", "xslice.datn", "xslice.mdp", "xslice.mdn"]
@@ -186,7 +188,7 @@ def check_start(reference, measured, what):
 
 
 def operating_point(env, folder, codes, bits):
-    """The slice's operating point as node sets and node voltages, from a DC sweep of every supply and control
+    """The slice's operating point as .ic lines and node voltages, from a DC sweep of every supply and control
     level up from zero.
 
     gmin and source stepping fail on the whole slice, while each point of the sweep starts from the one before.
@@ -205,7 +207,7 @@ def operating_point(env, folder, codes, bits):
     if abs(voltages.get("vcc", 0.0) - float(env["vcc"])) > 1e-6:
         raise RuntimeError("supply sweep did not reach the full supply")
     ports = set(slice_ports()) - {"padp", "padn", "0"}
-    return nodesets(voltages, lambda name: name.startswith("xslice.") or name in ports), voltages
+    return node_cards(".ic", voltages, lambda name: name.startswith("xslice.") or name in ports), voltages
 
 
 def lane_run(env, folder, codes):
@@ -229,8 +231,11 @@ def lane_run(env, folder, codes):
         ".endc", ".end",
     ]
     run(folder, "lane", lines)
-    first = read_wrdata(folder / "start.txt", START_NODES)
-    check_start(voltages, {node: first[node][0] for node in START_NODES}, "the lane")
+    start_waves = read_wrdata(folder / "start.txt", START_NODES)
+    before = np.flatnonzero(start_waves["time"] < KICK_START)
+    if before.size == 0:
+        raise ValueError("the lane has no time point before the rings are pushed")
+    check_start(voltages, {node: start_waves[node][before[-1]] for node in START_NODES}, "the lane")
     return read_wrdata(folder / "lane.txt", LANE_VECTORS)
 
 

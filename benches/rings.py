@@ -1,11 +1,15 @@
 from pathgate.wave import crossings
 
 
+# the pushes begin here, so a node that moves before this time was not at its operating point
+KICK_START = 20e-12
+
+
 def kicks(pair):
     """A short push on one node of each ring of the gvco_pair instance, because an initial condition there
     stops the operating point."""
-    return [f"ikick {pair}.c1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)",
-            f"ikickr {pair}.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)"]
+    return [f"ikick {pair}.c1p 0 pulse(0 0.3m {KICK_START:g} 10p 10p 30p 1)",
+            f"ikickr {pair}.rc1p 0 pulse(0 0.3m {KICK_START:g} 10p 10p 30p 1)"]
 
 
 def frequency(time, value, start):

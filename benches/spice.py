@@ -14,10 +14,10 @@ def run(folder, name, lines):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n")
-    # line-buffered, so that the fall-back is seen when it happens
+    # line-buffered both ways, so that the fall-back is seen when it happens and the log follows the run
     command = ["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name]
     stopped = False
-    with open(log, "w") as out, subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+    with open(log, "w", buffering=1) as out, subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
                                                  stderr=subprocess.STDOUT, text=True, errors="replace") as ngspice:
         for line in ngspice.stdout:
             out.write(line)

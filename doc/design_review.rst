@@ -46,8 +46,9 @@ part does not exist yet).
      - major
      - Limits per device; sg13_hv, rppd or a cascode above 1.2 V; followers only where a stack needs them.
      - ctle_ac, gvco_ddj and cmos_demux print vce_max_v and lv_max_v at every corner.
-     - printed; cmos_demux reaches 1.57 V across an sg13_lv device at fast, and the ddff and CML tree latches
-       peak at 0.31 to 0.41 V of base-collector forward bias for a few ps at each clock edge
+     - printed; with keepers in the TSPC stages cmos_demux peaks at 1.478 V across an sg13_lv device at fast
+       (doc/notes/cmos-tspc-feedthrough.rst), and the ddff and CML tree latches peak at 0.31 to 0.41 V of
+       base-collector forward bias for a few ps at each clock edge
    * - DR-5
      - Replica and main differed in load, loop and random mismatch by more than the 0.4 % row.
      - major
@@ -72,7 +73,8 @@ part does not exist yet).
      - major
      - The comparison runs the model without random jitter, on the lane's own stimulus, seeds, codes and corner.
      - rows model_eye_agreement and model_jitter_agreement.
-     - model built, random jitter off by default; the lane does not run the model on its stimulus yet
+     - eye 0.31 % met at typical; jitter pending at 69.5 % (transistors 0.133 UIpp against the model's
+       0.041 UIpp); no lane at the other corners
    * - DR-9
      - The clock edges between ddff, dividers and TSPC were not fixed, and the lane stopped before the TSPC.
      - major
@@ -178,8 +180,9 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - The lane starts from the slice's operating point, reached through a DC sweep of every supply from zero
        whose last point gives the node sets. idac's amplifier is faster. The supply ramp has its own bench.
      - lane from the operating point at four corners; power_up bench at four corners.
-     - met at typical (lane); power_up settles within 34 ns at four corners (doc/power_up.rst); the sweep
-       still fails at fast and cold
+     - met at typical (lane); power_up settles within 34 ns at four corners (doc/power_up.rst); at slow the
+       lane's own operating point fails by direct iteration, and at fast and cold the sweep loses the bias core
+       (doc/notes/lane-operating-point.rst)
    * - DR-21
      - Two data edges 9 to 20 ps apart at the ddff input stopped the edge finder, so no lane figure was
        printed.
@@ -234,7 +237,8 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - minor
      - Only block runs and training come before the transistor lane; other runs take the spare cores.
      - CI wall time at each landing.
-     - pending; the lane still runs its replica and CTLE sweeps first, and CI took 70 minutes 47 s
+     - the lane runs the model bench's block runs and training, then the transistor lane beside the CTLE-only
+       runs and the model's run of its stimulus; CI_WALL_TIME
    * - DR-29
      - A data edge that lands while the ring output switches leaves a runt that dcc and clkbuf can square
        into an extra clock pulse, in a window a few picoseconds wide.

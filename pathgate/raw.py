@@ -53,9 +53,11 @@ def point_values(path, point):
     return names, values
 
 
-def nodesets(voltages, keep):
-    """.nodeset lines for the nodes for which keep(name) is true, in name order."""
-    return [f".nodeset v({name})={voltages[name]:.6g}" for name in sorted(voltages) if keep(name)]
+def node_cards(card, voltages, keep):
+    """.nodeset or .ic lines for the nodes for which keep(name) is true, in name order; another card fails."""
+    if card not in (".nodeset", ".ic"):
+        raise ValueError(f"{card}: not a node card")
+    return [f"{card} v({name})={voltages[name]:.6g}" for name in sorted(voltages) if keep(name)]
 
 
 def largest_difference(reference, measured):

@@ -1,6 +1,6 @@
 import pytest
 
-from pathgate.raw import largest_difference, last_point, nodesets
+from pathgate.raw import largest_difference, last_point, node_cards
 
 TWO_POINTS = (
     "Title: two nodes\nDate: none\nPlotname: DC transfer characteristic\nFlags: real\n"
@@ -31,9 +31,16 @@ def test_misnumbered_point_fails(tmp_path):
         last_point(path)
 
 
-def test_nodesets_follow_the_filter():
-    lines = nodesets({"xa.mid": 0.725, "pad": 2.0, "xa.out": -0.125}, lambda name: name.startswith("xa."))
+def test_node_cards_follow_the_filter():
+    voltages = {"xa.mid": 0.725, "pad": 2.0, "xa.out": -0.125}
+    lines = node_cards(".nodeset", voltages, lambda name: name.startswith("xa."))
     assert lines == [".nodeset v(xa.mid)=0.725", ".nodeset v(xa.out)=-0.125"]
+    assert node_cards(".ic", voltages, lambda name: name == "pad") == [".ic v(pad)=2"]
+
+
+def test_unknown_node_card_fails():
+    with pytest.raises(ValueError):
+        node_cards(".options", {"pad": 2.0}, lambda name: True)
 
 
 def test_missing_file_fails(tmp_path):

@@ -1,11 +1,28 @@
 Clock feedthrough in the TSPC stages
 ====================================
 
-The peak voltage across an sg13_lv device in the cmos_demux bench is 1.57 V at the fast corner, above the 1.5 V of
-DR-4 (1.46 V typical, 1.39 V slow, 1.48 V cold). It sits across the clocked NMOS stack of the second TSPC stage.
-When the stage clock falls while x is low, the node between the two NMOS devices floats and the gate charge of the
-clocked device pulls it about 0.3 V below vss, while y is precharged to VDD. Putting the clocked devices at the top
-of the stacks moved the floating node but left the peak at 1.55 V, and shrinking the clocked pair of the second
-stage to 0.5 and 0.7 um in that order gave 1.56 V. The peak stays open. A fix would hold that node at vss while the
-clock is low (an NMOS on clk, the complement of the stage clock) or give it more capacitance, at some cost in
-speed.
+Without keepers the peak voltage across an sg13_lv device in the cmos_demux bench was 1.57 V at the fast corner,
+above the 1.5 V of DR-4. It sat across the clocked NMOS stack of the y stage. When the stage clock fell while x
+was low, the node n between the two NMOS devices floated and the gate charge of the clocked device pulled it about
+0.3 V below vss, while y was precharged to VDD. The x keeper now ties n to x in that phase, and the stack no
+longer shows up among the largest figures.
+
+With the first keepers the bench was rerun at fast with the largest gate-source, drain-source, gate-drain and bulk voltage of
+every sg13_lv device printed. The peak moved to 1.505 V across the p stack node of the word latch (w0p to w0x),
+and to 1.52 V in a later version (s0p to s0xb). With d high and the stage clock high, p is cut off from VDD and
+from x, and the rising edge of d lifts it above VDD through the gate-drain capacitance of the input PMOS. A
+0.15 um PMOS on the inverse clock now holds p at VDD whenever the stage clock is high. An NMOS that tied p to x
+while d was high also removed the peak, but it cost the first stage 10 ps of setup time, because p then started
+from zero when d fell.
+
+After the fix the largest figure is 1.48 V at fast, at the output of the x keeper inverter of the first stage
+(s0xb, about 0.22 V below vss when x rises). The cold run of the bench did not finish inside the 20 minutes that
+signoff then allowed, so the table has no cold figure. The bench now has 60 minutes.
+
+======== ============
+Corner   lv_max_v (V)
+======== ============
+typical  1.419
+slow     1.360
+fast     1.478
+======== ============

@@ -23,13 +23,20 @@ The last point's node voltages become node sets for the lane's own operating poi
 The sweep deck first held the pads at idle levels through 50 ohm, and at slow the lane deck's operating point
 then failed by direct iteration. The sweep deck is now the lane deck at time zero: the same drivers, channel,
 neighbours and codes, each driver a source at its first PWL level scaled by the sweep. At typical the lane's
-operating point converges by direct iteration. At slow it still does not, probably because node sets reach
-only the named nodes and leave every internal device node at its default guess. ngspice's last resort, a
-transient operating point cut to two 1 ps steps, did run from the node sets, but a lane deck at slow run that
-way outside CI started with vbias at 0.556 V against the sweep's 0.655 V, and the match_delay output 163 mV
-away. That start is not the operating point, so the bench stops ngspice as soon as it falls back, and the lane
-checks that its bias and data nodes at the first time point lie within 10 mV of the sweep's solution. No lane
-runs at slow yet.
+operating point converges by direct iteration. At slow it still does not. ngspice's last resort, a transient
+operating point cut to two 1 ps steps, did run from the node sets, but a lane deck at slow run that way outside
+CI started with vbias at 0.556 V against the sweep's 0.655 V, and the match_delay output 163 mV away. That start
+is not the operating point, so the bench stops ngspice as soon as it falls back.
+
+Node sets reach only the named nodes, and ngspice lets them go after the first iterations, so the lane deck now
+holds every named node of the slice at the sweep's last point with .ic while the operating point is solved, and
+checks its bias and data nodes just before the rings are pushed (20 ps) against the sweep, within 10 mV. At
+typical the held operating point converged and the lane ran from it (signoff sim of the lane, schematic). At
+slow it did not: after 29 minutes of one thread, direct iteration, gmin stepping and source stepping had failed
+and ngspice fell back to its transient operating point. The internal nodes of the devices, which no card
+reaches, are where it fails, as in the blocks alone at 125 C. A transient with uic from the same .ic values,
+tried outside the bench, stopped at its first time point with a time step too small in the npn13G2 xqrb of
+match_delay, whose internal nodes start at zero there. No lane runs at slow yet.
 
 At fast and cold (-40 C) the sweep loses the bias core's npn13G2 (xbias.xq1) at 72 % and 82 % of full supply,
 where VCC reaches about two base-emitter voltages and the whole slice's bias turns on. The bias block alone
