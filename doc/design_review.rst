@@ -238,7 +238,7 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - Only block runs and training come before the transistor lane; other runs take the spare cores.
      - CI wall time at each landing.
      - the lane runs the model bench's block runs and training, then the transistor lane beside the CTLE-only
-       runs and the model's run of its stimulus; CI_WALL_TIME
+       runs and the model's run of its stimulus; the CI wall time of each landing is in the README
    * - DR-29
      - A data edge that lands while the ring output switches leaves a runt that dcc and clkbuf can square
        into an extra clock pulse, in a window a few picoseconds wide.
