@@ -74,7 +74,8 @@ part does not exist yet).
      - The comparison runs the model without random jitter, on the lane's own stimulus, seeds, codes and corner.
      - rows model_eye_agreement and model_jitter_agreement.
      - eye 0.31 % met at typical; jitter pending at 69.5 % (transistors 0.133 UIpp against the model's
-       0.041 UIpp); no lane at the other corners
+       0.041 UIpp), because the ring takes up only part of each data edge's displacement and match_delay's
+       delay depends on run length, and the model carries neither; no lane at the other corners
    * - DR-9
      - The clock edges between ddff, dividers and TSPC were not fixed, and the lane stopped before the TSPC.
      - major
