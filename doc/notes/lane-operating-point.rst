@@ -36,7 +36,9 @@ slow it did not: after 29 minutes of one thread, direct iteration, gmin stepping
 and ngspice fell back to its transient operating point. The internal nodes of the devices, which no card
 reaches, are where it fails, as in the blocks alone at 125 C. A transient with uic from the same .ic values,
 tried outside the bench, stopped at its first time point with a time step too small in the npn13G2 xqrb of
-match_delay, whose internal nodes start at zero there. No lane runs at slow yet.
+match_delay, whose internal nodes start at zero there. A transient operating point of 100 ps from the same
+deck, again outside the bench, took 30 minutes of attempts before it and ended with vbias 20 mV and each
+match_delay output about 100 mV from the sweep, so it is no better. No lane runs at slow yet.
 
 At fast and cold (-40 C) the sweep loses the bias core's npn13G2 (xbias.xq1) at 72 % and 82 % of full supply,
 where VCC reaches about two base-emitter voltages and the whole slice's bias turns on. The bias block alone
