@@ -47,5 +47,6 @@ passes (fast in about 10 minutes of one thread under load), so a second sweep of
 -40 C at full supply, starting from the first sweep's node sets, was tried. Its first point alone, at 25 C,
 did not converge by direct iteration within 20 minutes. At cold the temperature sweep failed after about an
 hour at its second point (20 C), again in xbias.xq1, and at fast it ran over an hour without an answer, so it
-is not in the bench. The bias core in the slice, rather than the sweep's path, is where the solution is lost.
-No lane runs at fast and cold yet.
+is not in the bench. The sweep at fast fails alike with the bias core removed, so xbias.xq1 is only the device
+that ngspice names. The solution is lost in the main ring's dcc (doc/notes/bias-cold-sweep.rst). No
+lane runs at fast and cold yet.
