@@ -86,7 +86,7 @@ Band 2, dac 22 at cold and band 0, dac 61 at fast are the codes nearest 8 GHz in
 a block was removed, the clock buffer's input is held by 1 kohm to vcc_clk and 1 Mohm to vss. The fast sweep
 fails alike without the bias core, without the level shifters and without the replica chain. It passes once
 the main dcc is removed, with gvco_pair and the replica chain still in place. The sweep at cold reached full
-supply with both sets of codes tried. The failure reported at cold came from the lane bench with the codes of
+supply with both sets of codes tried. The failure at cold came from the lane bench with the codes of
 its own training on the model, which these runs did not repeat.
 
 Status
