@@ -53,21 +53,23 @@ Codes
 -----
 
 The bring-up logic (doc/logic.rst) sets the codes by counting the replica oscillator against refclk, trimming
-the main ring in the idle input, and searching the CTLE codes with the PRBS checker. The model bench trained
-them on the real-number model with block parameters simulated at typical (benches/model.py, run outside CI);
-the transistor oscillators at those codes are within 0.09 % of 8 GHz. The trim acts on the model only until
-idac carries the main ring's trim.
+the main ring in the idle input, and searching the CTLE codes with the PRBS checker. The model bench trains them
+on the real-number model with block parameters simulated at each corner (benches/model.py). The codes below
+come from the model bench in the CI run of commit dc45177. The transistor oscillators at those band and dac
+codes are within 0.21 % of 8 GHz at every corner (osc_freq_error).
 
-======= ==== === ==== ================ ================= =============================================
-Corner  Band Dac Trim CTLE code, long  CTLE code, short  Run
-======= ==== === ==== ================ ================= =============================================
-typical 1    33  16   3                3                 model bench, model, outside CI
-======= ==== === ==== ================ ================= =============================================
+======= ==== === ==== ================ =================
+Corner  Band Dac Trim CTLE code, long  CTLE code, short
+======= ==== === ==== ================ =================
+typical 1    33  16   2                1
+slow    3    10  17   2                1
+fast    0    60  13   2                2
+cold    2    21  16   2                1
+======= ==== === ==== ================ =================
 
-Every CTLE code gave an error-free burst on both channels in that run, so the search's centre code was the same
-for both. The search now ranks the error-free codes by their late timing margin, found by delaying the sampling
-clock in steps of UI / 64 (sample_delay, doc/logic.rst). That delay exists in the logic and the model only; the
-slice has no such delay yet, and the table above predates the change.
+Every CTLE code gave an error-free burst on both channels, and the search kept the code with the largest late
+timing margin, found by delaying the sampling clock in steps of UI / 64 (sample_delay, doc/logic.rst). That
+delay exists in the logic and the model only, because the slice has no such delay yet.
 
 The transistor lane takes its band, dac and CTLE code from the same training on the model, made by the lane
 bench itself from its own block simulations at its corner, with the dcc trim at its middle code 8 and the d trim

@@ -16,13 +16,14 @@ while d was high also removed the peak, but it cost the first stage 10 ps of set
 from zero when d fell.
 
 After the fix the largest figure is 1.48 V at fast, at the output of the x keeper inverter of the first stage
-(s0xb, about 0.22 V below vss when x rises). The cold run of the bench did not finish inside the 20 minutes that
-signoff then allowed, so the table has no cold figure. The bench now has 60 minutes.
+(s0xb, about 0.22 V below vss when x rises). The figures below come from cmos_demux in the CI run of commit
+dc45177 (schematic).
 
 ======== ============
 Corner   lv_max_v (V)
 ======== ============
-typical  1.419
-slow     1.360
-fast     1.478
+typical  1.418
+slow     1.359
+fast     1.477
+cold     1.416
 ======== ============

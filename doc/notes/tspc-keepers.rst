@@ -16,6 +16,6 @@ and its input buffer doubles with it. tspc_div starts its operating point from a
 inside the cell, away from the balance point of the keepers.
 
 With the keepers the cmos_demux bench starts from its operating point instead of a supply ramp, and every
-corner gives 0 errors with the offset swept (signoff sim of cmos_demux, schematic: 360 bits at typical, slow
-and cold, 328 at fast). The keepers about double the bench's run time, and the cold run needed more than the
-20 minutes that signoff waited for it, so the bench's limit is 60 minutes.
+corner gives 0 errors in 360 bits with the offset swept (cmos_demux in the CI run of commit dc45177,
+schematic). The keepers about double the bench's run time, and the cold run needed more than the 20 minutes
+that signoff waited for it, so the bench's limit is 60 minutes.
