@@ -79,9 +79,16 @@ act on the model only.
 Crosstalk penalty
 -----------------
 
-At typical the eye at the CTLE output on the long channel, code 2, is 0.836 UI with both neighbours switching,
-and 0.095 UI wider with them quiet (lane bench, ctle-only runs, schematic). The earlier landing gave 0.11 UI at
-slow, code 3.
+The eye at the CTLE output on the long channel, code 2, with both neighbours switching, and its widening with
+them quiet come from the lane bench's ctle-only runs in the CI run of commit dc45177 (schematic).
+
+======= ========== =================
+Corner  Eye (UI)   Penalty (UI)
+======= ========== =================
+typical 0.836      0.095
+slow    0.836      0.097
+fast    0.836      0.101
+======= ========== =================
 
 Energy
 ------

@@ -23,10 +23,9 @@ layout) at the corners of the specification: typical (tt, 25 C), slow (ss, 125 C
 SystemVerilog model. The run that made each one is named in the table; "signoff sim" runs were made with
 `signoff sim signoff/pathgate.toml BENCH --corner CORNER` on the landed sources, outside the CI run. Rows of the
 specification that are not met stand in `signoff/pending` with their figures. "CI" marks the CI run of commit
-db2ace9 (`make check` on a clean clone, 8 cores, 70 minutes 47 s of wall time, verdict SIGNOFF OPEN with every
-failure on the pending list). The model bench's figures come from `signoff sim` on a copy of the configuration that adds its
-[[bench]] entry, at commit 4f38798. The flow and the oscillator layout are not built yet. A short transistor
-run proves no error rate.
+dc45177 (`make check` on a clean clone, 8 cores). Its figures were read from the benches' outputs while its
+lane at cold was still in the supply sweep, so this table gives no wall time or verdict for it. The flow and the
+oscillator layout are not built yet. A short transistor run proves no error rate.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -37,19 +36,22 @@ run proves no error rate.
 | CTLE boost at code 7 | 9.98 dB | 8.25 dB | | | ctle_boost_high, at least 6 at slow: met | ctle_ac, schematic |
 | Clock DDJ, PRBS7 through the limamp | | 0.043 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, CI, schematic |
 | Clock DDJ, six mismatch samples | no sample reached its operating point (earlier landing: worst 0.097 UIpp) | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, CI, schematic |
-| Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 328 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, schematic |
-| Lane: errors, bits compared, first good bit | 0, 124, 1 | not run: the lane deck's own operating point is not found | not run: the supply sweep fails before full supply | not run, as fast | prbs_typical: met; prbs_long, bits_compared, burst_lock: pending | lane, CI, schematic |
+| Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
+| Largest voltage across an sg13_lv device, CMOS demultiplexer | 1.418 V | 1.359 V | 1.477 V | 1.416 V | printed (DR-4), 1.5 V | cmos_demux, CI, schematic |
+| Lane: errors, bits compared, first good bit | 0, 124, 1 | not run: the lane deck's operating point, every named node held at the supply sweep's solution, is not found | not run: the supply sweep is lost before full supply (in the main dcc, doc/notes/bias-cold-sweep.rst) | no figure: the supply sweep had run over 90 minutes when this table was written | prbs_typical: met; prbs_long, bits_compared, burst_lock: pending | lane, CI, schematic |
 | Lane: word errors (64-bit words read on wclk) | 0 in 97 bits | | | | printed | lane, CI, schematic |
 | Lane: runts at the ddff input, sampling point d | 0, 0.28 UI (0.19 to 0.32) | | | | printed (DR-1, DR-21) | lane, CI, schematic |
 | Lane: narrowest bit at the ddff input | 0.77 UI | | | | printed (DR-1) | lane, CI, schematic |
-| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI | 0.825 UI | 0.830 UI | 0.834 UI | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
-| Crosstalk penalty on that eye | 0.095 UI | 0.094 UI | 0.091 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
+| Lane: clock jitter at the ddff, transistors and model | 0.133 and 0.041 UIpp | | | | model_jitter_agreement, at most 20 %: 69.5 %, pending | lane, CI, schematic and model |
+| Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | | | | model_eye_agreement, at most 20 %: 0.31 %, met | lane, CI, schematic and model |
+| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI | 0.836 UI | 0.836 UI | no figure yet (as the lane) | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
+| Crosstalk penalty on that eye | 0.095 UI | 0.097 UI | 0.101 UI | no figure yet (as the lane) | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
 | Lane energy, whole slice | 21.9 pJ/bit | | | | energy, at most 25 at typical: met | lane, CI, schematic |
 | Power-up settling, vload and both rings | 31.0 ns | 33.2 ns | 32.6 ns | 28.3 ns | printed (DR-20), doc/power_up.rst | power_up, signoff sim, schematic |
-| Oscillator frequency error at the trained codes | 0.087 % | 0.206 % | 0.181 % | 0.087 % | osc_freq_error, at most 0.4: pending until the bench is in CI | model bench, signoff sim, schematic beside model |
-| Jitter tolerance at 160 MHz | 1.81 UIpp | 1.74 UIpp | 1.90 UIpp | 1.74 UIpp | jtol_160mhz, at least 0.5: pending until the bench is in CI | model bench, signoff sim, model (0.5 ps rms) |
-| Trained codes, long and short channel | band 1, dac 33, trim 16, CTLE 3 and 3 | band 3, dac 10, trim 17, CTLE 3 and 3 | CTLE 3 and 3 | CTLE 3 and 3 | ctle_code_long, ctle_code_short, printed | model bench, signoff sim, model |
-| Logic bench cases and failures | 8 cases, 1 failure | | | | logic_cases: met; logic_failures: pending | logic bench, CI, model |
+| Oscillator frequency error at the trained codes | 0.087 % | 0.206 % | 0.181 % | 0.087 % | osc_freq_error, at most 0.4: met | model bench, CI, schematic beside model |
+| Jitter tolerance at 160 MHz | 2.20 UIpp | 2.05 UIpp | 2.24 UIpp | 2.12 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI, model (0.5 ps rms) |
+| Trained codes, long and short channel | band 1, dac 33, trim 16, CTLE 2 and 1 | band 3, dac 10, trim 17, CTLE 2 and 1 | band 0, dac 60, trim 13, CTLE 2 and 2 | band 2, dac 21, trim 16, CTLE 2 and 1 | ctle_code_long, ctle_code_short, printed | model bench, CI, model |
+| Logic bench cases and failures | 8 cases, 0 failures | | | | logic_cases, logic_failures: met | logic bench, CI, model |
 | Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, CI, Icarus |
 | Replica covers 8 GHz, four bands | yes | yes | yes | yes | printed (DR-2), step at most 0.488 % | make bands, schematic |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
