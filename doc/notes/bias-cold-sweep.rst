@@ -96,6 +96,8 @@ No change has been made to bias, because the sweep fails in the same way without
 is lost in the main dcc (xdcc), which takes the main ring's output, at trim code 8. The replica's dcc at the
 same code does not stop the sweep. Which stage of the dcc loses it, and at which point of the sweep, is not
 known yet, because run() stops ngspice before the partial sweep is written.
+doc/notes/dcc-fast-sweep.rst follows the sweep point by point and finds no dcc stage at fault: it stops at
+72 %, where the clock tree behind the dcc turns on, and a deck of the clock tree stops there without the dcc.
 doc/notes/bias-idac-operating-point.rst already records that gvco_pair with a dcc on each ring loses its
 operating point at fast with both solvers.
 The failure at cold has not been reproduced. No lane runs at fast and cold yet.

@@ -48,5 +48,6 @@ passes (fast in about 10 minutes of one thread under load), so a second sweep of
 did not converge by direct iteration within 20 minutes. At cold the temperature sweep failed after about an
 hour at its second point (20 C), again in xbias.xq1, and at fast it ran over an hour without an answer, so it
 is not in the bench. The sweep at fast fails alike with the bias core removed, so xbias.xq1 is only the device
-that ngspice names. The solution is lost in the main ring's dcc (doc/notes/bias-cold-sweep.rst). No
+that ngspice names. It is lost where the clock tree behind the main ring's dcc turns on, at 72 % with the
+sweep's 2 % steps (doc/notes/bias-cold-sweep.rst, doc/notes/dcc-fast-sweep.rst). No
 lane runs at fast and cold yet.
