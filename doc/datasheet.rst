@@ -88,6 +88,7 @@ Corner  Eye (UI)   Penalty (UI)
 typical 0.836      0.095
 slow    0.836      0.097
 fast    0.836      0.101
+cold    0.834      0.089
 ======= ========== =================
 
 Energy

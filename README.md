@@ -23,8 +23,8 @@ layout) at the corners of the specification: typical (tt, 25 C), slow (ss, 125 C
 SystemVerilog model. The run that made each one is named in the table; "signoff sim" runs were made with
 `signoff sim signoff/pathgate.toml BENCH --corner CORNER` on the landed sources, outside the CI run. Rows of the
 specification that are not met stand in `signoff/pending` with their figures. "CI" marks the CI run of commit
-dc45177 (`make check` on a clean clone, 8 cores). Its figures were read from the benches' outputs while its
-lane at cold was still in the supply sweep, so this table gives no wall time or verdict for it. The flow and the
+dc45177 (`make check` on a clean clone, 8 cores, 128 minutes 43 s of wall time, verdict SIGNOFF OPEN with
+every failure on the pending list). The flow and the
 oscillator layout are not built yet. A short transistor run proves no error rate.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
@@ -38,14 +38,14 @@ oscillator layout are not built yet. A short transistor run proves no error rate
 | Clock DDJ, six mismatch samples | no sample reached its operating point (earlier landing: worst 0.097 UIpp) | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, CI, schematic |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
 | Largest voltage across an sg13_lv device, CMOS demultiplexer | 1.418 V | 1.359 V | 1.477 V | 1.416 V | printed (DR-4), 1.5 V | cmos_demux, CI, schematic |
-| Lane: errors, bits compared, first good bit | 0, 124, 1 | not run: the lane deck's operating point, every named node held at the supply sweep's solution, is not found | not run: the supply sweep is lost before full supply (in the main dcc, doc/notes/bias-cold-sweep.rst) | no figure: the supply sweep had run over 90 minutes when this table was written | prbs_typical: met; prbs_long, bits_compared, burst_lock: pending | lane, CI, schematic |
+| Lane: errors, bits compared, first good bit | 0, 124, 1 | not run: the lane deck's operating point, every named node held at the supply sweep's solution, is not found | not run: the supply sweep is lost before full supply (in the main dcc, doc/notes/bias-cold-sweep.rst) | not run: the supply sweep is lost before full supply | prbs_typical: met; prbs_long, bits_compared, burst_lock: pending | lane, CI, schematic |
 | Lane: word errors (64-bit words read on wclk) | 0 in 97 bits | | | | printed | lane, CI, schematic |
 | Lane: runts at the ddff input, sampling point d | 0, 0.28 UI (0.19 to 0.32) | | | | printed (DR-1, DR-21) | lane, CI, schematic |
 | Lane: narrowest bit at the ddff input | 0.77 UI | | | | printed (DR-1) | lane, CI, schematic |
 | Lane: clock jitter at the ddff, transistors and model | 0.133 and 0.041 UIpp | | | | model_jitter_agreement, at most 20 %: 69.5 %, pending | lane, CI, schematic and model |
 | Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | | | | model_eye_agreement, at most 20 %: 0.31 %, met | lane, CI, schematic and model |
-| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI | 0.836 UI | 0.836 UI | no figure yet (as the lane) | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
-| Crosstalk penalty on that eye | 0.095 UI | 0.097 UI | 0.101 UI | no figure yet (as the lane) | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
+| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI | 0.836 UI | 0.836 UI | 0.834 UI | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
+| Crosstalk penalty on that eye | 0.095 UI | 0.097 UI | 0.101 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
 | Lane energy, whole slice | 21.9 pJ/bit | | | | energy, at most 25 at typical: met | lane, CI, schematic |
 | Power-up settling, vload and both rings | 31.0 ns | 33.2 ns | 32.6 ns | 28.3 ns | printed (DR-20), doc/power_up.rst | power_up, signoff sim, schematic |
 | Oscillator frequency error at the trained codes | 0.087 % | 0.206 % | 0.181 % | 0.087 % | osc_freq_error, at most 0.4: met | model bench, CI, schematic beside model |
