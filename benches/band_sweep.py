@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches.rings import frequency
+from benches.rings import frequency, kicks
 from benches.spice import run
 from pathgate.wave import read_wrdata
 
@@ -67,9 +67,7 @@ def deck(corner, name, band, dac):
         "xdcc clkp clkn ckp ckn 0 0 0 vcc vcc 0 dcc",
         "xdccr rclkp rclkn rckp rckn 0 0 0 vcc vcc 0 dcc",
         "cw_ckp ckp 0 10f", "cw_ckn ckn 0 10f", "cw_rckp rckp 0 10f", "cw_rckn rckn 0 10f",
-        # a short push on one node of each ring starts it, because .ic there stops the operating point
-        "ikick xosc.c1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)",
-        "ikickr xosc.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)",
+    ] + kicks("xosc") + [
         ".option rshunt=1e9",
         ".control",
         "set num_threads=1",
