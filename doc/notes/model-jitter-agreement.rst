@@ -6,7 +6,7 @@ the next clock edge, is 0.133 UIpp (d from 0.190 to 0.323 UI), while the model o
 corner gives 0.041 UIpp (0.244 to 0.289 UI), a 69.5 % miss against the 20 % of model_jitter_agreement (lane
 bench in the CI run of commit dc45177, schematic and model).
 
-The lane's waveforms of 64 data edges split d into the match_delay delay (limamp edge to ddff input edge) and the
+The waveforms of 64 data edges from a signoff sim run of the lane bench at typical on the same sources split d into the match_delay delay (limamp edge to ddff input edge) and the
 oscillator's delay (limamp edge to the next clock edge). Two effects are missing from the model.
 
 - The oscillator's delay follows 0.37 of each edge's interval error, the distance from the previous limamp
