@@ -1,11 +1,12 @@
 import pathlib
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from benches import model as model_bench
-from benches.rings import KICK_START, kicks
+from benches.rings import frequency_between
 from benches.spice import run, signoff_env
 from pathgate import edges
 from pathgate.compare import IncompleteRecord, compare, serialise
@@ -13,8 +14,7 @@ from pathgate.energy import energy_per_bit, mean_current
 from pathgate.eye import eye_width
 from pathgate.model import clock_jitter, error_pct
 from pathgate.prbs import prbs
-from pathgate.pwl import waveform
-from pathgate.raw import largest_difference, last_point, node_cards
+from pathgate.pwl import SOURCE_SWING, waveform
 from pathgate.wave import crossings, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -37,23 +37,20 @@ HYSTERESIS = 0.05
 RUNT_UI = 0.25
 # the dcc's middle code, since no bring-up step searches it
 DCC_CODE = 8
-# points of the supply sweep that leads to the slice's operating point
-SWEEP_POINTS = 50
-# the sweep may fall back to gmin stepping at a point but never to source stepping, which restarts from zero
-# supply and never passed on the whole slice. The lane deck holds every named node of the slice at the sweep's
-# last point with .ic while ngspice solves its operating point, so only the devices' internal nodes are solved
-# there; node sets, which ngspice lets go after the first iterations, failed by direct iteration at slow. ngspice's
-# last resort, a transient of up to 10 us (hours on the whole slice), is cut to two 1 ps steps, and run() stops a
-# deck that falls back to it: at slow that start left the bias 100 mV and match_delay 160 mV from the sweep's
-# solution
-OPTRAN_SWEEP = "optran 1 1 0 1p 2p 0"
-OPTRAN_LANE = "optran 1 0 0 1p 2p 0"
-# the bias and data nodes, released at time zero, must still sit this close to the sweep's solution just before
-# the rings are pushed, which catches a sweep deck that is not the lane deck. ngspice converges a node to 0.1 %
-# of its voltage, so two solutions of one circuit can differ by 2.5 mV on a VCC node
-START_TOLERANCE = 10e-3
-START_NODES = ["vbias", "xslice.vload", "xslice.isteer", "xslice.isteer_r", "xslice.isteer_m",
-               "xslice.eqp", "xslice.eqn", "xslice.datp", "xslice.datn", "xslice.mdp", "xslice.mdn"]
+# held start: supplies, control bits and the victim's first level ramp up from zero over RAMP, while a bench
+# current into one node of each ring holds both rings static until the bias has settled
+RAMP = 1e-9
+HOLD_CURRENT = 1e-3
+HOLD_RELEASE = 1.5e-9
+# free run between the end of the release and the first stimulus bit, ahead of its settle and idle bits
+FREE_RUN = 2e-9
+# settling after the ramp from the power-up bench at each corner (doc/power_up.rst), plus 10 ns
+BIAS_SETTLE = {"typical": 31.0e-9, "slow": 33.2e-9, "fast": 32.6e-9, "cold": 28.3e-9}
+SETTLE_MARGIN = 10e-9
+# the start is judged on the main ring and on the bias after the release
+START_FREQUENCY_PCT = 0.1
+START_DRIFT = 1e-3
+BIAS_NODES = ["vload", "isteer", "isteer_r", "isteer_m"]
 
 # the eight cmos streams in the order of their bits in time within a 2 GHz group
 STREAM_ORDER = [7, 3, 5, 1, 6, 2, 4, 0]
@@ -86,23 +83,27 @@ def pwl_source(name, node, time, value):
     return [f"{name} {node} 0 pwl("] + [f"+ {row}" for row in rows] + ["+ )"]
 
 
-def drivers(vtt, victim, first, second, ramp=None):
+def drivers(vtt, victim, first, second, start=None):
     """The bench driver on each lane and the long channel.
 
     The sources are inline PWL, so that their corners are breakpoints and the time step need not be capped.
-    Each side has 50 ohm and 200 fF of pad, as in channel/driver.sp. With ramp, each source is its level at time
-    zero scaled by that node, for the supply sweep.
+    Each side has 50 ohm and 200 fF of pad, as in channel/driver.sp. With start, the stimulus begins there: the
+    victim's first level ramps up from zero with the supplies and the neighbours stay quiet until then.
     """
-    hold = len(victim) * UI + 2e-9
+    begin = start or 0.0
+    hold = begin + len(victim) * UI + 2e-9
     lines = [f".include {ROOT / 'channel' / 'channel_long.sp'}"]
     for lane, bits, offset in (("v", victim, vtt), ("a", first, 0.0), ("b", second, 0.0)):
-        time, positive, negative = waveform(bits, offset=offset, hold=hold)
-        if ramp:
-            lines += [f"es{lane}p s{lane}p 0 {ramp} 0 {positive[0]:.6e}",
-                      f"es{lane}n s{lane}n 0 {ramp} 0 {negative[0]:.6e}"]
+        if start is None:
+            time, positive, negative = waveform(bits, offset=offset, hold=hold)
+        elif lane == "v":
+            time, positive, negative = waveform(bits, offset=offset, idle_time=start,
+                                                idle_level=(bits[0] - 0.5) * SOURCE_SWING, hold=hold)
+            time, positive, negative = ramped(time, positive, negative)
         else:
-            lines += pwl_source(f"vs{lane}p", f"s{lane}p", time, positive)
-            lines += pwl_source(f"vs{lane}n", f"s{lane}n", time, negative)
+            time, positive, negative = waveform(bits, offset=offset, idle_time=start, hold=hold)
+        lines += pwl_source(f"vs{lane}p", f"s{lane}p", time, positive)
+        lines += pwl_source(f"vs{lane}n", f"s{lane}n", time, negative)
         lines += [f"rs{lane}p s{lane}p t{lane}p 50", f"rs{lane}n s{lane}n t{lane}n 50",
                   f"cp{lane}p t{lane}p 0 200f", f"cp{lane}n t{lane}n 0 200f"]
     lines += ["xch tvp tvn padp padn tap tan rxap rxan tbp tbn rxbp rxbn 0 channel_long",
@@ -110,19 +111,27 @@ def drivers(vtt, victim, first, second, ramp=None):
     return lines
 
 
+def ramped(time, positive, negative):
+    """A held waveform that rises from zero to its first level over RAMP."""
+    if time[1] <= RAMP:
+        raise ValueError("the waveform moves before the end of the supply ramp")
+    time = np.concatenate(([0.0, RAMP], time[1:]))
+    return time, np.concatenate(([0.0], positive)), np.concatenate(([0.0], negative))
+
+
 def header(env, title):
     return [f"pathgate lane {title}", f".include {env['header']}", f".include {env['netlist']}"]
 
 
-def control_sources(codes, ramp=None):
-    """Static control pins at vdd levels, as the register block drives them; with ramp, scaled by that node."""
+def control_sources(codes, ramp=False):
+    """Static control pins at vdd levels, as the register block drives them; with ramp, rising with the supply."""
     bits = {f"code{index}": (codes["ctle"] >> index) & 1 for index in range(3)}
     bits |= {f"dac{index}": (codes["dac"] >> index) & 1 for index in range(6)}
     bits |= {f"band{index}": (codes["band"] >> index) & 1 for index in range(2)}
     bits |= {f"trim{index}": (codes["dcc"] >> index) & 1 for index in range(4)}
     bits |= {f"dtrim{index}": (codes["d"] >> index) & 1 for index in range(2)}
     if ramp:
-        return [f"e{name} {name} 0 {ramp} 0 {'{vdd}' if level else 0}" for name, level in bits.items()]
+        return [f"v{name} {name} 0 pwl(0 0 {RAMP:g} {'{vdd}' if level else 0})" for name, level in bits.items()]
     return [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in bits.items()]
 
 
@@ -160,11 +169,7 @@ def ctle_eye(time, value):
 
 LANE_VECTORS = (["eq", "dat", "md", "ck", "osc"] + [f"s{index}" for index in range(8)] + ["clk2", "wclk"]
                 + [f"w{stream}_{bit}" for stream in range(8) for bit in range(8)]
-                + [f"i_{name}" for name in SUPPLIES])
-
-
-def slice_lines(env, codes, bits):
-    return drivers(0.8 * float(env["vcc"]), *bits) + control_sources(codes) + slice_instance()
+                + [f"i_{name}" for name in SUPPLIES] + BIAS_NODES)
 
 
 def slice_instance():
@@ -181,62 +186,99 @@ def slice_ports():
     return ports + ["wclk", "fll_clk", "iref", "vbias"] + list(PORT_OF_SUPPLY.values()) + ["0"]
 
 
-def check_start(reference, measured, what):
-    node, distance = largest_difference(reference, measured)
-    if distance > START_TOLERANCE:
-        raise RuntimeError(f"{what} starts {distance * 1e3:.1f} mV from the swept operating point at {node}")
+def timeline(corner_name):
+    """Release of the hold and start of the stimulus, in seconds from the start of the supply ramp."""
+    if corner_name not in BIAS_SETTLE:
+        raise ValueError(f"no power-up settling time for corner {corner_name}")
+    release = RAMP + BIAS_SETTLE[corner_name] + SETTLE_MARGIN
+    return release, release + HOLD_RELEASE + FREE_RUN
 
 
-def operating_point(env, folder, codes, bits):
-    """The slice's operating point as .ic lines and node voltages, from a DC sweep of every supply and control
-    level up from zero.
+def holds(pair, release):
+    """The bench's start-up current on one node of each ring. It is no part of the IP: it pulls c1p down so
+    that both rings stay static while the bias settles, and ramps off over HOLD_RELEASE."""
+    shape = f"pwl(0 0 {RAMP:g} {HOLD_CURRENT:g} {release:g} {HOLD_CURRENT:g} {release + HOLD_RELEASE:g} 0)"
+    return [f"ihold {pair}.c1p 0 {shape}", f"iholdr {pair}.rc1p 0 {shape}"]
 
-    gmin and source stepping fail on the whole slice, while each point of the sweep starts from the one before.
-    The sweep deck is the lane deck at time zero: the same drivers, channel and codes, every level scaled by one
-    source, so that its last point is the lane's own operating point.
-    """
-    vtt = 0.8 * float(env["vcc"])
-    lines = header(env, "supply sweep") + ["vramp ramp 0 1", "evcc vcc 0 ramp 0 {vcc}", "evdd vdd 0 ramp 0 {vdd}"]
-    lines += drivers(vtt, *bits, ramp="ramp") + control_sources(codes, ramp="ramp") + slice_instance()
-    # 400 iterations a point, because with the default a point where a stage turns on falls back to gmin
-    # stepping, and at slow the sweep then failed
-    lines += [".option rshunt=1e9 itl2=400", ".control", "set num_threads=1", OPTRAN_SWEEP,
-              f"dc vramp 0 1 {1 / SWEEP_POINTS}", "set filetype=ascii", "write supply_sweep.raw", ".endc", ".end"]
-    run(folder, "supply_sweep", lines)
-    voltages = last_point(folder / "supply_sweep.raw")
-    if abs(voltages.get("vcc", 0.0) - float(env["vcc"])) > 1e-6:
-        raise RuntimeError("supply sweep did not reach the full supply")
-    ports = set(slice_ports()) - {"padp", "padn", "0"}
-    return node_cards(".ic", voltages, lambda name: name.startswith("xslice.") or name in ports), voltages
+
+LANE_PROBES = (["v(xslice.eqp)-v(xslice.eqn)", "v(xslice.datp)-v(xslice.datn)", "v(xslice.mdp)-v(xslice.mdn)",
+                "v(xslice.ckp)-v(xslice.ckn)", "v(xslice.oscp)-v(xslice.oscn)"]
+               + [f"v(xslice.s{index})" for index in range(8)] + ["v(xslice.clk2)", "v(wclk)"]
+               + [f"v(w{stream}_{bit})" for stream in range(8) for bit in range(8)]
+               + [f"i(vm_{name})" for name in SUPPLIES]
+               + [f"v(xslice.{node})" for node in BIAS_NODES])
+
+
+def saved_vectors(probes):
+    """Each vector that the probes read, so that ngspice keeps only those."""
+    names = []
+    for probe in probes:
+        for term in probe.split("-"):
+            if term not in names:
+                names.append(term)
+    return names
 
 
 def lane_run(env, folder, codes):
-    """The whole lane from the slice's operating point, both rings started by a short push."""
-    stop = stimulus()[0].size * UI
-    start, voltages = operating_point(env, folder, codes, stimulus())
-    lines = header(env, "transistors") + slice_lines(env, codes, stimulus()) + start
-    lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"] + kicks("xslice.xosc")
-    probes = ["v(xslice.eqp)-v(xslice.eqn)", "v(xslice.datp)-v(xslice.datn)", "v(xslice.mdp)-v(xslice.mdn)",
-              "v(xslice.ckp)-v(xslice.ckn)", "v(xslice.oscp)-v(xslice.oscn)"]
-    probes += [f"v(xslice.s{index})" for index in range(8)] + ["v(xslice.clk2)", "v(wclk)"]
-    probes += [f"v(w{stream}_{bit})" for stream in range(8) for bit in range(8)]
-    probes += [f"i(vm_{name})" for name in SUPPLIES]
+    """The whole lane from zero: supplies ramped, rings held while the bias settles, then the stimulus.
+
+    Returns the waves with time counted from the first stimulus bit, and the release time on that scale.
+    """
+    release, start = timeline(env["corner"])
+    stop = start + stimulus()[0].size * UI
+    lines = header(env, "transistors") + drivers(0.8 * float(env["vcc"]), *stimulus(), start=start)
+    lines += control_sources(codes, ramp=True) + slice_instance()
+    lines += [f"vcc vcc 0 pwl(0 0 {RAMP:g} {{vcc}})", f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"]
+    lines += holds("xslice.xosc", release)
     lines += [
-        # the sparse solver, because the operating point of the npn13G2 stages fails under klu
-        ".option rshunt=1e9",
-        ".control", "set num_threads=1", OPTRAN_LANE,
-        f"tran {STEP} {stop} 0 {MAX_STEP}",
-        "wrdata lane.txt " + " ".join(probes),
-        "wrdata start.txt " + " ".join(f"v({node})" for node in START_NODES),
+        # klu, because from uic there is no operating point for the npn13G2 stages to lose under it
+        ".option klu rshunt=1e9",
+        ".control", "set num_threads=1", "save " + " ".join(saved_vectors(LANE_PROBES)),
+        f"tran {STEP} {stop} 0 {MAX_STEP} uic",
+        "wrdata lane.txt " + " ".join(LANE_PROBES),
         ".endc", ".end",
     ]
     run(folder, "lane", lines)
-    start_waves = read_wrdata(folder / "start.txt", START_NODES)
-    before = np.flatnonzero(start_waves["time"] < KICK_START)
-    if before.size == 0:
-        raise ValueError("the lane has no time point before the rings are pushed")
-    check_start(voltages, {node: start_waves[node][before[-1]] for node in START_NODES}, "the lane")
-    return read_wrdata(folder / "lane.txt", LANE_VECTORS)
+    waves = read_wrdata(folder / "lane.txt", LANE_VECTORS)
+    waves["time"] = waves["time"] - start
+    return waves, release - start
+
+
+def start_figures(waves, release):
+    """The main ring's frequency over the last idle nanosecond and in the flush, and the drift of the bias
+    from the end of the release to the last compared bit, each as a mean over one nanosecond."""
+    time = waves["time"]
+    preamble = PREAMBLE_START * UI
+    idle = frequency_between(time, waves["osc"], preamble - 1e-9, preamble)
+    flush = frequency_between(time, waves["osc"], (LAST_BIT + 9) * UI, (LAST_BIT + FLUSH - 1) * UI)
+    figures = {"start_idle_ghz": idle / 1e9, "start_flush_ghz": flush / 1e9,
+               "start_frequency_pct": 100 * (idle - flush) / flush}
+    released = release + HOLD_RELEASE
+    last = (LAST_BIT + 1) * UI
+    for node in BIAS_NODES:
+        before = window_mean(time, waves[node], released, released + 1e-9)
+        after = window_mean(time, waves[node], last - 1e-9, last)
+        figures[f"start_drift_{node}_mv"] = 1e3 * (after - before)
+    return figures
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples between {start:.4g} and {stop:.4g} s")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def start_faults(figures):
+    """What keeps the start from counting as settled, by the limits of the held start."""
+    faults = []
+    if abs(figures["start_frequency_pct"]) > START_FREQUENCY_PCT:
+        faults.append(f"the main ring's idle and flush frequencies differ by {figures['start_frequency_pct']:.3f} %")
+    for node in BIAS_NODES:
+        drift = figures[f"start_drift_{node}_mv"]
+        if abs(drift) > START_DRIFT * 1e3:
+            faults.append(f"{node} drifts {drift:.2f} mV after the release")
+    return faults
 
 
 def sample(time, value, instants):
@@ -285,7 +327,7 @@ def main():
         quiet_run = pool.submit(ctle_run, env, folder, codes, False)
         model_run = pool.submit(model.lane_figures)
         try:
-            waves = lane_run(env, folder, codes)
+            waves, release = lane_run(env, folder, codes)
         except (RuntimeError, ValueError) as error:
             waves = None
             print(f"lane: transistor lane not run: {error}", file=sys.stderr)
@@ -303,6 +345,14 @@ def main():
 
     if waves is not None:
         comparison(waves, env)
+        try:
+            start = start_figures(waves, release)
+        except ValueError as error:
+            print(f"lane: start not measured: {error}", file=sys.stderr)
+        else:
+            report(start)
+            for fault in start_faults(start):
+                print(f"lane: start not settled: {fault}", file=sys.stderr)
     print("codes: band, dac and ctle from the logic on the model at this corner; the transistor slice has no"
           " main trim input, so the trim code acts on the model alone")
     for name in ["ctle", "dcc", "d"]:
@@ -316,6 +366,7 @@ def main():
         if "quiet" in ctle_only:
             report({"crosstalk_penalty_ui": ctle_only["quiet"] - ctle_only["eye"]})
     if waves is None:
+        report_cpu()
         return
     figures = analyse(waves, env, {})
     report(figures)
@@ -327,6 +378,12 @@ def main():
         else:
             print(f"lane: {name} not measured: a figure of the lane or of the model is missing", file=sys.stderr)
     report(agreement)
+    report_cpu()
+
+
+def report_cpu():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    report({"cpu_s": own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime})
 
 
 def analyse(waves, env, extra):

@@ -14,8 +14,13 @@ def kicks(pair):
 
 def frequency(time, value, start):
     """Mean frequency from the rising crossings after start."""
+    return frequency_between(time, value, start, float("inf"))
+
+
+def frequency_between(time, value, start, stop):
+    """Mean frequency from the rising crossings between start and stop."""
     rising = crossings(time, value, 0.0, direction=1)
-    rising = rising[rising > start]
+    rising = rising[(rising > start) & (rising < stop)]
     if len(rising) < 4:
         raise ValueError(f"only {len(rising)} clock periods after {start:.3g} s: the ring is not running")
     return (len(rising) - 1) / (rising[-1] - rising[0])

@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from benches import lane
+
+
+def ring_waves(idle_hz, flush_hz, drift_v=0.0):
+    """A main ring at idle_hz up to the end of the payload and flush_hz after it, and bias nodes that move by
+    drift_v from the release to the last compared bit."""
+    time = np.arange(-8e-9, (lane.LAST_BIT + lane.FLUSH) * lane.UI, 0.5e-12)
+    split = (lane.LAST_BIT + 1) * lane.UI
+    phase = np.where(time < split, 2 * np.pi * idle_hz * time,
+                     2 * np.pi * idle_hz * split + 2 * np.pi * flush_hz * (time - split))
+    waves = {"time": time, "osc": 0.3 * np.sin(phase)}
+    ramp = np.clip((time + 4e-9) / ((lane.LAST_BIT + 1) * lane.UI + 4e-9), 0, 1)
+    for index, node in enumerate(lane.BIAS_NODES):
+        waves[node] = 0.5 + 0.1 * index + drift_v * ramp
+    return waves
+
+
+def test_start_figures_read_both_frequencies_and_their_sign():
+    figures = lane.start_figures(ring_waves(8.0e9, 8.016e9), release=-6e-9)
+    assert figures["start_idle_ghz"] == pytest.approx(8.0, rel=1e-4)
+    assert figures["start_flush_ghz"] == pytest.approx(8.016, rel=1e-4)
+    assert figures["start_frequency_pct"] == pytest.approx(-0.2, abs=0.01)
+    figures = lane.start_figures(ring_waves(8.016e9, 8.0e9), release=-6e-9)
+    assert figures["start_frequency_pct"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_start_figures_measure_the_drift_of_each_bias_node():
+    figures = lane.start_figures(ring_waves(8e9, 8e9, drift_v=-3e-3), release=-6e-9)
+    for node in lane.BIAS_NODES:
+        assert figures[f"start_drift_{node}_mv"] == pytest.approx(-3.0, abs=0.3)
+    assert figures["start_frequency_pct"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_start_faults_name_a_ring_or_a_node_past_its_limit():
+    settled = lane.start_figures(ring_waves(8e9, 8.004e9, drift_v=0.5e-3), release=-6e-9)
+    assert lane.start_faults(settled) == []
+    moving = lane.start_figures(ring_waves(8e9, 8.016e9, drift_v=3e-3), release=-6e-9)
+    faults = lane.start_faults(moving)
+    assert len(faults) == 1 + len(lane.BIAS_NODES)
+    assert "frequencies differ" in faults[0]
+
+
+def test_start_without_a_running_ring_fails():
+    waves = ring_waves(8e9, 8e9)
+    waves["osc"] = np.full_like(waves["time"], 0.2)
+    with pytest.raises(ValueError):
+        lane.start_figures(waves, release=-6e-9)
+
+
+def test_start_with_a_release_outside_the_record_fails():
+    with pytest.raises(ValueError):
+        lane.start_figures(ring_waves(8e9, 8e9), release=-20e-9)
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 2e-9, 201)
+    assert lane.window_mean(time, time * 1e9, 0.5e-9, 1.5e-9) == pytest.approx(1.0, rel=0.01)
+    with pytest.raises(ValueError):
+        lane.window_mean(time, time, 3e-9, 4e-9)
+
+
+def test_timeline_holds_each_corner_past_its_settling():
+    for corner, settle in lane.BIAS_SETTLE.items():
+        release, start = lane.timeline(corner)
+        assert release == pytest.approx(lane.RAMP + settle + lane.SETTLE_MARGIN)
+        assert start == pytest.approx(release + lane.HOLD_RELEASE + lane.FREE_RUN)
+    with pytest.raises(ValueError):
+        lane.timeline("nokit_corner")
+
+
+def test_victim_ramps_with_the_supplies_and_neighbours_stay_quiet():
+    victim, first, second = lane.stimulus()
+    lines = lane.drivers(2.0, victim, first, second, start=40e-9)
+    rows = lines[lines.index("vsvp svp 0 pwl(") + 1].split()[1:]
+    points = [float(value) for value in rows]
+    assert points[:4] == [0.0, 0.0, lane.RAMP, pytest.approx(1.6)]
+    quiet = [float(value) for value in lines[lines.index("vsap sap 0 pwl(") + 1].split()[1:5]]
+    assert quiet == [0.0, 0.0, pytest.approx(40e-9 - 12.5e-12), 0.0]
+
+
+def test_ramped_refuses_a_waveform_that_moves_during_the_ramp():
+    time = np.array([0.0, 0.5e-9, 2e-9])
+    with pytest.raises(ValueError):
+        lane.ramped(time, np.zeros(3), np.zeros(3))
+
+
+def test_saved_vectors_keep_each_term_once():
+    assert lane.saved_vectors(["v(a)-v(b)", "v(b)", "i(vm)"]) == ["v(a)", "v(b)", "i(vm)"]
+
+
+def test_holds_ramp_off_after_the_release():
+    lines = lane.holds("xslice.xosc", 40e-9)
+    assert lines[0].startswith("ihold xslice.xosc.c1p 0 ")
+    assert lines[1].startswith("iholdr xslice.xosc.rc1p 0 ")
+    assert "4e-08 0.001 4.15e-08 0)" in lines[0]
