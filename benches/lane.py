@@ -8,7 +8,7 @@ from benches import model as model_bench
 from benches.rings import KICK_START, kicks
 from benches.spice import run, signoff_env
 from pathgate import edges
-from pathgate.compare import IncompleteRecord, compare, serialise
+from pathgate.compare import compare, compare_words, serialise
 from pathgate.energy import energy_per_bit, mean_current
 from pathgate.eye import eye_width
 from pathgate.model import clock_jitter, error_pct
@@ -390,27 +390,18 @@ def comparison(waves, env):
     result = compare(victim, received, instants, PREAMBLE_START, FIRST_COMPARED, LAST_BIT, end, 2 * UI)
     report({"errors": result.errors, "bits_compared": result.bits_compared, "first_good_bit": result.first_good_bit})
 
-    # words, read as the logic reads them, over the compared bits that the latched words cover, because the
-    # run ends less than a word after the last bit
+    # words, read as the logic reads them and placed on the streams they latched, so the streams' lag carries
+    # them to the sent bits. The run ends less than a word after the last bit, so the words cover part of the
+    # compared bits
     try:
-        word_received, word_instants = word_bits(waves, vdd)
+        words, word_instants = word_bits(waves, vdd)
+        latched = compare_words(victim, result.lag, FIRST_COMPARED, LAST_BIT, received, instants, words,
+                                word_instants)
     except (RuntimeError, ValueError) as error:
         print(f"lane: word_errors not measured: {error}", file=sys.stderr)
         return
-    for last in range(LAST_BIT, FIRST_COMPARED + 62, -1):
-        try:
-            words = compare(victim, word_received, word_instants, PREAMBLE_START, FIRST_COMPARED, last, end, 2 * UI)
-        except IncompleteRecord:
-            continue
-        except (RuntimeError, ValueError) as error:
-            print(f"lane: word_errors not measured: {error}", file=sys.stderr)
-            return
-        compared = np.arange(FIRST_COMPARED, last + 1)
-        wrong = word_received[compared - words.lag] != victim[compared]
-        report({"word_bits_compared": words.bits_compared,
-                "word_errors": len(set(((compared - words.lag) // 64)[wrong]))})
-        return
-    print("lane: word_errors not measured: the latched words cover fewer than 64 compared bits", file=sys.stderr)
+    report({"word_bits_compared": latched.bits_compared, "word_errors": latched.errors,
+            "word_stream_mismatches": latched.stream_mismatches})
 
 
 def report(figures):
