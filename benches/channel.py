@@ -6,6 +6,7 @@ import tempfile
 import numpy as np
 
 from benches.spice import run
+from pathgate import cpu
 from pathgate.channel import (differential_s21, group_delay, loss_db, magnitude_db, pulse_error_pct, pulse_response,
                               read_ac)
 from pathgate.prbs import prbs
@@ -195,4 +196,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu.report("channel")
+    sys.exit(status)

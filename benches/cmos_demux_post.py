@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from pathgate import cpu
 from pathgate.bits import capture_words, compare_words, decode_nrz, duty_cycle, word_positions
 from pathgate.wave import read_wrdata
 
@@ -47,4 +48,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]))
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    main(folder)
+    cpu.report("cmos_demux", lambda: cpu.deck_seconds(folder))

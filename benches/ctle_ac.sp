@@ -116,5 +116,8 @@ echo "vce_max_v = $&vcemax"
 echo "vbc_max_v = $&vbcmax"
 * rx_term and ctle contain no sg13_lv device
 echo "lv_max_v = 0"
+
+* cpu for the post script
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

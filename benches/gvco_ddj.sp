@@ -151,5 +151,8 @@ let lv[6] = vecmax(abs(v(xbuf.bdrain)))
 let lv[7] = vecmax(abs(v(xbuf.bdrain) - v(xbuf.ngate)))
 let lv_max = vecmax(lv)
 echo "lv_max_v = $&lv_max"
+
+* cpu for the post script
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pathgate import edges
+from pathgate import cpu, edges
 from pathgate.prbs import prbs7
 from pathgate.wave import read_wrdata
 
@@ -104,4 +104,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]))
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    main(folder)
+    cpu.report("gvco_ddj", lambda: cpu.deck_seconds(folder))

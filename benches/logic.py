@@ -7,6 +7,8 @@ import shutil
 import subprocess
 import sys
 
+from pathgate import cpu
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "benches" / "logic"
@@ -259,4 +261,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu.report("logic")
+    sys.exit(status)

@@ -1,6 +1,5 @@
 import contextlib
 import pathlib
-import resource
 import shutil
 import sys
 import time
@@ -12,7 +11,7 @@ from benches import logic
 from benches.rings import frequency, kicks
 from benches.gvco_ddj_post import edge_directions
 from benches.spice import corner_temperature, run, signoff_env
-from pathgate import characterise, edges
+from pathgate import characterise, cpu, edges
 from pathgate.channel import read_ac
 from pathgate.model import Q_BER, RJ_PS, Model
 from pathgate.model_params import BANDS, CODES, DAC_CODES, RUNS, UI, parameters_from_results, write_parameters
@@ -75,15 +74,11 @@ def fail(what, error):
 @contextlib.contextmanager
 def stage(name):
     """Prints the CPU seconds (this process and its simulators) and wall seconds of a stage."""
-    def cpu():
-        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-    cpu_start, wall_start = cpu(), time.monotonic()
+    cpu_start, wall_start = cpu.process_seconds(), time.monotonic()
     try:
         yield
     finally:
-        report({f"cpu_{name}_s": round(cpu() - cpu_start, 1),
+        report({f"cpu_{name}_s": round(cpu.process_seconds() - cpu_start, 1),
                 f"wall_{name}_s": round(time.monotonic() - wall_start, 1)})
 
 
@@ -564,7 +559,9 @@ def oscillators(env, folder, model, codes):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (RuntimeError, ValueError, OSError) as error:
         fail("stopped", error)
-        sys.exit(1)
+        status = 1
+    cpu.report("model")
+    sys.exit(status)

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from benches.spice import run, signoff_env
+from pathgate import cpu
 from pathgate.wave import crossings, read_wrdata
 
 RAMP = 1e-9
@@ -176,3 +177,4 @@ if __name__ == "__main__":
     except (OSError, RuntimeError, ValueError) as error:
         print(f"power_up: {error}", file=sys.stderr)
         sys.exit(1)
+    cpu.report("power_up")
