@@ -1,5 +1,4 @@
 import pathlib
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -8,7 +7,7 @@ import numpy as np
 from benches import model as model_bench
 from benches.rings import frequency_between
 from benches.spice import run, signoff_env
-from pathgate import edges
+from pathgate import cpu, edges
 from pathgate.compare import compare, compare_words, serialise
 from pathgate.energy import energy_per_bit, mean_current
 from pathgate.eye import eye_width
@@ -366,7 +365,6 @@ def main():
         if "quiet" in ctle_only:
             report({"crosstalk_penalty_ui": ctle_only["quiet"] - ctle_only["eye"]})
     if waves is None:
-        report_cpu()
         return
     figures = analyse(waves, env, {})
     report(figures)
@@ -378,12 +376,6 @@ def main():
         else:
             print(f"lane: {name} not measured: a figure of the lane or of the model is missing", file=sys.stderr)
     report(agreement)
-    report_cpu()
-
-
-def report_cpu():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    report({"cpu_s": own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime})
 
 
 def analyse(waves, env, extra):
@@ -469,6 +461,9 @@ def report(figures):
 if __name__ == "__main__":
     try:
         main()
+        status = 0
     except (RuntimeError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    cpu.report("lane")
+    sys.exit(status)
