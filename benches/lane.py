@@ -1,3 +1,4 @@
+import os
 import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -185,6 +186,14 @@ def slice_ports():
     return ports + ["wclk", "fll_clk", "iref", "vbias"] + list(PORT_OF_SUPPLY.values()) + ["0"]
 
 
+def transistor_corners():
+    """The corners named in PATHGATE_LANE_CORNERS, or None where it is unset and the lane runs at every corner."""
+    named = {name.strip() for name in os.environ.get("PATHGATE_LANE_CORNERS", "").split(",") if name.strip()}
+    if unknown := named - set(BIAS_SETTLE):
+        raise ValueError(f"PATHGATE_LANE_CORNERS names no corner of the lane: {', '.join(sorted(unknown))}")
+    return named or None
+
+
 def timeline(corner_name):
     """Release of the hold and start of the stimulus, in seconds from the start of the supply ramp."""
     if corner_name not in BIAS_SETTLE:
@@ -325,11 +334,16 @@ def main():
         eye_run = pool.submit(ctle_run, env, folder, codes, True)
         quiet_run = pool.submit(ctle_run, env, folder, codes, False)
         model_run = pool.submit(model.lane_figures)
-        try:
-            waves, release = lane_run(env, folder, codes)
-        except (RuntimeError, ValueError) as error:
-            waves = None
-            print(f"lane: transistor lane not run: {error}", file=sys.stderr)
+        waves = None
+        wanted = transistor_corners()
+        if wanted is not None and env["corner"] not in wanted:
+            print(f"lane: transistor lane not run at {env['corner']}: PATHGATE_LANE_CORNERS names only"
+                  f" {', '.join(sorted(wanted))}", file=sys.stderr)
+        else:
+            try:
+                waves, release = lane_run(env, folder, codes)
+            except (RuntimeError, ValueError) as error:
+                print(f"lane: transistor lane not run: {error}", file=sys.stderr)
         ctle_only = {}
         for name, future in (("eye", eye_run), ("quiet", quiet_run)):
             try:

@@ -21,6 +21,8 @@ from pathgate.wave import read_wrdata
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TARGET_HZ = 8e9
 PARALLEL = 4
+# the model bench alone runs two at a time, because the lane bench, signoff run's longest path, starts beside it
+MODEL_PARALLEL = 2
 STEP = 0.5e-12
 
 # ring runs: 1.6 ns gave the same replica frequency as the lane's 2.5 ns run within 0.002 % at typical
@@ -285,11 +287,11 @@ def realign_figures(waves):
     return figures
 
 
-def characterisation(env, folder):
+def characterisation(env, folder, parallel=PARALLEL):
     """Every block run at this corner; returns the measured results, a failed block left out."""
     results = {"replica_hz": {band: {} for band in range(BANDS)}, "ctle_step": {}, "pulse": {}}
     failed = []
-    with ThreadPoolExecutor(PARALLEL) as pool:
+    with ThreadPoolExecutor(parallel) as pool:
         # band ends first, then the blocks that need no code
         ends = {(band, dac): pool.submit(ring_run, env, folder, band, dac) for band in range(BANDS) for dac in (0, 63)}
         channels = {channel: pool.submit(channel_run, env, folder, channel) for channel in ("long", "short")}
@@ -431,7 +433,7 @@ def training(folder, params):
         return results, model.result()
 
 
-def train(env, folder):
+def train(env, folder, parallel=PARALLEL):
     """Block simulations into the parameter file, then the logic's training on the model on both channels.
 
     Returns the trained codes (None when training gave none), the model built for the long channel (None when
@@ -444,7 +446,7 @@ def train(env, folder):
     problems = 0
 
     with stage("characterisation"):
-        results, failed = characterisation(env, folder)
+        results, failed = characterisation(env, folder, parallel)
         figures = print_characterisation(results)
         problems += len(failed)
         try:
@@ -495,7 +497,7 @@ def main():
     env = corner()
     folder = pathlib.Path(env["dir"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    codes, model, problems = train(env, folder)
+    codes, model, problems = train(env, folder, MODEL_PARALLEL)
 
     if codes and model:
         with stage("oscillators"):

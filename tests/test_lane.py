@@ -96,3 +96,15 @@ def test_holds_ramp_off_after_the_release():
     assert lines[0].startswith("ihold xslice.xosc.c1p 0 ")
     assert lines[1].startswith("iholdr xslice.xosc.rc1p 0 ")
     assert "4e-08 0.001 4.15e-08 0)" in lines[0]
+
+
+def test_transistor_corners_from_the_environment(monkeypatch):
+    monkeypatch.delenv("PATHGATE_LANE_CORNERS", raising=False)
+    assert lane.transistor_corners() is None
+    monkeypatch.setenv("PATHGATE_LANE_CORNERS", "typical")
+    assert lane.transistor_corners() == {"typical"}
+    monkeypatch.setenv("PATHGATE_LANE_CORNERS", "slow, cold")
+    assert lane.transistor_corners() == {"slow", "cold"}
+    monkeypatch.setenv("PATHGATE_LANE_CORNERS", "typical,nokit")
+    with pytest.raises(ValueError):
+        lane.transistor_corners()

@@ -102,11 +102,9 @@ list of limamp or idac moves every later draw of the six samples.
 Start of the bench
 ------------------
 
-The bench needs the lane's start: the supply sweep, then node sets from its last point for the bench's own
-operating point, with direct iteration only (lane-operating-point.rst). A plain deck can't do this by
-itself, because ngspice reads node sets only with the netlist and each analysis solves its own operating
-point from ngspice's default start. The bench therefore has to run as a command bench, as the lane does, to
-start from the sweep.
+This was written when the lane started from a supply sweep and node sets from its last point. The lane now
+starts from a held power-up (doc/notes/lane-start.rst), and the mismatch samples have not been moved to that
+start yet.
 
 Note that the idac's device list changed with the faster amplifier (two devices added and one capacitor
 removed), so the six samples draw different values for gvco_pair, dcc and clkbuf than before, and their DDJ
