@@ -16,12 +16,16 @@ STEP = 1e-12
 MAX_STEP = 8e-12
 WINDOW = 5e-9
 VLOAD_TOLERANCE = 5e-3
+BIAS_TOLERANCE = 1e-3
+# eight ring periods at 8 GHz, to take the rings' 3 mV of ripple off isteer and isteer_r
+RIPPLE_WINDOW = 1e-9
 PERIOD_TOLERANCE = 0.01
 
 # band and dac nearest 8 GHz on the replica at each corner (doc/band_coverage.rst)
 CODES = {"typical": (1, 33), "slow": (3, 9), "fast": (0, 61), "cold": (2, 22)}
 
-VECTORS = ["vload", "replica", "main"]
+VECTORS = ["vload", "replica", "main", "pd", "isteer", "isteer_r", "isteer_m"]
+BIAS_NODES = ["pd", "isteer", "isteer_r", "isteer_m"]
 
 
 def corner():
@@ -74,21 +78,23 @@ def deck(env, band, dac):
         "cw_dccp dccp 0 10f", "cw_dccn dccn 0 10f", "cw_rdccp rdccp 0 10f", "cw_rdccn rdccn 0 10f",
         ".control", "set num_threads=1",
         f"tran {STEP} {STOP} 0 {MAX_STEP} uic",
-        "wrdata power_up.txt v(vload) v(roscp)-v(roscn) v(oscp)-v(oscn)",
+        "wrdata power_up.txt v(vload) v(roscp)-v(roscn) v(oscp)-v(oscn) v(xdac.pd) v(isteer) v(isteer_r) "
+        "v(isteer_m)",
         ".endc", ".end",
     ]
     return lines
 
 
-def final_value(time, value, stop, tolerance):
-    """Mean of value over the window before stop; the window's halves must agree within a fifth of tolerance."""
+def final_value(time, value, stop, tolerance, agreement=0.2):
+    """Mean of value over the window before stop; the window's halves must agree within agreement times
+    tolerance."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     halves = [(time > stop - WINDOW) & (time <= stop - WINDOW / 2), (time > stop - WINDOW / 2) & (time <= stop)]
     if any(np.count_nonzero(half) < 2 for half in halves):
         raise ValueError(f"fewer than two points in a half of the window before {stop:.3g} s")
     means = [np.mean(value[half]) for half in halves]
-    if abs(means[1] - means[0]) > tolerance / 5:
+    if abs(means[1] - means[0]) > agreement * tolerance:
         raise ValueError(f"still moving by {abs(means[1] - means[0]):.3g} in the window before {stop:.3g} s")
     return float(np.mean(value[halves[0] | halves[1]]))
 
@@ -152,6 +158,41 @@ def segment(waves, start, stop, prefix):
     return figures
 
 
+def running_mean(time, value, width):
+    """Mean of value over a window of width centred on each sample, shortened at the ends of the record."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise ValueError("time and value must be equal arrays of two points or more")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    low = np.clip(time - width / 2, time[0], time[-1])
+    high = np.clip(time + width / 2, time[0], time[-1])
+    return (np.interp(high, time, integral) - np.interp(low, time, integral)) / (high - low)
+
+
+def bias_settle(waves, start, stop):
+    """Settling of pd and the steering nodes within BIAS_TOLERANCE, after the rings' ripple is averaged out,
+    and the latest of them and of vload."""
+    missing = [name for name in ["time", "vload"] + BIAS_NODES if name not in waves]
+    if missing:
+        raise ValueError(f"no wave for {', '.join(missing)}")
+    time = waves["time"]
+    vload = final_value(time, waves["vload"], stop, VLOAD_TOLERANCE)
+    latest = settle_time(time, waves["vload"], vload, VLOAD_TOLERANCE, start, stop)
+    figures = {}
+    for name in BIAS_NODES:
+        value = running_mean(time, waves[name], RIPPLE_WINDOW)
+        # pd may still creep by a few tenths of a millivolt at the band step, so the window is checked to half
+        # the tolerance
+        final = final_value(time, value, stop, BIAS_TOLERANCE, agreement=0.5)
+        settle = settle_time(time, value, final, BIAS_TOLERANCE, start, stop)
+        figures[f"{name}_settle_ns"] = 1e9 * settle
+        figures[f"{name}_v"] = final
+        latest = max(latest, settle)
+    figures["bias_settle_ns"] = 1e9 * latest
+    return figures
+
+
 def main():
     env = corner()
     folder = pathlib.Path(env["dir"])
@@ -163,6 +204,7 @@ def main():
 
     figures = {"code_band": band, "code_dac": dac, "code_band_after": neighbour(band)}
     figures |= segment(waves, RAMP, BAND_CHANGE, "")
+    figures |= bias_settle(waves, RAMP, BAND_CHANGE)
     figures |= segment(waves, BAND_CHANGE, STOP, "band_")
     time = waves["time"]
     figures["band_vload_overshoot_mv"] = 1e3 * overshoot(time, waves["vload"], figures["band_vload_v"],

@@ -77,3 +77,50 @@ def test_missing_or_garbled_waves_fail(tmp_path):
     waves = {"time": np.linspace(0, STOP, 11), "vload": np.ones(11), "main": np.ones(11), "replica": np.ones(11)}
     with pytest.raises(ValueError):
         power_up.segment(waves, 1e-9, STOP, "")
+
+
+def bias_waves(taus, ripple=0.0):
+    """vload and the bias nodes relaxing from 0.1 V above their final values, with the rings' ripple on top."""
+    time = np.arange(0, 60e-9, 2e-12)
+    waves = {"time": time}
+    for name, tau in taus.items():
+        waves[name] = 1.0 + 0.1 * np.exp(-np.clip(time - 1e-9, 0, None) / tau)
+        if name in ("isteer", "isteer_r"):
+            waves[name] = waves[name] + ripple / 2 * np.sin(2 * np.pi * 8e9 * time)
+    return waves
+
+
+def test_running_mean_takes_off_the_ripple():
+    time = np.arange(0, 20e-9, 2e-12)
+    value = 0.8 + 1.5e-3 * np.sin(2 * np.pi * 8e9 * time)
+    mean = power_up.running_mean(time, value, power_up.RIPPLE_WINDOW)
+    inside = (time > 1e-9) & (time < 19e-9)
+    assert np.max(np.abs(mean[inside] - 0.8)) < 1e-5
+    assert power_up.running_mean(time, 2 * time, 1e-9)[5000] == pytest.approx(2 * time[5000], rel=1e-9)
+
+
+def test_bias_settle_of_exponentials():
+    # 0.1 exp(-t / tau) falls under 1 mV after tau ln(100), and vload under 5 mV after tau ln(20)
+    taus = {"vload": 3e-9, "pd": 6e-9, "isteer": 2e-9, "isteer_r": 2e-9, "isteer_m": 4e-9}
+    figures = power_up.bias_settle(bias_waves(taus, ripple=3e-3), 1e-9, 60e-9)
+    assert figures["pd_settle_ns"] == pytest.approx(6 * np.log(100), abs=0.1)
+    assert figures["isteer_settle_ns"] == pytest.approx(2 * np.log(100), abs=0.3)
+    assert figures["isteer_m_settle_ns"] == pytest.approx(4 * np.log(100), abs=0.1)
+    assert figures["pd_v"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["bias_settle_ns"] == pytest.approx(6 * np.log(100), abs=0.1)
+
+
+def test_bias_settle_takes_the_latest_in_either_order():
+    slow_pd = {"vload": 3e-9, "pd": 6e-9, "isteer": 2e-9, "isteer_r": 2e-9, "isteer_m": 2e-9}
+    slow_isteer = {"vload": 3e-9, "pd": 2e-9, "isteer": 2e-9, "isteer_r": 6e-9, "isteer_m": 2e-9}
+    slow_vload = {"vload": 7e-9, "pd": 2e-9, "isteer": 2e-9, "isteer_r": 2e-9, "isteer_m": 2e-9}
+    for taus, expected in [(slow_pd, 6 * np.log(100)), (slow_isteer, 6 * np.log(100)),
+                           (slow_vload, 7 * np.log(20))]:
+        assert power_up.bias_settle(bias_waves(taus), 1e-9, 60e-9)["bias_settle_ns"] == pytest.approx(expected,
+                                                                                                      abs=0.1)
+
+
+def test_bias_settle_without_a_node_fails():
+    waves = bias_waves({"vload": 3e-9, "pd": 6e-9, "isteer": 2e-9, "isteer_r": 2e-9})
+    with pytest.raises(ValueError, match="isteer_m"):
+        power_up.bias_settle(waves, 1e-9, 60e-9)
