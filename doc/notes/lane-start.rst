@@ -1,0 +1,68 @@
+Lane start
+==========
+
+The transistor lane starts from a held power-up. Supplies, control bits and the victim driver's first level
+ramp from zero over 1 ns with ``uic``, and the neighbours stay quiet. A bench current of 1 mA into c1p of the
+main ring and of the replica holds both rings static while the bias settles. The hold lasts the power-up
+bench's settling time of the corner plus 10 ns (42.0, 44.2, 43.6 and 39.3 ns after the start of the ramp at
+typical, slow, fast and cold), and the current then ramps off over 1.5 ns. The rings run free for 2 ns before
+the stimulus, whose 16 settling and 16 idle bits follow. The hold is no part of the IP, in the same way as the
+short push that started the rings before.
+
+Why not an operating point
+--------------------------
+
+rx_slice has no DC operating point that ngspice reaches at slow, fast and cold. gmin and source stepping fail
+on the whole slice, because at 125 C a single npn13G2 gives NaN in the VBIC temperature limiter at its first
+Newton step from zero bias. A DC sweep of every supply and level from zero reached full supply at typical and
+slow, but at fast and cold it stopped at 72 % and 82 % of full supply, where the clock tree's latches turn on
+with the clock near balance (a deck of the clock tree alone stops there with 2 % steps and passes with 0.5 %
+steps, after which the main ring's output cell becomes bistable at 93 %). At slow the lane deck's own
+operating point, with every named node held by .ic at the sweep's solution, failed by direct iteration, gmin
+and source stepping after 29 minutes, and ngspice's transient operating point left the bias 20 to 100 mV
+away. The sweep alone cost 26 CPU minutes at typical and about an hour at fast and cold before it failed.
+
+The held start needs no operating point and reaches the bias at every corner.
+
+Figures
+-------
+
+Each row is the lane bench run with ``signoff sim signoff/pathgate.toml lane --corner CORNER`` on the same
+sources, schematic, with the codes that the logic found on the model (band, dac and CTLE code below, dcc code
+8, d code 0). The word comparison of this landing was applied afterwards to the waveforms of those runs. The
+frequencies are the main ring's over the last idle nanosecond before the preamble and over the flush. Drift
+is the mean over the last nanosecond before the last compared bit less the mean over the first nanosecond
+after the hold has ramped off.
+
+======= ========= ============= =========== =========== ============ ========== ===========
+Corner  Codes     Errors, bits  First good  Idle, GHz   Flush, GHz   vload, mV  isteer, mV
+======= ========= ============= =========== =========== ============ ========== ===========
+typical 1, 33, 2  0 in 124      1           8.0095      7.9950       -2.07      0.84
+slow    3, 10, 2  0 in 124      1           7.9800      7.9815       -4.22      0.48
+fast    0, 60, 2  0 in 124      1           8.0296      8.0167       1.46       0.15
+cold    2, 21, 2  0 in 124      1           8.0186      8.0046       -1.31      0.47
+======= ========= ============= =========== =========== ============ ========== ===========
+
+The design review asks for the idle and flush frequencies within 0.1 % and every bias drift within 1 mV.
+Neither holds: the frequencies differ by 0.18, 0.02, 0.16 and 0.17 %, and vload moves 1.3 to 4.2 mV. The hold
+follows the power-up bench's vload and ring settling, but idac's steering reference pd takes longer. With pd
+timed in the same bench (within 1 mV), the bias settles 46.1, 50.2, 39.4 and 42.1 ns after the ramp, so the
+hold releases 8 to 16 ns early. A faster start of pd in idac brings that to 21.4, 32.6, 19.1 and 24.3 ns in the
+power-up bench (schematic, signoff sim), and has not yet been run in a lane.
+
+Cost
+----
+
+The lane bench took 5753 CPU seconds at typical and 6046 at cold (cpu_s of the runs above), of which the
+transient takes about 75 minutes. The held slice costs about 80 CPU seconds a nanosecond at a 2.5 ps maximum
+step with KLU and only the read vectors saved. KLU took 13 % less CPU than the sparse solver over the first
+5 ns of a held start at fast, and saving only the read vectors took a held lane at fast from 69 to 46 CPU
+minutes (both outside the project, on the same netlists). A maximum step of 10 ps or more lost the held start
+at fast and at slow within 12.5 ps of the end of the ramp, with the VBIC temperature limiter receiving NaN in
+the held ring cell or the replica's cml2cmos, and so did a 2 ns raised-cosine ramp with a 10 ps step, so the
+whole run keeps 2.5 ps. A coarser step after the ramp, checked against a 0.5 ps run of the burst, has not
+been tried.
+
+At about 96 CPU minutes a corner, four corners would take CI past its limit, so ``make check`` runs the
+transistor lane at typical alone (``PATHGATE_LANE_CORNERS=typical``), and the other corners are run with
+``make lane``. The ctle-only runs and the model's figures still print at every corner.
