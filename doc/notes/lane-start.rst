@@ -47,8 +47,9 @@ The design review asks for the idle and flush frequencies within 0.1 % and every
 Neither holds: the frequencies differ by 0.18, 0.02, 0.16 and 0.17 %, and vload moves 1.3 to 4.2 mV. The hold
 follows the power-up bench's vload and ring settling, but idac's steering reference pd takes longer. With pd
 timed in the same bench (within 1 mV), the bias settles 46.1, 50.2, 39.4 and 42.1 ns after the ramp, so the
-hold releases 8 to 16 ns early. A faster start of pd in idac brings that to 21.4, 32.6, 19.1 and 24.3 ns in the
-power-up bench (schematic, signoff sim), and has not yet been run in a lane.
+hold releases 7 to 17 ns early. A start-up path on pd, tried in idac, brought those times to 21.4, 32.6, 19.1
+and 24.3 ns in the power-up bench (schematic, signoff sim). It is not part of idac yet, because no lane has
+run with it.
 
 Cost
 ----
