@@ -181,9 +181,7 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - The lane starts from the slice's operating point, reached through a DC sweep of every supply from zero
        whose last point gives the node sets. idac's amplifier is faster. The supply ramp has its own bench.
      - lane from the operating point at four corners; power_up bench at four corners.
-     - met at typical (lane); power_up settles within 34 ns at four corners (doc/power_up.rst); at slow the
-       lane's own operating point fails by direct iteration, and at fast and cold the sweep loses the bias core
-       (doc/notes/lane-operating-point.rst)
+     - superseded by DR-30 for rx_slice; power_up settles within 34 ns at four corners (doc/power_up.rst)
    * - DR-21
      - Two data edges 9 to 20 ps apart at the ddff input stopped the edge finder, so no lane figure was
        printed.
@@ -248,3 +246,87 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
        corner.
      - refined phase sweep at four corners, recorded by its make target.
      - not built
+
+Review of the third landing
+---------------------------
+
+DR-30 and DR-31 came from rerunning the landed lane at typical and running the whole slice at slow, fast and
+cold from a held transient power-up. DR-32 to DR-37 came from one more reading of the changed plan, and DR-38
+from a held lane at slow. Figures named here come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-30
+     - No DC operating point of rx_slice is reachable at slow, fast and cold, so the lane ran at typical alone
+       after a 26 CPU minute supply sweep.
+     - serious
+     - Every whole-slice deck starts from zero with ``uic``, both rings held by a bench current while the bias
+       settles, then released (doc/notes/lane-start.rst).
+     - lane at four corners, printing the bias drift and the ring's idle and flush frequency.
+     - 0 errors in 124 bits and first good bit 1 at four corners (typical in CI, the others with signoff sim);
+       signoff run takes the lane at typical alone because of its cost (DR-31)
+   * - DR-31
+     - A lane corner costs over an hour of CPU and CI took 128 minutes against its limit of 120.
+     - major
+     - KLU, only the read vectors saved, a larger maximum step checked against a 2.5 ps run, a shorter model
+       characterisation, CI within 90 minutes of wall and 200 of CPU.
+     - CI wall time and CPU at each landing; each bench prints cpu_s.
+     - pending; KLU and saved vectors are in, every bench prints cpu_s, the lane still costs about 96 CPU
+       minutes a corner, so CI runs it at typical alone; no larger step and no shorter characterisation yet
+   * - DR-32
+     - The sampler's setup and hold window is not measured, so the early margin is unknown.
+     - serious
+     - A ddff window bench; match_delay's trim two-sided; the lane prints early and late margins.
+     - ddff window bench and lane margins at four corners; margin-scan plot.
+     - not built
+   * - DR-33
+     - The CTLE search ranks codes by a sampling-clock delay that exists in the logic and the model only.
+     - serious
+     - The search takes the centre of the error-free codes; sample_delay leaves the logic and the model.
+     - logic bench crosstalk case; eye at every CTLE code on both channels.
+     - not built
+   * - DR-34
+     - At the measured rates the lane and the other benches exceed the plan's CPU table.
+     - serious
+     - The table is rebuilt from the CPU that each bench prints; a cheaper start; a shorter characterisation
+       and cmos_demux sweep where no figure moves.
+     - cpu_s of each bench; CI wall and CPU.
+     - pending; cpu_s is printed; cmos_demux's sweep cut to two lanes moved lv_max_v by 0.3 mV, so it was not
+       kept (doc/notes/cmos-demux-two-lanes.rst)
+   * - DR-35
+     - A 30 ns hold releases before the bias settles, and the ring then drifts by up to 2.2 %.
+     - serious
+     - Hold for the corner's settling time plus 10 ns, ramp the hold off over 1 to 2 ns, judge the start on
+       the ring (within 0.1 %) and the bias drift (within 1 mV).
+     - lane prints both frequencies and the drift at four corners.
+     - pending; 0.02 to 0.18 % and 1.3 to 4.2 mV of vload drift, because the hold follows vload and the rings
+       but not idac's pd (doc/notes/lane-start.rst)
+   * - DR-36
+     - A coarse step can leave the rings 1.5 % slow while errors, d, jitter and energy hold.
+     - major
+     - The step comparison includes the ring's idle and flush frequency against a 0.5 ps run, within 0.05 %.
+     - step-size note.
+     - not run; the lane keeps 2.5 ps throughout
+   * - DR-37
+     - The timing budget still assumes 0.05 UIpp of data-dependent jitter at the sampler.
+     - major
+     - The budget is redone from the lane's d_min and d_max and the ddff window bench.
+     - lane margins at four corners.
+     - not built; d runs 0.171 to 0.342 UI at typical, 0.226 to 0.349 at slow, 0.162 to 0.333 at fast and
+       0.063 to 0.344 at cold
+   * - DR-38
+     - The word comparison chose its own alignment and printed word_errors = 2 at slow where the words were
+       right.
+     - major
+     - The word's alignment comes from the streams' comparison, and each word bit is checked against the
+       stream bit it latched; a test with a word that covers fewer than 64 compared bits.
+     - row word_errors; measurement tests.
+     - met at typical in CI (0 in 110 compared bits); 0 at slow, fast and cold from signoff sim waveforms
