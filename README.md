@@ -38,15 +38,17 @@ oscillator layout are not built yet. A short transistor run proves no error rate
 | Clock DDJ, six mismatch samples | no sample reached its operating point (earlier landing: worst 0.097 UIpp) | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, CI, schematic |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
 | Largest voltage across an sg13_lv device, CMOS demultiplexer | 1.418 V | 1.359 V | 1.477 V | 1.416 V | printed (DR-4), 1.5 V | cmos_demux, CI, schematic |
-| Lane: errors, bits compared, first good bit | 0, 124, 1 | not run: the lane deck's operating point, every named node held at the supply sweep's solution, is not found | not run: the supply sweep is lost before full supply (in the main dcc, doc/notes/bias-cold-sweep.rst) | not run: the supply sweep is lost before full supply | prbs_typical: met; prbs_long, bits_compared, burst_lock: pending | lane, CI, schematic |
-| Lane: word errors (64-bit words read on wclk) | 0 in 97 bits | | | | printed | lane, CI, schematic |
-| Lane: runts at the ddff input, sampling point d | 0, 0.28 UI (0.19 to 0.32) | | | | printed (DR-1, DR-21) | lane, CI, schematic |
-| Lane: narrowest bit at the ddff input | 0.77 UI | | | | printed (DR-1) | lane, CI, schematic |
-| Lane: clock jitter at the ddff, transistors and model | 0.133 and 0.041 UIpp | | | | model_jitter_agreement, at most 20 %: 69.5 %, pending | lane, CI, schematic and model |
-| Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | | | | model_eye_agreement, at most 20 %: 0.31 %, met | lane, CI, schematic and model |
+| Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | prbs_typical: met; prbs_long, bits_compared, burst_lock: met at typical, pending elsewhere (not run in CI) | lane, CI at typical, signoff sim at the others, schematic |
+| Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 110 | 0 in 97 | 0 in 52 | 0 in 57 | word_errors, at most 0: met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic |
+| Lane: runts at the ddff input, sampling point d (lowest to highest) | 0, 0.28 UI (0.17 to 0.34) | 0, 0.31 UI (0.23 to 0.35) | 0, 0.26 UI (0.16 to 0.33) | 0, 0.29 UI (0.06 to 0.34) | printed (DR-1, DR-21) | lane, CI at typical, signoff sim at the others, schematic |
+| Lane: narrowest bit at the ddff input | 0.78 UI | 0.80 UI | 0.74 UI | 0.79 UI | printed (DR-1) | lane, CI at typical, signoff sim at the others, schematic |
+| Lane: clock jitter at the ddff, transistors and model | 0.171 and 0.041 UIpp | 0.123 and 0.032 UIpp | 0.171 and 0.040 UIpp | 0.156 and 0.046 UIpp | model_jitter_agreement, at most 20 %: 76.3, 73.8, 76.4 and 70.1 %, pending | lane, CI at typical, signoff sim at the others, schematic and model |
+| Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | 0.836 and 0.838 UI | 0.836 and 0.835 UI | 0.834 and 0.833 UI | model_eye_agreement, at most 20 %: 0.31, 0.27, 0.12 and 0.07 %, met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic and model |
+| Lane start: main ring over the last idle ns and in the flush | 8.0095 and 7.9950 GHz | 7.9800 and 7.9815 GHz | 8.0296 and 8.0167 GHz | 8.0186 and 8.0046 GHz | printed (DR-35: within 0.1 %, missed at typical, fast and cold) | lane, CI at typical, signoff sim at the others, schematic |
+| Lane start: vload drift after the release | -2.07 mV | -4.22 mV | 1.46 mV | -1.31 mV | printed (DR-35: within 1 mV, missed) | lane, CI at typical, signoff sim at the others, schematic |
 | CTLE eye, long channel, neighbours on, chosen code | 0.836 UI | 0.836 UI | 0.836 UI | 0.834 UI | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
 | Crosstalk penalty on that eye | 0.095 UI | 0.097 UI | 0.101 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
-| Lane energy, whole slice | 21.9 pJ/bit | | | | energy, at most 25 at typical: met | lane, CI, schematic |
+| Lane energy, whole slice | 21.9 pJ/bit | 18.7 pJ/bit | 26.6 pJ/bit | 17.6 pJ/bit | energy, at most 25 at typical: met | lane, CI at typical, signoff sim at the others, schematic |
 | Power-up settling, vload and both rings | 31.0 ns | 33.2 ns | 32.6 ns | 28.3 ns | printed (DR-20), doc/power_up.rst | power_up, signoff sim, schematic |
 | Oscillator frequency error at the trained codes | 0.087 % | 0.206 % | 0.181 % | 0.087 % | osc_freq_error, at most 0.4: met | model bench, CI, schematic beside model |
 | Jitter tolerance at 160 MHz | 2.20 UIpp | 2.05 UIpp | 2.24 UIpp | 2.12 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI, model (0.5 ps rms) |
@@ -84,6 +86,11 @@ ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, matpl
 make lane CORNER=typical     # the transistor lane at one corner (typical, slow, fast or cold)
 make check                   # the project's tests, then signoff run
 ```
+
+The transistor lane starts from a held power-up (doc/notes/lane-start.rst) and costs about 96 CPU minutes a
+corner, so `make check` sets `PATHGATE_LANE_CORNERS=typical` and signoff run takes it at typical alone. At slow,
+fast and cold the lane bench then prints its ctle-only and model figures, and its transistor rows stand in
+`signoff/pending` with the figures of `make lane` at those corners.
 
 Other targets: `make logic` runs the logic bench around the model, `make model` and `make jtol` run the model
 with its test parameters, `make crossed` runs the crossed corners, `make bands` sweeps the replica oscillator at dac 0 and 63 of every band at all four corners
