@@ -44,7 +44,8 @@ HOLD_CURRENT = 1e-3
 HOLD_RELEASE = 1.5e-9
 # free run between the end of the release and the first stimulus bit, ahead of its settle and idle bits
 FREE_RUN = 2e-9
-# settling after the ramp from the power-up bench at each corner (doc/power_up.rst), plus 10 ns
+# vload and ring settling after the ramp in the power-up bench at each corner (doc/power_up.rst), held 10 ns
+# longer
 BIAS_SETTLE = {"typical": 31.0e-9, "slow": 33.2e-9, "fast": 32.6e-9, "cold": 28.3e-9}
 SETTLE_MARGIN = 10e-9
 # the start is judged on the main ring and on the bias after the release
