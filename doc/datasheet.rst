@@ -55,7 +55,7 @@ Codes
 The bring-up logic (doc/logic.rst) sets the codes by counting the replica oscillator against refclk, trimming
 the main ring in the idle input, and searching the CTLE codes with the PRBS checker. The model bench trains them
 on the real-number model with block parameters simulated at each corner (benches/model.py). The codes below
-come from the model bench in the CI run of commit dc45177. The transistor oscillators at those band and dac
+come from the model bench in the CI run of commit e08b166. The transistor oscillators at those band and dac
 codes are within 0.21 % of 8 GHz at every corner (osc_freq_error).
 
 ======= ==== === ==== ================ =================
@@ -80,7 +80,7 @@ Crosstalk penalty
 -----------------
 
 The eye at the CTLE output on the long channel, code 2, with both neighbours switching, and its widening with
-them quiet come from the lane bench's ctle-only runs in the CI run of commit dc45177 (schematic).
+them quiet come from the lane bench's ctle-only runs in the CI run of commit e08b166 (schematic).
 
 ======= ========== =================
 Corner  Eye (UI)   Penalty (UI)
@@ -94,8 +94,8 @@ cold    0.834      0.089
 Energy
 ------
 
-The lane at typical (lane bench, schematic, 0 errors in 124 bits) draws 21.9 pJ/bit for the whole slice with
-the replica chain, the clock buffers and the CMOS demultiplexers.
+The lane at typical (lane bench in the CI run of commit e08b166, schematic, 0 errors in 124 bits) draws 21.9
+pJ/bit for the whole slice with the replica chain, the clock buffers and the CMOS demultiplexers.
 
 =================================== ==========
 Supply group                        pJ/bit
@@ -109,7 +109,7 @@ cml tree                            5.47
 cml2cmos, VCC side                  0.94
 controls, VCC side                  0.27
 cml2cmos, VDD side                  0.24
-tspc                                0.19
+tspc                                0.27
 controls, VDD side                  0.05
 =================================== ==========
 

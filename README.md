@@ -23,8 +23,8 @@ layout) at the corners of the specification: typical (tt, 25 C), slow (ss, 125 C
 SystemVerilog model. The run that made each one is named in the table; "signoff sim" runs were made with
 `signoff sim signoff/pathgate.toml BENCH --corner CORNER` on the landed sources, outside the CI run. Rows of the
 specification that are not met stand in `signoff/pending` with their figures. "CI" marks the CI run of commit
-dc45177 (`make check` on a clean clone, 8 cores, 128 minutes 43 s of wall time, verdict SIGNOFF OPEN with
-every failure on the pending list). The flow and the
+e08b166 (`make check` on a clean clone with an empty HOME, 8 cores, 92 minutes 34 s of wall time, verdict
+SIGNOFF OPEN with every failure on the pending list). The flow and the
 oscillator layout are not built yet. A short transistor run proves no error rate.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
@@ -35,7 +35,7 @@ oscillator layout are not built yet. A short transistor run proves no error rate
 | CTLE boost at code 0 | 0.22 dB | 0.19 dB | | | ctle_boost_low, at most 2 at slow: met | ctle_ac, schematic |
 | CTLE boost at code 7 | 9.98 dB | 8.25 dB | | | ctle_boost_high, at least 6 at slow: met | ctle_ac, schematic |
 | Clock DDJ, PRBS7 through the limamp | | 0.043 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, CI, schematic |
-| Clock DDJ, six mismatch samples | no sample reached its operating point (earlier landing: worst 0.097 UIpp) | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, CI, schematic |
+| Clock DDJ, six mismatch samples | no sample reached its operating point (an earlier landing: worst 0.097 UIpp) | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, CI, schematic |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
 | Largest voltage across an sg13_lv device, CMOS demultiplexer | 1.418 V | 1.359 V | 1.477 V | 1.416 V | printed (DR-4), 1.5 V | cmos_demux, CI, schematic |
 | Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | prbs_typical: met; prbs_long, bits_compared, burst_lock: met at typical, pending elsewhere (not run in CI) | lane, CI at typical, signoff sim at the others, schematic |
@@ -57,6 +57,22 @@ oscillator layout are not built yet. A short transistor run proves no error rate
 | Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, CI, Icarus |
 | Replica covers 8 GHz, four bands | yes | yes | yes | yes | printed (DR-2), step at most 0.488 % | make bands, schematic |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
+
+CPU of each bench in the CI run of e08b166 (`cpu_s`, the bench and its simulators; the six mismatch samples
+of gvco_ddj failed their operating point and printed none):
+
+| Bench | Typical | Slow | Fast | Cold | No corner |
+|---|---|---|---|---|---|
+| lane (transistor lane at typical alone) | 5280 s | 1699 s | 1643 s | 1619 s | |
+| model | 1656 s | 1780 s | 1723 s | 1558 s | |
+| cmos_demux | 823 s | 830 s | 972 s | 976 s | |
+| gvco_ddj | | 484 s | | | |
+| ctle_ac | | 12 s | | | |
+| logic | | | | | 421 s |
+| channel | | | | | 59 s |
+
+These add up to about 359 CPU minutes, against an aim of 200. The typical lane is the longest path, at 88 CPU
+minutes, and the planted faults took 216 s of wall time after it.
 
 The crossed corners (doc/crossed_corners.rst, `make crossed`, outside CI) held the CTLE boost rows and the
 CMOS demultiplexer at all four crossings. gvco_ddj missed at three of them because its deck takes the band and
