@@ -234,8 +234,9 @@ def lane_run(env, folder, codes):
     Returns the waves with time counted from the first stimulus bit, and the release time on that scale.
     """
     release, start = timeline(env["corner"])
-    stop = start + stimulus()[0].size * UI
-    lines = header(env, "transistors") + drivers(0.8 * float(env["vcc"]), *stimulus(), start=start)
+    bits = stimulus()
+    stop = start + bits[0].size * UI
+    lines = header(env, "transistors") + drivers(0.8 * float(env["vcc"]), *bits, start=start)
     lines += control_sources(codes, ramp=True) + slice_instance()
     lines += [f"vcc vcc 0 pwl(0 0 {RAMP:g} {{vcc}})", f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"]
     lines += holds("xslice.xosc", release)
@@ -265,17 +266,10 @@ def start_figures(waves, release):
     released = release + HOLD_RELEASE
     last = (LAST_BIT + 1) * UI
     for node in BIAS_NODES:
-        before = window_mean(time, waves[node], released, released + 1e-9)
-        after = window_mean(time, waves[node], last - 1e-9, last)
+        before = mean_current(time, waves[node], released, released + 1e-9)
+        after = mean_current(time, waves[node], last - 1e-9, last)
         figures[f"start_drift_{node}_mv"] = 1e3 * (after - before)
     return figures
-
-
-def window_mean(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError(f"no samples between {start:.4g} and {stop:.4g} s")
-    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
 def start_faults(figures):

@@ -55,13 +55,6 @@ def test_start_with_a_release_outside_the_record_fails():
         lane.start_figures(ring_waves(8e9, 8e9), release=-20e-9)
 
 
-def test_window_mean_of_a_ramp():
-    time = np.linspace(0, 2e-9, 201)
-    assert lane.window_mean(time, time * 1e9, 0.5e-9, 1.5e-9) == pytest.approx(1.0, rel=0.01)
-    with pytest.raises(ValueError):
-        lane.window_mean(time, time, 3e-9, 4e-9)
-
-
 def test_timeline_holds_each_corner_past_its_settling():
     for corner, settle in lane.BIAS_SETTLE.items():
         release, start = lane.timeline(corner)
