@@ -100,7 +100,7 @@ def control_pins(band, dac):
     return [f"v{pin} {pin} 0 {'{vcc}' if level else 0}" for pin, level in bits.items()]
 
 
-def ring_deck(env, name, band, dac, data_high=True, temperature=None):
+def ring_deck(env, name, band, dac, data_high=True, temperature=None, step=STEP):
     """Both rings with the idac and a dcc on each, the main ring held in one data loop."""
     high, low = ("datp", "datn") if data_high else ("datn", "datp")
     lines = header(env, f"ring band {band} dac {dac} data {'high' if data_high else 'low'}")
@@ -116,7 +116,7 @@ def ring_deck(env, name, band, dac, data_high=True, temperature=None):
         f"xdccr roscp roscn rdccp rdccn {DCC_TRIM_PINS} vcc 0 dcc",
         "cw_dccp dccp 0 10f", "cw_dccn dccn 0 10f", "cw_rdccp rdccp 0 10f", "cw_rdccn rdccn 0 10f",
     ] + kicks("xosc")
-    lines += [".option rshunt=1e9", ".control", "set num_threads=1", f"tran {STEP} {RING_STOP} 0 {STEP}",
+    lines += [".option rshunt=1e9", ".control", "set num_threads=1", f"tran {step:g} {RING_STOP} 0 {step:g}",
               f"wrdata {name}.txt v(roscp)-v(roscn) v(oscp)-v(oscn)", ".endc", ".end"]
     return lines
 
