@@ -51,6 +51,32 @@ hold releases 7 to 17 ns early. A start-up path on pd, tried in idac, brought th
 and 24.3 ns in the power-up bench (schematic, signoff sim). It is not part of idac yet, because no lane has
 run with it.
 
+Time step
+---------
+
+A coarser step costs the rings' frequency before it costs errors or d. The ring_step bench runs the model
+bench's ring deck (both rings of gvco_pair with idac and a dcc on each, main ring in one data loop, band and
+dac of the power-up bench) at maximum steps of 0.25 to 5 ps and compares each ring's frequency with a 0.5 ps
+run. The table gives the main ring's error (``signoff sim signoff/pathgate.toml ring_step --corner CORNER``,
+schematic). The replica's differs from it by at most 0.016 %.
+
+======= ========= ======== ======== ======== ======== ======== ====
+Corner  0.5 ps    0.25 ps  1 ps     1.25 ps  2.5 ps   5 ps     CPU
+======= ========= ======== ======== ======== ======== ======== ====
+typical 7.999 GHz +0.006 % -0.024 % -0.043 % -0.195 % -0.810 % 92 s
+slow    8.002 GHz +0.005 % -0.020 % -0.035 % -0.159 % -0.660 % 98 s
+fast    7.976 GHz +0.005 % -0.022 % -0.038 % -0.173 % -0.697 % 83 s
+cold    7.985 GHz +0.006 % -0.025 % -0.043 % -0.202 % -0.832 % 63 s
+======= ========= ======== ======== ======== ======== ======== ====
+
+The error grows with the square of the step, as the trapezoidal rule's phase error does, and 1.25 ps is the
+largest step that keeps both rings within the 0.05 % that the design review asks for at every corner. The lane
+runs at 2.5 ps, so its rings read 0.16 to 0.20 % slow. The idle and flush frequencies of the start are read
+at the same step, so their difference keeps its meaning, but their absolute values do not meet the 0.05 %.
+In ngspice's transient loop a breakpoint cuts the next step to a tenth of the smaller of the last step and the gap to the following
+breakpoint, with the integration order set to one, so a dummy source with closely spaced corners cannot give
+the burst a finer step than the hold. A whole lane at 1.25 ps is the only way that this build of ngspice offers.
+
 Cost
 ----
 
@@ -61,8 +87,7 @@ step with KLU and only the read vectors saved. KLU took 13 % less CPU than the s
 minutes (both outside the project, on the same netlists). A maximum step of 10 ps or more lost the held start
 at fast and at slow within 12.5 ps of the end of the ramp, with the VBIC temperature limiter receiving NaN in
 the held ring cell or the replica's cml2cmos, and so did a 2 ns raised-cosine ramp with a 10 ps step, so the
-whole run keeps 2.5 ps. A coarser step after the ramp, checked against a 0.5 ps run of the burst, has not
-been tried.
+whole run keeps 2.5 ps.
 
 At about 96 CPU minutes a corner, four corners would take CI past its limit, so ``make check`` runs the
 transistor lane at typical alone (``PATHGATE_LANE_CORNERS=typical``), and the other corners are run with
