@@ -73,9 +73,10 @@ The error grows with the square of the step, as the trapezoidal rule's phase err
 largest step that keeps both rings within the 0.05 % that the design review asks for at every corner. The lane
 runs at 2.5 ps, so its rings read 0.16 to 0.20 % slow. The idle and flush frequencies of the start are read
 at the same step, so their difference keeps its meaning, but their absolute values do not meet the 0.05 %.
-In ngspice's transient loop a breakpoint cuts the next step to a tenth of the smaller of the last step and the gap to the following
-breakpoint, with the integration order set to one, so a dummy source with closely spaced corners cannot give
-the burst a finer step than the hold. A whole lane at 1.25 ps is the only way that this build of ngspice offers.
+In ngspice's transient loop a breakpoint cuts the next step to a tenth of the smaller of the last step and
+the gap to the following breakpoint, with the integration order set to one, so a dummy source with closely
+spaced corners cannot give the burst a finer step than the hold. A whole lane at 1.25 ps is the only way that
+this build of ngspice offers.
 
 Cost
 ----
