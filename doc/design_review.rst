@@ -314,7 +314,9 @@ from a held lane at slow. Figures named here come from the schematic.
      - major
      - The step comparison includes the ring's idle and flush frequency against a 0.5 ps run, within 0.05 %.
      - step-size note.
-     - not run; the lane keeps 2.5 ps throughout
+     - missed; against a 0.5 ps run the rings read 0.16 to 0.20 % slow at the lane's 2.5 ps and 0.035 to
+       0.043 % slow at 1.25 ps (ring_step, four corners); the lane keeps 2.5 ps because of its cost
+       (doc/notes/lane-start.rst)
    * - DR-37
      - The timing budget still assumes 0.05 UIpp of data-dependent jitter at the sampler.
      - major

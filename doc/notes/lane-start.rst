@@ -88,7 +88,10 @@ step with KLU and only the read vectors saved. KLU took 13 % less CPU than the s
 minutes (both outside the project, on the same netlists). A maximum step of 10 ps or more lost the held start
 at fast and at slow within 12.5 ps of the end of the ramp, with the VBIC temperature limiter receiving NaN in
 the held ring cell or the replica's cml2cmos, and so did a 2 ns raised-cosine ramp with a 10 ps step, so the
-whole run keeps 2.5 ps.
+whole run keeps 2.5 ps. The drivers are PWL sources, and each corner of their edges is a breakpoint that cuts
+the step. Written as behavioural sources of time, which set no breakpoints, they saved 8 % of the CPU of a
+lane deck at typical with its hold shortened to 4 ns (844 against 917 CPU s for 21 ns, outside the project),
+too little to change the drivers.
 
 At about 96 CPU minutes a corner, four corners would take CI past its limit, so ``make check`` runs the
 transistor lane at typical alone (``PATHGATE_LANE_CORNERS=typical``), and the other corners are run with

@@ -49,6 +49,7 @@ oscillator layout are not built yet. A short transistor run proves no error rate
 | CTLE eye, long channel, neighbours on, chosen code | 0.836 UI | 0.836 UI | 0.836 UI | 0.834 UI | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
 | Crosstalk penalty on that eye | 0.095 UI | 0.097 UI | 0.101 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
 | Lane energy, whole slice | 21.9 pJ/bit | 18.7 pJ/bit | 26.6 pJ/bit | 17.6 pJ/bit | energy, at most 25 at typical: met | lane, CI at typical, signoff sim at the others, schematic |
+| Main ring at the lane's 2.5 ps maximum step against a 0.5 ps run | -0.195 % | -0.159 % | -0.173 % | -0.202 % | printed (DR-36: within 0.05 %, missed; 1.25 ps is the largest step within it) | ring_step, signoff sim, schematic |
 | Power-up settling, vload and both rings | 31.0 ns | 33.2 ns | 32.6 ns | 28.3 ns | printed (DR-20), doc/power_up.rst | power_up, signoff sim, schematic |
 | Oscillator frequency error at the trained codes | 0.087 % | 0.206 % | 0.181 % | 0.087 % | osc_freq_error, at most 0.4: met | model bench, CI, schematic beside model |
 | Jitter tolerance at 160 MHz | 2.20 UIpp | 2.05 UIpp | 2.24 UIpp | 2.12 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI, model (0.5 ps rms) |
@@ -109,9 +110,12 @@ fast and cold the lane bench then prints its ctle-only and model figures, and it
 `signoff/pending` with the figures of `make lane` at those corners.
 
 Other targets: `make logic` runs the logic bench around the model, `make model` and `make jtol` run the model
-with its test parameters, `make crossed` runs the crossed corners, `make bands` sweeps the replica oscillator at dac 0 and 63 of every band at all four corners
-(results in `doc/band_coverage.rst`), `make proof` reruns the behavioural realignment proof of the oscillator
-wiring (`behav/realign_results.txt`), and `make plots` redraws the figures in `doc/img/`.
+with its test parameters, `make crossed` runs the crossed corners, `make bands` sweeps the replica oscillator
+at dac 0 and 63 of every band at all four corners (results in `doc/band_coverage.rst`), `make proof` reruns
+the behavioural realignment proof of the oscillator wiring (`behav/realign_results.txt`), and `make plots`
+redraws the figures in `doc/img/`. `signoff sim signoff/pathgate.toml ring_step --corner CORNER` compares the
+rings' frequency at maximum time steps of 0.25 to 5 ps with a 0.5 ps run (doc/notes/lane-start.rst). It
+has no row, so `signoff run` leaves it out.
 
 ## Layout
 
