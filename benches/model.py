@@ -14,7 +14,9 @@ from benches.spice import corner_temperature, run, signoff_env
 from pathgate import characterise, cpu, edges
 from pathgate.channel import read_ac
 from pathgate.model import Q_BER, RJ_PS, Model
-from pathgate.model_params import BANDS, CODES, DAC_CODES, RUNS, UI, parameters_from_results, write_parameters
+from pathgate.model_params import (BANDS, CODES, DAC_CODES, INTERVAL_KNOTS_UI, PHASE_KNOTS_UI, RUNS, UI,
+                                   parameters_from_results, write_parameters)
+from pathgate.prbs import prbs
 from pathgate.pwl import waveform
 from pathgate.wave import read_wrdata
 
@@ -48,7 +50,10 @@ IDLE_UI = 16
 RUN_BITS = ([1, 0, 1, 0] + [0] * 8 + [bit for length in range(1, RUNS) for bit in [1] * length + [0] * length]
             + [1] * RUNS + [0] * 2)
 FIRST_RUN_EDGE = 4
-REALIGN_STOP_UI = IDLE_UI + len(RUN_BITS) + 4
+# phase run: PRBS7 after 1010, its edges moved off their boundaries by a seeded uniform shift
+PHASE_BITS = 127
+PHASE_SHIFT_UI = 0.25
+PHASE_SEED = 7
 DATA_SWING = 0.6
 HYSTERESIS = 0.05
 DCC_TRIM_PINS = "0 0 0 vcc"
@@ -221,14 +226,11 @@ def limamp_run(env, folder):
             "limamp_swing_v": characterise.limited_swing(sweep["out"])}
 
 
-def realign_run(env, folder, band, dac):
-    """Data through the limamp into the pair, match_delay, dcc and clkbuf: realignment by run, clock and data
-    path delays, duty and skew."""
-    name = "realign"
-    bits = np.concatenate([np.zeros(IDLE_UI, int), RUN_BITS])
-    stop = REALIGN_STOP_UI * UI
-    times, positive, negative = waveform(bits, amplitude=DATA_SWING, hold=stop + 1e-9)
-    lines = header(env, "realignment by run length") + control_pins(band, dac) + [
+def realign_deck(env, name, band, dac, bits, shifts=None):
+    """Data through the limamp into the pair, match_delay, dcc and clkbuf."""
+    stop = (bits.size + 4) * UI
+    times, positive, negative = waveform(bits, amplitude=DATA_SWING, hold=stop + 1e-9, shifts=shifts)
+    lines = header(env, name.replace("_", " ")) + control_pins(band, dac) + [
         "vcm cm 0 {vcc-0.17}",
         pwl("vdp", "srcp", "cm", zip(times, positive)), pwl("vdn", "srcn", "cm", zip(times, negative)),
         "rsrcp srcp inp 60", "rsrcn srcn inn 60", "cw_inp inp 0 5f", "cw_inn inn 0 5f",
@@ -244,46 +246,84 @@ def realign_run(env, folder, band, dac):
     ] + kicks("xosc")
     lines += [".option rshunt=1e9", ".control", "set num_threads=1", f"tran {STEP} {stop} 0 {STEP}",
               f"wrdata {name}.txt v(datp)-v(datn) v(oscp)-v(oscn) v(ckp)-v(ckn) v(mdp)-v(mdn)", ".endc", ".end"]
-    run(folder, name, lines)
-    waves = read_wrdata(folder / f"{name}.txt", ["data", "osc", "clock", "md"])
-    return realign_figures(waves)
+    return lines
 
 
-def realign_figures(waves):
+def realign_run(env, folder, band, dac):
+    """Realignment by run, clock and data path delays, duty and skew."""
+    bits = np.concatenate([np.zeros(IDLE_UI, int), RUN_BITS])
+    run(folder, "realign", realign_deck(env, "realign", band, dac, bits))
+    return read_wrdata(folder / "realign.txt", ["data", "osc", "clock", "md"])
+
+
+def phase_run(env, folder, band, dac):
+    """PRBS7 with every edge moved off its boundary: the ring's realignment against its phase, and match_delay
+    against the interval before each edge."""
+    bits, shifts = phase_stimulus()
+    run(folder, "phase", realign_deck(env, "phase", band, dac, bits, shifts))
+    return read_wrdata(folder / "phase.txt", ["data", "osc", "clock", "md"])
+
+
+def phase_stimulus():
+    """Idle zeros, 1010 on the boundaries, then PRBS7 with each bit's edge moved by up to PHASE_SHIFT_UI."""
+    bits = np.concatenate([np.zeros(IDLE_UI, int), [1, 0, 1, 0], prbs(7, PHASE_BITS), [0, 0]]).astype(int)
+    shifts = np.zeros(bits.size)
+    moved = slice(IDLE_UI + 4, IDLE_UI + 4 + PHASE_BITS + 1)
+    shifts[moved] = np.random.default_rng(PHASE_SEED).uniform(-PHASE_SHIFT_UI, PHASE_SHIFT_UI, PHASE_BITS + 1) * UI
+    return bits, shifts
+
+
+def burst_edges(waves, bits):
+    """Edges of the data, ring, clock and match_delay output of one run, and the sense of each data and clock
+    edge and the interval since the data edge before. The data edges are those sent, from FIRST_RUN_EDGE on, and
+    each has its own match_delay edge."""
     time = waves["time"]
     found = {name: edges.edges(time, waves[name], hysteresis=HYSTERESIS) for name in ("data", "osc", "clock", "md")}
-    sent = int(np.count_nonzero(np.diff(np.concatenate([[0], RUN_BITS]))))
+    sent = int(np.count_nonzero(np.diff(np.concatenate([[0], bits]))))
     data = found["data"][found["data"] > (IDLE_UI - 0.5) * UI]
     if data.size != sent:
         raise ValueError(f"{data.size} data edges at the limamp output where {sent} were sent")
-    data = data[FIRST_RUN_EDGE:]
+    md = found["md"][found["md"] > data[0]][:sent]
+    if md.size != sent or np.any(md - data <= 0) or np.any(md - data > 2 * UI):
+        raise ValueError("match_delay's edges do not follow the data edges one for one")
+    return {"data": data[FIRST_RUN_EDGE:], "md": md[FIRST_RUN_EDGE:], "osc": found["osc"], "clock": found["clock"],
+            "interval": np.diff(data, prepend=data[0] - RUNS * UI)[FIRST_RUN_EDGE:],
+            "data_rising": edge_directions(time, waves["data"], data)[FIRST_RUN_EDGE:] > 0,
+            "clock_rising": edge_directions(time, waves["clock"], found["clock"]) > 0}
 
-    # delay to the ddff clock by run length, with duty and skew apart
-    # the clock edge taken is the first whose ring edge can follow the data edge; the first clock edge after the
-    # data edge gave a realignment delay of -24.5 ps at slow
-    osc = found["osc"][(found["osc"] > data[0]) & (found["osc"] < data[-1])]
-    clock_delay = characterise.mean_delay(osc, found["clock"])
-    following = np.searchsorted(found["clock"], data + clock_delay, side="right")
-    if following[-1] >= found["clock"].size:
-        raise ValueError("the last data edge has no clock edge after it")
-    clock_rising = edge_directions(time, waves["clock"], found["clock"])[following] > 0
-    data_rising = edge_directions(time, waves["data"], data) > 0
-    table, duty, skew = characterise.realignment_terms(found["clock"][following] - data,
-                                                       characterise.run_lengths(data, UI, RUNS),
-                                                       clock_rising, data_rising, RUNS)
-    figures = {}
-    for name, value in (("clock_duty_ps", duty), ("osc_skew_ps", skew)):
-        if value is None:
-            fail(f"{name} not measured", "the edges of the run can't tell it from the run lengths")
-        else:
-            figures[name] = 1e12 * value
 
-    figures |= {"osc_realign_ps": [1e12 * (table[run] - clock_delay) for run in range(1, RUNS + 1)],
-                "clock_delay_ps": 1e12 * clock_delay,
-                "match_delay_ps": 1e12 * characterise.mean_delay(data, found["md"])}
+def realign_figures(realign, phase):
+    """Ring, clock and match_delay parameters from the realignment run and the phase run."""
+    runs = [burst_edges(realign, RUN_BITS), burst_edges(phase, phase_stimulus()[0][IDLE_UI:])]
+    first = runs[0]
+    osc = first["osc"][(first["osc"] > first["data"][0]) & (first["osc"] < first["data"][-1])]
+    clock_delay = characterise.mean_delay(osc, first["clock"])
 
-    sampled = found["md"][found["md"] > data[0]]
-    figures["realign_d_ui"] = float(np.median(edges.delays_after(sampled[:-1], found["clock"]))) / UI
+    # the phase run's edges are placed after the realignment run's on one time axis, so one fit takes both
+    shift = realign["time"][-1] + 1e-9
+    joined = {name: np.concatenate([runs[0][name], runs[1][name] + (shift if name in ("data", "md", "osc", "clock")
+                                                                     else 0)])
+              for name in runs[0]}
+    intervals = joined["interval"]
+    lengths = np.clip(np.round(intervals / UI), 1, RUNS).astype(int)
+
+    # the ring's free-running half period, from the edges of the long runs
+    gaps = np.concatenate([np.diff(run["osc"][(run["osc"] > run["data"][0]) & (run["osc"] < run["data"][-1])])
+                           for run in runs])
+    half = float(np.median(gaps))
+
+    table, duty, skew, response, _ = characterise.realignment_phase_terms(
+        joined["data"], joined["osc"], joined["clock"], half, clock_delay, lengths, joined["data_rising"],
+        joined["clock_rising"], RUNS, np.array(PHASE_KNOTS_UI) * UI)
+    delays, md_skew = characterise.match_delay_terms(joined["md"] - joined["data"], intervals / UI,
+                                                     joined["data_rising"], INTERVAL_KNOTS_UI)
+    figures = {"osc_realign_ps": [1e12 * table[run] for run in range(1, RUNS + 1)],
+               "osc_phase_ps": [1e12 * float(value) for value in response], "clock_delay_ps": 1e12 * clock_delay,
+               "clock_duty_ps": 1e12 * duty, "osc_skew_ps": 1e12 * skew, "half_period_ps": 1e12 * half,
+               "match_delay_ps": [1e12 * float(value) for value in delays], "match_delay_skew_ps": 1e12 * md_skew}
+
+    sampled = first["md"]
+    figures["realign_d_ui"] = float(np.median(edges.delays_after(sampled[:-1], first["clock"]))) / UI
     return figures
 
 
@@ -313,6 +353,7 @@ def characterisation(env, folder, parallel=PARALLEL):
             dac = characterise.interpolated_dac(*limits[band], TARGET_HZ)
             results["near_code"] = (band, dac)
             later["realign"] = pool.submit(realign_run, env, folder, band, dac)
+            later["phase"] = pool.submit(phase_run, env, folder, band, dac)
             later["main_low"] = pool.submit(ring_run, env, folder, band, dac, False)
             results["drift_kelvin"] = drift_kelvin(env)
             later["hot"] = pool.submit(ring_run, env, folder, band, dac, False,
@@ -338,6 +379,13 @@ def characterisation(env, folder, parallel=PARALLEL):
                 results["replica_hz"][key[0]][key[1]] = value[0]
             else:
                 results[key] = value
+        waves = {name: results.pop(name) for name in ("realign", "phase") if name in results}
+        if len(waves) == 2:
+            try:
+                results["realign"] = realign_figures(waves["realign"], waves["phase"])
+            except ValueError as error:
+                fail("realignment not measured", error)
+                failed.append("realign")
         for code, future in ctle.items():
             try:
                 results["ctle_step"][code] = future.result()
@@ -382,6 +430,8 @@ def print_characterisation(results):
         for name, value in results["realign"].items():
             if name == "osc_realign_ps":
                 figures |= {f"osc_realign_run{run}_ps": delay for run, delay in enumerate(value, 1)}
+            elif isinstance(value, list):
+                figures |= {f"{name[:-3]}_knot{index}_ps": float(item) for index, item in enumerate(value)}
             else:
                 figures[name] = value
     report(figures)
@@ -402,8 +452,9 @@ def parameters(results, figures):
         raise KeyError(", ".join(missing))
     realign = results["realign"]
     scalars = results["limamp"] | {
-        "match_delay_ps": realign["match_delay_ps"], "clock_delay_ps": realign["clock_delay_ps"],
-        "clock_duty_ps": realign.get("clock_duty_ps", 0.0), "osc_skew_ps": realign.get("osc_skew_ps", 0.0),
+        "match_delay_skew_ps": realign["match_delay_skew_ps"], "clock_delay_ps": realign["clock_delay_ps"],
+        "clock_duty_ps": realign["clock_duty_ps"], "osc_skew_ps": realign["osc_skew_ps"],
+        "osc_phase_ps": realign["osc_phase_ps"], "match_delay_ps": realign["match_delay_ps"],
         "osc_offset_pct": figures["main_low_offset_pct"], "osc_temp_pct_per_k": figures["osc_temp_pct_per_k"],
         "sampler_offset_v": SAMPLER_OFFSET_V, "sampler_aperture_ps": SAMPLER_APERTURE_PS,
         "osc_trim_pct_per_code": TRIM_PCT_PER_CODE, "osc_offset_scale_per_k": OFFSET_SCALE_PER_K,

@@ -2,10 +2,11 @@
 
 // f_replica = F_band(dac) (1 + tc dtemp), F piecewise-cubic (monotone Hermite) through dac 0, 16, 32, 48, 63
 // f_main = f_replica (1 + offset (1 + k dtemp)) (1 + step (trim - 16))
-// the main ring's clock edges advance at 2 f_main, and a data edge at t moves the nearest one to
-// t + D(run) +- skew / 2 (+ after a rising data edge); at the ddff a rising clock edge comes duty / 2 late and a
-// falling one duty / 2 early, and every edge comes a further n UI / 64 late, n stepping one code an edge toward
-// sample_delay
+// the main ring's clock edges advance at 2 f_main. a data edge at t aims the nearest one at the target
+// T = t + D(run) +- skew / 2 (+ after a rising data edge), and the edge comes at T + G(p - T), p being where it
+// would have come free-running and G a straight line through its values at -0.5, -0.25, 0, 0.25 and 0.5 UI;
+// at the ddff a rising clock edge comes duty / 2 late and a falling one duty / 2 early, and every edge comes a
+// further n UI / 64 late, n stepping one code an edge toward sample_delay
 module pg_gvco_pair (
   input logic [1:0] band,
   input logic [5:0] dac,
@@ -21,13 +22,16 @@ module pg_gvco_pair (
   localparam int RUNS = 8;
   localparam int TRIM_MIDDLE = 16;
   localparam int DELAY_STEPS = 64;
+  localparam int PHASE_KNOTS = 5;
 
   real dac_codes[POINTS];
   real band_ghz[BANDS * POINTS];
   int band_points[BANDS];
   real trim_pct, temp_pct_per_k, offset_pct, offset_scale_per_k, clock_delay_ps, duty_ps, skew_ps;
   real realign_ps[RUNS];
+  real phase_ps[PHASE_KNOTS];
   bit have_codes, have_trim, have_temp, have_offset, have_scale, have_realign, have_clock, have_duty, have_skew;
+  bit have_phase;
   bit ready;
 
   real next_edge, queued_edge;
@@ -41,6 +45,7 @@ module pg_gvco_pair (
   initial begin
     for (int index = 0; index < BANDS; index++) band_points[index] = 0;
     {have_codes, have_trim, have_temp, have_offset, have_scale, have_realign, have_clock, have_duty, have_skew} = 0;
+    have_phase = 0;
     ready = 0;
     next_edge = 5;
     queued = 0;
@@ -68,6 +73,12 @@ module pg_gvco_pair (
       expect_count(name, count, RUNS, RUNS);
       for (int index = 0; index < RUNS; index++) realign_ps[index] = next_value(fd, name);
       have_realign = 1;
+      return 1;
+    end
+    if (name == "osc_phase_ps") begin
+      expect_count(name, count, PHASE_KNOTS, PHASE_KNOTS);
+      for (int index = 0; index < PHASE_KNOTS; index++) phase_ps[index] = next_value(fd, name);
+      have_phase = 1;
       return 1;
     end
     if (name == "osc_trim_pct_per_code") begin
@@ -104,7 +115,7 @@ module pg_gvco_pair (
 
   function automatic void check();
     if (!(have_codes && have_trim && have_temp && have_offset && have_scale && have_realign && have_clock && have_duty
-          && have_skew))
+          && have_skew && have_phase))
       $fatal(1, "parameter file: an oscillator parameter is missing");
     for (int index = 0; index < POINTS; index++)
       assert (dac_codes[index] == 16 * index - (index == POINTS - 1))
@@ -127,6 +138,8 @@ module pg_gvco_pair (
     expect_range("clock_duty_ps", duty_ps, -10.0, 10.0);
     expect_range("osc_skew_ps", skew_ps, -10.0, 10.0);
     for (int index = 0; index < RUNS; index++) expect_range("osc_realign_ps", realign_ps[index], 1.0, 2 * UI_PS);
+    for (int index = 0; index < PHASE_KNOTS; index++)
+      expect_range("osc_phase_ps", phase_ps[index], -UI_PS / 2, UI_PS / 2);
     ready = 1;
   endfunction
 
@@ -228,15 +241,31 @@ module pg_gvco_pair (
     return edge_time;
   endfunction
 
-  // run counts the UIs since the previous data edge, 8 standing for 8 or more
+  // G, held at its end values beyond half a UI either way
+  function automatic real phase_response(real error_ps);
+    real position, share;
+    int segment;
+    position = error_ps / UI_PS * (PHASE_KNOTS - 1) + (PHASE_KNOTS - 1) / 2.0;
+    if (position <= 0) return phase_ps[0];
+    if (position >= PHASE_KNOTS - 1) return phase_ps[PHASE_KNOTS - 1];
+    segment = int'($floor(position));
+    share = position - segment;
+    return phase_ps[segment] + share * (phase_ps[segment + 1] - phase_ps[segment]);
+  endfunction
+
+  // run counts the UIs since the previous data edge, 8 standing for 8 or more. an edge more than a quarter
+  // period ahead of the target fires as it is, and the one after it is moved
   function automatic void realign(real data_edge, int run, bit rising);
-    real target, half;
+    real target, half, free_running;
+    bit later;
     if (run < 1) run = 1;
     if (run > RUNS) run = RUNS;
     target = data_edge + realign_ps[run - 1] + (rising ? skew_ps : -skew_ps) / 2;
     half = half_period_ps();
-    if (queued) queued_edge = target;
-    else if (next_edge < target - half / 2) begin
+    later = !queued && next_edge < target - half / 2;
+    free_running = queued ? queued_edge : later ? next_edge + half : next_edge;
+    target += phase_response(free_running - target);
+    if (queued || later) begin
       queued = 1;
       queued_edge = target;
     end else next_edge = target;

@@ -95,6 +95,12 @@ module pg_lane_model (
   int clock_first, clock_count;
 
   real eq, y, y_before, last_data_edge;
+
+  // the last data edges at the ddff input and their match_delay delays; a sample reads the limamp output
+  // through the delay of the edge that reaches the ddff nearest it
+  localparam int ARRIVALS = 4;
+  real arrival[ARRIVALS], arrival_delay[ARRIVALS];
+  int arrival_next;
   bit planned;
   bit any_data_edge;
   int code_now;
@@ -168,7 +174,7 @@ module pg_lane_model (
     ctle.check();
     limamp.check();
     match_delay.check();
-    sampler.check(match_delay.delay_ps);
+    sampler.check(match_delay.shortest(), match_delay.longest());
     gvco.check();
   endfunction
 
@@ -347,6 +353,24 @@ module pg_lane_model (
     clock_count++;
   endfunction
 
+  function automatic void arrive(real data_edge, real delay_ps);
+    arrival[arrival_next] = data_edge + delay_ps;
+    arrival_delay[arrival_next] = delay_ps;
+    arrival_next = (arrival_next + 1) % ARRIVALS;
+  endfunction
+
+  function automatic real latest_delay();
+    return arrival_delay[(arrival_next + ARRIVALS - 1) % ARRIVALS];
+  endfunction
+
+  function automatic real delay_at(real sample_ps);
+    int nearest;
+    nearest = 0;
+    for (int index = 1; index < ARRIVALS; index++)
+      if ((arrival[index] - sample_ps) ** 2 < (arrival[nearest] - sample_ps) ** 2) nearest = index;
+    return arrival_delay[nearest];
+  endfunction
+
   function automatic real crossing(real now, real earlier, real later, real threshold);
     return now - 1 + (earlier - threshold) / (earlier - later);
   endfunction
@@ -453,6 +477,8 @@ module pg_lane_model (
     clock_first = 0;
     clock_count = 0;
     any_data_edge = 0;
+    arrival_next = 0;
+    for (int index = 0; index < ARRIVALS; index++) arrive(-1e9, match_delay.delay_after(8 * UI_PS, 0));
     plan_chunk(0);
     planned = 1;
     eq = ctle_output(0);
@@ -484,17 +510,22 @@ module pg_lane_model (
 
         // the select of the ring follows the limamp output
         if ((y_before > 0) != (y > 0)) begin
-          real data_edge;
+          real data_edge, interval;
           int run;
           data_edge = crossing(now, y_before, y, 0);
-          run = any_data_edge ? int'((data_edge - last_data_edge) / UI_PS + 0.5) : 8;
+          interval = any_data_edge ? data_edge - last_data_edge : 8 * UI_PS;
+          run = int'(interval / UI_PS + 0.5);
           gvco.realign(data_edge, run, y > 0);
+          arrive(data_edge, match_delay.delay_after(interval, y > 0));
           last_data_edge = data_edge;
           any_data_edge = 1;
-          if (trace_fd != 0) $fwrite(trace_fd, "d %.4f\n", data_edge + match_delay.delay_ps);
+          if (trace_fd != 0) $fwrite(trace_fd, "d %.4f\n", data_edge + latest_delay());
         end
-        if (trace_fd != 0 && (y_before > sampler.offset_v) != (y > sampler.offset_v))
-          $fwrite(trace_fd, "m %.4f\n", crossing(now, y_before, y, sampler.offset_v) + match_delay.delay_ps);
+        if (trace_fd != 0 && (y_before > sampler.offset_v) != (y > sampler.offset_v)) begin
+          real level_edge;
+          level_edge = crossing(now, y_before, y, sampler.offset_v);
+          $fwrite(trace_fd, "m %.4f\n", level_edge + latest_delay());
+        end
       end else if (!was_quiet) sampler.fill(now, y);
       was_quiet = quiet;
 
@@ -506,7 +537,7 @@ module pg_lane_model (
         clock_first = (clock_first + 1) % CLOCK_QUEUE;
         clock_count--;
         if (quiet) decision = y > sampler.offset_v;
-        else decision = sampler.decide(edge_at - match_delay.delay_ps);
+        else decision = sampler.decide(edge_at - delay_at(edge_at));
         if (decision) last_one = edge_at;
         assert (edge_at >= $realtime) else $fatal(1, "clock edge at %g ps is in the past", edge_at);
         #(edge_at - $realtime);

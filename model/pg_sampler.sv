@@ -31,12 +31,12 @@ module pg_sampler;
     return 1;
   endfunction
 
-  function automatic void check(real delay_ps);
+  function automatic void check(real shortest_ps, real longest_ps);
     if (!(have_offset && have_aperture)) $fatal(1, "parameter file: a sampler parameter is missing");
     expect_range("sampler_offset_v", offset_v, -0.2, 0.2);
     expect_range("sampler_aperture_ps", aperture_ps, 0.0, 30.0);
-    assert (delay_ps >= aperture_ps / 2 && delay_ps + aperture_ps < HISTORY - 2)
-    else $fatal(1, "match_delay_ps %g does not cover half the aperture %g ps", delay_ps, aperture_ps);
+    assert (shortest_ps >= aperture_ps / 2 && longest_ps + aperture_ps < HISTORY - 2)
+    else $fatal(1, "match_delay_ps from %g ps does not cover half the aperture %g ps", shortest_ps, aperture_ps);
   endfunction
 
   function automatic void fill(longint now, real value);

@@ -141,3 +141,134 @@ def realignment_terms(delays, lengths, clock_rising, data_rising, longest):
     terms = {name: float(value) for name, value in zip(kept, fit[longest:])}
     table = {run: float(fit[run - 1]) for run in range(1, longest + 1)}
     return table, terms.get("duty"), terms.get("skew")
+
+
+def hat_weights(positions, knots):
+    """Weights of straight-line interpolation between the knots at each position, held at the end knots outside
+    them: one row a position, one column a knot."""
+    positions = np.asarray(positions, dtype=float)
+    knots = np.asarray(knots, dtype=float)
+    if knots.ndim != 1 or knots.size < 2 or np.any(np.diff(knots) <= 0):
+        raise ValueError("knots must increase, two or more")
+    if positions.ndim != 1 or not np.all(np.isfinite(positions)):
+        raise ValueError("positions must be one finite row")
+    clipped = np.clip(positions, knots[0], knots[-1])
+    segment = np.clip(np.searchsorted(knots, clipped, side="right") - 1, 0, knots.size - 2)
+    share = (clipped - knots[segment]) / (knots[segment + 1] - knots[segment])
+    weights = np.zeros((positions.size, knots.size))
+    rows = np.arange(positions.size)
+    weights[rows, segment] = 1 - share
+    weights[rows, segment + 1] += share
+    return weights
+
+
+def _supported(weights, what, knots):
+    unsupported = [f"{knot:g}" for knot, total in zip(knots, weights.sum(axis=0)) if total < 0.3]
+    if unsupported:
+        raise ValueError(f"no {what} near {', '.join(unsupported)}")
+
+
+def match_delay_terms(delays, intervals, data_rising, knots):
+    """Least-squares fit of match_delay's delay as a straight-line curve of the interval since the data edge
+    before (values at the knots), plus half a skew term after a rising data edge (less half after a falling one).
+
+    Returns (values at the knots, skew). A knot with no interval near it raises.
+    """
+    delays = np.asarray(delays, dtype=float)
+    rising = np.asarray(data_rising, dtype=bool)
+    weights = hat_weights(intervals, knots)
+    if delays.ndim != 1 or delays.size != weights.shape[0] or rising.shape != delays.shape:
+        raise ValueError("delays, intervals and senses must be equal rows")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("a delay is not finite")
+    _supported(weights, "interval", knots)
+    if rising.all() or not rising.any():
+        raise ValueError("the skew needs both senses of data edge")
+    matrix = np.column_stack([weights, np.where(rising, 0.5, -0.5)])
+    fit = np.linalg.lstsq(matrix, delays, rcond=None)[0]
+    return fit[:-1], float(fit[-1])
+
+
+OUTLIER_SPREAD = 6
+
+
+def realignment_phase_terms(data_edges, ring_edges, clock_edges, half, clock_delay, lengths, data_rising,
+                            clock_rising, longest, knots, rounds=8):
+    """Joint fit of the ring's realignment: the clock edge that a data edge at t moves comes at
+    t + D(run) + clock_delay + G(x) +- duty / 2 +- skew / 2, where x is the ring's phase error at the data edge,
+    the free-running edge (the ring edge before the moved one, plus half) less the target t + D(run) +- skew / 2.
+    G is a straight-line curve through the knots of x with G(0) = 0. The moved ring edge is the first after the
+    data edge and after a quarter period before the target.
+
+    data_edges are limamp crossings, ring_edges the ring output's, clock_edges the clock's at the ddff, and
+    clock_rising holds the sense of each clock edge. The fit is repeated until the choice of moved edges
+    settles. Returns ({run: D}, duty, skew,
+    G at the knots, moved ring edge of each data edge).
+    """
+    data_edges = np.asarray(data_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    clock_rising = np.asarray(clock_rising, dtype=bool)
+    lengths = np.asarray(lengths, dtype=int)
+    data_rising = np.asarray(data_rising, dtype=bool)
+    knots = np.asarray(knots, dtype=float)
+    if half <= 0 or not np.isfinite(half):
+        raise ValueError("the half period must be positive")
+    if 0 not in knots:
+        raise ValueError("the knots must hold 0")
+    if data_edges.ndim != 1 or lengths.shape != data_edges.shape or data_rising.shape != data_edges.shape:
+        raise ValueError("data edges, run lengths and senses must be equal rows")
+    for name, times in (("data", data_edges), ("ring", ring_edges), ("clock", clock_edges)):
+        if times.size < 2 or not np.all(np.isfinite(times)):
+            raise ValueError(f"{name} edges must be finite, two or more")
+    if np.any(np.diff(ring_edges) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise ValueError("ring and clock edges must increase")
+    if clock_rising.shape != clock_edges.shape:
+        raise ValueError("one sense a clock edge")
+    missing = [run for run in range(1, longest + 1) if not np.any(lengths == run)]
+    if missing:
+        raise ValueError(f"no data edge after a run of {', '.join(map(str, missing))} UI")
+
+    # first guess: full realignment onto the first ring edge after each data edge
+    first = np.searchsorted(ring_edges, data_edges, side="right")
+    if first[-1] >= ring_edges.size:
+        raise ValueError("the last data edge has no ring edge after it")
+    delay = np.array([np.median((ring_edges[first] - data_edges)[lengths == run]) for run in range(1, longest + 1)])
+    skew = 0.0
+    sense = np.where(data_rising, 0.5, -0.5)
+    free = [index for index, knot in enumerate(knots) if knot != 0]
+    previous = None
+    kept = np.ones(data_edges.size, dtype=bool)
+    for _ in range(rounds):
+        target = data_edges + delay[lengths - 1] + skew * sense
+        moved = np.searchsorted(ring_edges, np.maximum(target - half / 2, data_edges), side="right")
+        if moved.min() < 1 or moved.max() >= ring_edges.size:
+            raise ValueError("a data edge has no ring edge on both sides of its target")
+        # the clock edge of a moved ring edge is the one nearest a clock path's delay after it, because an edge
+        # moved early can come before the clock edge of the ring edge ahead of it
+        following = np.searchsorted(clock_edges, ring_edges[moved] + clock_delay)
+        if following.min() < 1 or following.max() >= clock_edges.size:
+            raise ValueError("a moved ring edge has no clock edge near it")
+        following -= (ring_edges[moved] + clock_delay - clock_edges[following - 1]
+                      < clock_edges[following] - ring_edges[moved] - clock_delay)
+        phase = ring_edges[moved - 1] + half - target
+        columns = [(lengths == run).astype(float) for run in range(1, longest + 1)]
+        duty_sense = np.where(clock_rising[following], 0.5, -0.5)
+        matrix = np.column_stack(columns + [duty_sense, sense, hat_weights(phase, knots)[:, free]])
+        delays = clock_edges[following] - data_edges
+        if np.linalg.matrix_rank(matrix[kept]) < matrix.shape[1]:
+            raise ValueError("the edges can't tell the run lengths, duty, skew and phase terms apart")
+        fit = np.linalg.lstsq(matrix[kept], delays[kept], rcond=None)[0]
+        delay = fit[:longest] - clock_delay
+        duty, skew = float(fit[longest]), float(fit[longest + 1])
+        response = np.zeros(knots.size)
+        response[free] = fit[longest + 2:]
+
+        # an edge whose ring slipped a cycle lies far off the fit, and is left out of the next round
+        residual = np.abs(delays - matrix @ fit)
+        settled = residual <= OUTLIER_SPREAD * np.median(residual[kept])
+        if previous is not None and np.array_equal(previous, moved) and np.array_equal(settled, kept):
+            break
+        previous, kept = moved, settled
+    table = {run: float(delay[run - 1]) for run in range(1, longest + 1)}
+    return table, duty, skew, response, ring_edges[moved]

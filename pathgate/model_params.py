@@ -8,6 +8,10 @@ DAC_CODES = (0, 16, 32, 48, 63)
 BANDS = 4
 CODES = 8
 RUNS = 8
+# match_delay's delay is given at these intervals since the data edge before, the ring's phase response at these
+# phase errors
+INTERVAL_KNOTS_UI = (0.5, 1, 2, 3, 4, 5, 6, 7, 8)
+PHASE_KNOTS_UI = (-0.5, -0.25, 0.0, 0.25, 0.5)
 TRIM_MIDDLE = 16
 UI = 62.5e-12
 STEP = 1e-12
@@ -16,7 +20,7 @@ CHANNEL_TABLES = [f"channel_{channel}_{lane}" for channel in ("long", "short")
                   for lane in ("victim", "fext_a", "fext_b")]
 CTLE_TABLES = [f"ctle_code{code}_step" for code in range(CODES)]
 SCALARS = [
-    "limamp_gain", "limamp_swing_v", "limamp_bandwidth_ghz", "match_delay_ps", "sampler_offset_v",
+    "limamp_gain", "limamp_swing_v", "limamp_bandwidth_ghz", "match_delay_skew_ps", "sampler_offset_v",
     "sampler_aperture_ps", "osc_trim_pct_per_code", "osc_temp_pct_per_k", "osc_offset_pct",
     "osc_offset_scale_per_k", "clock_delay_ps", "clock_duty_ps", "osc_skew_ps",
 ]
@@ -24,9 +28,11 @@ SCALARS = [
 COUNTS = {name: (64, 8192) for name in CHANNEL_TABLES}
 COUNTS |= {name: (16, 2048) for name in CTLE_TABLES}
 COUNTS |= {name: (1, 1) for name in SCALARS}
-COUNTS |= {"osc_dac_codes": (5, 5), "osc_realign_ps": (RUNS, RUNS)}
+COUNTS |= {"osc_dac_codes": (5, 5), "osc_realign_ps": (RUNS, RUNS),
+           "osc_phase_ps": (len(PHASE_KNOTS_UI),) * 2, "match_delay_ps": (len(INTERVAL_KNOTS_UI),) * 2}
 COUNTS |= {f"osc_band{band}_ghz": (2, 5) for band in range(BANDS)}
-ORDER = (["osc_dac_codes"] + [f"osc_band{band}_ghz" for band in range(BANDS)] + SCALARS + ["osc_realign_ps"]
+ORDER = (["osc_dac_codes"] + [f"osc_band{band}_ghz" for band in range(BANDS)] + SCALARS
+         + ["osc_realign_ps", "osc_phase_ps", "match_delay_ps"]
          + CTLE_TABLES + CHANNEL_TABLES)
 
 
@@ -107,10 +113,12 @@ def parameters_from_results(results):
 
     results holds: "pulse" {(channel, lane): (time, volts at the pads for one UI of the driver)}, "ctle_step"
     {code: (time, differential output, input step in volts)}, "replica_hz" {band: {dac: Hz}}, "realign_s" {run:
-    seconds from the limamp crossing to the ring output crossing} for runs 1 to 8 (8 standing for 8 or more), and
-    the scalars of SCALARS in the file's own units. Pulses start at the driver's first bit edge.
+    seconds from the limamp crossing to the ring output crossing} for runs 1 to 8 (8 standing for 8 or more),
+    "osc_phase_ps" (the ring's phase response at PHASE_KNOTS_UI), "match_delay_ps" (match_delay's delay at
+    INTERVAL_KNOTS_UI) and the scalars of SCALARS, all in the file's own units. Pulses start at the driver's first
+    bit edge.
     """
-    parameters = {name: results[name] for name in SCALARS}
+    parameters = {name: results[name] for name in SCALARS + ["osc_phase_ps", "match_delay_ps"]}
     parameters["osc_dac_codes"] = list(DAC_CODES)
     for (channel, lane), (time, value) in results["pulse"].items():
         parameters[f"channel_{channel}_{lane}"] = resample(time, value, int(round((time[-1] - time[0]) / STEP)),

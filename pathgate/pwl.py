@@ -20,15 +20,19 @@ def _check_bits(bits):
 
 
 def waveform(bits, ui=UI, edge=EDGE, amplitude=SOURCE_SWING, offset=0.0, idle_time=0.0, idle_level=0.0,
-             hold=1.0):
+             hold=1.0, shifts=None):
     """Corner points (time, p, n) of a differential NRZ waveform.
 
     p - n swings between -amplitude / 2 (bit 0) and +amplitude / 2 (bit 1) about offset. Every edge takes
     edge seconds, 0 to 100 %, and its 50 % point falls on a bit boundary. With idle_time > 0 the waveform
     first holds the differential level idle_level and bit 0 starts at idle_time. The last bit is held until
-    hold seconds, because ngspice's filesource drops to 0 V after its last point.
+    hold seconds, because ngspice's filesource drops to 0 V after its last point. shifts, one a bit in seconds,
+    moves the edge at the start of each bit off its boundary.
     """
     bits = _check_bits(bits)
+    shifts = np.zeros(bits.size) if shifts is None else np.asarray(shifts, dtype=float)
+    if shifts.shape != bits.shape or not np.all(np.isfinite(shifts)):
+        raise ValueError("shifts must be finite, one a bit")
     if not 0 < edge < ui:
         raise ValueError(f"edge {edge} s must be positive and shorter than the UI {ui} s")
     if amplitude <= 0:
@@ -43,10 +47,12 @@ def waveform(bits, ui=UI, edge=EDGE, amplitude=SOURCE_SWING, offset=0.0, idle_ti
 
     levels = (bits - 0.5) * amplitude
     if idle_time > 0:
-        starts = np.concatenate(([0.0], idle_time + ui * np.arange(bits.size)))
+        starts = np.concatenate(([0.0], idle_time + ui * np.arange(bits.size) + shifts))
         levels = np.concatenate(([idle_level], levels))
     else:
-        starts = ui * np.arange(bits.size)
+        starts = ui * np.arange(bits.size) + shifts
+    if np.any(np.diff(starts[np.concatenate(([True], levels[1:] != levels[:-1]))]) <= edge):
+        raise ValueError("shifted edges overlap")
 
     time = [0.0]
     value = [levels[0]]

@@ -276,9 +276,11 @@ def test_idle_stretch_keeps_wclk_and_words(tmp_path, binary):
 def test_parameters_from_simulation_results(tmp_path, parameters):
     time = 0.5e-12 * np.arange(3000)
     results = {name: parameters[name][0] for name in
-               ["limamp_gain", "limamp_swing_v", "limamp_bandwidth_ghz", "match_delay_ps", "sampler_offset_v",
+               ["limamp_gain", "limamp_swing_v", "limamp_bandwidth_ghz", "match_delay_skew_ps", "sampler_offset_v",
                 "sampler_aperture_ps", "osc_trim_pct_per_code", "osc_temp_pct_per_k", "osc_offset_pct",
                 "osc_offset_scale_per_k", "clock_delay_ps", "clock_duty_ps", "osc_skew_ps"]}
+    results["osc_phase_ps"] = [-12.0, 1.0, 0.0, -8.0, -14.0]
+    results["match_delay_ps"] = [34.0, 40.0, 42.0, 42.0, 42.0, 42.0, 42.0, 42.0, 42.5]
     results["pulse"] = {(channel, lane): (time, 0.1 * np.exp(-((time - 200e-12) / 30e-12) ** 2))
                         for channel in ("long", "short") for lane in ("victim", "fext_a", "fext_b")}
     # a 0.2 V input step, the output rising from a 0.3 V common level
@@ -297,6 +299,8 @@ def test_parameters_from_simulation_results(tmp_path, parameters):
     assert list(found["osc_band1_ghz"]) == pytest.approx([8.9, 8.4, 8.0, 7.6, 7.3])
     assert found["osc_band0_ghz"].size == 2
     assert found["osc_realign_ps"] == pytest.approx([31.5] * 8)
+    assert list(found["osc_phase_ps"]) == [-12.0, 1.0, 0.0, -8.0, -14.0]
+    assert found["match_delay_ps"][-1] == 42.5
 
 
 def test_error_rate_of_known_margins():

@@ -5,7 +5,7 @@ import pytest
 
 from benches import model as bench
 from pathgate import characterise
-from pathgate.model_params import RUNS, UI
+from pathgate.model_params import PHASE_KNOTS_UI, RUNS, UI
 
 ENV = {"header": "header.spice", "netlist": "cells.spice"}
 
@@ -109,47 +109,79 @@ def test_ring_deck_holds_each_loop():
     assert ".temp 35" in bench.ring_deck(ENV, "r", 1, 33, temperature=35)
 
 
-def realign_waves(realign_ps, clock_delay=20e-12, match_delay=40e-12, limamp_delay=15e-12, skew=0.0):
-    """Waves of the realignment run from known delays, the ring free before the first data edge."""
-    bits = np.concatenate([np.zeros(bench.IDLE_UI, int), bench.RUN_BITS])
-    changes = np.nonzero(np.diff(np.concatenate([[0], bits])))[0]
-    data = changes * UI + limamp_delay
-    runs = characterise.run_lengths(data, UI, RUNS)
+def ring_edges(data, lengths, rising, realign_ps, skew=0.0, phase_ps=(0, 0, 0, 0, 0)):
+    """Ring edges every UI that each data edge moves as the model does, from a free ring before the first."""
     osc = list(np.arange(0.4 * UI, data[0], UI))
-    for index, (edge, run) in enumerate(zip(data, runs)):
-        stop = data[index + 1] if index + 1 < data.size else data[-1] + 8 * UI
-        sense = 0.5 if bits[changes[index]] == 1 else -0.5
-        osc += list(np.arange(edge + realign_ps[run - 1] + skew * sense, stop, UI))
-    osc = np.array(osc)
-    time = np.arange(0, data[-1] + 10 * UI, 0.25e-12)
+    for edge, run, sense in zip(data, lengths, rising):
+        target = edge + realign_ps[run - 1] + skew * (0.5 if sense else -0.5)
+        free = osc[-1] + UI
+        while free < max(target - UI / 2, edge):
+            osc.append(free)
+            free += UI
+        osc.append(target + np.interp(free - target, np.array(PHASE_KNOTS_UI) * UI, np.array(phase_ps) * 1e-12))
+    osc += list(osc[-1] + UI * np.arange(1, 12))
+    return np.array(osc)
+
+
+def record(bits, shifts, realign_ps, clock_delay, match_delay, limamp_delay, skew, phase_ps, md_skew):
+    changes = np.nonzero(np.diff(np.concatenate([[0], bits])))[0]
+    data = changes * UI + limamp_delay + shifts[changes]
+    rising = bits[changes] == 1
+    intervals = np.diff(data, prepend=data[0] - RUNS * UI)
+    lengths = np.clip(np.round(intervals / UI), 1, RUNS).astype(int)
+    osc = ring_edges(data, lengths, rising, realign_ps, skew, phase_ps)
+    md = data + np.array([match_delay(interval) for interval in intervals]) + np.where(rising, 0.5, -0.5) * md_skew
+    time = np.arange(0, osc[-1] + 2 * UI, 0.25e-12)
     return {"time": time, "data": square(time, data), "osc": square(time, osc),
-            "clock": square(time, osc + clock_delay), "md": square(time, data + match_delay)}
+            "clock": square(time, osc + clock_delay), "md": square(time, md)}
+
+
+def realign_waves(realign_ps, clock_delay=20e-12, match_delay=lambda interval: 40e-12, limamp_delay=15e-12, skew=0.0,
+                  phase_ps=(0, 0, 0, 0, 0), md_skew=0.0):
+    """Waves of the realignment run and of the phase run from known delays."""
+    bits = np.concatenate([np.zeros(bench.IDLE_UI, int), bench.RUN_BITS])
+    terms = (realign_ps, clock_delay, match_delay, limamp_delay, skew, phase_ps, md_skew)
+    return record(bits, np.zeros(bits.size), *terms), record(*bench.phase_stimulus(), *terms)
 
 
 def test_realign_figures_known_delays():
     table = np.array([26.0, 27.0, 28.0, 29.0, 30.0, 31.0, 32.0, 33.0]) * 1e-12
-    figures = bench.realign_figures(realign_waves(table))
+    figures = bench.realign_figures(*realign_waves(table))
     assert figures["osc_realign_ps"] == pytest.approx(list(table * 1e12), abs=0.05)
+    assert figures["osc_phase_ps"] == pytest.approx([0] * 5, abs=0.05)
     assert figures["clock_delay_ps"] == pytest.approx(20, abs=0.05)
-    assert figures["match_delay_ps"] == pytest.approx(40, abs=0.05)
+    assert figures["match_delay_ps"] == pytest.approx([40] * 9, abs=0.05)
     assert figures["osc_skew_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["match_delay_skew_ps"] == pytest.approx(0, abs=0.05)
     assert figures["realign_d_ui"] == pytest.approx((np.median(table) + 20e-12 - 40e-12) / UI, abs=0.02)
+
+
+def test_realign_figures_phase_response_and_match_delay_curve():
+    table = np.full(RUNS, 36e-12)
+    phase = (-12.0, 1.0, 0.0, -8.0, -14.0)
+    # match_delay 6 ps shorter after half a UI than after a whole one, 2 ps longer after two or more
+    curve = lambda interval: 1e-12 * np.interp(interval / UI, [0.5, 1, 2, 8], [34, 40, 42, 42])
+    figures = bench.realign_figures(*realign_waves(table, phase_ps=phase, match_delay=curve, md_skew=1.5e-12))
+    assert figures["osc_phase_ps"] == pytest.approx(list(phase), abs=0.3)
+    assert figures["osc_realign_ps"] == pytest.approx([36] * RUNS, abs=0.3)
+    assert figures["match_delay_ps"] == pytest.approx([34, 40, 42, 42, 42, 42, 42, 42, 42], abs=0.05)
+    assert figures["match_delay_skew_ps"] == pytest.approx(1.5, abs=0.05)
 
 
 def test_realign_figures_skip_the_clock_edge_of_the_ring_edge_before():
     # a clock path longer than the realignment puts the previous ring edge's clock edge after the data edge
     table = np.full(RUNS, 20e-12)
-    figures = bench.realign_figures(realign_waves(table, clock_delay=50e-12))
+    figures = bench.realign_figures(*realign_waves(table, clock_delay=50e-12))
     assert figures["clock_delay_ps"] == pytest.approx(50, abs=0.05)
     assert figures["osc_realign_ps"] == pytest.approx([20] * RUNS, abs=0.05)
 
 
 def test_realign_figures_take_the_skew_out():
     table = np.full(RUNS, 30e-12)
-    figures = bench.realign_figures(realign_waves(table, skew=2e-12))
+    figures = bench.realign_figures(*realign_waves(table, skew=2e-12))
     assert figures["osc_skew_ps"] == pytest.approx(2, abs=0.05)
     assert figures["osc_realign_ps"] == pytest.approx([30] * RUNS, abs=0.05)
-    assert figures.get("clock_duty_ps", 0) == pytest.approx(0, abs=0.05)
+    assert figures["clock_duty_ps"] == pytest.approx(0, abs=0.05)
 
 
 def test_realignment_terms():
@@ -178,11 +210,20 @@ def test_run_lengths():
 
 
 def test_realign_figures_missing_edge_fails():
+    for broken in range(2):
+        waves = realign_waves(np.full(RUNS, 30e-12))
+        cut = waves[broken]["time"] > (bench.IDLE_UI + 20) * UI
+        waves[broken]["data"] = np.where(cut, waves[broken]["data"][np.argmax(cut)], waves[broken]["data"])
+        with pytest.raises(ValueError):
+            bench.realign_figures(*waves)
+
+
+def test_realign_figures_lost_match_delay_edge_fails():
     waves = realign_waves(np.full(RUNS, 30e-12))
-    cut = waves["time"] > (bench.IDLE_UI + 20) * UI
-    waves["data"] = np.where(cut, waves["data"][np.argmax(cut)], waves["data"])
+    cut = waves[1]["time"] > (bench.IDLE_UI + 40) * UI
+    waves[1]["md"] = np.where(cut, -1.0, waves[1]["md"])
     with pytest.raises(ValueError):
-        bench.realign_figures(waves)
+        bench.realign_figures(*waves)
 
 
 def test_parameters_name_missing_blocks():

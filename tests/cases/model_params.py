@@ -66,7 +66,8 @@ def parameters(long_loss_db=7.2, short_loss_db=2.6):
         "limamp_gain": 10.0,
         "limamp_swing_v": 0.28,
         "limamp_bandwidth_ghz": 12.0,
-        "match_delay_ps": 40.1,
+        "match_delay_ps": [40.1] * 9,
+        "match_delay_skew_ps": 0.0,
         "sampler_offset_v": 0.005,
         "sampler_aperture_ps": 4.0,
         "osc_trim_pct_per_code": 0.07,
@@ -77,6 +78,7 @@ def parameters(long_loss_db=7.2, short_loss_db=2.6):
         "clock_duty_ps": 0.6,
         "osc_skew_ps": 0.4,
         "osc_realign_ps": [32.2, 31.8, 31.6, 31.5, 31.5, 31.5, 31.5, 31.5],
+        "osc_phase_ps": [0.0] * 5,
     }
     for code in range(8):
         values[f"ctle_code{code}_step"] = ctle_step(1.0 + 8.5 * code / 7)
