@@ -186,6 +186,7 @@ def broken_copies(tmp_path):
         "unknown": text.replace("limamp_gain 1", "limamp_gains 1"),
         "short": text[: text.index("channel_short_fext_b") + 40],
         "header": text.replace("pathgate_model 1", "pathgate_model 2"),
+
     }
     paths = {}
     for name, content in copies.items():
@@ -209,6 +210,15 @@ def test_broken_parameter_files_fail_in_the_model(tmp_path, binary):
         assert result.returncode != 0, name
     result = subprocess.run([str(binary), "+frequencies"], capture_output=True, text=True)
     assert result.returncode != 0
+    text = PARAMS.read_text()
+    for old, new in (("osc_phase_ps 5\n0 0 0 0 0", "osc_phase_ps 5\n0 0 40 0 0"),
+                     ("match_delay_ps 9\n40.1", "match_delay_ps 9\n-3"),
+                     ("match_delay_ps 9\n40.1", "match_delay_ps 8\n40.1")):
+        path = tmp_path / "range.txt"
+        assert old in text
+        path.write_text(text.replace(old, new, 1))
+        result = subprocess.run([str(binary), f"+params={path}", "+frequencies"], capture_output=True, text=True)
+        assert result.returncode != 0, new
 
 
 def test_writer_refuses_a_missing_entry(tmp_path, parameters):
@@ -333,6 +343,40 @@ def test_duty_and_skew_move_the_clock_edges(tmp_path, binary, parameters):
     skewed, _, rising_data = delays(0.0, 3.0)
     assert np.mean((skewed - base)[rising_data]) == pytest.approx(1.5e-12, abs=0.05e-12)
     assert np.mean((skewed - base)[~rising_data]) == pytest.approx(-1.5e-12, abs=0.05e-12)
+
+
+def test_match_delay_follows_the_interval_and_the_sense(tmp_path, binary, parameters):
+    def arrivals(curve, skew):
+        path = tmp_path / f"match{curve[0]}_{skew}.txt"
+        write_parameters(path, parameters | {"match_delay_ps": curve, "match_delay_skew_ps": skew})
+        return model.run(binary, path, tmp_path, band=1, dac=31, trim=11, ctle=5).data_edges
+
+    base = arrivals([40.0] * 9, 0.0)
+    limamp = base - 40e-12
+    intervals = np.diff(limamp, prepend=limamp[0] - 8 * UI)
+    rising = np.arange(base.size) % 2 == 0
+    curve = [30.0, 40.0, 50.0, 50.0, 50.0, 50.0, 50.0, 50.0, 56.0]
+    shift = arrivals(curve, 0.0) - base
+    expected = 1e-12 * np.interp(intervals / UI, [0.5, 1, 2, 3, 4, 5, 6, 7, 8], curve) - 40e-12
+    assert shift == pytest.approx(expected, abs=1e-15)
+    assert np.ptp(expected) > 5e-12
+    skewed = arrivals([40.0] * 9, 4.0) - base
+    assert skewed == pytest.approx(np.where(rising, 2e-12, -2e-12), abs=1e-15)
+
+
+def test_phase_response_moves_the_realigned_edges(tmp_path, binary, parameters):
+    def delays(response):
+        path = tmp_path / f"phase{response[0]}.txt"
+        write_parameters(path, parameters | {"osc_phase_ps": response})
+        trace = model.run(binary, path, tmp_path, band=1, dac=31, trim=11, ctle=5)
+        data = trace.data_edges[(trace.data_edges > model.FIRST_COMPARED * UI)
+                                & (trace.data_edges < (model.PREAMBLE_START + model.PAYLOAD) * UI)]
+        return trace.clock_edges[np.searchsorted(trace.clock_edges, data, side="right")] - data
+
+    base = delays([0.0] * 5)
+    assert delays([-5.0] * 5) - base == pytest.approx(np.full(base.size, -5e-12), abs=1e-15)
+    # a response that keeps part of each phase error spreads the delays
+    assert np.ptp(delays([-15.0, -7.5, 0.0, 7.5, 15.0])) > np.ptp(base) + 1e-12
 
 
 def test_sample_delay_moves_the_ddff_clock(tmp_path, binary):

@@ -202,6 +202,51 @@ def test_realignment_terms():
         characterise.realignment_terms(delays[:-1], lengths, clock_rising, data_rising, RUNS)
 
 
+def test_hat_weights():
+    weights = characterise.hat_weights([0.25, 1.0, 1.5, 5.0, -1.0], [0.5, 1, 2])
+    assert weights == pytest.approx(np.array([[1, 0, 0], [0, 1, 0], [0, 0.5, 0.5], [0, 0, 1], [1, 0, 0]]))
+    with pytest.raises(ValueError):
+        characterise.hat_weights([1.0], [2, 1])
+    with pytest.raises(ValueError):
+        characterise.hat_weights([np.nan], [1, 2])
+
+
+def test_match_delay_terms():
+    intervals = np.array([0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 3.0, 0.7, 1.1, 2.2])
+    rising = np.arange(intervals.size) % 2 == 0
+    delays = 30 + 10 * np.minimum(intervals, 2) / 2 + np.where(rising, 1.0, -1.0)
+    values, skew = characterise.match_delay_terms(delays, intervals, rising, [0.5, 1, 2, 3])
+    assert values == pytest.approx([32.5, 35, 40, 40])
+    assert skew == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        characterise.match_delay_terms(delays, intervals, rising, [0.5, 1, 2, 3, 6])
+    with pytest.raises(ValueError):
+        characterise.match_delay_terms(delays, intervals, np.ones(intervals.size, bool), [0.5, 1, 2, 3])
+    with pytest.raises(ValueError):
+        characterise.match_delay_terms(delays[:-1], intervals, rising, [0.5, 1, 2, 3])
+    with pytest.raises(ValueError):
+        characterise.match_delay_terms(np.where(rising, np.nan, delays), intervals, rising, [0.5, 1, 2, 3])
+
+
+def test_realignment_phase_terms_refuse_garbled_edges():
+    data = np.arange(1, 40) * UI + 3e-12
+    lengths = np.array(([8] + list(range(1, 8))) * 5)[:data.size]
+    rising = np.arange(data.size) % 2 == 0
+    ring = np.arange(0, 45) * UI + 0.6 * UI
+    clock = ring + 20e-12
+    senses = np.arange(clock.size) % 2 == 0
+    knots = np.array(PHASE_KNOTS_UI) * UI
+    arguments = [data, ring, clock, UI, 20e-12, lengths, rising, senses, RUNS, knots]
+    broken = {0: data[:-1], 1: ring[::-1], 3: 0.0, 5: np.where(lengths == 3, 2, lengths), 7: senses[:-1],
+              9: knots[knots != 0]}
+    for position, value in broken.items():
+        with pytest.raises(ValueError):
+            characterise.realignment_phase_terms(*(arguments[:position] + [value] + arguments[position + 1:]))
+    # edges all on the grid leave the phase terms undetermined
+    with pytest.raises(ValueError):
+        characterise.realignment_phase_terms(*arguments)
+
+
 def test_run_lengths():
     edges = np.array([0.0, 1.0, 3.02, 13.0]) * UI
     assert list(characterise.run_lengths(edges, UI, RUNS)) == [8, 1, 2, 8]

@@ -35,6 +35,13 @@ def test_idle_level_before_the_first_bit():
     assert p - n == pytest.approx([0, 0, 0.8, 0.8, -0.8, -0.8])
 
 
+def test_shifts_move_the_edges_off_their_boundaries():
+    time, p, n = waveform([0, 1, 1, 0], shifts=[0, -10 * PS, 20 * PS, 5 * PS], hold=1e-9)
+    moving = np.nonzero(np.diff(p - n))[0]
+    middles = (time[moving] + time[moving + 1]) / 2
+    assert middles / PS == pytest.approx([52.5, 192.5])
+
+
 def test_written_file(tmp_path):
     path = tmp_path / "v.pwl"
     write_pwl(path, [0, 1], amplitude=0.5, offset=0.1, hold=1e-9)
@@ -57,6 +64,9 @@ def test_written_file(tmp_path):
     ([0, 1], {"idle_time": 10e-12}),
     ([0, 1], {"idle_time": 1e-9, "idle_level": 1.0}),
     ([0, 1], {"hold": 100e-12}),
+    ([0, 1], {"shifts": [0.0]}),
+    ([0, 1], {"shifts": [0.0, np.nan]}),
+    ([0, 1, 0], {"shifts": [0.0, 30e-12, -30e-12]}),
 ])
 def test_garbled_input_raises(bits, options):
     with pytest.raises(ValueError):
