@@ -74,16 +74,17 @@ channel        pg_channel          v(t) = sum_k s_k p(t - k UI), s_k = +1 or -1;
 CTLE           pg_ctle             y = x * g_code (convolution), g_code the derivative of the step response,
                                    so H_l = h_l * g_code, computed once per code
 limamp         pg_limamp           dy/dt = 2 pi bw (swing tanh(gain x / swing) - y)
-match_delay    pg_match_delay      d(t) = y(t - delay)
+match_delay    pg_match_delay      d(t) = y(t - M(interval) - s skew_md / 2), M a straight line through
+                                   its values at intervals of 0.5, 1, 2 .. 8 UI, held beyond them
 sampler (ddff) pg_sampler, pg_ddff q = 1 when the mean of d over the aperture around the clock edge
                                    exceeds the offset; q0 on the rising edge, q1 on the falling edge
                                    retimed to the rising edge
 gvco_pair      pg_gvco_pair        f_replica = F_band(dac) (1 + tc dtemp), f_main = f_replica
                                    (1 + offset (1 + k dtemp)) (1 + step (trim - 16)); clock edges
-                                   every 1 / (2 f_main), and a data edge at t moves the nearest edge
-                                   to t + D(run) + skew / 2 (rising data edge) or - skew / 2
-                                   (falling); at the ddff a rising clock edge comes duty / 2 late and
-                                   a falling one duty / 2 early
+                                   every 1 / (2 f_main); a data edge at t aims the nearest edge at
+                                   T = t + D(run) + s skew / 2 and moves it to T + G(p - T), p being
+                                   its free-running time; at the ddff a rising clock edge comes
+                                   duty / 2 late and a falling one duty / 2 early
 cml_div2       pg_cml_div2         toggles on the rising edge of its clock
 cml_demux      pg_cml_demux        as the ddff, on its divided clock
 tspc_demux8    pg_tspc_demux8      shift register on the falling edge of clk2, word latch on the
@@ -91,15 +92,20 @@ tspc_demux8    pg_tspc_demux8      shift register on the falling edge of clk2, w
 tspc divider   pg_tspc_div         clk2 over 8 on its falling edges, wclk 250 ps after the edge
 ============== =================== =====================================================================
 
+In these equations s is +1 after a rising data edge and -1 after a falling one, and the interval is the time
+from the previous data edge at the limamp output. A sample at the ddff reads the limamp output through the
+delay of the data edge that reaches the ddff nearest to it.
+
 F_band is the monotone piecewise-cubic Hermite curve (Fritsch and Carlson) through the frequencies at dac 0,
 16, 32, 48 and 63 of a band that brackets 8 GHz. A band characterised at dac 0 and 63 only is a straight line
 between them, because the FLL never settles in it. D(run) is the delay from the limamp crossing to the ring
 output edge for the number of UIs since the previous data edge (1 to 7, and 8 for 8 or more). The first data
-edge of a burst is taken as a run of 8. When the nearest ring edge has already left the ring, the next one is
-moved instead, so the model never adds a clock edge at the first data edge of a burst (the runt that a
-transistor ring can leave there is left to its first-edge sweep). The ring realigns fully at the first data
-edge, where the transistor ring takes a few edges. The clock reaches the ddff clock_delay_ps after the ring
-edge.
+edge of a burst is taken as a run of 8. G is the ring's phase response, a straight line through its values at
+phase errors p - T of -0.5, -0.25, 0, 0.25 and 0.5 UI, held beyond them, with G(0) = 0. G = 0 would be full
+realignment and G(x) = x none. The moved edge is the
+pending one, or the one after it when the pending edge comes more than a quarter period before the target, so
+the model never adds a clock edge at a data edge (the runt that a transistor ring can leave at the first edge
+of a burst is left to its first-edge sweep). The clock reaches the ddff clock_delay_ps after the ring edge.
 
 The dividers and demultiplexers are wired as in rx_slice. Within each group of eight consecutive bits the
 streams carry the bits in the order 7, 3, 5, 1, 6, 2, 4, 0, as the lane bench finds them on transistors.
@@ -130,13 +136,17 @@ osc_temp_pct_per_k         1       %/K     both rings                           
 osc_offset_pct             1       %       main over replica at dtemp 0                          -5 to 5
 osc_offset_scale_per_k     1       1/K     relative change of that offset per kelvin              -0.05 to 0.05
 osc_realign_ps             8       ps      D(run) for runs of 1 to 7 and 8 or more               1 to 125
+osc_phase_ps               5       ps      G at -0.5, -0.25, 0, 0.25 and 0.5 UI                  -31.25 to
+                                                                                                 31.25
 clock_delay_ps             1       ps      ring output to ddff clock (dcc and clkbuf)            0 to 500
 clock_duty_ps              1       ps      rising less falling clock edge delay at the ddff      -10 to 10
 osc_skew_ps                1       ps      delay after a rising less after a falling data edge   -10 to 10
 limamp_gain                1               small-signal gain                                     1 to 1000
 limamp_swing_v             1       V       differential output limit (peak)                      0.05 to 1.5
 limamp_bandwidth_ghz       1       GHz     output pole                                           1 to 200
-match_delay_ps             1       ps      limamp output to ddff data                            0 to 500
+match_delay_ps             9       ps      M, limamp output to ddff data, after intervals of     0 to 500
+                                           0.5, 1, 2, 3, 4, 5, 6, 7 and 8 UI
+match_delay_skew_ps        1       ps      M after a rising less after a falling data edge       -10 to 10
 sampler_offset_v           1       V       decision threshold at the ddff input                  -0.2 to 0.2
 sampler_aperture_ps        1       ps      averaging window of the decision                      0 to 30
 ctle_code0_step .. code7   16-2048 V/V     CTLE unit-step response at 1 ps                       DC gain 0.05
@@ -147,11 +157,12 @@ channel_long_fext_a, _b    64-8192 V       the same from each neighbour's driver
 channel_short_*            64-8192 V       as channel_long_*
 ========================== ======= ======= ===================================================== =============
 
-The pulse starts at the driver's first bit edge. match_delay_ps must cover half the aperture, so that a
-decision reads only the past. clock_duty_ps and osc_skew_ps are the duty and data-skew terms that gvco_ddj
-fits to its delays (duty_error_ui and data_skew_ui). ``delays_by_run`` in pathgate.model_params turns that
-bench's data and clock edges into osc_realign_ps. Only the sum of osc_realign_ps and clock_delay_ps reaches the
-ddff, so delays measured up to the ddff clock go with a clock_delay_ps of 0.
+The pulse starts at the driver's first bit edge. The shortest delay of match_delay_ps less half of
+match_delay_skew_ps must cover half the aperture, so that a decision reads only the past. clock_duty_ps and
+osc_skew_ps are the duty and data-skew terms that gvco_ddj fits to its delays (duty_error_ui and
+data_skew_ui). Only the sum of osc_realign_ps and clock_delay_ps reaches the ddff, so delays measured up to the
+ddff clock go with a clock_delay_ps of 0. The model bench fits D, G, the duty and skew terms and M to its
+realignment and phase runs (pathgate.characterise, ``realignment_phase_terms`` and ``match_delay_terms``).
 
 Runner
 ------
@@ -236,7 +247,8 @@ it at every code, the eye, jitter and margin measures on signals with known answ
 values and an ideal gated oscillator against Eq. (6), broken parameter files in Python and in the model, a
 PRBS7 burst through the long channel with no errors, the word order, and that a seed changes nothing without
 random jitter, that wclk keeps its edge times through an idle stretch, that the duty and skew parameters
-move the clock edges by half their value each way, and that Icarus reads the sources. The tests build the
+move the clock edges by half their value each way, that match_delay follows its interval curve and skew and
+that the phase response moves the realigned edges, and that Icarus reads the sources. The tests build the
 model in build/model unless PATHGATE_MODEL_BUILD names another folder.
 
 Beside the test set, tests/cases holds three made-up variants for the logic bench's failure cases, written by

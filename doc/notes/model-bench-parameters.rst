@@ -16,12 +16,15 @@ osc_band0_ghz .. osc_band3_ghz   Replica frequency (gvco_pair with idac, a dcc o
 osc_offset_pct                   Main over replica at the dac nearest 8 GHz by the band ends, main ring in its
                                  data-low loop, because the logic sets the trim with the input idle
 osc_temp_pct_per_k               The same run at the corner's temperature plus 10 K, replica ring
-osc_realign_ps                   Realignment run: delay from each limamp output crossing to the next clkbuf
-                                 output crossing, fitted as a delay for each run length plus duty and skew
-                                 terms, less clock_delay_ps
+osc_realign_ps, osc_phase_ps     Realignment and phase runs together: delay from each limamp output
+                                 crossing to the clkbuf output crossing of the ring edge that it moves,
+                                 fitted as a delay for each run length, the phase response, and duty and
+                                 skew terms, less clock_delay_ps
 clock_duty_ps, osc_skew_ps       The duty and skew terms of that fit
-clock_delay_ps, match_delay_ps   The same run: ring output to clkbuf output, and limamp output to
-                                 match_delay output (d trim 0), each a mean over the burst
+clock_delay_ps                   Realignment run: ring output to clkbuf output, a mean over the burst
+match_delay_ps,                  Both runs: limamp output to match_delay output (d trim 0) of each data
+match_delay_skew_ps              edge, fitted as a straight line through the intervals of the table plus a
+                                 skew term
 ctle_code0_step .. code7         0.2 V differential step at the pads with a 1 ps edge, rx_term in place,
                                  limamp as the load, 1.2 ns after the step
 channel_*                        Pulse at the victim's pads for one bit (0.8 V open-circuit differential,
@@ -62,6 +65,13 @@ oscillator runs use the trained band and dac only.
 
 The channel pulse follows the model's equation with symbols of +1 and -1 and the lane's 800 mVppd at a matched
 pad. The made-up set in tests/cases/model_params.txt has half that pulse.
+
+The phase run drives the same circuit with 16 idle zeros, 1010 and 127 bits of PRBS7 whose edges are each
+moved by a seeded uniform shift of up to 0.25 UI either way, so that the data edges meet the ring at phase
+errors across half a UI and follow intervals from 0.5 to 7.5 UI. The free-running half period is the median
+ring edge spacing of both runs. An edge whose residual exceeds six times the median residual (a ring that
+slipped a cycle near a phase error of half a UI) is left out of the fit, which is repeated until the moved
+edges and the kept edges settle (``pathgate.characterise.realignment_phase_terms``).
 
 A first realignment pattern had each run length in one sense only. Its skew could not be told from the run
 lengths, and a table taken as plain means by run carried the skew that the model adds again. The pattern now
