@@ -312,7 +312,7 @@ def realign_figures(realign, phase):
                            for run in runs])
     half = float(np.median(gaps))
 
-    table, duty, skew, response, _ = characterise.realignment_phase_terms(
+    table, duty, skew, response, kept = characterise.realignment_phase_terms(
         joined["data"], joined["osc"], joined["clock"], half, clock_delay, lengths, joined["data_rising"],
         joined["clock_rising"], RUNS, np.array(PHASE_KNOTS_UI) * UI)
     delays, md_skew = characterise.match_delay_terms(joined["md"] - joined["data"], intervals / UI,
@@ -320,7 +320,8 @@ def realign_figures(realign, phase):
     figures = {"osc_realign_ps": [1e12 * table[run] for run in range(1, RUNS + 1)],
                "osc_phase_ps": [1e12 * float(value) for value in response], "clock_delay_ps": 1e12 * clock_delay,
                "clock_duty_ps": 1e12 * duty, "osc_skew_ps": 1e12 * skew, "half_period_ps": 1e12 * half,
-               "match_delay_ps": [1e12 * float(value) for value in delays], "match_delay_skew_ps": 1e12 * md_skew}
+               "match_delay_ps": [1e12 * float(value) for value in delays], "match_delay_skew_ps": 1e12 * md_skew,
+               "realign_edges_left_out": int(np.count_nonzero(~kept)), "realign_edges": int(kept.size)}
 
     sampled = first["md"]
     figures["realign_d_ui"] = float(np.median(edges.delays_after(sampled[:-1], first["clock"]))) / UI

@@ -106,43 +106,6 @@ def worst_error_pct(frequencies, target):
     return float(np.max(np.abs(100 * (frequencies / target - 1))))
 
 
-def run_lengths(data_edges, ui, longest):
-    """UIs since the data edge before each one, at most longest; the first edge counts as longest."""
-    data_edges = np.asarray(data_edges, dtype=float)
-    if data_edges.size < 2 or np.any(np.diff(data_edges) <= 0):
-        raise ValueError("data edges must increase, two or more")
-    return np.concatenate([[longest], np.clip(np.round(np.diff(data_edges) / ui), 1, longest)]).astype(int)
-
-
-def realignment_terms(delays, lengths, clock_rising, data_rising, longest):
-    """Least-squares fit of each delay as a delay for its run length, plus half a duty term after a rising clock
-    edge (less half before a falling one), plus half a skew term after a rising data edge (less half after a
-    falling one).
-
-    Returns ({run: delay}, duty, skew). A term that the edges cannot tell apart from the others is dropped and
-    returned as None. A run length with no edge raises.
-    """
-    delays = np.asarray(delays, dtype=float)
-    lengths = np.asarray(lengths, dtype=int)
-    senses = {"duty": np.asarray(clock_rising, dtype=bool), "skew": np.asarray(data_rising, dtype=bool)}
-    if delays.ndim != 1 or any(array.shape != delays.shape for array in [lengths, *senses.values()]):
-        raise ValueError("delays, run lengths and senses must be equal rows")
-    if not np.all(np.isfinite(delays)):
-        raise ValueError("a delay is not finite")
-    missing = [run for run in range(1, longest + 1) if not np.any(lengths == run)]
-    if missing:
-        raise ValueError(f"no data edge after a run of {', '.join(map(str, missing))} UI")
-    columns = [(lengths == run).astype(float) for run in range(1, longest + 1)]
-    for kept in (["duty", "skew"], ["skew"], ["duty"], []):
-        matrix = np.column_stack(columns + [np.where(senses[name], 0.5, -0.5) for name in kept])
-        if np.linalg.matrix_rank(matrix) == matrix.shape[1]:
-            break
-    fit = np.linalg.lstsq(matrix, delays, rcond=None)[0]
-    terms = {name: float(value) for name, value in zip(kept, fit[longest:])}
-    table = {run: float(fit[run - 1]) for run in range(1, longest + 1)}
-    return table, terms.get("duty"), terms.get("skew")
-
-
 def hat_weights(positions, knots):
     """Weights of straight-line interpolation between the knots at each position, held at the end knots outside
     them: one row a position, one column a knot."""
@@ -203,7 +166,7 @@ def realignment_phase_terms(data_edges, ring_edges, clock_edges, half, clock_del
     data_edges are limamp crossings, ring_edges the ring output's, clock_edges the clock's at the ddff, and
     clock_rising holds the sense of each clock edge. The fit is repeated until the choice of moved edges
     settles. Returns ({run: D}, duty, skew,
-    G at the knots, moved ring edge of each data edge).
+    G at the knots, and whether each data edge was kept in the fit).
     """
     data_edges = np.asarray(data_edges, dtype=float)
     ring_edges = np.asarray(ring_edges, dtype=float)
@@ -271,4 +234,4 @@ def realignment_phase_terms(data_edges, ring_edges, clock_edges, half, clock_del
             break
         previous, kept = moved, settled
     table = {run: float(delay[run - 1]) for run in range(1, longest + 1)}
-    return table, duty, skew, response, ring_edges[moved]
+    return table, duty, skew, response, kept

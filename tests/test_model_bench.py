@@ -184,24 +184,6 @@ def test_realign_figures_take_the_skew_out():
     assert figures["clock_duty_ps"] == pytest.approx(0, abs=0.05)
 
 
-def test_realignment_terms():
-    lengths = np.array([8, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7, 8])
-    data_rising = np.arange(lengths.size) % 2 == 0
-    clock_rising = np.array([1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1], dtype=bool)
-    base = 30e-12 + 0.5e-12 * lengths
-    delays = base + np.where(clock_rising, 0.5, -0.5) * 3e-12 + np.where(data_rising, 0.5, -0.5) * -1e-12
-    table, duty, skew = characterise.realignment_terms(delays, lengths, clock_rising, data_rising, RUNS)
-    assert duty == pytest.approx(3e-12, abs=1e-15)
-    assert skew == pytest.approx(-1e-12, abs=1e-15)
-    assert table[4] == pytest.approx(32e-12, abs=1e-15)
-    _, duty, skew = characterise.realignment_terms(delays, lengths, data_rising, data_rising, RUNS)
-    assert duty is None and skew is not None
-    with pytest.raises(ValueError):
-        characterise.realignment_terms(delays, np.where(lengths == 5, 4, lengths), clock_rising, data_rising, RUNS)
-    with pytest.raises(ValueError):
-        characterise.realignment_terms(delays[:-1], lengths, clock_rising, data_rising, RUNS)
-
-
 def test_hat_weights():
     weights = characterise.hat_weights([0.25, 1.0, 1.5, 5.0, -1.0], [0.5, 1, 2])
     assert weights == pytest.approx(np.array([[1, 0, 0], [0, 1, 0], [0, 0.5, 0.5], [0, 0, 1], [1, 0, 0]]))
@@ -245,13 +227,6 @@ def test_realignment_phase_terms_refuse_garbled_edges():
     # edges all on the grid leave the phase terms undetermined
     with pytest.raises(ValueError):
         characterise.realignment_phase_terms(*arguments)
-
-
-def test_run_lengths():
-    edges = np.array([0.0, 1.0, 3.02, 13.0]) * UI
-    assert list(characterise.run_lengths(edges, UI, RUNS)) == [8, 1, 2, 8]
-    with pytest.raises(ValueError):
-        characterise.run_lengths(edges[::-1], UI, RUNS)
 
 
 def test_realign_figures_missing_edge_fails():

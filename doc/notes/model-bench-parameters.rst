@@ -76,7 +76,7 @@ edges and the kept edges settle (``pathgate.characterise.realignment_phase_terms
 A first realignment pattern had each run length in one sense only. Its skew could not be told from the run
 lengths, and a table taken as plain means by run carried the skew that the model adds again. The pattern now
 has both senses of every run, and the delays, duty and skew are fitted together
-(``pathgate.characterise.realignment_terms``).
+(now in ``pathgate.characterise.realignment_phase_terms``).
 
 A ring run at a code that is both a tuning point and the code nearest 8 GHz was first submitted twice, and the
 two runs wrote the same deck and data file. The data-high run at that code is now taken from the tuning point.
