@@ -35,8 +35,8 @@ on transistors in the model bench's block runs at the bench's corner.
 The realignment run has all its edges on the UI boundaries, so it sees almost no phase error and a single
 interval for each run length. A second block run of the same circuit (the phase run) carries 1010 and 127 bits
 of PRBS7 whose edges are moved by a seeded uniform shift of up to 0.25 UI, and the delays, the phase response,
-the duty and skew terms and the match_delay curve are fitted to both runs together. The phase run adds 150 to
-200 CPU seconds a corner and passed at all four corners.
+the duty and skew terms and the match_delay curve are fitted to both runs together. The phase run took 156 to
+205 CPU seconds a corner and passed at all four corners.
 
 The fitted terms follow the corner (model bench, signoff sim at each corner, schematic):
 
@@ -76,23 +76,25 @@ moved from 2 to 3, so its transistor figure, taken at code 2, is not at the mode
 What still misses
 -----------------
 
-Typical stays above 20 %. A block run of the lane's front end on its own (channel, rx_term, CTLE at code 2,
-limamp, match_delay, gvco_pair with idac, dcc and clkbuf, with the ddff and the first cml_div2 as loads, band 1
-and dac 32, started from its operating point; signoff sim corner files at typical, schematic) gives
-0.127 UIpp, and 0.130 UIpp with the lane's KLU solver and 2.5 ps maximum step. The model's equations driven by
-that run's own limamp edges give 0.112 UIpp, and 0.119 UIpp with its transistor match_delay edges, so the
-model follows the blocks it was fitted on within 12 %. The residuals of that comparison are 0.031 UIpp for
+Typical stays above 20 %. A hand-run deck of the lane's front end on its own (the lane's driver and stimulus,
+long channel, rx_term, CTLE at code 2, limamp, match_delay, gvco_pair with idac, dcc and clkbuf, band 1 and
+dac 32, started from its operating point, with the model bench's corner files at typical, schematic) gives
+0.127 UIpp, with 10 and 20 fF in place of the ddff and the clock tree as with the ddff and the first cml_div2
+as loads. With the lane's KLU solver and 2.5 ps maximum step it gives 0.130 UIpp. The model's equations,
+with the model bench's parameters at typical, driven by that run's own limamp edges give 0.112 UIpp, and
+0.119 UIpp with its transistor match_delay edges, so the model follows the blocks it was fitted on within
+12 %. The residuals of that comparison are 0.031 UIpp for
 match_delay and 0.045 UIpp for the ring (correlation 0.94 of the modelled and simulated delays). The model's
 limamp edges spread 0.153 UIpp about their grid against 0.158 UIpp on transistors.
 
-The 0.04 UIpp between the front-end run and the transistor lane at typical is therefore outside these blocks
-as they are characterised. The lane starts from a held power-up, and at typical, fast and cold its main ring
-differs by 0.16 to 0.18 % between the last idle nanosecond and the flush and vload drifts by 1.3 to 2.1 mV
-after the release, while at slow, where the start settles within 0.02 % and the model agrees within 3.3 %,
-the drift stays small in frequency. That points at the lane's start rather than at the model, but no run has
-separated the two yet.
+The 0.04 UIpp between the front-end run and the transistor lane at typical therefore lies outside these blocks
+as they are characterised. The lane starts from a held power-up, and its main ring differs by 0.16 to 0.18 %
+between the last idle nanosecond and the flush at typical, fast and cold, where the model misses by 11 to
+33 %, against 0.02 % at slow, where it agrees within 3.3 %. vload drifts at every corner, most at slow
+(4.2 mV), so it does not follow the miss. The start of the lane is a likely cause, but no run has separated it
+from the model yet.
 
-In the fit a fifth to a quarter of the ring's edges that follow a one-UI interval after a large phase error
-lie 0.1 UI or more off the phase response. They are left out as outliers, together with cycle slips near half
-a UI. A term in the phase error of the edge before reduced the residual little (at most 8 ps per UI of that
-error), so it was not added.
+The fit leaves out 9 to 13 of its 80 ring edges whose residual exceeds six times the median (block runs of the
+model bench at each corner, rerun by hand), most of them edges after a one-UI interval that follows a large
+phase error, and cycle slips near half a UI. A term in the phase error of the edge before, fitted with them
+kept, took at most 8 ps per UI of that error and reduced the residual little, so it was not added.
