@@ -36,7 +36,9 @@ The realignment run has all its edges on the UI boundaries, so it sees almost no
 interval for each run length. A second block run of the same circuit (the phase run) carries 1010 and 127 bits
 of PRBS7 whose edges are moved by a seeded uniform shift of up to 0.25 UI, and the delays, the phase response,
 the duty and skew terms and the match_delay curve are fitted to both runs together. The phase run took 156 to
-205 CPU seconds a corner and passed at all four corners.
+205 CPU seconds a corner and passed at all four corners. The model bench took 583 CPU seconds at typical
+against 456 s before the change (cpu_s, signoff sim on the same machine), and 572 to 632 s at the other
+corners.
 
 The fitted terms follow the corner (model bench, signoff sim at each corner, schematic):
 
@@ -94,7 +96,7 @@ between the last idle nanosecond and the flush at typical, fast and cold, where 
 (4.2 mV), so it does not follow the miss. The start of the lane is a likely cause, but no run has separated it
 from the model yet.
 
-The fit leaves out 9 to 13 of its 80 ring edges whose residual exceeds six times the median (block runs of the
-model bench at each corner, rerun by hand), most of them edges after a one-UI interval that follows a large
-phase error, and cycle slips near half a UI. A term in the phase error of the edge before, fitted with them
+The fit leaves out the ring edges whose residual exceeds six times the median, 12, 9, 11 and 10 of 80 at
+typical, slow, fast and cold (realign_edges_left_out, model bench, signoff sim). Most of them follow a one-UI
+interval after a large phase error, and the others are cycle slips near half a UI. A term in the phase error of the edge before, fitted with them
 kept, took at most 8 ps per UI of that error and reduced the residual little, so it was not added.
