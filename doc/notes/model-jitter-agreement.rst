@@ -37,7 +37,7 @@ interval for each run length. A second block run of the same circuit (the phase 
 of PRBS7 whose edges are moved by a seeded uniform shift of up to 0.25 UI, and the delays, the phase response,
 the duty and skew terms and the match_delay curve are fitted to both runs together. The phase run took 156 to
 205 CPU seconds a corner and passed at all four corners. The model bench took 583 CPU seconds at typical
-against 456 s before the change (cpu_s, signoff sim on the same machine), and 572 to 632 s at the other
+against 456 s before the change (cpu_s, signoff sim on the same machine), and 581 to 632 s at the other
 corners.
 
 The fitted terms follow the corner (model bench, signoff sim at each corner, schematic):
