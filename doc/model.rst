@@ -119,8 +119,9 @@ Parameter file
 --------------
 
 The file begins with the line ``pathgate_model 1``. Each entry is a name, the count of its values and the
-values, separated by white space. A missing, unknown, repeated or short entry, a value that is not a finite
-number and a value outside its range stop both the model and ``pathgate.model_params.read_parameters``. The
+values, separated by white space. A missing, unknown, repeated or short entry and a value that is not a
+finite number stop both the model and ``pathgate.model_params.read_parameters``. A value outside its range
+stops the model, while ``read_parameters`` does not check ranges. The
 function ``parameters_from_results`` turns block simulation results into these entries, and
 ``write_parameters`` writes them. tests/cases/model_params.txt is a made-up set for the tests, written by
 tests/cases/model_params.py.
