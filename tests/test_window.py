@@ -1,0 +1,201 @@
+import numpy as np
+import pytest
+
+from benches import ddff_window as bench
+from pathgate import window
+
+PS = 1e-12
+STEP = 0.1 * PS
+SWING = 0.3
+EDGE = 10 * PS
+
+
+def square(time, edges, start_level=-1):
+    """A two-level signal of +-SWING with linear EDGE-long transitions centred on edges."""
+    points_t, points_v = [0.0], [start_level * SWING]
+    level = start_level
+    for edge in edges:
+        points_t += [edge - EDGE / 2, edge + EDGE / 2]
+        points_v += [level * SWING, -level * SWING]
+        level = -level
+    points_t.append(time[-1] + 1.0)
+    points_v.append(level * SWING)
+    return np.interp(time, points_t, points_v)
+
+
+def sampler(time, data_edges, clock_edges, senses, data, setup, hold):
+    """q0 and q1 of an ideal sampler whose window is [-hold, setup] about each clock edge.
+
+    setup and hold map a data sense to the true setup and hold times. A decision inside the window reads
+    a tenth of the swing on the wrong side.
+    """
+    q = {1: np.zeros_like(time), -1: np.zeros_like(time)}
+    for index, (edge, sense) in enumerate(zip(clock_edges, senses)):
+        nearest = int(np.argmin(np.abs(data_edges - edge)))
+        delay = edge - data_edges[nearest]
+        new = 1 if np.interp(data_edges[nearest] + 20 * PS, time, data) > 0 else -1
+        if delay >= setup[new]:
+            level = new
+        elif delay <= -hold[new]:
+            level = -new
+        else:
+            level = -0.1 * new
+        # q0 changes just after its own rising edge, q1 just after the rising edge that follows its falling edge
+        lag = 0 if sense > 0 else 1
+        if index + lag >= len(clock_edges):
+            continue
+        after = time >= clock_edges[index + lag] + 5 * PS
+        if index + lag + 2 < len(clock_edges):
+            after &= time < clock_edges[index + lag + 2] + 5 * PS
+        q[sense][after] = level * SWING
+    return q[1], q[-1]
+
+
+def record(path, cases, setup, hold, polarity=1, shift=0.0):
+    """A window record on the bench's own schedule, the data edges moved by shift at the pins."""
+    edges, stop = bench.schedule(cases)
+    data_edges = np.array(edges) + shift
+    time = np.arange(0, stop, STEP)
+    count = int(stop / bench.PERIOD) + 1
+    clock_edges = np.sort([bench.clock_edge(k, s) for k in range(count) for s in (1, -1)])
+    clock_edges = clock_edges[clock_edges < stop - bench.PERIOD / 4]
+    senses = [1 if (round((edge - bench.clock_edge(0, 1)) / bench.UI) % 2 == 0) else -1 for edge in clock_edges]
+    clock = square(time, clock_edges)
+    data = square(time, data_edges)
+    q0, q1 = sampler(time, data_edges, clock_edges, senses, data, setup, hold)
+    columns = [time, data, time, clock, time, polarity * q0, time, polarity * q1]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def grid(low, high, step):
+    return list(np.arange(low, high + step / 2, step) * PS)
+
+
+def test_window_of_known_setup_and_hold(tmp_path):
+    cases = {case: grid(-8, 8, 0.25) for case in bench.CASES}
+    setup = {1: 2.1 * PS, -1: -1.3 * PS}
+    hold = {1: 0.4 * PS, -1: 3.6 * PS}
+    found, scale, _ = bench.window_trials(record(tmp_path / "w.txt", cases, setup, hold), cases)
+    assert scale[1] == pytest.approx(SWING) and scale[-1] == pytest.approx(SWING)
+    for clock in (1, -1):
+        for data in (1, -1):
+            trials = [t for t in found if (t["clock"], t["data"]) == (clock, data)]
+            got = window.window([t["delay"] for t in trials], [t["new"] for t in trials],
+                                [t["old"] for t in trials])
+            assert setup[data] <= got[0] < setup[data] + 0.26 * PS
+            assert hold[data] <= got[1] < hold[data] + 0.26 * PS
+            assert got[2] == pytest.approx(0.25 * PS) and got[3] == pytest.approx(0.25 * PS)
+
+
+def test_data_senses_are_kept_apart(tmp_path):
+    # swapping the senses' windows must swap the figures
+    cases = {case: grid(-8, 8, 0.5) for case in bench.CASES}
+    setup = {1: -1.3 * PS, -1: 2.1 * PS}
+    hold = {1: 3.6 * PS, -1: 0.4 * PS}
+    found, _, _ = bench.window_trials(record(tmp_path / "w.txt", cases, setup, hold), cases)
+    rising = [t for t in found if (t["clock"], t["data"]) == (1, 1)]
+    got = window.window([t["delay"] for t in rising], [t["new"] for t in rising], [t["old"] for t in rising])
+    assert -1.3 * PS <= got[0] < -0.7 * PS
+    assert 3.6 * PS <= got[1] < 4.2 * PS
+
+
+def test_refine_splits_the_coarse_step_and_takes_out_the_pin_shift(tmp_path):
+    cases = {case: list(bench.COARSE) for case in bench.CASES}
+    setup = {1: 2.1 * PS, -1: -1.3 * PS}
+    hold = {1: 0.4 * PS, -1: 3.6 * PS}
+    shift = -1.0 * PS
+    found, _, _ = bench.window_trials(record(tmp_path / "w.txt", cases, setup, hold, shift=shift), cases)
+    fine = bench.refine(found)
+    merged = found + bench.window_trials(record(tmp_path / "f.txt", fine, setup, hold, shift=shift), fine)[0]
+    for clock, data in bench.CASES:
+        trials = [t for t in merged if (t["clock"], t["data"]) == (clock, data)]
+        got = window.window([t["delay"] for t in trials], [t["new"] for t in trials], [t["old"] for t in trials])
+        assert setup[data] <= got[0] < setup[data] + bench.RESOLUTION
+        assert hold[data] <= got[1] < hold[data] + bench.RESOLUTION
+        assert max(got[2], got[3]) <= bench.RESOLUTION
+
+
+def test_inverted_outputs_fail(tmp_path):
+    cases = {case: grid(-8, 8, 1) for case in bench.CASES}
+    path = record(tmp_path / "w.txt", cases, {1: 0, -1: 0}, {1: 0, -1: 0}, polarity=-1)
+    with pytest.raises(ValueError, match="settled bits misread"):
+        bench.window_trials(path, cases)
+
+
+def test_a_range_that_misses_the_window_fails():
+    with pytest.raises(ValueError, match="setup"):
+        window.window([1.0, 2.0, 3.0], [True, True, True], [False, False, False])
+    with pytest.raises(ValueError, match="hold"):
+        window.window([-3.0, -2.0, 1.0], [False, False, True], [False, False, False])
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    cases = {case: grid(-4, 4, 1) for case in bench.CASES}
+    with pytest.raises(OSError):
+        bench.window_trials(tmp_path / "absent.txt", cases)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 1\nnot numbers at all\n")
+    with pytest.raises(ValueError):
+        bench.window_trials(garbled, cases)
+    short = tmp_path / "short.txt"
+    np.savetxt(short, np.zeros((10, 6)))
+    with pytest.raises(ValueError):
+        bench.window_trials(short, cases)
+    with pytest.raises(ValueError):
+        bench.thresholds(garbled)
+
+
+def test_a_record_with_trials_missing_fails(tmp_path):
+    cases = {case: grid(-4, 4, 1) for case in bench.CASES}
+    path = record(tmp_path / "w.txt", cases, {1: 0, -1: 0}, {1: 0, -1: 0})
+    more = {case: grid(-4, 5, 1) for case in bench.CASES}
+    with pytest.raises(ValueError, match="trials found"):
+        bench.window_trials(path, more)
+
+
+def test_threshold_of_a_ramp_up_and_down():
+    inputs = np.concatenate([np.linspace(-4e-3, 4e-3, 17), np.linspace(4e-3, -4e-3, 17)])
+    level, band = window.threshold(inputs, inputs > 1.2e-3)
+    assert level == pytest.approx(1.25e-3) and band == pytest.approx(0.5e-3)
+    level, _ = window.threshold(inputs, inputs > -1.2e-3)
+    assert level == pytest.approx(-1.25e-3)
+    with pytest.raises(ValueError):
+        window.threshold(inputs, inputs > 5e-3)
+
+
+def test_thresholds_of_an_offset_record(tmp_path):
+    # a sampler that decides high above 0.7 mV on rising clock edges and above -1.6 mV on falling ones
+    start = bench.SETTLE * bench.PERIOD
+    ramp = bench.RAMP_PERIODS * bench.PERIOD
+    stop = start + 2 * ramp + 2 * bench.PERIOD
+    time = np.arange(0, stop, STEP)
+    data = np.interp(time, [0, start, start + ramp, start + 2 * ramp], [-4e-3, -4e-3, 4e-3, -4e-3])
+    count = int(stop / bench.PERIOD) + 1
+    clock_edges = np.sort([bench.clock_edge(k, s) for k in range(count) for s in (1, -1)])
+    clock_edges = clock_edges[clock_edges < stop - bench.PERIOD / 4]
+    q = {1: np.zeros_like(time), -1: np.zeros_like(time)}
+    for index, edge in enumerate(clock_edges):
+        sense = 1 if index % 2 == 0 else -1
+        lag = 0 if sense > 0 else 1
+        if index + lag >= len(clock_edges):
+            continue
+        level = 1 if np.interp(edge, time, data) > (0.7e-3 if sense > 0 else -1.6e-3) else -1
+        after = time >= clock_edges[index + lag] + 5 * PS
+        if index + lag + 2 < len(clock_edges):
+            after &= time < clock_edges[index + lag + 2] + 5 * PS
+        q[sense][after] = level * SWING
+    path = tmp_path / "o.txt"
+    np.savetxt(path, np.column_stack([time, data, time, square(time, clock_edges), time, q[1], time, q[-1]]))
+    found = bench.thresholds(path)
+    assert found[1][0] == pytest.approx(0.7e-3, abs=0.5e-3)
+    assert found[-1][0] == pytest.approx(-1.6e-3, abs=0.5e-3)
+    assert found[1][1] <= 0.5e-3 + 1e-9
+
+
+def test_edge_time_of_a_trapezoid():
+    time = np.arange(0, 1e-9, STEP)
+    value = square(time, [200 * PS, 500 * PS, 800 * PS])
+    swing, edge = window.edge_time(time, value)
+    assert swing == pytest.approx(2 * SWING)
+    assert edge == pytest.approx(0.6 * EDGE, rel=0.02)
