@@ -12,8 +12,9 @@ UI = PERIOD / 2
 PS = 1e-12
 STEP = 0.5e-12
 MAX_STEP = 0.5e-12
-# the clock path's bias and the dcc's trim nodes settle within a few periods of the operating point
+# the clock starts after SETTLE periods and runs LEAD periods before the first decision is read
 SETTLE = 4
+LEAD = 4
 HYSTERESIS = 0.05
 
 # ring output levels against vcc at the codes nearest 8 GHz, and the ring cells' edge and output resistance
@@ -87,7 +88,7 @@ def schedule(cases):
     clock sense run together with the data senses taking turns, so the data is never still for less than
     about 1.3 UI.
     """
-    index, edges = 0, []
+    index, edges = LEAD, []
     for clock in (1, -1):
         for delay, sense in interleaved(cases, clock):
             edges.append(clock_edge(index, clock) - delay)
@@ -127,7 +128,7 @@ def window_trials(path, cases):
     """The trials of a window record, each with the source delay that the schedule gave it."""
     waves = read_wrdata(path, VECTORS)
     found, scale = window.trials(waves["time"], waves["data"], waves["clock"], waves, HYSTERESIS,
-                                 SETTLE * PERIOD, REACH, CLEAR)
+                                 clock_edge(LEAD, 1) - UI, REACH, CLEAR)
     given = [(clock, data, delay) for clock in (1, -1) for delay, data in interleaved(cases, clock)]
     if len(given) != len(found):
         raise ValueError(f"{path}: {len(found)} trials found where {len(given)} were placed")
@@ -169,7 +170,7 @@ def refine(found):
 
 def offset_run(env, folder, name, centre, span):
     """Static input ramped up and down over centre +- span, a decision taken at every clock edge."""
-    start = SETTLE * PERIOD
+    start = clock_edge(LEAD, 1) - UI
     ramp = RAMP_PERIODS * PERIOD
     points = [(0.0, centre - span), (start, centre - span), (start + ramp, centre + span),
               (start + 2 * ramp, centre - span)]
@@ -187,7 +188,7 @@ def offset_run(env, folder, name, centre, span):
 def thresholds(path):
     """The decision threshold and its uncertain band for each clock sense, from an offset record."""
     waves = read_wrdata(path, VECTORS)
-    rows = window.decisions(waves["time"], waves["clock"], waves, HYSTERESIS, SETTLE * PERIOD)
+    rows = window.decisions(waves["time"], waves["clock"], waves, HYSTERESIS, clock_edge(LEAD, 1) - UI)
     found = {}
     for sense in (1, -1):
         edges = [edge for edge, edge_sense, read in rows if edge_sense == sense]

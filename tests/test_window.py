@@ -166,7 +166,7 @@ def test_threshold_of_a_ramp_up_and_down():
 
 def test_thresholds_of_an_offset_record(tmp_path):
     # a sampler that decides high above 0.7 mV on rising clock edges and above -1.6 mV on falling ones
-    start = bench.SETTLE * bench.PERIOD
+    start = bench.clock_edge(bench.LEAD, 1) - bench.UI
     ramp = bench.RAMP_PERIODS * bench.PERIOD
     stop = start + 2 * ramp + 2 * bench.PERIOD
     time = np.arange(0, stop, STEP)
