@@ -34,7 +34,9 @@ CLEAR = UI / 2
 BUFFER_RESISTANCE = 31
 BUFFER_COMMON_MODE = -0.14
 RAMP_PERIODS = 16
-COARSE_SPAN = 4e-3
+PRIME = 3
+HISTORY = 20e-3
+COARSE_SPAN = 8e-3
 FINE_SPAN = 0.4e-3
 
 VECTORS = ["data", "clock", "q0", "q1"]
@@ -168,13 +170,24 @@ def refine(found):
     return cases
 
 
-def offset_run(env, folder, name, centre, span):
-    """Static input ramped up and down over centre +- span, a decision taken at every clock edge."""
-    start = clock_edge(LEAD, 1) - UI
-    ramp = RAMP_PERIODS * PERIOD
-    points = [(0.0, centre - span), (start, centre - span), (start + ramp, centre + span),
-              (start + 2 * ramp, centre - span)]
-    stop = start + 2 * ramp + 2 * PERIOD
+def offset_run(env, folder, name, ramps):
+    """Static input ramps, each from a settled decision of the old sign, a decision read at every clock edge.
+
+    ramps lists (from, to) in volts. Each ramp starts after PRIME periods at HISTORY volts of the old
+    sign, because the sampler keeps some memory of its last decision, and lasts RAMP_PERIODS periods.
+    """
+    time = clock_edge(LEAD, 1) - UI
+    points = [(0.0, -HISTORY)]
+    segments = []
+    for low, high in ramps:
+        direction = 1 if high > low else -1
+        points += [(time, -direction * HISTORY), (time + PRIME * PERIOD, -direction * HISTORY),
+                   (time + PRIME * PERIOD + STEP, low)]
+        time += PRIME * PERIOD + STEP
+        points.append((time + RAMP_PERIODS * PERIOD, high))
+        segments.append((time, time + RAMP_PERIODS * PERIOD, direction))
+        time += RAMP_PERIODS * PERIOD + STEP
+    stop = time + 2 * PERIOD
     positive = pwl([(time, BUFFER_COMMON_MODE + value / 2) for time, value in points])
     negative = pwl([(time, BUFFER_COMMON_MODE - value / 2) for time, value in points])
     lines = common_lines(env, name) + [
@@ -182,19 +195,23 @@ def offset_run(env, folder, name, centre, span):
         f"rdsp dsp dp {BUFFER_RESISTANCE}", f"rdsn dsn dn {BUFFER_RESISTANCE}",
     ] + control_lines(name, stop)
     run(folder, name, lines)
-    return thresholds(folder / f"{name}.txt")
+    return thresholds(folder / f"{name}.txt", segments)
 
 
-def thresholds(path):
-    """The decision threshold and its uncertain band for each clock sense, from an offset record."""
+def thresholds(path, segments):
+    """For each clock sense, the flip level and its step on each ramp of an offset record.
+
+    segments lists (start, stop, direction) of the ramps, in seconds.
+    """
     waves = read_wrdata(path, VECTORS)
     rows = window.decisions(waves["time"], waves["clock"], waves, HYSTERESIS, clock_edge(LEAD, 1) - UI)
     found = {}
     for sense in (1, -1):
-        edges = [edge for edge, edge_sense, read in rows if edge_sense == sense]
-        inputs = np.interp(edges, waves["time"], waves["data"])
-        high = [read > 0 for edge, edge_sense, read in rows if edge_sense == sense]
-        found[sense] = window.threshold(inputs, high)
+        found[sense] = []
+        for start, stop, direction in segments:
+            edges = [edge for edge, edge_sense, read in rows if edge_sense == sense and start <= edge <= stop]
+            high = [read > 0 for edge, edge_sense, read in rows if edge_sense == sense and start <= edge <= stop]
+            found[sense].append(window.flip(np.interp(edges, waves["time"], waves["data"]), high, direction))
     return found
 
 
@@ -229,18 +246,26 @@ def main():
     figures["hold_ps"] = max(holds) / PS
     figures["aperture_ps"] = (max(setups) + max(holds)) / PS
 
-    # offset, coarse then fine
-    coarse = offset_run(env, folder, "offset_coarse", 0.0, COARSE_SPAN)
-    centre = (coarse[1][0] + coarse[-1][0]) / 2
-    span = FINE_SPAN + abs(coarse[1][0] - coarse[-1][0]) / 2
-    fine = offset_run(env, folder, "offset_fine", centre, span)
-    offsets = []
+    # offset and hysteresis, coarse then fine, a ramp up from a low decision and down from a high one
+    coarse = offset_run(env, folder, "offset_coarse", [(-COARSE_SPAN, COARSE_SPAN), (COARSE_SPAN, -COARSE_SPAN)])
+    ramps = []
+    for ramp, direction in enumerate((1, -1)):
+        levels = [coarse[sense][ramp][0] for sense in (1, -1)]
+        span = FINE_SPAN + abs(levels[0] - levels[1]) / 2
+        centre = sum(levels) / 2
+        ramps.append((centre - direction * span, centre + direction * span))
+    fine = offset_run(env, folder, "offset_fine", ramps)
+    offsets, widths, steps = [], [], []
     for sense in (1, -1):
-        level, band = fine[sense]
-        figures[f"offset_clock_{SENSE[sense]}_mv"] = level * 1e3
-        figures[f"offset_band_clock_{SENSE[sense]}_mv"] = band * 1e3
-        offsets.append(level)
+        (up, up_step), (down, down_step) = fine[sense]
+        figures[f"offset_clock_{SENSE[sense]}_mv"] = (up + down) / 2 * 1e3
+        figures[f"hysteresis_clock_{SENSE[sense]}_mv"] = (up - down) / 2 * 1e3
+        offsets.append((up + down) / 2)
+        widths.append((up - down) / 2)
+        steps += [up_step, down_step]
     figures["offset_mv"] = max(offsets, key=abs) * 1e3
+    figures["hysteresis_mv"] = max(widths, key=abs) * 1e3
+    figures["offset_step_mv"] = max(steps) * 1e3
 
     figures["data_swing_mv"] = swing * 1e3
     figures["data_edge_ps"] = edge / PS

@@ -112,19 +112,21 @@ def window(delays, new, old):
     return float(setup), float(hold), float(setup_step), float(hold_step)
 
 
-def threshold(inputs, decisions):
-    """The input at which the decision flips, and the width of the band in which it is uncertain.
+def flip(inputs, decisions, direction):
+    """Where a ramp of the input first turns the decision over, and the input step that brackets it.
 
-    Taken between the highest input decided low and the lowest decided high; where those overlap, the band is
-    their overlap.
+    direction +1 is a ramp up, which must start decided low and end high, and -1 a ramp down. The level is
+    taken halfway between the last decision of the old sign and the first of the new one.
     """
     inputs = np.asarray(inputs, dtype=float)
     high = np.asarray(decisions, dtype=bool)
-    if inputs.shape != high.shape or high.all() or not high.any():
-        raise ValueError("the inputs do not bracket the decision threshold")
-    lowest_high = inputs[high].min()
-    highest_low = inputs[~high].max()
-    return float((lowest_high + highest_low) / 2), float(abs(lowest_high - highest_low))
+    if inputs.shape != high.shape or inputs.size < 2:
+        raise ValueError("inputs and decisions must be equal, two or more")
+    new = high if direction > 0 else ~high
+    if new[0] or not new[-1]:
+        raise ValueError("the ramp does not bracket the decision threshold")
+    first = int(np.argmax(new))
+    return float((inputs[first] + inputs[first - 1]) / 2), float(abs(inputs[first] - inputs[first - 1]))
 
 
 def edge_time(time, value, low=0.2, high=0.8):

@@ -143,7 +143,7 @@ def test_missing_and_garbled_records_fail(tmp_path):
     with pytest.raises(ValueError):
         bench.window_trials(short, cases)
     with pytest.raises(ValueError):
-        bench.thresholds(garbled)
+        bench.thresholds(garbled, [(0.0, 1e-9, 1)])
 
 
 def test_a_record_with_trials_missing_fails(tmp_path):
@@ -154,43 +154,82 @@ def test_a_record_with_trials_missing_fails(tmp_path):
         bench.window_trials(path, more)
 
 
-def test_threshold_of_a_ramp_up_and_down():
-    inputs = np.concatenate([np.linspace(-4e-3, 4e-3, 17), np.linspace(4e-3, -4e-3, 17)])
-    level, band = window.threshold(inputs, inputs > 1.2e-3)
-    assert level == pytest.approx(1.25e-3) and band == pytest.approx(0.5e-3)
-    level, _ = window.threshold(inputs, inputs > -1.2e-3)
-    assert level == pytest.approx(-1.25e-3)
+def test_flip_of_ramps_up_and_down():
+    up = np.linspace(-4e-3, 4e-3, 17)
+    assert window.flip(up, up > 1.2e-3, 1) == (pytest.approx(1.25e-3), pytest.approx(0.5e-3))
+    down = up[::-1]
+    assert window.flip(down, down > -2.2e-3, -1)[0] == pytest.approx(-2.25e-3)
     with pytest.raises(ValueError):
-        window.threshold(inputs, inputs > 5e-3)
+        window.flip(up, up > 5e-3, 1)
+    with pytest.raises(ValueError):
+        window.flip(up, up > 1.2e-3, -1)
 
 
-def test_thresholds_of_an_offset_record(tmp_path):
-    # a sampler that decides high above 0.7 mV on rising clock edges and above -1.6 mV on falling ones
+def offset_record(path, ramps, thresholds, memory):
+    """An offset record on the bench's ramps, from a sampler that decides high above its threshold.
+
+    thresholds maps a clock sense to the threshold, and memory is how far the last decision of the same
+    clock sense moves it towards keeping that decision.
+    """
     start = bench.clock_edge(bench.LEAD, 1) - bench.UI
-    ramp = bench.RAMP_PERIODS * bench.PERIOD
-    stop = start + 2 * ramp + 2 * bench.PERIOD
-    time = np.arange(0, stop, STEP)
-    data = np.interp(time, [0, start, start + ramp, start + 2 * ramp], [-4e-3, -4e-3, 4e-3, -4e-3])
+    points = [(0.0, -bench.HISTORY)]
+    time = start
+    for low, high in ramps:
+        direction = 1 if high > low else -1
+        points += [(time, -direction * bench.HISTORY), (time + bench.PRIME * bench.PERIOD, -direction * bench.HISTORY),
+                   (time + bench.PRIME * bench.PERIOD + bench.STEP, low)]
+        time += bench.PRIME * bench.PERIOD + bench.STEP
+        points.append((time + bench.RAMP_PERIODS * bench.PERIOD, high))
+        time += bench.RAMP_PERIODS * bench.PERIOD + bench.STEP
+    stop = time + 2 * bench.PERIOD
+    time_axis = np.arange(0, stop, STEP)
+    data = np.interp(time_axis, *zip(*points))
     count = int(stop / bench.PERIOD) + 1
     clock_edges = np.sort([bench.clock_edge(k, s) for k in range(count) for s in (1, -1)])
     clock_edges = clock_edges[clock_edges < stop - bench.PERIOD / 4]
-    q = {1: np.zeros_like(time), -1: np.zeros_like(time)}
+    q = {1: np.zeros_like(time_axis), -1: np.zeros_like(time_axis)}
+    last = {1: -1, -1: -1}
     for index, edge in enumerate(clock_edges):
         sense = 1 if index % 2 == 0 else -1
+        level = 1 if np.interp(edge, time_axis, data) > thresholds[sense] - memory * last[sense] else -1
+        last[sense] = level
         lag = 0 if sense > 0 else 1
         if index + lag >= len(clock_edges):
             continue
-        level = 1 if np.interp(edge, time, data) > (0.7e-3 if sense > 0 else -1.6e-3) else -1
-        after = time >= clock_edges[index + lag] + 5 * PS
+        after = time_axis >= clock_edges[index + lag] + 5 * PS
         if index + lag + 2 < len(clock_edges):
-            after &= time < clock_edges[index + lag + 2] + 5 * PS
+            after &= time_axis < clock_edges[index + lag + 2] + 5 * PS
         q[sense][after] = level * SWING
-    path = tmp_path / "o.txt"
-    np.savetxt(path, np.column_stack([time, data, time, square(time, clock_edges), time, q[1], time, q[-1]]))
-    found = bench.thresholds(path)
-    assert found[1][0] == pytest.approx(0.7e-3, abs=0.5e-3)
-    assert found[-1][0] == pytest.approx(-1.6e-3, abs=0.5e-3)
-    assert found[1][1] <= 0.5e-3 + 1e-9
+    columns = [time_axis, data, time_axis, square(time_axis, clock_edges), time_axis, q[1], time_axis, q[-1]]
+    np.savetxt(path, np.column_stack(columns))
+    segments = []
+    time = start
+    for low, high in ramps:
+        time += bench.PRIME * bench.PERIOD + bench.STEP
+        segments.append((time, time + bench.RAMP_PERIODS * bench.PERIOD, 1 if high > low else -1))
+        time += bench.RAMP_PERIODS * bench.PERIOD + bench.STEP
+    return path, segments
+
+
+def test_offset_and_memory_of_a_sampler(tmp_path):
+    # thresholds of 0.7 mV on rising clock edges and -1.6 mV on falling ones, each moved 3 mV by the last decision
+    ramps = [(-8e-3, 8e-3), (8e-3, -8e-3)]
+    path, segments = offset_record(tmp_path / "o.txt", ramps, {1: 0.7e-3, -1: -1.6e-3}, 3e-3)
+    found = bench.thresholds(path, segments)
+    (up, up_step), (down, down_step) = found[1]
+    assert up == pytest.approx(3.7e-3, abs=0.5e-3) and down == pytest.approx(-2.3e-3, abs=0.5e-3)
+    assert (up + down) / 2 == pytest.approx(0.7e-3, abs=0.5e-3)
+    assert up_step <= 1.0e-3 + 1e-9
+    (up, _), (down, _) = found[-1]
+    assert (up + down) / 2 == pytest.approx(-1.6e-3, abs=0.5e-3)
+    assert (up - down) / 2 == pytest.approx(3e-3, abs=0.5e-3)
+
+
+def test_offset_record_that_misses_the_threshold_fails(tmp_path):
+    ramps = [(-2e-3, 2e-3), (2e-3, -2e-3)]
+    path, segments = offset_record(tmp_path / "o.txt", ramps, {1: 0.0, -1: 0.0}, 3e-3)
+    with pytest.raises(ValueError, match="bracket"):
+        bench.thresholds(path, segments)
 
 
 def test_edge_time_of_a_trapezoid():
