@@ -33,11 +33,13 @@ CLEAR = UI / 2
 # offset search, a ramp up and down of the static input through the clkbuf copy's output resistance
 BUFFER_RESISTANCE = 31
 BUFFER_COMMON_MODE = -0.14
-RAMP_PERIODS = 16
+COARSE_PERIODS = 20
+FINE_PERIODS = 24
 PRIME = 3
-HISTORY = 20e-3
-COARSE_SPAN = 8e-3
-FINE_SPAN = 0.4e-3
+HISTORY = 60e-3
+COARSE_SPAN = 30e-3
+# the flip after a short history moves by up to about 0.5 mV from that after a long one
+FINE_SPAN = 1.5e-3
 
 VECTORS = ["data", "clock", "q0", "q1"]
 PROBES = "v(dp)-v(dn) v(ckp)-v(ckn) v(q0p)-v(q0n) v(q1p)-v(q1n)"
@@ -170,11 +172,11 @@ def refine(found):
     return cases
 
 
-def offset_run(env, folder, name, ramps):
+def offset_run(env, folder, name, ramps, periods):
     """Static input ramps, each from a settled decision of the old sign, a decision read at every clock edge.
 
     ramps lists (from, to) in volts. Each ramp starts after PRIME periods at HISTORY volts of the old
-    sign, because the sampler keeps some memory of its last decision, and lasts RAMP_PERIODS periods.
+    sign, because the sampler's threshold follows its last decisions, and lasts the given clock periods.
     """
     time = clock_edge(LEAD, 1) - UI
     points = [(0.0, -HISTORY)]
@@ -184,9 +186,9 @@ def offset_run(env, folder, name, ramps):
         points += [(time, -direction * HISTORY), (time + PRIME * PERIOD, -direction * HISTORY),
                    (time + PRIME * PERIOD + STEP, low)]
         time += PRIME * PERIOD + STEP
-        points.append((time + RAMP_PERIODS * PERIOD, high))
-        segments.append((time, time + RAMP_PERIODS * PERIOD, direction))
-        time += RAMP_PERIODS * PERIOD + STEP
+        points.append((time + periods * PERIOD, high))
+        segments.append((time, time + periods * PERIOD, direction))
+        time += periods * PERIOD + STEP
     stop = time + 2 * PERIOD
     positive = pwl([(time, BUFFER_COMMON_MODE + value / 2) for time, value in points])
     negative = pwl([(time, BUFFER_COMMON_MODE - value / 2) for time, value in points])
@@ -247,14 +249,15 @@ def main():
     figures["aperture_ps"] = (max(setups) + max(holds)) / PS
 
     # offset and hysteresis, coarse then fine, a ramp up from a low decision and down from a high one
-    coarse = offset_run(env, folder, "offset_coarse", [(-COARSE_SPAN, COARSE_SPAN), (COARSE_SPAN, -COARSE_SPAN)])
+    coarse = offset_run(env, folder, "offset_coarse", [(-COARSE_SPAN, COARSE_SPAN), (COARSE_SPAN, -COARSE_SPAN)],
+                        COARSE_PERIODS)
     ramps = []
     for ramp, direction in enumerate((1, -1)):
         levels = [coarse[sense][ramp][0] for sense in (1, -1)]
         span = FINE_SPAN + abs(levels[0] - levels[1]) / 2
         centre = sum(levels) / 2
         ramps.append((centre - direction * span, centre + direction * span))
-    fine = offset_run(env, folder, "offset_fine", ramps)
+    fine = offset_run(env, folder, "offset_fine", ramps, FINE_PERIODS)
     offsets, widths, steps = [], [], []
     for sense in (1, -1):
         (up, up_step), (down, down_step) = fine[sense]

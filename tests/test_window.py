@@ -179,8 +179,8 @@ def offset_record(path, ramps, thresholds, memory):
         points += [(time, -direction * bench.HISTORY), (time + bench.PRIME * bench.PERIOD, -direction * bench.HISTORY),
                    (time + bench.PRIME * bench.PERIOD + bench.STEP, low)]
         time += bench.PRIME * bench.PERIOD + bench.STEP
-        points.append((time + bench.RAMP_PERIODS * bench.PERIOD, high))
-        time += bench.RAMP_PERIODS * bench.PERIOD + bench.STEP
+        points.append((time + bench.COARSE_PERIODS * bench.PERIOD, high))
+        time += bench.COARSE_PERIODS * bench.PERIOD + bench.STEP
     stop = time + 2 * bench.PERIOD
     time_axis = np.arange(0, stop, STEP)
     data = np.interp(time_axis, *zip(*points))
@@ -206,23 +206,23 @@ def offset_record(path, ramps, thresholds, memory):
     time = start
     for low, high in ramps:
         time += bench.PRIME * bench.PERIOD + bench.STEP
-        segments.append((time, time + bench.RAMP_PERIODS * bench.PERIOD, 1 if high > low else -1))
-        time += bench.RAMP_PERIODS * bench.PERIOD + bench.STEP
+        segments.append((time, time + bench.COARSE_PERIODS * bench.PERIOD, 1 if high > low else -1))
+        time += bench.COARSE_PERIODS * bench.PERIOD + bench.STEP
     return path, segments
 
 
 def test_offset_and_memory_of_a_sampler(tmp_path):
     # thresholds of 0.7 mV on rising clock edges and -1.6 mV on falling ones, each moved 3 mV by the last decision
-    ramps = [(-8e-3, 8e-3), (8e-3, -8e-3)]
+    ramps = [(-bench.COARSE_SPAN, bench.COARSE_SPAN), (bench.COARSE_SPAN, -bench.COARSE_SPAN)]
     path, segments = offset_record(tmp_path / "o.txt", ramps, {1: 0.7e-3, -1: -1.6e-3}, 3e-3)
     found = bench.thresholds(path, segments)
     (up, up_step), (down, down_step) = found[1]
-    assert up == pytest.approx(3.7e-3, abs=0.5e-3) and down == pytest.approx(-2.3e-3, abs=0.5e-3)
-    assert (up + down) / 2 == pytest.approx(0.7e-3, abs=0.5e-3)
-    assert up_step <= 1.0e-3 + 1e-9
+    assert up == pytest.approx(3.7e-3, abs=2e-3) and down == pytest.approx(-2.3e-3, abs=2e-3)
+    assert (up + down) / 2 == pytest.approx(0.7e-3, abs=2e-3)
+    assert up_step <= 2 * bench.COARSE_SPAN / (bench.COARSE_PERIODS - 1)
     (up, _), (down, _) = found[-1]
-    assert (up + down) / 2 == pytest.approx(-1.6e-3, abs=0.5e-3)
-    assert (up - down) / 2 == pytest.approx(3e-3, abs=0.5e-3)
+    assert (up + down) / 2 == pytest.approx(-1.6e-3, abs=2e-3)
+    assert (up - down) / 2 == pytest.approx(3e-3, abs=2e-3)
 
 
 def test_offset_record_that_misses_the_threshold_fails(tmp_path):
