@@ -35,9 +35,9 @@ BUFFER_RESISTANCE = 31
 BUFFER_COMMON_MODE = -0.14
 COARSE_PERIODS = 20
 FINE_PERIODS = 24
-PRIME = 3
-HISTORY = 60e-3
-COARSE_SPAN = 30e-3
+PRIME = 2
+HISTORY = 30e-3
+COARSE_SPAN = 20e-3
 # the flip after a short history moves by up to about 0.5 mV from that after a long one
 FINE_SPAN = 1.5e-3
 
@@ -172,24 +172,29 @@ def refine(found):
     return cases
 
 
-def offset_run(env, folder, name, ramps, periods):
-    """Static input ramps, each from a settled decision of the old sign, a decision read at every clock edge.
+def offset_input(ramps, periods):
+    """The static input's breakpoints, the ramps as (start, stop, direction) and the record's end.
 
-    ramps lists (from, to) in volts. Each ramp starts after PRIME periods at HISTORY volts of the old
-    sign, because the sampler's threshold follows its last decisions, and lasts the given clock periods.
+    The input is zero at the operating point, so that neither side of a data pair starts warmer. Each ramp
+    (from, to) follows PRIME periods at HISTORY volts of the old sign, because the sampler's threshold
+    follows its last decisions, and lasts the given clock periods.
     """
     time = clock_edge(LEAD, 1) - UI
-    points = [(0.0, -HISTORY)]
+    points = [(0.0, 0.0), (time, 0.0)]
     segments = []
     for low, high in ramps:
         direction = 1 if high > low else -1
-        points += [(time, -direction * HISTORY), (time + PRIME * PERIOD, -direction * HISTORY),
-                   (time + PRIME * PERIOD + STEP, low)]
-        time += PRIME * PERIOD + STEP
+        points += [(time + STEP, -direction * HISTORY), (time + STEP + PRIME * PERIOD, -direction * HISTORY),
+                   (time + 2 * STEP + PRIME * PERIOD, low)]
+        time += 2 * STEP + PRIME * PERIOD
         points.append((time + periods * PERIOD, high))
         segments.append((time, time + periods * PERIOD, direction))
-        time += periods * PERIOD + STEP
-    stop = time + 2 * PERIOD
+        time += periods * PERIOD
+    return points, segments, time + 2 * PERIOD
+
+
+def offset_run(env, folder, name, ramps, periods):
+    points, segments, stop = offset_input(ramps, periods)
     positive = pwl([(time, BUFFER_COMMON_MODE + value / 2) for time, value in points])
     negative = pwl([(time, BUFFER_COMMON_MODE - value / 2) for time, value in points])
     lines = common_lines(env, name) + [

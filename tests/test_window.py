@@ -165,23 +165,13 @@ def test_flip_of_ramps_up_and_down():
         window.flip(up, up > 1.2e-3, -1)
 
 
-def offset_record(path, ramps, thresholds, memory):
+def offset_record(path, ramps, thresholds, memory, periods=None):
     """An offset record on the bench's ramps, from a sampler that decides high above its threshold.
 
     thresholds maps a clock sense to the threshold, and memory is how far the last decision of the same
     clock sense moves it towards keeping that decision.
     """
-    start = bench.clock_edge(bench.LEAD, 1) - bench.UI
-    points = [(0.0, -bench.HISTORY)]
-    time = start
-    for low, high in ramps:
-        direction = 1 if high > low else -1
-        points += [(time, -direction * bench.HISTORY), (time + bench.PRIME * bench.PERIOD, -direction * bench.HISTORY),
-                   (time + bench.PRIME * bench.PERIOD + bench.STEP, low)]
-        time += bench.PRIME * bench.PERIOD + bench.STEP
-        points.append((time + bench.COARSE_PERIODS * bench.PERIOD, high))
-        time += bench.COARSE_PERIODS * bench.PERIOD + bench.STEP
-    stop = time + 2 * bench.PERIOD
+    points, segments, stop = bench.offset_input(ramps, periods or bench.COARSE_PERIODS)
     time_axis = np.arange(0, stop, STEP)
     data = np.interp(time_axis, *zip(*points))
     count = int(stop / bench.PERIOD) + 1
@@ -202,12 +192,6 @@ def offset_record(path, ramps, thresholds, memory):
         q[sense][after] = level * SWING
     columns = [time_axis, data, time_axis, square(time_axis, clock_edges), time_axis, q[1], time_axis, q[-1]]
     np.savetxt(path, np.column_stack(columns))
-    segments = []
-    time = start
-    for low, high in ramps:
-        time += bench.PRIME * bench.PERIOD + bench.STEP
-        segments.append((time, time + bench.COARSE_PERIODS * bench.PERIOD, 1 if high > low else -1))
-        time += bench.COARSE_PERIODS * bench.PERIOD + bench.STEP
     return path, segments
 
 
@@ -223,6 +207,16 @@ def test_offset_and_memory_of_a_sampler(tmp_path):
     (up, _), (down, _) = found[-1]
     assert (up + down) / 2 == pytest.approx(-1.6e-3, abs=2e-3)
     assert (up - down) / 2 == pytest.approx(3e-3, abs=2e-3)
+
+
+def test_fine_ramps_place_the_flips_to_their_step(tmp_path):
+    ramps = [(2.2e-3, 5.2e-3), (-0.8e-3, -3.8e-3)]
+    path, segments = offset_record(tmp_path / "o.txt", ramps, {1: 0.7e-3, -1: 0.7e-3}, 3e-3, bench.FINE_PERIODS)
+    step = 3e-3 / bench.FINE_PERIODS
+    for sense in (1, -1):
+        (up, up_step), (down, down_step) = bench.thresholds(path, segments)[sense]
+        assert up == pytest.approx(3.7e-3, abs=step) and down == pytest.approx(-2.3e-3, abs=step)
+        assert max(up_step, down_step) <= 2.5 * step
 
 
 def test_offset_record_that_misses_the_threshold_fails(tmp_path):
