@@ -23,6 +23,10 @@ RING_LOW = -0.33
 RING_EDGE = 25e-12
 RING_RESISTANCE = 100
 
+# the data path's input offset, nulled at the operating point so that the data pins start balanced
+NULL_SWEEP = ["dc vdnull -5m 5m 0.05m", "meas dc dnull when v(dp)=v(dn)", "alter vdnull dc = $&dnull"]
+BALANCE = 20e-3
+
 # window search, data edge to clock edge at the ddff pins
 COARSE = np.arange(-21, 22, 3) * PS
 FINE_POINTS = 7
@@ -76,8 +80,8 @@ def common_lines(env, name):
     ]
 
 
-def control_lines(name, stop):
-    return [".control", "set num_threads=1", f"tran {STEP} {stop} 0 {MAX_STEP}",
+def control_lines(name, stop, before=()):
+    return [".control", "set num_threads=1", *before, f"tran {STEP} {stop} 0 {MAX_STEP}",
             f"wrdata {name}.txt {PROBES}", ".endc", ".end"]
 
 
@@ -102,8 +106,14 @@ def schedule(cases):
 
 
 def data_source(edges):
-    """Data at the source from its edge times, starting low, with the ring's levels and edge."""
-    points = [(0.0, -1)]
+    """Data at the source from its edge times, with the ring's levels and edge.
+
+    The data is balanced at the operating point and falls a period before the first trial. The npn13G2
+    model heats each device by its own dissipation, and a level held at the operating point would leave the
+    tracking data pair several kelvin apart for tens of nanoseconds.
+    """
+    settle = clock_edge(LEAD - 1, 1) - UI
+    points = [(0.0, 0), (settle, 0), (settle + RING_EDGE, -1)]
     level = -1
     for edge in edges:
         points += [(edge - RING_EDGE / 2, level), (edge + RING_EDGE / 2, -level)]
@@ -120,12 +130,15 @@ def window_run(env, folder, name, cases):
     lines = common_lines(env, name) + [
         # data through copies of match_delay's last two stages, a dcc at its middle code and a clkbuf
         f"vdsp dsp vcc pwl({positive})", f"vdsn dsn vcc pwl({negative})",
-        f"rdsp dsp dip {RING_RESISTANCE}", f"rdsn dsn din {RING_RESISTANCE}",
+        "vdnull dsp dspn dc 0", f"rdsp dspn dip {RING_RESISTANCE}", f"rdsn dsn din {RING_RESISTANCE}",
         "xdccd dip din ddp ddn 0 0 0 vcc vcc 0 dcc",
         "xbufd ddp ddn dp dn vcc 0 clkbuf",
-    ] + control_lines(name, stop)
+    ] + control_lines(name, stop, NULL_SWEEP)
     run(folder, name, lines)
-    return window_trials(folder / f"{name}.txt", cases)
+    found, scale, waves = window_trials(folder / f"{name}.txt", cases)
+    if abs(waves["data"][0]) > BALANCE:
+        raise ValueError(f"{name}: the data pins start {waves['data'][0] * 1e3:.1f} mV apart")
+    return found, scale, waves
 
 
 def window_trials(path, cases):
