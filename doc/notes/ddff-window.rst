@@ -42,66 +42,83 @@ which every trial took the new bit, and the hold time the shortest delay after t
 which every trial kept the old one. Each must be bracketed by a failing trial no more than 0.5 ps away, or
 the bench fails.
 
-Every decision read either full swing of the old bit or full swing of the new one. No trial at any corner
-gave a partial level, so the window is the step between the last trial that kept the old bit and the first
-that took the new one. The two edges of that step are the hold and setup times. Both are below a picosecond
-at typical, and the setup times are negative, because the decision lands slightly after the clock crossing
-at the pins.
+Almost every decision read full swing of either the old bit or the new one. The one exception in all four
+corners read 0.49 of its settled level (slow). At typical, fast and cold the window of each case is
+therefore the step between the last trial that kept the old bit and the first that took the new one. At slow
+the trials within about 1 ps of the flip went either way, in no order of delay, so that case's window is as
+wide as that band. The decision lands within a picosecond of the clock crossing at the pins at typical and
+cold, 1.4 to 2.5 ps after it at slow and up to 1.1 ps before it at fast, so the setup times run negative at
+slow and positive at fast.
+
+Temperature of the devices
+--------------------------
+
+The npn13G2 model heats each device by its own dissipation, and the heat takes tens of nanoseconds to
+spread, which is longer than any run of this bench. A level held at the DC operating point leaves the tracking
+data pair of the rising-edge master several kelvin apart (5.6 K at typical with -60 mV at the pins), and the
+window and offset then depend on how the run began. The bench therefore starts both decks with the data pins
+balanced. The offset deck starts at zero input. The window deck sweeps a DC source in series with its data
+source before the transient and sets it where the pins balance, because the data path alone leaves 95 mV
+across them at zero input (typical). The clock stays static at the operating point, because a balanced clock
+leaves the latches and the divider near balance, where DC sweeps of the slice have stopped. The clock pairs
+therefore still start unevenly warm.
+
+How far the window moves with the devices' temperatures was tried at typical on the case of a rising clock
+edge and falling data. Its flip lay between -0.93 and -0.62 ps with the data held low at the operating point,
+between -0.53 and -0.33 ps with self-heating turned off in the ddff's devices (hand run of the decks with
+the data held low), and between -0.25 and 0.17 ps with the balanced start. The window edges therefore carry
+about half a picosecond of uncertainty from the devices' temperatures, which in operation follow the data's
+own history.
 
 Offset search
 -------------
 
 The offset run drives the data pins from a static differential source through 31 Ohm, the clkbuf copy's
-load, at its output common mode. The input is zero at the operating point. A ramp up starts after two periods
-at -30 mV and a ramp down after two periods at +30 mV, and a decision is read at every clock edge. The coarse
-run ramps over -20 to 20 mV in 20 periods each way, and the fine run over 1.5 mV either side of each coarse
-flip (wider by half the spread between the clock edges) in 24 periods. The offset of each clock edge is the
-mean of the flips up and down, and its hysteresis half their difference. The differential at the pins moves
-by about 0.4 mV when a path's decision flips, because the data pairs' base currents follow the latch state
-through the 31 Ohm source, so each flip is bracketed to 0.5 to 0.9 mV rather than to the ramp's own step.
+load, at its output common mode. A ramp up starts after two periods at -30 mV and a ramp down after two
+periods at +30 mV, and a decision is read at every clock edge. The coarse run ramps over -20 to 20 mV in 20
+periods each way, and the fine run over 1.5 mV either side of each coarse flip (wider by half the spread
+between the clock edges) in 24 periods. The offset of each clock edge is the mean of the flips up and down,
+and its hysteresis half their difference. The differential at the pins moves by about 0.4 mV when a path's
+decision flips, because the data pairs' base currents follow the latch state through the 31 Ohm source, so
+each flip is bracketed to 0.5 to 0.9 mV rather than to the ramp's own step.
 
-The sampler keeps a memory of its last decision on each path. Going up, the decision flips about 3.5 mV
-above the offset, and going down about as far below. The track phase is too short for the master latch to
-forget its previous state entirely, so a small input has to overcome what is left of it. With a full-swing
-data input (0.50 to 0.55 V at the pins) this memory amounts to well under 0.1 ps of timing.
-
-Earlier versions of this bench started the offset run from an operating point with the input at -60 mV
-and gave an offset of 3.7 mV at typical, against 0.35 mV from one that started at -4 mV. The npn13G2 model
-heats each device by its own dissipation, and at -60 mV the tracking data pair of the rising-edge master
-starts 5.6 K apart, which then cools over tens of nanoseconds. The offset deck therefore starts at zero input.
-The window deck cannot, because the data path settles at one level (a zero input to match_delay's copies
-leaves 95 mV at the pins), so its rising-edge master starts with a similar temperature difference. Scaled
-from the offset runs, that is about 5 mV of offset, which moves the data crossing by about 0.1 ps at typical
-and 0.2 ps at slow, less than the search step.
+The sampler keeps a memory of its last decision on each path. Going up, the decision flips about 3 to 4 mV
+above the offset, and going down about as far below. This fits a master latch whose track phase is too short
+to forget its previous state entirely, so that a small input has to overcome what is left of it. Earlier versions of
+this bench that began the offset run at -60 mV gave an offset of 3.7 mV at typical, which was the heating
+described above. With a full-swing data input (0.50 to 0.60 V at the pins) the hysteresis amounts to at
+most 0.12 ps of timing (slow).
 
 Figures
 -------
 
-Each column is ``signoff sim signoff/pathgate.toml ddff_window --corner CORNER`` on commit 7bc216f,
+Each column is ``signoff sim signoff/pathgate.toml ddff_window --corner CORNER`` on commit f8f3125,
 schematic. Delays are in ps, a positive setup time meaning data ahead of the clock.
 
 ================================== ======== ======== ======== ========
 Figure                             Typical  Slow     Fast     Cold
 ================================== ======== ======== ======== ========
-setup, rising clock, rising data   -0.224   -1.967
-setup, rising clock, falling data  -0.622   -1.852
-setup, falling clock, rising data  -0.168   -0.831
-setup, falling clock, falling data -0.031   -1.779
-hold, rising clock, rising data    0.584    2.309
-hold, rising clock, falling data   0.925    1.986
-hold, falling clock, rising data   0.471    0.997
-hold, falling clock, falling data  0.384    2.143
-setup_ps (worst)                   -0.031   -0.831
-hold_ps (worst)                    0.925    2.309
-aperture_ps (setup_ps + hold_ps)   0.893    1.478
-largest step at a window edge      0.360    0.363
-offset_mv (worst)                  -0.180   -0.168
-offset, rising and falling clock   -0.168,  -0.168,
-                                   -0.180   0.150
-hysteresis_mv (worst)              3.536    3.802
-data swing (mVppd), edge (ps)      553, 5.5 497, 9.4
-clock swing (mVppd), edge (ps)     554, 5.2 498, 9.0
-cpu_s                              181      264
+setup, rising clock, rising data   -0.317   -1.444   0.633    -0.328
+setup, rising clock, falling data  0.169    -1.465   0.650    0.089
+setup, falling clock, rising data  -0.105   -0.682   0.345    -0.140
+setup, falling clock, falling data -0.054   -1.254   1.145    0.157
+hold, rising clock, rising data    0.649    2.477    -0.535   0.667
+hold, rising clock, falling data   0.252    2.128    -0.271   0.334
+hold, falling clock, rising data   0.401    1.710    -0.012   0.430
+hold, falling clock, falling data  0.405    2.168    -0.863   0.181
+setup_ps (worst)                   0.169    -0.682   1.145    0.157
+hold_ps (worst)                    0.649    2.477    -0.012   0.667
+aperture_ps (setup_ps + hold_ps)   0.818    1.794    1.133    0.824
+largest step at a window edge      0.421    0.368    0.379    0.423
+offset_mv (worst)                  -0.180   -0.168   0.095    -0.007
+offset, rising clock edge (mV)     -0.168   -0.168   0.094    -0.001
+offset, falling clock edge (mV)    -0.180   0.150    0.095    -0.007
+hysteresis_mv (worst)              3.536    3.802    3.064    3.070
+data swing at the pins (mVppd)     553      497      604      514
+data edge, 20 to 80 % (ps)         5.5      9.4      3.6      6.0
+clock swing at the pins (mVppd)    554      498      605      515
+clock edge, 20 to 80 % (ps)        5.2      9.0      3.5      5.7
+cpu_s                              232      250      224      208
 ================================== ======== ======== ======== ========
 
 Margins against the lane
@@ -109,24 +126,42 @@ Margins against the lane
 
 The lane bench gives the sampling point d at the ddff (lowest to highest over the burst) and the narrowest bit
 at the ddff input at each corner (lane, CI at typical and signoff sim at the others, schematic). The early
-margin is d_min less the setup time, and the late margin the narrowest bit less d_max less the hold time.
+margin is d_min less the setup time, and the late margin the narrowest bit less d_max less the hold time,
+with the setup and hold times above. Margins in UI are of 62.5 ps.
 
-======== =============== ============== =============== ===============
-Corner   d (UI)          Narrowest bit  Early margin    Late margin
-======== =============== ============== =============== ===============
-typical  0.17 to 0.34    0.78 UI        10.66 ps, 0.171 26.57 ps, 0.425
-slow     0.23 to 0.35    0.80 UI        15.21 ps, 0.243 25.82 ps, 0.413
-======== =============== ============== =============== ===============
+======== ============= ============== ================= =================
+Corner   d (UI)        Narrowest bit  Early margin      Late margin
+======== ============= ============== ================= =================
+typical  0.17 to 0.34  0.78 UI        10.46 ps, 0.167   26.85 ps, 0.430
+slow     0.23 to 0.35  0.80 UI        15.06 ps, 0.241   25.65 ps, 0.410
+fast     0.16 to 0.33  0.74 UI        8.86 ps, 0.142    25.64 ps, 0.410
+cold     0.06 to 0.34  0.79 UI        3.59 ps, 0.057    27.46 ps, 0.439
+======== ============= ============== ================= =================
 
-Margins in UI are of 62.5 ps. The sampler's window is small against the spread of d, so the early margin is
-d_min itself to within a picosecond, and the budget's 0.02 UI for half the aperture covers it at every corner.
+The sampler's window is small against the spread of d, so the early margin is d_min to within about a
+picosecond at every corner. The early side at cold is the thin one, 3.6 ps, about what random jitter
+alone takes at 7.03 sigma. The budget still has to take random
+jitter (0.056 UI) and the static error of d (0.03 UI) from these margins, since d_min and the narrowest bit
+already hold the data-dependent jitter that the lane saw.
 
 For the model
 -------------
 
 The model's sampler averages its input over an aperture centred on the clock edge, and its margins take half
-the aperture off each side. The bench's window is not centred, since it lies after the clock crossing. An
-aperture of setup_ps + hold_ps with the sampling instant moved (hold_ps - setup_ps) / 2 later represents it
-exactly. Without that shift, an aperture of twice the larger of setup_ps and hold_ps keeps both margins on
-the safe side. The offset is within 0.2 mV of zero at every corner, against a data swing of about 0.5 V, so
+the aperture off each side. The bench's window is not centred on the clock crossing. An aperture of
+setup_ps + hold_ps with the sampling instant moved (hold_ps - setup_ps) / 2 later represents it exactly.
+Without that shift, an aperture of twice the larger of setup_ps and hold_ps keeps both margins on the safe
+side.
+
+======== ============== =================== =========================
+Corner   Aperture (ps)  Sampling instant    Centred aperture (ps)
+======== ============== =================== =========================
+typical  0.82           0.24 ps later       1.30
+slow     1.79           1.58 ps later       4.95
+fast     1.13           0.58 ps earlier     2.29
+cold     0.82           0.26 ps later       1.33
+======== ============== =================== =========================
+
+The offset is within 0.2 mV of zero at every corner, against a data swing of 0.5 to 0.6 V, so
 sampler_offset_v can stay 0. The hysteresis has no counterpart in the model and needs none at full swing.
+The model's 2.5 ps aperture covers typical and cold, and is short of the centred figure at slow.
