@@ -15,7 +15,7 @@ MAX_STEP = 0.5e-12
 # the clock starts after SETTLE periods and runs LEAD periods before the first decision is read
 SETTLE = 4
 LEAD = 4
-HYSTERESIS = 0.05
+EDGE_BAND = 0.05
 
 # ring output levels against vcc at the codes nearest 8 GHz, and the ring cells' edge and output resistance
 RING_HIGH = -0.05
@@ -42,7 +42,7 @@ FINE_PERIODS = 24
 PRIME = 2
 HISTORY = 30e-3
 COARSE_SPAN = 20e-3
-# the flip after a short history moves by up to about 0.5 mV from that after a long one
+# the flips move a little with the ramp's history, so the fine ramps keep room either side
 FINE_SPAN = 1.5e-3
 
 VECTORS = ["data", "clock", "q0", "q1"]
@@ -108,7 +108,7 @@ def schedule(cases):
 def data_source(edges):
     """Data at the source from its edge times, with the ring's levels and edge.
 
-    The data is balanced at the operating point and falls a period before the first trial. The npn13G2
+    The data is balanced at the operating point and falls before the first decision is read. The npn13G2
     model heats each device by its own dissipation, and a level held at the operating point would leave the
     tracking data pair several kelvin apart for tens of nanoseconds.
     """
@@ -144,7 +144,7 @@ def window_run(env, folder, name, cases):
 def window_trials(path, cases):
     """The trials of a window record, each with the source delay that the schedule gave it."""
     waves = read_wrdata(path, VECTORS)
-    found, scale = window.trials(waves["time"], waves["data"], waves["clock"], waves, HYSTERESIS,
+    found, scale = window.trials(waves["time"], waves["data"], waves["clock"], waves, EDGE_BAND,
                                  clock_edge(LEAD, 1) - UI, REACH, CLEAR)
     given = [(clock, data, delay) for clock in (1, -1) for delay, data in interleaved(cases, clock)]
     if len(given) != len(found):
@@ -224,7 +224,7 @@ def thresholds(path, segments):
     segments lists (start, stop, direction) of the ramps, in seconds.
     """
     waves = read_wrdata(path, VECTORS)
-    rows = window.decisions(waves["time"], waves["clock"], waves, HYSTERESIS, clock_edge(LEAD, 1) - UI)
+    rows = window.decisions(waves["time"], waves["clock"], waves, EDGE_BAND, clock_edge(LEAD, 1) - UI)
     found = {}
     for sense in (1, -1):
         found[sense] = []
