@@ -93,7 +93,8 @@ Figures
 -------
 
 Each column is ``signoff sim signoff/pathgate.toml ddff_window --corner CORNER`` on commit f8f3125,
-schematic. Delays are in ps, a positive setup time meaning data ahead of the clock.
+schematic. A repeat at typical on commit 165c907, whose changes are names and comments, gave the same
+figures in 226 CPU seconds. Delays are in ps, a positive setup time meaning data ahead of the clock.
 
 ================================== ======== ======== ======== ========
 Figure                             Typical  Slow     Fast     Cold
@@ -142,7 +143,8 @@ The sampler's window is small against the spread of d, so the early margin is d_
 picosecond at every corner. The early side at cold is the thin one, 3.6 ps, about what random jitter
 alone takes at 7.03 sigma. The budget still has to take random
 jitter (0.056 UI) and the static error of d (0.03 UI) from these margins, since d_min and the narrowest bit
-already hold the data-dependent jitter that the lane saw.
+already hold the data-dependent jitter that the lane saw. That leaves the early side at cold about 0.03 UI
+short, and every other side at least 0.05 UI to spare.
 
 For the model
 -------------
@@ -164,4 +166,4 @@ cold     0.82           0.26 ps later       1.33
 
 The offset is within 0.2 mV of zero at every corner, against a data swing of 0.5 to 0.6 V, so
 sampler_offset_v can stay 0. The hysteresis has no counterpart in the model and needs none at full swing.
-The model's 2.5 ps aperture covers typical and cold, and is short of the centred figure at slow.
+The model's 2.5 ps aperture covers typical, fast and cold, and is short of the centred figure at slow.
