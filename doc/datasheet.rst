@@ -55,16 +55,16 @@ Codes
 The bring-up logic (doc/logic.rst) sets the codes by counting the replica oscillator against refclk, trimming
 the main ring in the idle input, and searching the CTLE codes with the PRBS checker. The model bench trains them
 on the real-number model with block parameters simulated at each corner (benches/model.py). The codes below
-come from the model bench in the CI run of commit e08b166. The transistor oscillators at those band and dac
+come from the model bench run with signoff sim at each corner on the sources of this release (model). The transistor oscillators at those band and dac
 codes are within 0.21 % of 8 GHz at every corner (osc_freq_error).
 
 ======= ==== === ==== ================ =================
 Corner  Band Dac Trim CTLE code, long  CTLE code, short
 ======= ==== === ==== ================ =================
-typical 1    33  16   2                1
+typical 1    33  16   2                2
 slow    3    10  17   2                1
-fast    0    60  13   2                2
-cold    2    21  16   2                1
+fast    0    60  13   3                2
+cold    2    21  16   2                2
 ======= ==== === ==== ================ =================
 
 Every CTLE code gave an error-free burst on both channels, and the search kept the code with the largest late
