@@ -286,7 +286,9 @@ from a held lane at slow. Figures named here come from the schematic.
      - serious
      - A ddff window bench; match_delay's trim two-sided; the lane prints early and late margins.
      - ddff window bench and lane margins at four corners; margin-scan plot.
-     - not built
+     - partly built; the ddff window bench gives setup -0.7 to 1.1 ps, hold 0.0 to 2.5 ps and offset within
+       0.2 mV at four corners, which leaves an early margin of 0.057 UI at cold against the lane's d
+       (doc/notes/ddff-window.rst); the lane prints no margins, and match_delay's trim is still one-sided
    * - DR-33
      - The CTLE search ranks codes by a sampling-clock delay that exists in the logic and the model only.
      - serious
@@ -322,7 +324,7 @@ from a held lane at slow. Figures named here come from the schematic.
      - major
      - The budget is redone from the lane's d_min and d_max and the ddff window bench.
      - lane margins at four corners.
-     - not built; d runs 0.171 to 0.342 UI at typical, 0.226 to 0.349 at slow, 0.162 to 0.333 at fast and
+     - not built (the window bench is, DR-32); d runs 0.171 to 0.342 UI at typical, 0.226 to 0.349 at slow, 0.162 to 0.333 at fast and
        0.063 to 0.344 at cold
    * - DR-38
      - The word comparison chose its own alignment and printed word_errors = 2 at slow where the words were
