@@ -280,7 +280,8 @@ from a held lane at slow. Figures named here come from the schematic.
        characterisation, CI within 90 minutes of wall and 200 of CPU.
      - CI wall time and CPU at each landing; each bench prints cpu_s.
      - pending; KLU and saved vectors are in, every bench prints cpu_s, the lane still costs about 96 CPU
-       minutes a corner, so CI runs it at typical alone; no larger step and no shorter characterisation yet
+       minutes a corner, so CI runs it at typical alone; no larger step is taken, because 2.5 ps already
+       reads the rings 0.2 % slow (DR-36), and no shorter characterisation yet
    * - DR-32
      - The sampler's setup and hold window is not measured, so the early margin is unknown.
      - serious
