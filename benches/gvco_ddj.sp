@@ -44,15 +44,17 @@ xmmb mbias mbias 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 cw_mselp mselp 0 10f
 cw_mseln mseln 0 10f
 
-* band and dac nearest 8 ghz at each corner from the band sweep, picked by temperature and vcc
+* band and dac nearest 8 ghz at each corner from the band sweep, picked by temperature and vcc. the control
+* section sets dac to the code that brings this die's replica nearest 8 ghz
+.param dac=-1
 bband0 band0 0 v = {vcc}*(temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 0) : 1))
 bband1 band1 0 v = {vcc}*(temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 1) : 0))
-bd0 d0 0 v = {vcc}*(temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 1))
-bd1 d1 0 v = {vcc}*(temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 1) : 0))
-bd2 d2 0 v = {vcc}*(temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 1) : 0))
-bd3 d3 0 v = {vcc}*(temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 0))
-bd4 d4 0 v = {vcc}*(temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 1) : 0))
-bd5 d5 0 v = {vcc}*(temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 1))
+bd0 d0 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 1)) : {floor(dac/1) - 2*floor(dac/2)})
+bd1 d1 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 1) : 0)) : {floor(dac/2) - 2*floor(dac/4)})
+bd2 d2 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 1) : 0)) : {floor(dac/4) - 2*floor(dac/8)})
+bd3 d3 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 0)) : {floor(dac/8) - 2*floor(dac/16)})
+bd4 d4 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 1) : 0)) : {floor(dac/16) - 2*floor(dac/32)})
+bd5 d5 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 1)) : {floor(dac/32) - 2*floor(dac/64)})
 xdac d0 d1 d2 d3 d4 d5 band0 band1 vload isteer isteer_r isteer_m vcc 0 idac
 * match_delay steering input
 xmis isteer_m isteer_m 0 0 sg13_hv_nmos w=5u l=0.45u ng=1
@@ -89,10 +91,78 @@ cw_rckn rckn 0 5f
 ikick xosc.c1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)
 ikickr xosc.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)
 
+* idac's nets start from their values at typical without mismatch. under mismatch, gmin stepping otherwise
+* ends in the main ring, where the cross-coupled pairs leave their balanced point as gmin falls
+.nodeset v(xdac.ra)=0.898 v(xdac.re)=0.103 v(xdac.pb)=0.990 v(xdac.rf)=0.103 v(xdac.na)=1.032 v(xdac.pd)=1.373
++ v(xdac.sa0)=1.154 v(xdac.sa1)=1.186 v(xdac.sa2)=1.244 v(xdac.sa3)=1.320 v(xdac.sa4)=1.424 v(xdac.sa5)=1.587
++ v(xdac.sr0)=1.154 v(xdac.sr1)=1.186 v(xdac.sr2)=1.244 v(xdac.sr3)=1.320 v(xdac.sr4)=1.424 v(xdac.sr5)=1.587
++ v(xdac.sm0)=1.154 v(xdac.sm1)=1.186 v(xdac.sm2)=1.244 v(xdac.sm3)=1.320 v(xdac.sm4)=1.424 v(xdac.sm5)=1.587
++ v(xdac.rep)=2.133 v(xdac.sref)=2.134 v(xdac.o1d)=1.477 v(xdac.o1)=1.493 v(xdac.at)=1.133 v(xdac.nsb)=0.738
++ v(xdac.vz)=1.015
++ v(vload)=1.015 v(isteer)=0.844 v(isteer_r)=0.844 v(isteer_m)=0.844
+
 .option rshunt=1e9
 
 .control
+* dac search on the replica's idle clock, as the sequencer's: the run pauses at the end of the idle bits, and
+* if another code is nearer 8 ghz, short runs of the idle bits alone step there by the secant of the last two
+* codes before the whole run starts again
+set target = 8e9
+set slope = 0.004
+stop when time = 1.95n
 tran 0.5p 11n 0 0.5p
+delete all
+meas tran replica_start when v(rclkp)=v(rclkn) rise=1 td=0.9n
+meas tran replica_stop when v(rclkp)=v(rclkn) rise=7 td=0.9n
+let freq = 6/(replica_stop - replica_start)
+let code = 0
+foreach bit 0 1 2 3 4 5
+  let code = code + 2^$bit*(v(d$bit)[0] gt v(vcc)[0]/2)
+end
+let next = code + floor(ln(freq/$target)/$slope + 0.5)
+let next = next*(next gt 0) - (next - 63)*(next gt 63)
+set code = $&code
+set freq = $&freq
+set next = $&next
+set best = $code
+set best_freq = $freq
+set steps = 0
+while $next ne $code and $steps lt 5
+  set last_code = $code
+  set last_freq = $freq
+  set code = $next
+  alterparam dac = $code
+  reset
+  tran 0.5p 1.95n 0 0.5p
+  meas tran replica_start when v(rclkp)=v(rclkn) rise=1 td=0.9n
+  meas tran replica_stop when v(rclkp)=v(rclkn) rise=7 td=0.9n
+  let freq = 6/(replica_stop - replica_start)
+  let nearer = abs(ln(freq/$target)) lt abs(ln($best_freq/$target))
+  if nearer
+    set best = $code
+    set best_freq = $&freq
+  end
+  let slope = ln($last_freq/freq)/($code - $last_code)
+  if slope lt 0.001
+    let slope = 0.004
+  end
+  let next = $code + floor(ln(freq/$target)/slope + 0.5)
+  let next = next*(next gt 0) - (next - 63)*(next gt 63)
+  set freq = $&freq
+  set slope = $&slope
+  set next = $&next
+  let steps = $steps + 1
+  set steps = $&steps
+end
+if $steps eq 0
+  resume
+else
+  alterparam dac = $best
+  reset
+  tran 0.5p 11n 0 0.5p
+end
+echo "dac_code = $best"
+echo "dac_steps = $steps"
 wrdata gvco_ddj.txt v(datp)-v(datn) v(clkp)-v(clkn) v(ckp)-v(ckn) v(rclkp)-v(rclkn)
 
 * peak vce of the oscillator pair and idac hbts

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.rings import frequency_between
 from pathgate import cpu, edges
 from pathgate.prbs import prbs7
 from pathgate.wave import read_wrdata
@@ -13,6 +14,7 @@ PREAMBLE_START = 2e-9
 BURST = [1, 0, 1, 0] + prbs7(127)
 FIRST_CHECKED_BIT = 7
 HYSTERESIS = 0.05
+IDLE_START = 1e-9
 
 
 def swing(time, value, start, stop):
@@ -91,6 +93,10 @@ def main(folder):
     idle = swing(time, waves["osc"], PREAMBLE_START - 2 * UI, PREAMBLE_START)
     settled = [swing(time, waves["osc"], start, start + 2 * UI) for start in data[checked][:-1]]
 
+    # both rings over the last idle nanosecond, where the dac search reads the replica
+    main_ghz = frequency_between(time, waves["osc"], IDLE_START, PREAMBLE_START - UI) / 1e9
+    replica_ghz = frequency_between(time, waves["replica"], IDLE_START, PREAMBLE_START - UI) / 1e9
+
     print(f"data_edges_checked = {np.count_nonzero(checked)}")
     print(f"ddj_uipp = {edges.spread(delays) / UI:.4f}")
     if split:
@@ -98,6 +104,8 @@ def main(folder):
         print(f"data_skew_ui = {split[1] / UI:.4f}")
         print(f"realign_uipp = {split[2] / UI:.4f}")
     print(f"d_ui = {d / UI:.4f}")
+    print(f"main_idle_ghz = {main_ghz:.4f}")
+    print(f"replica_idle_ghz = {replica_ghz:.4f}")
     print(f"clock_swing_ratio = {idle / np.median(settled):.4f}")
     print(f"added_edges = {added}")
     print(f"lost_edges = {lost}")
