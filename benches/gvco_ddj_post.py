@@ -25,6 +25,24 @@ def swing(time, value, start, stop):
     return float(np.ptp(value[window]))
 
 
+def sampling_edges(data_edges, clock_edges, ui):
+    """Index of the clock edge that samples the bit after each data edge, the first from half a UI before the
+    median delay on.
+
+    The first clock edge after a data edge can be the late edge of the bit before, which would read as a delay
+    near zero, so the median is taken from the first edges and then once more from the edges it picks.
+    """
+    data_edges = np.asarray(data_edges, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    delay = np.median(edges.delays_after(data_edges, clock_edges))
+    for _ in range(2):
+        index = np.searchsorted(clock_edges, data_edges + delay - ui / 2, side="left")
+        if index[-1] == clock_edges.size:
+            raise ValueError("a data edge has no clock edge in its bit")
+        delay = np.median(clock_edges[index] - data_edges)
+    return index
+
+
 def edge_directions(time, value, edge_times):
     """+1 for each rising edge and -1 for each falling one, read halfway to the next edge or to the record's end."""
     edge_times = np.asarray(edge_times, dtype=float)
@@ -70,12 +88,12 @@ def main(folder):
     clock = edges.edges(time, waves["clock"], hysteresis=HYSTERESIS)
 
     checked = np.array(sent) >= FIRST_CHECKED_BIT
-    delays = edges.delays_after(data[checked], clock)
+    following = sampling_edges(data[checked], clock, UI)
+    delays = clock[following] - data[checked]
     d = np.median(delays)
 
-    # duty and realignment parts, by the sense of the clock edge that follows each data edge
+    # duty and realignment parts, by the sense of the clock edge that samples each bit after a data edge
     # either sense of clock edge can follow either sense of data edge, so the data edge gets its own term
-    following = np.searchsorted(clock, data[checked], side="right")
     clock_rising = edge_directions(time, waves["clock"], clock)[following] > 0
     data_rising = edge_directions(time, waves["data"], data)[checked] > 0
     try:

@@ -99,12 +99,44 @@ along the gmin path, which is presumably why a start on them helps most. No bias
 blocks were not changed. limamp, idac and dcc each hold their bias under these draws, and a change to the device
 list of limamp or idac moves every later draw of the six samples.
 
-Start of the bench
-------------------
+Node sets in the bench
+----------------------
 
-This was written when the lane started from a supply sweep and node sets from its last point. The lane now
-starts from a held power-up (doc/notes/lane-start.rst), and the mismatch samples have not been moved to that
-start yet.
+The bench now carries node sets on 31 of the idac's internal nets and on vload, isteer, isteer_r and
+isteer_m, at their values at typical without mismatch. The bit inverters and the band reference's switched
+nets (rb1 to rb4) are left out, because their levels follow the band and dac code. The operating point was
+checked alone (an ``op`` of the bench's circuit, by hand, schematic) with these node sets:
+
+=======================================  =====================  ==========
+Case                                     Draws                  Converged
+=======================================  =====================  ==========
+typical, slow, fast, cold, corner codes  nominal, samples 1-6   28 of 28
+typical, dac 10, 25, 40 and 55           samples 1-6            24 of 24
+each of the four corners, dac 5 to 60    samples 1-6            120 of 120
+=======================================  =====================  ==========
+
+The last row took dac 5, 15, 30, 45 and 60. Samples 3 and 5 at cold converged by source stepping after
+both kinds of gmin stepping failed, at every code, and every other case by gmin stepping. The nominal deck at slow,
+whose operating point never failed, now starts from the same node sets.
+
+Sets that were tried and dropped, each on the 52 cases of the first two rows:
+
+==============================================================  ========================================
+Node sets                                                       Failed
+==============================================================  ========================================
+the 31 idac nets alone                                          sample 4 at typical
+the 31 idac nets and rb1 to rb4                                 sample 1 at cold, sample 1 at dac 10
+the 31 idac nets and the main ring's outputs at vcc - 0.12 V    samples 4 and 6 at typical
+the main ring's outputs alone                                   every sample at typical
+==============================================================  ========================================
+
+A switch that shorted each ring cell's outputs during the operating point and opened at 15 ps, in place of
+any node set, failed in most samples at typical, so the balanced ring alone does not fix the search. Which
+cases fail moves with a small change of the set or of its rounding, so the margin of the kept set is not
+known beyond the 172 cases above. The crossed corners were not checked.
+
+The bench still starts from its operating point rather than from the held power-up that the lane uses
+(doc/notes/lane-start.rst).
 
 Note that the idac's device list changed with the faster amplifier (two devices added and one capacitor
 removed), so the six samples draw different values for gvco_pair, dcc and clkbuf than before, and their DDJ
