@@ -97,3 +97,6 @@ No fixed code meets 0.08 UIpp in every sample. With the DDJ taken as the realign
 error, sample 1 needs a code from 9 to 11 and sample 4 one from 6 to 7, and the runs at codes 7 and 9 confirm
 it (0.1205 and 0.1086). The middle code 8 gives 0.0968 and 0.0818. The clock path therefore needs the trim
 set for each die, or a smaller duty spread from gvco_pair's output cell and ring cells.
+
+These samples were drawn before the idac's faster amplifier. The bench's present samples, with the dac that
+each die's replica needs, are in Clock DDJ of the six mismatch samples with the faster idac.

@@ -36,3 +36,7 @@ The limamp was left as it is. No change to its reference can remove a failure th
 reference ideal, and a change to its device list would also move every later draw of the six samples. With
 the gvco_pair and idac then in the working tree, all six samples failed, with or without the node set on the
 limamp's reference, and the typical corner without mismatch converged.
+
+The bench now reaches the operating point of every sample and of the nominal deck at the four corners with
+node sets on the idac's nets (Operating point search of gvco_ddj under mismatch, section Node sets in the
+bench).

@@ -2,9 +2,9 @@ Operating point search of gvco_ddj under mismatch
 =================================================
 
 Since the idac's faster replica-bias amplifier, every one of the six mismatch samples of gvco_ddj at typical
-(seeds 1 to 6) fails its operating point. Dynamic gmin stepping, true gmin stepping, source stepping and the
-transient operating point all fail, the nodes end as NaN, and ngspice names the limamp's reference (xlim.xqref),
-which is only the first npn13G2 of the netlist.
+(seeds 1 to 6) failed its operating point until the bench got the node sets of the last section. Dynamic gmin
+stepping, true gmin stepping, source stepping and the transient operating point all fail, the nodes end as
+NaN, and ngspice names the limamp's reference (xlim.xqref), which is only the first npn13G2 of the netlist.
 
 The solution exists in every sample, and it is an ordinary one. A DC sweep of one source that scales vcc, vdd,
 the input common mode, the band, dac and trim bits together from zero to full in 50 points (400 iterations a
@@ -115,28 +115,31 @@ typical, dac 10, 25, 40 and 55           samples 1-6            24 of 24
 each of the four corners, dac 5 to 60    samples 1-6            120 of 120
 =======================================  =====================  ==========
 
-The last row took dac 5, 15, 30, 45 and 60. Samples 3 and 5 at cold converged by source stepping after
-both kinds of gmin stepping failed, at every code, and every other case by gmin stepping. The nominal deck at slow,
-whose operating point never failed, now starts from the same node sets.
+The last row took dac 5, 15, 30, 45 and 60. Samples 3 and 5 at cold converged by source stepping after both
+kinds of gmin stepping failed, at every code, and every other case by gmin stepping. The nominal deck at every
+corner starts from the same node sets.
 
-Sets that were tried and dropped, each on the 52 cases of the first two rows:
+Other sets were tried on the nominal deck and the six samples at the four corners and on the samples at
+typical with other codes (dac 0 and 63, or 10, 25, 40 and 55):
 
-==============================================================  ========================================
-Node sets                                                       Failed
-==============================================================  ========================================
-the 31 idac nets alone                                          sample 4 at typical
-the 31 idac nets and rb1 to rb4                                 sample 1 at cold, sample 1 at dac 10
-the 31 idac nets and the main ring's outputs at vcc - 0.12 V    samples 4 and 6 at typical
-the main ring's outputs alone                                   every sample at typical
-==============================================================  ========================================
+=============================================================  =============================================
+Node sets                                                      Operating point failed in
+=============================================================  =============================================
+the 31 idac nets alone                                         sample 4 at typical
+the 31 idac nets and rb1 to rb4, to 1 mV                       sample 4 at typical, sample 1 at cold
+the 31 idac nets and rb1 to rb4, to 0.1 mV                     sample 1 at cold, sample 1 at typical, dac 10
+the 31 idac nets and the main ring's outputs at vcc - 0.12 V   samples 4 and 6 at typical
+the main ring's outputs alone                                  every sample at typical
+=============================================================  =============================================
 
-A switch that shorted each ring cell's outputs during the operating point and opened at 15 ps, in place of
-any node set, failed in most samples at typical, so the balanced ring alone does not fix the search. Which
-cases fail moves with a small change of the set or of its rounding, so the margin of the kept set is not
-known beyond the 172 cases above. The crossed corners were not checked.
+The kept set with rb1 to rb4 added also converged in all 52 cases of the first two rows. A switch that
+shorted each ring cell's outputs during the operating point and opened at 15 ps, in place of any node set,
+failed in most samples at typical, so holding the ring balanced does not fix the search. Which cases fail
+moves with a small change of the set or of its rounding, so the kept set's margin is not known beyond the
+172 cases above, and the crossed corners were not checked.
 
 The bench still starts from its operating point rather than from the held power-up that the lane uses
-(doc/notes/lane-start.rst).
+(Lane start).
 
 Note that the idac's device list changed with the faster amplifier (two devices added and one capacitor
 removed), so the six samples draw different values for gvco_pair, dcc and clkbuf than before, and their DDJ
