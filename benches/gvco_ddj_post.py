@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.rings import frequency_between
 from pathgate import cpu, edges
 from pathgate.prbs import prbs7
 from pathgate.wave import read_wrdata
@@ -13,6 +14,7 @@ PREAMBLE_START = 2e-9
 BURST = [1, 0, 1, 0] + prbs7(127)
 FIRST_CHECKED_BIT = 7
 HYSTERESIS = 0.05
+IDLE_START = 1e-9
 
 
 def swing(time, value, start, stop):
@@ -21,6 +23,24 @@ def swing(time, value, start, stop):
     if np.count_nonzero(window) < 2:
         raise ValueError(f"no samples between {start:.4g} s and {stop:.4g} s")
     return float(np.ptp(value[window]))
+
+
+def sampling_edges(data_edges, clock_edges, ui):
+    """Index of the clock edge that samples the bit after each data edge, the first from half a UI before the
+    median delay on.
+
+    The first clock edge after a data edge can be the late edge of the bit before, which would read as a delay
+    near zero, so the median is taken from the first edges and then once more from the edges it picks.
+    """
+    data_edges = np.asarray(data_edges, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    delay = np.median(edges.delays_after(data_edges, clock_edges))
+    for _ in range(2):
+        index = np.searchsorted(clock_edges, data_edges + delay - ui / 2, side="left")
+        if index[-1] == clock_edges.size:
+            raise ValueError("a data edge has no clock edge in its bit")
+        delay = np.median(clock_edges[index] - data_edges)
+    return index
 
 
 def edge_directions(time, value, edge_times):
@@ -68,12 +88,12 @@ def main(folder):
     clock = edges.edges(time, waves["clock"], hysteresis=HYSTERESIS)
 
     checked = np.array(sent) >= FIRST_CHECKED_BIT
-    delays = edges.delays_after(data[checked], clock)
+    following = sampling_edges(data[checked], clock, UI)
+    delays = clock[following] - data[checked]
     d = np.median(delays)
 
-    # duty and realignment parts, by the sense of the clock edge that follows each data edge
+    # duty and realignment parts, by the sense of the clock edge that samples each bit after a data edge
     # either sense of clock edge can follow either sense of data edge, so the data edge gets its own term
-    following = np.searchsorted(clock, data[checked], side="right")
     clock_rising = edge_directions(time, waves["clock"], clock)[following] > 0
     data_rising = edge_directions(time, waves["data"], data)[checked] > 0
     try:
@@ -91,6 +111,10 @@ def main(folder):
     idle = swing(time, waves["osc"], PREAMBLE_START - 2 * UI, PREAMBLE_START)
     settled = [swing(time, waves["osc"], start, start + 2 * UI) for start in data[checked][:-1]]
 
+    # both rings over the last idle nanosecond, where the dac search reads the replica
+    main_ghz = frequency_between(time, waves["osc"], IDLE_START, PREAMBLE_START - UI) / 1e9
+    replica_ghz = frequency_between(time, waves["replica"], IDLE_START, PREAMBLE_START - UI) / 1e9
+
     print(f"data_edges_checked = {np.count_nonzero(checked)}")
     print(f"ddj_uipp = {edges.spread(delays) / UI:.4f}")
     if split:
@@ -98,6 +122,8 @@ def main(folder):
         print(f"data_skew_ui = {split[1] / UI:.4f}")
         print(f"realign_uipp = {split[2] / UI:.4f}")
     print(f"d_ui = {d / UI:.4f}")
+    print(f"main_idle_ghz = {main_ghz:.4f}")
+    print(f"replica_idle_ghz = {replica_ghz:.4f}")
     print(f"clock_swing_ratio = {idle / np.median(settled):.4f}")
     print(f"added_edges = {added}")
     print(f"lost_edges = {lost}")
