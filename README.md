@@ -35,7 +35,7 @@ oscillator layout are not built yet. A short transistor run proves no error rate
 | CTLE boost at code 0 | 0.22 dB | 0.19 dB | | | ctle_boost_low, at most 2 at slow: met | ctle_ac, schematic |
 | CTLE boost at code 7 | 9.98 dB | 8.25 dB | | | ctle_boost_high, at least 6 at slow: met | ctle_ac, schematic |
 | Clock DDJ, PRBS7 through the limamp | | 0.043 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, CI, schematic |
-| Clock DDJ, six mismatch samples | no sample reached its operating point (an earlier landing: worst 0.097 UIpp) | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, CI, schematic |
+| Clock DDJ, six mismatch samples, each at its own dac | 0.142, 0.067, 0.125, 0.035, 0.039, 0.039 UIpp | 0.201, 0.090, 0.133, 0.054, 0.027, 0.076 UIpp | | | clock_ddj_mismatch, at most 0.08: pending (samples 1 and 3 miss on duty error) | gvco_ddj, signoff sim, schematic |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
 | Largest voltage across an sg13_lv device, CMOS demultiplexer | 1.418 V | 1.359 V | 1.477 V | 1.416 V | printed (DR-4), 1.5 V | cmos_demux, CI, schematic |
 | Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | prbs_typical: met; prbs_long, bits_compared, burst_lock: met at typical, pending elsewhere (not run in CI) | lane, CI at typical, signoff sim at the others, schematic |
@@ -75,7 +75,10 @@ of gvco_ddj failed their operating point and printed none):
 | channel | | | | | 59 s |
 
 These add up to about 359 CPU minutes, against an aim of 200. The typical lane is the longest path, at 88 CPU
-minutes, and the planted faults took 216 s of wall time after it.
+minutes, and the planted faults took 216 s of wall time after it. Since that run the model bench and the lane's
+characterisation have gained the phase run (156 to 205 CPU s a corner), gvco_ddj's samples run (108 to 208 CPU
+s each) and search their dac, and the ddff_window bench (208 to 250 CPU s a corner) is new, all measured with
+signoff sim outside CI.
 
 The crossed corners (doc/crossed_corners.rst, `make crossed`, outside CI) held the CTLE boost rows and the
 CMOS demultiplexer at all four crossings. gvco_ddj missed at three of them because its deck takes the band and
