@@ -195,9 +195,9 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - The mismatch DDJ is split into duty and realignment parts; a duty detector read by the sequencer, or a
        smaller duty spread in gvco_pair, is still to come.
      - clock_ddj_mismatch; gvco_ddj prints duty_error_ui, data_skew_ui and realign_uipp.
-     - pending; every sample loses its operating point in the bench, where gmin stepping ends in gvco_pair's
-       main ring; started by hand from a supply sweep, four of six meet 0.08 UIpp and two miss on duty error
-       (doc/notes/gvco-ddj-mismatch-figures.rst)
+     - pending; with node sets on idac's nets every sample reaches its operating point and takes the dac
+       nearest 8 GHz, four of six meet 0.08 UIpp at typical and samples 1 and 3 miss on duty error (0.142
+       and 0.125 UIpp), which needs the trim search (doc/notes/gvco-ddj-mismatch-figures.rst)
    * - DR-23
      - 8 GHz sits 2.6 % inside the top of the best band at slow and 1 % inside the bottom at fast.
      - serious
