@@ -73,6 +73,30 @@ The error grows with the square of the step, as the trapezoidal rule's phase err
 largest step that keeps both rings within the 0.05 % that the design review asks for at every corner. The lane
 runs at 2.5 ps, so its rings read 0.16 to 0.20 % slow. The idle and flush frequencies of the start are read
 at the same step, so their difference keeps its meaning, but their absolute values do not meet the 0.05 %.
+The whole lane at typical was run at both steps (lane bench with ``signoff sim`` on the same sources, the
+maximum step set in a copy, schematic, codes 1, 33 and 2, both runs on the same machine at a load of about 6).
+
+=============================== ========== ==========
+Figure                          2.5 ps     1.25 ps
+=============================== ========== ==========
+Errors, first good bit, runts   0, 1, 0    0, 1, 0
+Main ring, last idle ns         8.0095 GHz 8.0201 GHz
+Main ring, flush                7.9950 GHz 8.0054 GHz
+Idle against flush              0.181 %    0.183 %
+vload drift                     -2.07 mV   -2.07 mV
+d                               0.278 UI   0.276 UI
+d, lowest                       0.171 UI   0.172 UI
+d, highest                      0.342 UI   0.341 UI
+Narrowest bit                   0.776 UI   0.775 UI
+Clock jitter at the ddff        0.171 UIpp 0.170 UIpp
+Energy                          21.94 pJ   21.95 pJ
+Lane bench CPU (cpu_s)          2494 s     3939 s
+=============================== ========== ==========
+
+Halving the step moves the ring's frequency by 0.13 %, close to the 0.15 % that ring_step gives between the
+two steps, and moves no other figure by more than 0.002 UI or 0.1 %. It costs 58 % more CPU, about 24 minutes
+a corner, which would take CI's longest path past its limit.
+
 In ngspice's transient loop a breakpoint cuts the next step to a tenth of the smaller of the last step and
 the gap to the following breakpoint, with the integration order set to one, so a dummy source with closely
 spaced corners cannot give the burst a finer step than the hold. A whole lane at 1.25 ps is the only way that
@@ -82,7 +106,9 @@ Cost
 ----
 
 The lane bench took 5753 CPU seconds at typical and 6046 at cold (cpu_s of the runs above), of which the
-transient takes about 75 minutes. The held slice costs about 80 CPU seconds a nanosecond at a 2.5 ps maximum
+transient takes about 75 minutes. The CPU seconds that a bench prints grow with the machine's load: the same lane
+bench at typical took 2494 CPU s beside about five other runs and 5280 s in the CI run of commit e08b166, where
+every core was busy. The held slice costs about 80 CPU seconds a nanosecond at a 2.5 ps maximum
 step with KLU and only the read vectors saved. KLU took 13 % less CPU than the sparse solver over the first
 5 ns of a held start at fast, and saving only the read vectors took a held lane at fast from 69 to 46 CPU
 minutes (both outside the project, on the same netlists). A maximum step of 10 ps or more lost the held start
