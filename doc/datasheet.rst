@@ -79,15 +79,16 @@ act on the model only.
 Crosstalk penalty
 -----------------
 
-The eye at the CTLE output on the long channel, code 2, with both neighbours switching, and its widening with
-them quiet come from the lane bench's ctle-only runs in the CI run of commit e08b166 (schematic).
+The eye at the CTLE output on the long channel at the trained code (2, and 3 at fast), with both neighbours
+switching, and its widening with them quiet come from the lane bench's ctle-only runs in the CI run of commit
+e08b166 at typical and from signoff sim runs at the other corners (schematic), fast on this release's sources.
 
 ======= ========== =================
 Corner  Eye (UI)   Penalty (UI)
 ======= ========== =================
 typical 0.836      0.095
 slow    0.836      0.097
-fast    0.836      0.101
+fast    0.830      0.091
 cold    0.834      0.089
 ======= ========== =================
 

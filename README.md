@@ -25,7 +25,9 @@ SystemVerilog model. The run that made each one is named in the table; "signoff 
 specification that are not met stand in `signoff/pending` with their figures. "CI" marks the CI run of commit
 e08b166 (`make check` on a clean clone with an empty HOME, 8 cores, 92 minutes 34 s of wall time, verdict
 SIGNOFF OPEN with every failure on the pending list). The flow and the
-oscillator layout are not built yet. A short transistor run proves no error rate.
+oscillator layout are not built yet. A short transistor run proves no error rate. The lane's transistor
+figures at fast come from a signoff sim run of this landing's sources, at the CTLE code 3 that its model now
+trains; those at slow and cold come from runs of the same circuits at unchanged codes before this landing.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -40,14 +42,14 @@ oscillator layout are not built yet. A short transistor run proves no error rate
 | Largest voltage across an sg13_lv device, CMOS demultiplexer | 1.418 V | 1.359 V | 1.477 V | 1.416 V | printed (DR-4), 1.5 V | cmos_demux, CI, schematic |
 | Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | prbs_typical: met; prbs_long, bits_compared, burst_lock: met at typical, pending elsewhere (not run in CI) | lane, CI at typical, signoff sim at the others, schematic |
 | Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 110 | 0 in 97 | 0 in 52 | 0 in 57 | word_errors, at most 0: met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic |
-| Lane: runts at the ddff input, sampling point d (lowest to highest) | 0, 0.28 UI (0.17 to 0.34) | 0, 0.31 UI (0.23 to 0.35) | 0, 0.26 UI (0.16 to 0.33) | 0, 0.29 UI (0.06 to 0.34) | printed (DR-1, DR-21) | lane, CI at typical, signoff sim at the others, schematic |
-| Lane: narrowest bit at the ddff input | 0.78 UI | 0.80 UI | 0.74 UI | 0.79 UI | printed (DR-1) | lane, CI at typical, signoff sim at the others, schematic |
-| Lane: clock jitter at the ddff, transistors and model | 0.171 and 0.115 UIpp | 0.123 and 0.119 UIpp | FASTJ | 0.156 and 0.137 UIpp | model_jitter_agreement, at most 20 %: 32.9, 3.3, FASTPCT and 11.9 %, pending (not run in CI at slow, fast and cold) | transistors: lane, CI of e08b166 at typical, signoff sim at the others; model: lane bench with signoff sim of this landing's model, schematic and model |
-| Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | 0.836 and 0.838 UI | 0.836 and 0.835 UI | 0.834 and 0.833 UI | model_eye_agreement, at most 20 %: 0.31, 0.27, 0.12 and 0.07 %, met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic and model |
-| Lane start: main ring over the last idle ns and in the flush | 8.0095 and 7.9950 GHz | 7.9800 and 7.9815 GHz | 8.0296 and 8.0167 GHz | 8.0186 and 8.0046 GHz | printed (DR-35: within 0.1 %, missed at typical, fast and cold) | lane, CI at typical, signoff sim at the others, schematic |
+| Lane: runts at the ddff input, sampling point d (lowest to highest) | 0, 0.28 UI (0.17 to 0.34) | 0, 0.31 UI (0.23 to 0.35) | 0, 0.26 UI (0.14 to 0.34) | 0, 0.29 UI (0.06 to 0.34) | printed (DR-1, DR-21) | lane, CI at typical, signoff sim at the others, schematic |
+| Lane: narrowest bit at the ddff input | 0.78 UI | 0.80 UI | 0.80 UI | 0.79 UI | printed (DR-1) | lane, CI at typical, signoff sim at the others, schematic |
+| Lane: clock jitter at the ddff, transistors and model | 0.171 and 0.115 UIpp | 0.123 and 0.119 UIpp | 0.202 and 0.152 UIpp | 0.156 and 0.137 UIpp | model_jitter_agreement, at most 20 %: 32.9, 3.3, 25.0 and 11.9 %, pending (not run in CI at slow, fast and cold) | transistors: lane, CI of e08b166 at typical, signoff sim at the others; model: lane bench with signoff sim of this landing's model, schematic and model |
+| Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | 0.836 and 0.838 UI | 0.830 and 0.835 UI | 0.834 and 0.833 UI | model_eye_agreement, at most 20 %: 0.31, 0.27, 0.69 and 0.07 %, met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic and model |
+| Lane start: main ring over the last idle ns and in the flush | 8.0095 and 7.9950 GHz | 7.9800 and 7.9815 GHz | 8.0296 and 8.0180 GHz | 8.0186 and 8.0046 GHz | printed (DR-35: within 0.1 %, missed at typical, fast and cold) | lane, CI at typical, signoff sim at the others, schematic |
 | Lane start: vload drift after the release | -2.07 mV | -4.22 mV | 1.46 mV | -1.31 mV | printed (DR-35: within 1 mV, missed) | lane, CI at typical, signoff sim at the others, schematic |
-| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI | 0.836 UI | 0.836 UI | 0.834 UI | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
-| Crosstalk penalty on that eye | 0.095 UI | 0.097 UI | 0.101 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
+| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI | 0.836 UI | 0.830 UI | 0.834 UI | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
+| Crosstalk penalty on that eye | 0.095 UI | 0.097 UI | 0.091 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
 | Lane energy, whole slice | 21.9 pJ/bit | 18.7 pJ/bit | 26.6 pJ/bit | 17.6 pJ/bit | energy, at most 25 at typical: met | lane, CI at typical, signoff sim at the others, schematic |
 | Main ring at the lane's 2.5 ps maximum step against a 0.5 ps run | -0.195 % | -0.159 % | -0.173 % | -0.202 % | printed (DR-36: within 0.05 %, missed; 1.25 ps is the largest step within it) | ring_step, signoff sim, schematic |
 | Sampler window: setup, hold, offset | 0.17 ps, 0.65 ps, -0.18 mV | -0.68 ps, 2.48 ps, -0.17 mV | 1.15 ps, -0.01 ps, 0.10 mV | 0.16 ps, 0.67 ps, -0.01 mV | printed (DR-32), doc/notes/ddff-window.rst | ddff_window, signoff sim, schematic |
