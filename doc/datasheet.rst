@@ -81,7 +81,7 @@ Crosstalk penalty
 
 The eye at the CTLE output on the long channel at the trained code (2, and 3 at fast), with both neighbours
 switching, and its widening with them quiet come from the lane bench's ctle-only runs in the CI run of commit
-e08b166 at typical and from signoff sim runs at the other corners (schematic), fast on this release's sources.
+e08b166, and at fast from a signoff sim run of this release's sources at code 3 (schematic).
 
 ======= ========== =================
 Corner  Eye (UI)   Penalty (UI)
