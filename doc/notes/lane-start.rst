@@ -32,7 +32,8 @@ sources, schematic, with the codes that the logic found on the model (band, dac 
 8, d code 0). The word comparison of this landing was applied afterwards to the waveforms of those runs. The
 frequencies are the main ring's over the last idle nanosecond before the preamble and over the flush. Drift
 is the mean over the last nanosecond before the last compared bit less the mean over the first nanosecond
-after the hold has ramped off.
+after the hold has ramped off. The second fast row is a run of a later release, whose model trains CTLE code 3
+at fast.
 
 ======= ========= ============= =========== =========== ============ ========== ===========
 Corner  Codes     Errors, bits  First good  Idle, GHz   Flush, GHz   vload, mV  isteer, mV
@@ -40,6 +41,7 @@ Corner  Codes     Errors, bits  First good  Idle, GHz   Flush, GHz   vload, mV  
 typical 1, 33, 2  0 in 124      1           8.0095      7.9950       -2.07      0.84
 slow    3, 10, 2  0 in 124      1           7.9800      7.9815       -4.22      0.48
 fast    0, 60, 2  0 in 124      1           8.0296      8.0167       1.46       0.15
+fast    0, 60, 3  0 in 124      1           8.0296      8.0180       1.46       0.15
 cold    2, 21, 2  0 in 124      1           8.0186      8.0046       -1.31      0.47
 ======= ========= ============= =========== =========== ============ ========== ===========
 
