@@ -32,8 +32,8 @@ sources, schematic, with the codes that the logic found on the model (band, dac 
 8, d code 0). The word comparison of this landing was applied afterwards to the waveforms of those runs. The
 frequencies are the main ring's over the last idle nanosecond before the preamble and over the flush. Drift
 is the mean over the last nanosecond before the last compared bit less the mean over the first nanosecond
-after the hold has ramped off. The second fast row is a run of a later release, whose model trains CTLE code 3
-at fast.
+after the hold has ramped off. The second fast row comes from the sources with the model's jitter terms
+(doc/notes/model-jitter-agreement.rst), whose training gives CTLE code 3 at fast.
 
 ======= ========= ============= =========== =========== ============ ========== ===========
 Corner  Codes     Errors, bits  First good  Idle, GHz   Flush, GHz   vload, mV  isteer, mV
