@@ -55,7 +55,7 @@ Codes
 The bring-up logic (doc/logic.rst) sets the codes by counting the replica oscillator against refclk, trimming
 the main ring in the idle input, and searching the CTLE codes with the PRBS checker. The model bench trains them
 on the real-number model with block parameters simulated at each corner (benches/model.py). The codes below
-come from the model bench run with signoff sim at each corner on the sources of this release (model). The transistor oscillators at those band and dac
+come from the model bench in the CI run of commit 1cb27a7 (model). The transistor oscillators at those band and dac
 codes are within 0.21 % of 8 GHz at every corner (osc_freq_error).
 
 ======= ==== === ==== ================ =================
@@ -81,7 +81,7 @@ Crosstalk penalty
 
 The eye at the CTLE output on the long channel at the trained code (2, and 3 at fast), with both neighbours
 switching, and its widening with them quiet come from the lane bench's ctle-only runs in the CI run of commit
-e08b166, and at fast from a signoff sim run of this release's sources at code 3 (schematic).
+1cb27a7 (schematic).
 
 ======= ========== =================
 Corner  Eye (UI)   Penalty (UI)
@@ -95,7 +95,7 @@ cold    0.834      0.089
 Energy
 ------
 
-The lane at typical (lane bench in the CI run of commit e08b166, schematic, 0 errors in 124 bits) draws 21.9
+The lane at typical (lane bench in the CI run of commit 1cb27a7, schematic, 0 errors in 124 bits) draws 21.9
 pJ/bit for the whole slice with the replica chain, the clock buffers and the CMOS demultiplexers.
 
 =================================== ==========

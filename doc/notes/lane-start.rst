@@ -53,6 +53,37 @@ hold releases 7 to 17 ns early. A start-up path on pd, tried in idac, brought th
 and 24.3 ns in the power-up bench (schematic, signoff sim). It is not part of idac yet, because no lane has
 run with it.
 
+Release transient
+-----------------
+
+The idle and flush frequencies differ because the ring is still settling when the idle bits are read. The
+power-up bench's deck (bias, idac, level shifters, gvco_pair and a dcc on each ring, band 1, dac 33, typical,
+2.5 ps, run by hand outside the project without the band step) was given the lane's 1 mA holds, released at
+42 to 43.5 ns, and the main ring's frequency was read over 1 ns windows against its value at 65 to 70 ns.
+
+================ ============= ============= ================================
+Window start     With holds    No hold       With holds, no self-heating in
+                                             gvco_pair
+================ ============= ============= ================================
+44 ns            +0.087 %      +0.109 %      +0.101 %
+45 ns            +0.257 %                    +0.273 %
+47 ns            +0.173 %                    +0.183 %
+48 ns            +0.128 %      +0.052 %      +0.139 %
+50 ns            +0.068 %                    +0.073 %
+52 ns            +0.035 %      +0.023 %      +0.040 %
+55 ns            +0.016 %                    +0.016 %
+58 ns            +0.006 %                    +0.007 %
+================ ============= ============= ================================
+
+Two effects add. At the release vload dips by 1.3 mV and recovers with a time constant of about 3.7 ns, and
+the ring runs up to 0.26 % fast meanwhile. The lane reads its idle nanosecond about 4 ns after the release,
+which matches its 0.16 to 0.18 %. Without any hold the ring is still 0.11 % fast at 44 ns, because pd (1374.9
+to 1373.1 mV from 44 to 64 ns) and isteer (842.4 to 843.5 mV) settle with a time constant of about 5.8 ns.
+Self-heating is not the cause, because with selft=0 on every npn13G2 of gvco_pair the ring moves the same
+within 0.015 %, and a hold ramped off over 6 ns instead of 1.5 ns left the ring 0.15 % fast 1 ns after it
+ended. Meeting the 0.1 % therefore needs both a faster pd and 4 to 6 ns more free run after the release, at
+about 90 CPU seconds a nanosecond. Neither is in the lane yet.
+
 Time step
 ---------
 

@@ -23,7 +23,7 @@ layout) at the corners of the specification: typical (tt, 25 C), slow (ss, 125 C
 SystemVerilog model. The run that made each one is named in the table; "signoff sim" runs were made with
 `signoff sim signoff/pathgate.toml BENCH --corner CORNER` on the landed sources, outside the CI run. Rows of the
 specification that are not met stand in `signoff/pending` with their figures. "CI" marks the CI run of commit
-e08b166 (`make check` on a clean clone with an empty HOME, 8 cores, 92 minutes 34 s of wall time, verdict
+1cb27a7 (`make check` on a clean clone with an empty HOME, 8 cores, 51 minutes 41 s of wall time, verdict
 SIGNOFF OPEN with every failure on the pending list). The flow and the
 oscillator layout are not built yet. A short transistor run proves no error rate. The lane's transistor
 figures at fast come from a signoff sim run of this landing's sources, at the CTLE code 3 that its model now
@@ -37,14 +37,14 @@ trains; those at slow and cold come from runs of the same circuits at unchanged 
 | CTLE boost at code 0 | 0.22 dB | 0.19 dB | | | ctle_boost_low, at most 2 at slow: met | ctle_ac, schematic |
 | CTLE boost at code 7 | 9.98 dB | 8.25 dB | | | ctle_boost_high, at least 6 at slow: met | ctle_ac, schematic |
 | Clock DDJ, PRBS7 through the limamp | | 0.043 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, CI, schematic |
-| Clock DDJ, six mismatch samples, each at its own dac | 0.142, 0.067, 0.125, 0.035, 0.039, 0.039 UIpp | 0.201, 0.090, 0.133, 0.054, 0.027, 0.076 UIpp | | | clock_ddj_mismatch, at most 0.08: pending (samples 1 and 3 miss on duty error) | gvco_ddj, signoff sim, schematic |
+| Clock DDJ, six mismatch samples, each at its own dac | 0.142, 0.067, 0.125, 0.035, 0.039, 0.039 UIpp | 0.201, 0.090, 0.133, 0.054, 0.027, 0.076 UIpp | | | clock_ddj_mismatch, at most 0.08: pending (samples 1 and 3 miss on duty error) | gvco_ddj, CI at typical, signoff sim at slow, schematic |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
 | Largest voltage across an sg13_lv device, CMOS demultiplexer | 1.418 V | 1.359 V | 1.477 V | 1.416 V | printed (DR-4), 1.5 V | cmos_demux, CI, schematic |
 | Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | prbs_typical: met; prbs_long, bits_compared, burst_lock: met at typical, pending elsewhere (not run in CI) | lane, CI at typical, signoff sim at the others, schematic |
 | Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 110 | 0 in 97 | 0 in 52 | 0 in 57 | word_errors, at most 0: met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic |
 | Lane: runts at the ddff input, sampling point d (lowest to highest) | 0, 0.28 UI (0.17 to 0.34) | 0, 0.31 UI (0.23 to 0.35) | 0, 0.26 UI (0.14 to 0.34) | 0, 0.29 UI (0.06 to 0.34) | printed (DR-1, DR-21) | lane, CI at typical, signoff sim at the others, schematic |
 | Lane: narrowest bit at the ddff input | 0.78 UI | 0.80 UI | 0.80 UI | 0.79 UI | printed (DR-1) | lane, CI at typical, signoff sim at the others, schematic |
-| Lane: clock jitter at the ddff, transistors and model | 0.171 and 0.115 UIpp | 0.123 and 0.119 UIpp | 0.202 and 0.152 UIpp | 0.156 and 0.137 UIpp | model_jitter_agreement, at most 20 %: 32.9, 3.3, 25.0 and 11.9 %, pending (not run in CI at slow, fast and cold) | transistors: lane, CI of e08b166 at typical, signoff sim at the others; model: lane bench with signoff sim of this landing's model, schematic and model |
+| Lane: clock jitter at the ddff, transistors and model | 0.171 and 0.115 UIpp | 0.123 and 0.119 UIpp | 0.202 and 0.152 UIpp | 0.156 and 0.137 UIpp | model_jitter_agreement, at most 20 %: 32.9, 3.3, 25.0 and 11.9 %, pending (not run in CI at slow, fast and cold) | lane, CI at typical and fast (model), signoff sim at fast (transistors); at slow and cold the model from CI and the transistors from earlier runs of the same circuits; schematic and model |
 | Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | 0.836 and 0.838 UI | 0.830 and 0.835 UI | 0.834 and 0.833 UI | model_eye_agreement, at most 20 %: 0.31, 0.27, 0.69 and 0.07 %, met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic and model |
 | Lane start: main ring over the last idle ns and in the flush | 8.0095 and 7.9950 GHz | 7.9800 and 7.9815 GHz | 8.0296 and 8.0180 GHz | 8.0186 and 8.0046 GHz | printed (DR-35: within 0.1 %, missed at typical, fast and cold) | lane, CI at typical, signoff sim at the others, schematic |
 | Lane start: vload drift after the release | -2.07 mV | -4.22 mV | 1.46 mV | -1.31 mV | printed (DR-35: within 1 mV, missed) | lane, CI at typical, signoff sim at the others, schematic |
@@ -56,31 +56,30 @@ trains; those at slow and cold come from runs of the same circuits at unchanged 
 | Sampler margins against the lane's d: early, late | 0.167, 0.430 UI | 0.241, 0.410 UI | 0.142, 0.410 UI | 0.057, 0.439 UI | printed (DR-32, DR-37), not yet by the lane | ddff_window and lane, signoff sim, schematic |
 | Power-up settling, vload and both rings | 31.0 ns | 33.2 ns | 32.6 ns | 28.3 ns | printed (DR-20), doc/power_up.rst | power_up, signoff sim, schematic |
 | Oscillator frequency error at the trained codes | 0.087 % | 0.206 % | 0.181 % | 0.087 % | osc_freq_error, at most 0.4: met | model bench, CI, schematic beside model |
-| Jitter tolerance at 160 MHz | 2.20 UIpp | 2.05 UIpp | 2.24 UIpp | 2.12 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI, model (0.5 ps rms) |
-| Trained codes, long and short channel | band 1, dac 33, trim 16, CTLE 2 and 1 | band 3, dac 10, trim 17, CTLE 2 and 1 | band 0, dac 60, trim 13, CTLE 2 and 2 | band 2, dac 21, trim 16, CTLE 2 and 1 | ctle_code_long, ctle_code_short, printed | model bench, CI, model |
+| Jitter tolerance at 160 MHz | 1.58 UIpp | 1.95 UIpp | 1.54 UIpp | 1.50 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI, model (0.5 ps rms) |
+| Trained codes, long and short channel | band 1, dac 33, trim 16, CTLE 2 and 2 | band 3, dac 10, trim 17, CTLE 2 and 1 | band 0, dac 60, trim 13, CTLE 3 and 2 | band 2, dac 21, trim 16, CTLE 2 and 2 | ctle_code_long, ctle_code_short, printed | model bench, CI, model |
 | Logic bench cases and failures | 8 cases, 0 failures | | | | logic_cases, logic_failures: met | logic bench, CI, model |
 | Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, CI, Icarus |
 | Replica covers 8 GHz, four bands | yes | yes | yes | yes | printed (DR-2), step at most 0.488 % | make bands, schematic |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
 
-CPU of each bench in the CI run of e08b166 (`cpu_s`, the bench and its simulators; the six mismatch samples
-of gvco_ddj failed their operating point and printed none):
+CPU of each bench in the CI run of 1cb27a7 (`cpu_s`, the bench and its simulators; gvco_ddj's six mismatch
+samples run at typical):
 
 | Bench | Typical | Slow | Fast | Cold | No corner |
 |---|---|---|---|---|---|
-| lane (transistor lane at typical alone) | 5280 s | 1699 s | 1643 s | 1619 s | |
-| model | 1656 s | 1780 s | 1723 s | 1558 s | |
-| cmos_demux | 823 s | 830 s | 972 s | 976 s | |
-| gvco_ddj | | 484 s | | | |
-| ctle_ac | | 12 s | | | |
-| logic | | | | | 421 s |
-| channel | | | | | 59 s |
+| lane (transistor lane at typical alone) | 2944 s | 790 s | 766 s | 722 s | |
+| model | 659 s | 725 s | 710 s | 662 s | |
+| cmos_demux | 349 s | 355 s | 416 s | 506 s | |
+| gvco_ddj | 150 to 225 s a sample, 1199 s for six | 167 s | | | |
+| ctle_ac | | 4 s | | | |
+| logic | | | | | 157 s |
+| channel | | | | | 14 s |
 
-These add up to about 359 CPU minutes, against an aim of 200. The typical lane is the longest path, at 88 CPU
-minutes, and the planted faults took 216 s of wall time after it. Since that run the model bench and the lane's
-characterisation have gained the phase run (156 to 205 CPU s a corner), gvco_ddj's samples run (108 to 208 CPU
-s each) and search their dac, and the ddff_window bench (208 to 250 CPU s a corner) is new, all measured with
-signoff sim outside CI.
+These add up to about 186 CPU minutes, against an aim of 200. The typical lane is the longest path, at 49 CPU
+minutes, and the planted faults took 112 s of wall time after it. The same benches took about 359 CPU minutes and 92 minutes of wall time in the CI run of e08b166, where the
+typical lane bench alone took 5280 CPU s, so these figures move with the machine and its load.
+ddff_window, power_up and ring_step have no row, so signoff run does not run them.
 
 The crossed corners (doc/crossed_corners.rst, `make crossed`, outside CI) held the CTLE boost rows and the
 CMOS demultiplexer at all four crossings. gvco_ddj missed at three of them because its deck takes the band and
@@ -111,8 +110,9 @@ make lane CORNER=typical     # the transistor lane at one corner (typical, slow,
 make check                   # the project's tests, then signoff run
 ```
 
-The transistor lane starts from a held power-up (doc/notes/lane-start.rst) and costs about 96 CPU minutes a
-corner, so `make check` sets `PATHGATE_LANE_CORNERS=typical` and signoff run takes it at typical alone. At slow,
+The transistor lane starts from a held power-up (doc/notes/lane-start.rst) and costs 42 to 88 CPU minutes a
+corner, depending on the machine and its load (the lane bench at typical took 2494 CPU s in a signoff sim run,
+2944 s in the CI run of 1cb27a7 and 5280 s in that of e08b166), so `make check` sets `PATHGATE_LANE_CORNERS=typical` and signoff run takes it at typical alone. At slow,
 fast and cold the lane bench then prints its ctle-only and model figures, and its transistor rows stand in
 `signoff/pending` with the figures of `make lane` at those corners.
 
