@@ -310,8 +310,9 @@ from a held lane at slow. Figures named here come from the schematic.
      - Hold for the corner's settling time plus 10 ns, ramp the hold off over 1 to 2 ns, judge the start on
        the ring (within 0.1 %) and the bias drift (within 1 mV).
      - lane prints both frequencies and the drift at four corners.
-     - pending; 0.02 to 0.18 % and 1.3 to 4.2 mV of vload drift, because the hold follows vload and the rings
-       but not idac's pd (doc/notes/lane-start.rst)
+     - pending; 0.02 to 0.18 % and 1.3 to 4.2 mV of vload drift; the ring is read about 4 ns after the
+       release, while vload recovers from the release with a time constant of about 3.7 ns and pd settles
+       with one of about 5.8 ns (doc/notes/lane-start.rst)
    * - DR-36
      - A coarse step can leave the rings 1.5 % slow while errors, d, jitter and energy hold.
      - major
