@@ -12,3 +12,19 @@ times the current while a unit keeps its share of the reference. A single 4 um d
 the steering current by 3 % at typical and 11 % at fast, because the 1 um device's narrow-width offset is
 part of the tuning of the bands. In the same deck pd now comes within 2 mV 36 to 49 ns after the ramp and 11
 to 23 ns after a band step.
+
+With the lane's held start, pd's remaining settling shows up as a ring still 0.1 % fast when the idle bits are
+read (doc/notes/lane-start.rst). In the power-up bench's deck at typical (band 1, dac 33, 2.5 ps, no band
+step, run by hand outside the project), scaling xmdn and xmpd together keeps each unit's current and brings
+pd within 1 mV of its final value sooner:
+
+============ ============== ================== ====================== ==========
+xmdn, xmpd   pd within 1 mV isteer within 1 mV Main ring within 0.1 % Final ring
+============ ============== ================== ====================== ==========
+4, 108 (now) 46.9 ns        44.1 ns            45 ns                  7.9929 GHz
+8, 216       30.8 ns        29.4 ns            32 ns                  7.9928 GHz
+16, 432      22.8 ns        22.1 ns            28 ns                  7.9927 GHz
+============ ============== ================== ====================== ==========
+
+Sixteen and 432 add about 0.36 mA, under 0.06 pJ/bit, and move the final ring by 0.003 %. The change is not in
+idac yet, because no lane or CI run has carried it.
