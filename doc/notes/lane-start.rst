@@ -84,6 +84,13 @@ within 0.015 %, and a hold ramped off over 6 ns instead of 1.5 ns left the ring 
 ended. Meeting the 0.1 % therefore needs both a faster pd and 4 to 6 ns more free run after the release, at
 about 90 CPU seconds a nanosecond. Neither is in the lane yet.
 
+The lane bench at typical with 7 ns of free run instead of 2 (``signoff sim`` with the constant changed in a
+copy, schematic) read 7.9964 GHz over the last idle nanosecond and 7.9943 GHz in the flush, 0.027 % apart,
+against 0.181 % with 2 ns. vload still drifted -2.03 mV and isteer_m 1.24 mV from the release to the last
+compared bit, so the drift limit is still missed. The errors, first good bit and word errors stayed at zero,
+one and zero, d came to 0.279 UI (0.176 to 0.338), and the clock jitter at the ddff fell from 0.171 to 0.163
+UIpp. The bench took 3415 CPU s beside two other lane runs.
+
 Time step
 ---------
 

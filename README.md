@@ -26,8 +26,8 @@ specification that are not met stand in `signoff/pending` with their figures. "C
 1cb27a7 (`make check` on a clean clone with an empty HOME, 8 cores, 51 minutes 41 s of wall time, verdict
 SIGNOFF OPEN with every failure on the pending list). The flow and the
 oscillator layout are not built yet. A short transistor run proves no error rate. The lane's transistor
-figures at fast come from a signoff sim run of this landing's sources, at the CTLE code 3 that its model now
-trains; those at slow and cold come from runs of the same circuits at unchanged codes before this landing.
+figures at slow, fast and cold come from signoff sim runs of the sources of commit 1cb27a7, fast at the CTLE
+code 3 that its model now trains.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ trains; those at slow and cold come from runs of the same circuits at unchanged 
 | Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 110 | 0 in 97 | 0 in 52 | 0 in 57 | word_errors, at most 0: met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic |
 | Lane: runts at the ddff input, sampling point d (lowest to highest) | 0, 0.28 UI (0.17 to 0.34) | 0, 0.31 UI (0.23 to 0.35) | 0, 0.26 UI (0.14 to 0.34) | 0, 0.29 UI (0.06 to 0.34) | printed (DR-1, DR-21) | lane, CI at typical, signoff sim at the others, schematic |
 | Lane: narrowest bit at the ddff input | 0.78 UI | 0.80 UI | 0.80 UI | 0.79 UI | printed (DR-1) | lane, CI at typical, signoff sim at the others, schematic |
-| Lane: clock jitter at the ddff, transistors and model | 0.171 and 0.115 UIpp | 0.123 and 0.119 UIpp | 0.202 and 0.152 UIpp | 0.156 and 0.137 UIpp | model_jitter_agreement, at most 20 %: 32.9, 3.3, 25.0 and 11.9 %, pending (not run in CI at slow, fast and cold) | lane, CI at typical and fast (model), signoff sim at fast (transistors); at slow and cold the model from CI and the transistors from earlier runs of the same circuits; schematic and model |
+| Lane: clock jitter at the ddff, transistors and model | 0.171 and 0.115 UIpp | 0.123 and 0.119 UIpp | 0.202 and 0.152 UIpp | 0.156 and 0.137 UIpp | model_jitter_agreement, at most 20 %: 33.0, 3.3, 25.0 and 11.6 %, pending (not run in CI at slow, fast and cold) | lane, CI at typical, signoff sim at the others, schematic and model |
 | Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | 0.836 and 0.838 UI | 0.830 and 0.835 UI | 0.834 and 0.833 UI | model_eye_agreement, at most 20 %: 0.31, 0.27, 0.69 and 0.07 %, met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic and model |
 | Lane start: main ring over the last idle ns and in the flush | 8.0095 and 7.9950 GHz | 7.9800 and 7.9815 GHz | 8.0296 and 8.0180 GHz | 8.0186 and 8.0046 GHz | printed (DR-35: within 0.1 %, missed at typical, fast and cold) | lane, CI at typical, signoff sim at the others, schematic |
 | Lane start: vload drift after the release | -2.07 mV | -4.22 mV | 1.46 mV | -1.31 mV | printed (DR-35: within 1 mV, missed) | lane, CI at typical, signoff sim at the others, schematic |
