@@ -202,6 +202,7 @@ def realignment_phase_terms(data_edges, ring_edges, clock_edges, half, clock_del
     free = [index for index, knot in enumerate(knots) if knot != 0]
     previous = None
     kept = np.ones(data_edges.size, dtype=bool)
+    columns = [(lengths == run).astype(float) for run in range(1, longest + 1)]
     for _ in range(rounds):
         target = data_edges + delay[lengths - 1] + skew * sense
         moved = np.searchsorted(ring_edges, np.maximum(target - half / 2, data_edges), side="right")
@@ -215,7 +216,6 @@ def realignment_phase_terms(data_edges, ring_edges, clock_edges, half, clock_del
         following -= (ring_edges[moved] + clock_delay - clock_edges[following - 1]
                       < clock_edges[following] - ring_edges[moved] - clock_delay)
         phase = ring_edges[moved - 1] + half - target
-        columns = [(lengths == run).astype(float) for run in range(1, longest + 1)]
         duty_sense = np.where(clock_rising[following], 0.5, -0.5)
         matrix = np.column_stack(columns + [duty_sense, sense, hat_weights(phase, knots)[:, free]])
         delays = clock_edges[following] - data_edges
