@@ -43,15 +43,6 @@ def sampling_edges(data_edges, clock_edges, ui):
     return index
 
 
-def edge_directions(time, value, edge_times):
-    """+1 for each rising edge and -1 for each falling one, read halfway to the next edge or to the record's end."""
-    edge_times = np.asarray(edge_times, dtype=float)
-    if edge_times.size == 0:
-        raise ValueError("no edges")
-    after = np.append(edge_times[1:], time[-1])
-    return np.where(np.interp((edge_times + after) / 2, time, value) > 0, 1, -1)
-
-
 def edge_terms(delays, clock_rising, data_rising):
     """Additive fit of the delays: rising less falling clock edge, and after rising less after falling data edge."""
     delays = np.asarray(delays, dtype=float)
@@ -94,8 +85,8 @@ def main(folder):
 
     # duty and realignment parts, by the sense of the clock edge that samples each bit after a data edge
     # either sense of clock edge can follow either sense of data edge, so the data edge gets its own term
-    clock_rising = edge_directions(time, waves["clock"], clock)[following] > 0
-    data_rising = edge_directions(time, waves["data"], data)[checked] > 0
+    clock_rising = edges.directions(time, waves["clock"], clock)[following] > 0
+    data_rising = edges.directions(time, waves["data"], data)[checked] > 0
     try:
         split = [*edge_terms(delays, clock_rising, data_rising), realignment(delays, clock_rising)]
     except ValueError as error:

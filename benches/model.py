@@ -9,7 +9,6 @@ import numpy as np
 
 from benches import logic
 from benches.rings import frequency, kicks
-from benches.gvco_ddj_post import edge_directions
 from benches.spice import corner_temperature, run, signoff_env
 from pathgate import characterise, cpu, edges
 from pathgate.channel import read_ac
@@ -288,8 +287,8 @@ def burst_edges(waves, bits):
         raise ValueError("match_delay's edges do not follow the data edges one for one")
     return {"data": data[FIRST_RUN_EDGE:], "md": md[FIRST_RUN_EDGE:], "osc": found["osc"], "clock": found["clock"],
             "interval": np.diff(data, prepend=data[0] - RUNS * UI)[FIRST_RUN_EDGE:],
-            "data_rising": edge_directions(time, waves["data"], data)[FIRST_RUN_EDGE:] > 0,
-            "clock_rising": edge_directions(time, waves["clock"], found["clock"]) > 0}
+            "data_rising": edges.directions(time, waves["data"], data)[FIRST_RUN_EDGE:] > 0,
+            "clock_rising": edges.directions(time, waves["clock"], found["clock"]) > 0}
 
 
 def realign_figures(realign, phase):

@@ -118,3 +118,12 @@ def narrowest_bit(data_edges, ui):
     if np.any(bits < 1):
         raise ValueError("data edges less than half a UI apart")
     return float(np.min(runs - (bits - 1)))
+
+
+def directions(time, value, edge_times):
+    """+1 for each rising edge and -1 for each falling one, read halfway to the next edge or to the record's end."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.size == 0:
+        raise ValueError("no edges")
+    after = np.append(edge_times[1:], time[-1])
+    return np.where(np.interp((edge_times + after) / 2, time, value) > 0, 1, -1)

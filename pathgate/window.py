@@ -11,11 +11,7 @@ OUTPUTS = {1: ("q0", 1), -1: ("q1", 2)}
 def directed_edges(time, value, hysteresis):
     """Edge times of value about zero, and their senses (+1 rising, -1 falling)."""
     found = edges.edges(time, value, hysteresis=hysteresis)
-    if found.size == 0:
-        raise ValueError("no edges")
-    after = np.append(found[1:], time[-1])
-    senses = np.where(np.interp((found + after) / 2, time, value) > 0, 1, -1)
-    return found, senses
+    return found, edges.directions(time, value, found)
 
 
 def decisions(time, clock, outputs, hysteresis, start):

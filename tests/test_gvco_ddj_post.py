@@ -1,13 +1,14 @@
 import numpy as np
 import pytest
 
-from benches.gvco_ddj_post import edge_directions, edge_terms, realignment, sampling_edges
+from benches.gvco_ddj_post import edge_terms, realignment, sampling_edges
+from pathgate.edges import directions
 
 
-def test_edge_directions_of_a_square_wave():
+def test_directions_of_a_square_wave():
     time = np.array([0.0, 0.9, 1.1, 2.4, 2.6, 3.9, 4.1, 5.0])
     value = np.array([-1.0, -1.0, 1.0, 1.0, -1.0, -1.0, 1.0, 1.0])
-    assert list(edge_directions(time, value, [1.0, 2.5, 4.0])) == [1, -1, 1]
+    assert list(directions(time, value, [1.0, 2.5, 4.0])) == [1, -1, 1]
 
 
 def test_edge_terms_recover_known_duty_and_skew():
