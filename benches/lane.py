@@ -43,10 +43,10 @@ RAMP = 1e-9
 HOLD_CURRENT = 1e-3
 HOLD_RELEASE = 1.5e-9
 # free run between the end of the release and the first stimulus bit, ahead of its settle and idle bits
-FREE_RUN = 2e-9
-# vload and ring settling after the ramp in the power-up bench at each corner (doc/power_up.rst), held 10 ns
-# longer
-BIAS_SETTLE = {"typical": 31.0e-9, "slow": 33.2e-9, "fast": 32.6e-9, "cold": 28.3e-9}
+FREE_RUN = 6e-9
+# the latest of vload, pd, the steering nodes and both rings to settle after the ramp in the power-up bench
+# at each corner (doc/power_up.rst), held 10 ns longer
+BIAS_SETTLE = {"typical": 22.8e-9, "slow": 33.7e-9, "fast": 19.7e-9, "cold": 24.6e-9}
 SETTLE_MARGIN = 10e-9
 # the start is judged on the main ring and on the bias after the release
 START_FREQUENCY_PCT = 0.1
@@ -256,17 +256,20 @@ def lane_run(env, folder, codes):
 
 def start_figures(waves, release):
     """The main ring's frequency over the last idle nanosecond and in the flush, and the drift of the bias
-    from the end of the release to the last compared bit, each as a mean over one nanosecond."""
+    from the release to the last compared bit, each as a mean over one nanosecond.
+
+    The bias is read over the nanosecond before the hold starts to ramp off, the state that the hold has
+    settled it to. Read after the ramp, it would take in the few nanoseconds of kick that the rings give
+    vload as they start, which the idle frequency already judges."""
     time = waves["time"]
     preamble = PREAMBLE_START * UI
     idle = frequency_between(time, waves["osc"], preamble - 1e-9, preamble)
     flush = frequency_between(time, waves["osc"], (LAST_BIT + 9) * UI, (LAST_BIT + FLUSH - 1) * UI)
     figures = {"start_idle_ghz": idle / 1e9, "start_flush_ghz": flush / 1e9,
                "start_frequency_pct": 100 * (idle - flush) / flush}
-    released = release + HOLD_RELEASE
     last = (LAST_BIT + 1) * UI
     for node in BIAS_NODES:
-        before = mean_current(time, waves[node], released, released + 1e-9)
+        before = mean_current(time, waves[node], release - 1e-9, release)
         after = mean_current(time, waves[node], last - 1e-9, last)
         figures[f"start_drift_{node}_mv"] = 1e3 * (after - before)
     return figures

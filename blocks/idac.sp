@@ -21,10 +21,11 @@ xrrf rf vss vss rppd w=1u l=3.3u b=0
 xmpb pb pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 xmpn na pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 xmna na na vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-* pd drives 600 um2 of steering gate, so it gets four times its former current to settle within tens of ns
-* four 1 um devices rather than one of 4 um keep the narrow-width offset that the bands are tuned with
-xmdn pd na vss vss sg13_hv_nmos w=1u l=0.45u m=4
-xmpd pd pd vcc vcc sg13_hv_pmos w=1u l=3u m=108 ; 108 units, so one unit is 1/108 of the reference
+* pd drives 600 um2 of steering gate, so it gets four times the reference and settles within about 23 ns of
+* the ramp, before the rings are released; 1 um devices rather than wider ones keep the narrow-width offset
+* that the bands are tuned with
+xmdn pd na vss vss sg13_hv_nmos w=1u l=0.45u m=16
+xmpd pd pd vcc vcc sg13_hv_pmos w=1u l=3u m=432 ; 432 units, so one unit is 1/108 of the reference
 
 * bit inverters
 xmi0n d0b d0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1

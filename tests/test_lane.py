@@ -34,6 +34,18 @@ def test_start_figures_measure_the_drift_of_each_bias_node():
     assert figures["start_frequency_pct"] == pytest.approx(0.0, abs=0.005)
 
 
+def test_start_drift_counts_a_hold_that_ends_unsettled_but_not_the_release_kick():
+    release = -6e-9
+    waves = ring_waves(8e9, 8e9)
+    time = waves["time"]
+    kick = np.where((time > release) & (time < release + 3e-9), 5e-3, 0.0)
+    waves["vload"] = waves["vload"] + kick
+    waves["isteer"] = waves["isteer"] + np.where(time < release, -2e-3, 0.0)
+    figures = lane.start_figures(waves, release=release)
+    assert figures["start_drift_vload_mv"] == pytest.approx(0.0, abs=0.05)
+    assert figures["start_drift_isteer_mv"] == pytest.approx(2.0, abs=0.05)
+
+
 def test_start_faults_name_a_ring_or_a_node_past_its_limit():
     settled = lane.start_figures(ring_waves(8e9, 8.004e9, drift_v=0.5e-3), release=-6e-9)
     assert lane.start_faults(settled) == []
