@@ -242,7 +242,7 @@ def check(waves, bits, sent):
     burst_edges = data[: len(starts)]
     bounds = edges.bit_boundaries(burst_edges, UI, after=len(bits) - starts[-1])
     checked = burst_edges[np.asarray(starts) >= FIRST_CHECKED_BIT]
-    delays = edges.delays_after(checked, clock) / UI
+    delays = edges.sampling_delays(checked, clock, UI) / UI
     counts = edges.edges_per_bit(clock, bounds, (np.median(delays) - 0.5) * UI)
     added, lost = edges.edge_errors(counts, FIRST_CHECKED_BIT)
     return {"added": added, "lost": lost, "delays": delays}

@@ -25,24 +25,6 @@ def swing(time, value, start, stop):
     return float(np.ptp(value[window]))
 
 
-def sampling_edges(data_edges, clock_edges, ui):
-    """Index of the clock edge that samples the bit after each data edge, the first from half a UI before the
-    median delay on.
-
-    The first clock edge after a data edge can be the late edge of the bit before, which would read as a delay
-    near zero, so the median is taken from the first edges and then once more from the edges it picks.
-    """
-    data_edges = np.asarray(data_edges, dtype=float)
-    clock_edges = np.asarray(clock_edges, dtype=float)
-    delay = np.median(edges.delays_after(data_edges, clock_edges))
-    for _ in range(2):
-        index = np.searchsorted(clock_edges, data_edges + delay - ui / 2, side="left")
-        if index[-1] == clock_edges.size:
-            raise ValueError("a data edge has no clock edge in its bit")
-        delay = np.median(clock_edges[index] - data_edges)
-    return index
-
-
 def edge_terms(delays, clock_rising, data_rising):
     """Additive fit of the delays: rising less falling clock edge, and after rising less after falling data edge."""
     delays = np.asarray(delays, dtype=float)
@@ -79,7 +61,7 @@ def main(folder):
     clock = edges.edges(time, waves["clock"], hysteresis=HYSTERESIS)
 
     checked = np.array(sent) >= FIRST_CHECKED_BIT
-    following = sampling_edges(data[checked], clock, UI)
+    following = edges.sampling_edges(data[checked], clock, UI)
     delays = clock[following] - data[checked]
     d = np.median(delays)
 

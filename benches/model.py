@@ -323,7 +323,7 @@ def realign_figures(realign, phase):
                "realign_edges_left_out": int(np.count_nonzero(~kept)), "realign_edges": int(kept.size)}
 
     sampled = first["md"]
-    figures["realign_d_ui"] = float(np.median(edges.delays_after(sampled[:-1], first["clock"]))) / UI
+    figures["realign_d_ui"] = float(np.median(edges.sampling_delays(sampled[:-1], first["clock"], UI))) / UI
     return figures
 
 

@@ -102,9 +102,35 @@ def spread(values):
     return float(values.max() - values.min())
 
 
+def sampling_edges(data_edges, clock_edges, ui):
+    """Index of the clock edge that samples the bit after each data edge, the first from half a UI before the
+    median delay on.
+
+    The first clock edge after a data edge can be the late edge of the bit before, which would read as a delay
+    near zero, so the median is taken from the first edges and then once more from the edges it picks.
+    """
+    data_edges = _sorted_times(data_edges, "data")
+    clock_edges = _sorted_times(clock_edges, "clock")
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+    delay = np.median(delays_after(data_edges, clock_edges))
+    for _ in range(2):
+        index = np.searchsorted(clock_edges, data_edges + delay - ui / 2, side="left")
+        if index[-1] == clock_edges.size:
+            raise ValueError("a data edge has no clock edge in its bit")
+        delay = np.median(clock_edges[index] - data_edges)
+    return index
+
+
+def sampling_delays(data_edges, clock_edges, ui):
+    """Delay from each data edge to the clock edge that samples the bit after it."""
+    index = sampling_edges(data_edges, clock_edges, ui)
+    return np.asarray(clock_edges, dtype=float)[index] - np.asarray(data_edges, dtype=float)
+
+
 def sampling_offset(data_edges, clock_edges, ui):
-    """d in UI at the sampler: earliest, median and latest delay from a data edge to the next clock edge."""
-    delays = delays_after(data_edges, clock_edges) / ui
+    """d in UI at the sampler: earliest, median and latest delay from a data edge to its sampling clock edge."""
+    delays = sampling_delays(data_edges, clock_edges, ui) / ui
     return float(delays.min()), float(np.median(delays)), float(delays.max())
 
 

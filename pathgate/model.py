@@ -163,11 +163,11 @@ def sampling_offsets(data_edges, clock_edges):
 
 def clock_jitter(data_edges, clock_edges, first_bit_time):
     """Recovered-clock jitter in UIpp: the spread of the delay from each data edge at the ddff input, from
-    first_bit_time on, to the next clock edge (as gvco_ddj's ddj_uipp)."""
+    first_bit_time on, to the clock edge that samples the bit after it (as gvco_ddj's ddj_uipp)."""
     data_edges = np.asarray(data_edges)
     checked = data_edges[data_edges >= first_bit_time]
     checked = checked[checked < np.max(clock_edges)]
-    return edges.spread(edges.delays_after(checked, clock_edges)) / UI
+    return edges.spread(edges.sampling_delays(checked, clock_edges, UI)) / UI
 
 
 def error_pct(model_value, transistor_value):

@@ -117,6 +117,36 @@ def test_sampling_offset():
     assert edges.sampling_offset([0.0, 2 * 62.5e-12], clock * 62.5e-12, 62.5e-12) == pytest.approx((0.31, 0.31, 0.31))
 
 
+def test_sampling_edges_skip_a_late_edge_of_the_bit_before():
+    data = np.array([0.0, 1.0, 2.0, 3.0, 5.0])
+    clock = np.array([0.9, 1.85, 2.9, 3.9, 5.05, 5.8, 6.9])
+    index = edges.sampling_edges(data, clock, 1.0)
+    assert list(index) == [0, 1, 2, 3, 5]
+    delays = clock[index] - data
+    assert delays == pytest.approx([0.9, 0.85, 0.9, 0.9, 0.8])
+
+
+def test_sampling_edges_of_an_even_clock_are_the_first_after():
+    data = np.array([0.0, 2.0, 3.0, 6.0])
+    clock = np.arange(0.7, 8.0, 1.0)
+    assert list(edges.sampling_edges(data, clock, 1.0)) == [0, 2, 3, 6]
+
+
+def test_sampling_edges_need_a_clock_edge_in_every_bit():
+    with pytest.raises(ValueError):
+        edges.sampling_edges([0.0, 1.0, 2.0], [0.8, 1.8], 1.0)
+    with pytest.raises(ValueError):
+        edges.sampling_edges([0.0, 1.0], [], 1.0)
+def test_sampling_offset_skips_a_late_clock_edge_of_the_bit_before():
+    clock = 0.8 + np.arange(10.0)
+    late = np.sort(np.append(clock[clock != 4.8], 5.02))
+    assert edges.delays_after([0.0, 2.0, 5.0], late)[2] == pytest.approx(0.02)
+    assert edges.sampling_offset([0.0, 2.0, 5.0], late, 1.0) == pytest.approx((0.8, 0.8, 0.8))
+    assert edges.sampling_delays([0.0, 2.0, 5.0], late, 1.0) == pytest.approx([0.8, 0.8, 0.8])
+    with pytest.raises(ValueError):
+        edges.sampling_delays([0.0, 2.0], clock, 0.0)
+
+
 def test_narrowest_bit_in_both_orders():
     assert edges.narrowest_bit([0.0, 0.9, 2.0, 4.1], 1.0) == pytest.approx(0.9)
     assert edges.narrowest_bit([0.0, 2.1, 3.2, 4.1], 1.0) == pytest.approx(0.9)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.gvco_ddj_post import edge_terms, realignment, sampling_edges
+from benches.gvco_ddj_post import edge_terms, realignment
 from pathgate.edges import directions
 
 
@@ -39,25 +39,3 @@ def test_split_needs_both_senses_apart():
         edge_terms([1.0, 2.0, 3.0], [True, False, True], [True, False, True])
     with pytest.raises(ValueError):
         realignment([1.0, 2.0], [True])
-
-
-def test_sampling_edges_skip_a_late_edge_of_the_bit_before():
-    data = np.array([0.0, 1.0, 2.0, 3.0, 5.0])
-    clock = np.array([0.9, 1.85, 2.9, 3.9, 5.05, 5.8, 6.9])
-    index = sampling_edges(data, clock, 1.0)
-    assert list(index) == [0, 1, 2, 3, 5]
-    delays = clock[index] - data
-    assert delays == pytest.approx([0.9, 0.85, 0.9, 0.9, 0.8])
-
-
-def test_sampling_edges_of_an_even_clock_are_the_first_after():
-    data = np.array([0.0, 2.0, 3.0, 6.0])
-    clock = np.arange(0.7, 8.0, 1.0)
-    assert list(sampling_edges(data, clock, 1.0)) == [0, 2, 3, 6]
-
-
-def test_sampling_edges_need_a_clock_edge_in_every_bit():
-    with pytest.raises(ValueError):
-        sampling_edges([0.0, 1.0, 2.0], [0.8, 1.8], 1.0)
-    with pytest.raises(ValueError):
-        sampling_edges([0.0, 1.0], [], 1.0)

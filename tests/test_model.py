@@ -97,8 +97,9 @@ def test_clock_jitter_is_the_spread_of_the_sampling_delay():
     clock = np.concatenate([start + delay + np.arange(run) * UI / 1.01
                             for start, delay, run in zip(data, delays, np.append(runs, 1))])
     assert model.clock_jitter(data, clock, 0.0) == pytest.approx(0.06, abs=1e-9)
-    # with the roles swapped the drift over the longest run enters
-    assert model.clock_jitter(clock, data, 0.0) > 0.09
+    # with the roles swapped most bits have no sampling edge
+    with pytest.raises(ValueError):
+        model.clock_jitter(clock, data, 0.0)
 
 
 def test_clock_jitter_ignores_edges_before_the_first_checked_bit():
