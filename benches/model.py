@@ -1,5 +1,6 @@
 import contextlib
 import pathlib
+import re
 import shutil
 import sys
 import time
@@ -104,16 +105,50 @@ def control_pins(band, dac):
     return [f"v{pin} {pin} 0 {'{vcc}' if level else 0}" for pin, level in bits.items()]
 
 
-def ring_deck(env, name, band, dac, data_high=True, temperature=None, step=STEP):
+IDAC = "xdac d0 d1 d2 d3 d4 d5 b0 b1 vload isteer isteer_r isteer_m vcc 0 idac"
+
+
+def idac_deck(env, name, band, dac, temperature=None):
+    """idac alone with a diode on each steering output, for its operating point."""
+    lines = header(env, f"idac band {band} dac {dac}")
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    lines += control_pins(band, dac) + [
+        IDAC,
+        "xmis isteer isteer 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
+        "xmisr isteer_r isteer_r 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
+        "xmism isteer_m isteer_m 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
+        ".option rshunt=1e9", ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+    return lines
+
+
+def idac_nodeset(text):
+    """A .nodeset of vload and every net inside xdac from the printed operating point of idac_deck."""
+    values = re.findall(r"^(xdac\.[a-z0-9_]+|vload) = (\S+)$", text, flags=re.MULTILINE | re.IGNORECASE)
+    names = [name.lower() for name, _ in values]
+    if "vload" not in names or "xdac.pd" not in names:
+        raise ValueError("no operating point of idac in the output")
+    return ".nodeset " + " ".join(f"v({name})={float(value):.6g}" for name, value in values)
+
+
+def idac_start(env, folder, name, band, dac, temperature=None):
+    """The larger decks with idac and gvco_pair find no operating point at some corners and codes from zero,
+    so they start from idac's own, which it finds alone."""
+    return idac_nodeset(run(folder, f"{name}_idac", idac_deck(env, f"{name}_idac", band, dac, temperature)))
+
+
+def ring_deck(env, name, band, dac, data_high=True, temperature=None, step=STEP, nodeset=None):
     """Both rings with the idac and a dcc on each, the main ring held in one data loop."""
     high, low = ("datp", "datn") if data_high else ("datn", "datp")
     lines = header(env, f"ring band {band} dac {dac} data {'high' if data_high else 'low'}")
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
+    if nodeset:
+        lines.append(nodeset)
     lines += control_pins(band, dac)
     lines += [
         f"v{high} {high} 0 {{vcc-0.02}}", f"v{low} {low} 0 {{vcc-0.32}}",
-        "xdac d0 d1 d2 d3 d4 d5 b0 b1 vload isteer isteer_r isteer_m vcc 0 idac",
+        IDAC,
         "xmis isteer_m isteer_m 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
         "xosc datp datn oscp oscn roscp roscn vload isteer isteer_r b0 b1 vcc 0 gvco_pair",
         f"xdcc oscp oscn dccp dccn {DCC_TRIM_PINS} vcc 0 dcc",
@@ -128,7 +163,8 @@ def ring_deck(env, name, band, dac, data_high=True, temperature=None, step=STEP)
 def ring_run(env, folder, band, dac, data_high=True, temperature=None):
     """Replica and main ring frequencies (Hz) at these codes."""
     name = f"ring_b{band}_d{dac}_{'high' if data_high else 'low'}" + ("_drift" if temperature is not None else "")
-    run(folder, name, ring_deck(env, name, band, dac, data_high, temperature))
+    nodeset = idac_start(env, folder, name, band, dac, temperature)
+    run(folder, name, ring_deck(env, name, band, dac, data_high, temperature, nodeset=nodeset))
     waves = read_wrdata(folder / f"{name}.txt", ["replica", "main"])
     return (frequency(waves["time"], waves["replica"], RING_SETTLE),
             frequency(waves["time"], waves["main"], RING_SETTLE))
@@ -225,16 +261,16 @@ def limamp_run(env, folder):
             "limamp_swing_v": characterise.limited_swing(sweep["out"])}
 
 
-def realign_deck(env, name, band, dac, bits, shifts=None):
+def realign_deck(env, name, band, dac, bits, shifts=None, nodeset=None):
     """Data through the limamp into the pair, match_delay, dcc and clkbuf."""
     stop = (bits.size + 4) * UI
     times, positive, negative = waveform(bits, amplitude=DATA_SWING, hold=stop + 1e-9, shifts=shifts)
-    lines = header(env, name.replace("_", " ")) + control_pins(band, dac) + [
+    lines = header(env, name.replace("_", " ")) + ([nodeset] if nodeset else []) + control_pins(band, dac) + [
         "vcm cm 0 {vcc-0.17}",
         pwl("vdp", "srcp", "cm", zip(times, positive)), pwl("vdn", "srcn", "cm", zip(times, negative)),
         "rsrcp srcp inp 60", "rsrcn srcn inn 60", "cw_inp inp 0 5f", "cw_inn inn 0 5f",
         "xlim inp inn datp datn vcc 0 limamp",
-        "xdac d0 d1 d2 d3 d4 d5 b0 b1 vload isteer isteer_r isteer_m vcc 0 idac",
+        IDAC,
         "xmd datp datn mdp mdn vload isteer_m b0 b1 0 0 vcc 0 match_delay",
         "cw_mdp mdp 0 10f", "cw_mdn mdn 0 10f",
         "xosc datp datn oscp oscn roscp roscn vload isteer isteer_r b0 b1 vcc 0 gvco_pair",
@@ -251,7 +287,8 @@ def realign_deck(env, name, band, dac, bits, shifts=None):
 def realign_run(env, folder, band, dac):
     """Realignment by run, clock and data path delays, duty and skew."""
     bits = np.concatenate([np.zeros(IDLE_UI, int), RUN_BITS])
-    run(folder, "realign", realign_deck(env, "realign", band, dac, bits))
+    nodeset = idac_start(env, folder, "realign", band, dac)
+    run(folder, "realign", realign_deck(env, "realign", band, dac, bits, nodeset=nodeset))
     return read_wrdata(folder / "realign.txt", ["data", "osc", "clock", "md"])
 
 
@@ -259,7 +296,8 @@ def phase_run(env, folder, band, dac):
     """PRBS7 with every edge moved off its boundary: the ring's realignment against its phase, and match_delay
     against the interval before each edge."""
     bits, shifts = phase_stimulus()
-    run(folder, "phase", realign_deck(env, "phase", band, dac, bits, shifts))
+    nodeset = idac_start(env, folder, "phase", band, dac)
+    run(folder, "phase", realign_deck(env, "phase", band, dac, bits, shifts, nodeset=nodeset))
     return read_wrdata(folder / "phase.txt", ["data", "osc", "clock", "md"])
 
 

@@ -32,7 +32,8 @@ def step_name(step):
 def ring_frequencies(env, folder, band, dac, step):
     """Replica and main ring frequency (Hz) from the model bench's ring deck at this maximum step."""
     name = f"ring_step_{step_name(step)}"
-    run(folder, name, model_bench.ring_deck(env, name, band, dac, step=step))
+    nodeset = model_bench.idac_start(env, folder, name, band, dac)
+    run(folder, name, model_bench.ring_deck(env, name, band, dac, step=step, nodeset=nodeset))
     waves = read_wrdata(folder / f"{name}.txt", ["replica", "main"])
     return {ring: frequency(waves["time"], waves[ring], model_bench.RING_SETTLE) for ring in ("replica", "main")}
 

@@ -21,9 +21,8 @@ xrrf rf vss vss rppd w=1u l=3.3u b=0
 xmpb pb pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 xmpn na pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 xmna na na vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-* pd drives 600 um2 of steering gate, so it gets four times the reference and settles within about 23 ns of
-* the ramp, before the rings are released; 1 um devices rather than wider ones keep the narrow-width offset
-* that the bands are tuned with
+* pd drives 600 um2 of steering gate, so it gets four times the reference and settles within 19 to 34 ns of
+* the ramp; 1 um devices rather than wider ones keep the narrow-width offset that the bands are tuned with
 xmdn pd na vss vss sg13_hv_nmos w=1u l=0.45u m=16
 xmpd pd pd vcc vcc sg13_hv_pmos w=1u l=3u m=432 ; 432 units, so one unit is 1/108 of the reference
 

@@ -294,3 +294,18 @@ def test_ctle_step_amplitude(monkeypatch):
     step = pwl_levels(sources["vsp"]) - pwl_levels(sources["vsn"])
     assert step[-1] - step[0] == pytest.approx(bench.CTLE_STEP_V)
     assert "vk0 k0 0 {vdd}" in lines and "vk1 k1 0 0" in lines and "vk2 k2 0 {vdd}" in lines
+
+
+def test_idac_nodeset_takes_vload_and_every_idac_net():
+    text = "Circuit: idac\nisteer = 8.40e-01\nvload = 1.0147e+00\nxdac.pd = 1.373e+00\nxdac.na = 1.032e+00\n"
+    line = bench.idac_nodeset(text)
+    assert line.startswith(".nodeset ")
+    assert "v(vload)=1.0147" in line and "v(xdac.pd)=1.373" in line and "v(xdac.na)=1.032" in line
+    assert "isteer" not in line
+
+
+def test_idac_nodeset_without_an_operating_point_fails():
+    with pytest.raises(ValueError):
+        bench.idac_nodeset("Warning: source stepping failed\n")
+    with pytest.raises(ValueError):
+        bench.idac_nodeset("xdac.pd = 1.373e+00\n")
