@@ -5,13 +5,11 @@
 // the main ring's clock edges advance at 2 f_main. a data edge at t aims the nearest one at the target
 // T = t + D(run) +- skew / 2 (+ after a rising data edge), and the edge comes at T + G(p - T), p being where it
 // would have come free-running and G a straight line through its values at -0.5, -0.25, 0, 0.25 and 0.5 UI;
-// at the ddff a rising clock edge comes duty / 2 late and a falling one duty / 2 early, and every edge comes a
-// further n UI / 64 late, n stepping one code an edge toward sample_delay
+// at the ddff a rising clock edge comes duty / 2 late and a falling one duty / 2 early
 module pg_gvco_pair (
   input logic [1:0] band,
   input logic [5:0] dac,
   input logic [4:0] trim,
-  input logic [5:0] sample_delay,
   input real dtemp,
   output logic fll_clk
 );
@@ -21,7 +19,6 @@ module pg_gvco_pair (
   localparam int POINTS = 5;
   localparam int RUNS = 8;
   localparam int TRIM_MIDDLE = 16;
-  localparam int DELAY_STEPS = 64;
   localparam int PHASE_KNOTS = 5;
 
   real dac_codes[POINTS];
@@ -36,7 +33,6 @@ module pg_gvco_pair (
 
   real next_edge, queued_edge;
   bit queued, clock_rising;
-  int delay_now;
 
   // the half period is recomputed only when a control moves
   int cached_band, cached_dac, cached_trim;
@@ -50,7 +46,6 @@ module pg_gvco_pair (
     next_edge = 5;
     queued = 0;
     clock_rising = 0;
-    delay_now = 0;
     cached_band = -1;
     fll_clk = 0;
   end
@@ -221,15 +216,10 @@ module pg_gvco_pair (
     return next_edge;
   endfunction
 
-  // the same edge at the ddff, rising and falling in turn. the delay moves a step an edge, so that no edge
-  // overtakes the one before it
+  // the same edge at the ddff, rising and falling in turn
   function automatic real at_ddff(real edge_time);
-    int wanted;
     clock_rising = !clock_rising;
-    wanted = $isunknown(sample_delay) ? 0 : int'(sample_delay);
-    if (wanted > delay_now) delay_now++;
-    else if (wanted < delay_now) delay_now--;
-    return edge_time + clock_delay_ps + (clock_rising ? duty_ps : -duty_ps) / 2 + delay_now * UI_PS / DELAY_STEPS;
+    return edge_time + clock_delay_ps + (clock_rising ? duty_ps : -duty_ps) / 2;
   endfunction
 
   function automatic real fire();

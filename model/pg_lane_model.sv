@@ -8,7 +8,6 @@ module pg_lane_model (
   input logic [4:0] trim,
   input logic [2:0] ctle_code,
   input logic [2:0] dcc_trim,
-  input logic [5:0] sample_delay,
   input logic idle,
   input real dtemp,
   output logic fll_clk,
@@ -28,7 +27,7 @@ module pg_lane_model (
   pg_match_delay match_delay();
   pg_sampler sampler();
   pg_gvco_pair gvco (
-    .band(band), .dac(dac), .trim(trim), .sample_delay(sample_delay), .dtemp(dtemp), .fll_clk(fll_clk)
+    .band(band), .dac(dac), .trim(trim), .dtemp(dtemp), .fll_clk(fll_clk)
   );
 
   // sampler and demultiplexer tree, wired as in rx_slice

@@ -7,15 +7,14 @@ module pg_model_bench;
   logic [5:0] dac;
   logic [4:0] trim;
   logic [2:0] ctle_code;
-  logic [5:0] sample_delay;
   logic idle;
   real dtemp;
   logic fll_clk, wclk;
   logic [63:0] word;
 
   pg_lane_model lane (
-    .band(band), .dac(dac), .trim(trim), .ctle_code(ctle_code), .dcc_trim(3'd4), .sample_delay(sample_delay),
-    .idle(idle), .dtemp(dtemp), .fll_clk(fll_clk), .wclk(wclk), .word(word)
+    .band(band), .dac(dac), .trim(trim), .ctle_code(ctle_code), .dcc_trim(3'd4), .idle(idle), .dtemp(dtemp),
+    .fll_clk(fll_clk), .wclk(wclk), .word(word)
   );
 
   int word_fd;
@@ -33,14 +32,12 @@ module pg_model_bench;
     dac = 32;
     trim = 16;
     ctle_code = 3;
-    sample_delay = 0;
     dtemp = 0;
     idle = 1;
     if ($value$plusargs("band=%d", code)) band = code;
     if ($value$plusargs("dac=%d", code)) dac = code;
     if ($value$plusargs("trim=%d", code)) trim = code;
     if ($value$plusargs("ctle=%d", code)) ctle_code = code;
-    if ($value$plusargs("sample_delay=%d", code)) sample_delay = code;
     if ($value$plusargs("dtemp=%f", kelvin)) dtemp = kelvin;
     if (!$value$plusargs("burst_start=%d", burst_start)) burst_start = 32;
     if (!$value$plusargs("burst_bits=%d", burst_bits)) burst_bits = 131;

@@ -15,7 +15,6 @@ module pg_logic (
   output logic [2:0]   ctle_code,
   output logic [3:0]   dcc_trim,
   output logic [1:0]   d_trim,
-  output logic [5:0]   sample_delay,
   output logic [7:0]   status,
   output logic         hclk,
   output logic [127:0] data
@@ -87,7 +86,6 @@ module pg_logic (
   logic [1:0] band_set, fll_band;
   logic [5:0] dac_set, fll_dac;
   logic [2:0] ctle_set, search_code;
-  logic [5:0] delay_set, search_delay, search_margin;
   logic [4:0] trim_set, fll_trim;
   logic       acquired, fll_fail, trimmed, trim_sat;
   logic       fll_acquire, trim_start, ctle_start, stop;
@@ -126,11 +124,9 @@ module pg_logic (
     .errors (error_delta),
     .words  (word_delta),
     .code   (search_code),
-    .delay  (search_delay),
     .done   (ctle_done),
     .fail   (ctle_fail),
-    .clean  (clean_codes),
-    .margin (search_margin)
+    .clean  (clean_codes)
   );
 
   pg_sequencer sequencer (
@@ -161,7 +157,6 @@ module pg_logic (
   assign dac = manual ? dac_set : fll_dac;
   assign trim = manual ? trim_set : fll_trim;
   assign ctle_code = manual ? ctle_set : search_code;
-  assign sample_delay = manual ? delay_set : search_delay;
   assign status = {2'b00, timeout, seq_ctle_fail, seq_trim_sat, seq_fll_fail, locked, busy};
 
   pg_regs regs (
@@ -180,7 +175,6 @@ module pg_logic (
     .trim_set     (trim_set),
     .dcc_trim     (dcc_trim),
     .d_trim       (d_trim),
-    .delay_set    (delay_set),
     .status       (status),
     .step         (step),
     .band         (band),
@@ -188,8 +182,6 @@ module pg_logic (
     .ctle_code    (ctle_code),
     .trim         (trim),
     .clean        (clean_codes),
-    .sample_delay (sample_delay),
-    .margin       (search_margin),
     .count_enable (locked),
     .update       (error_update),
     .errors       (error_delta)

@@ -14,7 +14,6 @@ module pg_regs (
   output logic [4:0]  trim_set,
   output logic [3:0]  dcc_trim,
   output logic [1:0]  d_trim,
-  output logic [5:0]  delay_set,
   input  logic [7:0]  status,
   input  logic [2:0]  step,
   input  logic [1:0]  band,
@@ -22,8 +21,6 @@ module pg_regs (
   input  logic [2:0]  ctle_code,
   input  logic [4:0]  trim,
   input  logic [7:0]  clean,
-  input  logic [5:0]  sample_delay,
-  input  logic [5:0]  margin,
   input  logic        count_enable,
   input  logic        update,
   input  logic [15:0] errors
@@ -41,8 +38,6 @@ module pg_regs (
   localparam logic [3:0] ERRORS_LOW = 4'd9;
   localparam logic [3:0] ERRORS_HIGH = 4'd10;
   localparam logic [3:0] CLEAN = 4'd11;
-  localparam logic [3:0] SAMPLE_DELAY = 4'd12;
-  localparam logic [3:0] MARGIN = 4'd13;
 
   logic [15:0] error_count;
   logic [16:0] error_sum;
@@ -60,7 +55,6 @@ module pg_regs (
       trim_set <= 5'd16;
       dcc_trim <= 4'd8;
       d_trim <= 2'd0;
-      delay_set <= 6'd0;
       error_count <= '0;
     end else begin
       start <= wr && addr == CONTROL && wdata[0];
@@ -77,7 +71,6 @@ module pg_regs (
           DCC_TRIM: dcc_trim <= wdata[3:0];
           D_TRIM: d_trim <= wdata[1:0];
           MAIN_TRIM: trim_set <= wdata[4:0];
-          SAMPLE_DELAY: delay_set <= wdata[5:0];
           default: ;
         endcase
 
@@ -102,8 +95,6 @@ module pg_regs (
       ERRORS_LOW: rdata = error_count[7:0];
       ERRORS_HIGH: rdata = error_count[15:8];
       CLEAN: rdata = clean;
-      SAMPLE_DELAY: rdata = {2'd0, sample_delay};
-      MARGIN: rdata = {2'd0, margin};
       default: rdata = 8'd0;
     endcase
 

@@ -2,9 +2,11 @@ import pathlib
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
-from benches.logic import parse_case, parse_reset, read_standin_params
+from benches.logic import LaneModel, StandIn, clean_codes, parse_case, parse_reset, read_standin_params
+from pathgate.model_params import read_parameters
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -94,3 +96,31 @@ def test_standin_params(tmp_path):
     broken.write_text("offset_pct 2 0.3\n")
     with pytest.raises(ValueError, match="short of values"):
         read_standin_params(broken)
+
+
+def test_clean_codes_are_read():
+    assert clean_codes(63) == [0, 1, 2, 3, 4, 5]
+    assert clean_codes(0x81) == [0, 7]
+    assert clean_codes(0) == []
+    for broken in (256, -1, 3.5):
+        with pytest.raises(ValueError):
+            clean_codes(broken)
+
+
+def test_crosstalk_scales_the_short_channel_only(tmp_path):
+    base = read_parameters(LaneModel.base)
+    written = tmp_path / "crosstalk.params"
+    LaneModel().write(written, fext_scale=10.0)
+    params = read_parameters(written)
+    for lane in ("fext_a", "fext_b"):
+        assert np.allclose(params[f"channel_short_{lane}"], 10 * base[f"channel_short_{lane}"], rtol=1e-5)
+        assert np.allclose(params[f"channel_long_{lane}"], base[f"channel_long_{lane}"], rtol=1e-5)
+    assert np.allclose(params["channel_short_victim"], base["channel_short_victim"], rtol=1e-5)
+
+
+def test_standin_crosstalk_closes_the_top_of_the_window(tmp_path):
+    written = tmp_path / "crosstalk.params"
+    StandIn().write(written, fext_scale=10.0)
+    params = read_standin_params(written)
+    assert params["ctle_window_long"] == [1.0, 5.0]
+    assert params["ctle_window_short"] == [1.0, 3.0]

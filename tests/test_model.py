@@ -379,41 +379,6 @@ def test_phase_response_moves_the_realigned_edges(tmp_path, binary, parameters):
     assert np.ptp(delays([-15.0, -7.5, 0.0, 7.5, 15.0])) > np.ptp(base) + 1e-12
 
 
-def test_sample_delay_moves_the_ddff_clock(tmp_path, binary):
-    base = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=11, ctle=5)
-    late = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=11, ctle=5, sample_delay=16)
-    assert np.array_equal(base.data_edges, late.data_edges)
-    # the delay walks from 0 a step an edge, so the first 16 edges are left out
-    count = min(base.clock_edges.size, late.clock_edges.size)
-    assert count > 200
-    shift = late.clock_edges[16:count] - base.clock_edges[16:count]
-    assert shift == pytest.approx(np.full(shift.size, 16 * UI / 64), abs=1e-15)
-
-
-def prbs7_errors(trace, burst_bits):
-    """Decisions of the burst that break x^7 + x^6 + 1, from its 20th bit to two bits before its end."""
-    inside = ((trace.clock_edges > (model.PREAMBLE_START + 20) * UI)
-              & (trace.clock_edges < (model.PREAMBLE_START + burst_bits - 2) * UI))
-    bits = trace.decisions[inside]
-    return int(np.sum(bits[7:] ^ bits[:-7] ^ bits[1:-6]))
-
-
-def test_sample_delay_past_the_late_margin_gives_errors(tmp_path, binary, parameters):
-    bits = 4 * 127 + 4
-    runs = {delay: model.run(binary, PARAMS, tmp_path, burst_bits=bits, band=1, dac=31, trim=11, ctle=0,
-                             sample_delay=delay) for delay in (0, 20, 40)}
-    aperture = parameters["sampler_aperture_ps"][0] * 1e-12
-    start, stop = (model.PREAMBLE_START + 20) * UI, (model.PREAMBLE_START + bits - 2) * UI
-    _, late = model.margins(runs[0].level_edges, runs[0].clock_edges, aperture, start, stop)
-    _, late_delayed = model.margins(runs[20].level_edges, runs[20].clock_edges, aperture, start, stop)
-    assert late_delayed == pytest.approx(late - 20 * UI / 64, abs=0.1e-12)
-    # code 0 on the long channel keeps about 0.46 UI (30 steps) of late margin
-    assert 20 * UI / 64 < late < 40 * UI / 64
-    assert prbs7_errors(runs[0], bits) == 0
-    assert prbs7_errors(runs[20], bits) == 0
-    assert prbs7_errors(runs[40], bits) > 0
-
-
 def test_delays_by_run_sorts_the_delays():
     runs = [8, 1, 2, 3, 1, 4, 5, 6, 7, 9, 1, 2]
     data = np.cumsum(runs) * UI

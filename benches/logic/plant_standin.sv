@@ -8,7 +8,6 @@ module pg_lane_model (
   input  logic [4:0]  trim,
   input  logic [2:0]  ctle_code,
   input  logic [2:0]  dcc_trim,
-  input  logic [5:0]  sample_delay,
   input  logic        idle,
   input  real         dtemp,
   output logic        fll_clk,
@@ -124,16 +123,8 @@ module pg_lane_model (
     end
   end
 
-  // late margin in sample delay steps, largest at the centre of the window
-  function automatic int margin_steps();
-    int offset;
-    offset = 2 * int'(ctle_code) - window_low - window_high;
-    return 40 - 2 * (offset < 0 ? -offset : offset);
-  endfunction
-
-  // PRBS7 word with errors for codes outside the window, a sample delay past the code's margin or a ring too
-  // far off. Each group of eight bits is rotated from the model's order (word[0] the earliest), which the
-  // checker must not depend on.
+  // PRBS7 word with errors for codes outside the window or a ring too far off. Each group of eight bits is
+  // rotated from the model's order (word[0] the earliest), which the checker must not depend on.
   localparam int ORDER [8] = '{3, 4, 5, 6, 7, 0, 1, 2};
 
   logic [6:0]  prbs;
@@ -155,7 +146,7 @@ module pg_lane_model (
     noise ^= noise << 13;
     noise ^= noise >> 17;
     noise ^= noise << 5;
-    bad = int'(ctle_code) < window_low || int'(ctle_code) > window_high || int'(sample_delay) > margin_steps()
+    bad = int'(ctle_code) < window_low || int'(ctle_code) > window_high
           || (main_hz() / 8e9 - 1.0) > error_limit || (1.0 - main_hz() / 8e9) > error_limit;
     if (bad && noise[2:0] == 3'd0)
       serial[noise[13:8]] = ~serial[noise[13:8]];

@@ -15,7 +15,6 @@ module tb_logic;
   localparam logic [3:0] ERRORS_LOW = 4'd9;
   localparam logic [3:0] ERRORS_HIGH = 4'd10;
   localparam logic [3:0] CLEAN = 4'd11;
-  localparam logic [3:0] MARGIN = 4'd13;
 
   localparam logic [2:0] STEP_FLL = 3'd1;
   localparam logic [2:0] STEP_CTLE = 3'd3;
@@ -40,7 +39,6 @@ module tb_logic;
   logic [2:0]   ctle_code;
   logic [3:0]   dcc_trim;
   logic [1:0]   d_trim;
-  logic [5:0]   sample_delay;
   logic [7:0]   status;
   logic         hclk;
   logic [127:0] data;
@@ -54,7 +52,6 @@ module tb_logic;
     .trim         (trim),
     .ctle_code    (ctle_code),
     .dcc_trim     (dcc_trim[2:0]),
-    .sample_delay (sample_delay),
     .idle         (idle),
     .dtemp        (dtemp),
     .fll_clk      (plant_fll_clk),
@@ -83,7 +80,6 @@ module tb_logic;
     .ctle_code    (ctle_code),
     .dcc_trim     (dcc_trim),
     .d_trim       (d_trim),
-    .sample_delay (sample_delay),
     .status       (status),
     .hclk         (hclk),
     .data         (data)
@@ -208,7 +204,6 @@ module tb_logic;
   logic [1:0] ctle_state_before = '0;
 
   logic [2:0] ctle_counted = '0;
-  logic [5:0] delay_counted = '0;
 
   function automatic void trace_row(string kind, logic [2:0] code, int count_error, int errors);
     if (trace != 0)
@@ -223,14 +218,12 @@ module tb_logic;
       trace_row("main", ctle_code, int'(dut.fll.main_result) - MAIN_TARGET, 0);
     if (dut.ctle_search.state == 2'd2) begin
       ctle_counted = ctle_code;
-      delay_counted = sample_delay;
       if (dut.error_update)
         ctle_errors += int'(dut.error_delta);
     end
-    // one row a code, from its count at sample delay 0
+    // one row a code
     if (ctle_state_before == 2'd2 && dut.ctle_search.state != 2'd2) begin
-      if (delay_counted == 0)
-        trace_row("ctle", ctle_counted, 0, ctle_errors);
+      trace_row("ctle", ctle_counted, 0, ctle_errors);
       ctle_errors = 0;
     end
     ctle_state_before = dut.ctle_search.state;
@@ -275,9 +268,6 @@ module tb_logic;
     $display("tb: value ctle_code %0d", ctle_code);
     read_register(CLEAN, value);
     $display("tb: value clean_codes %0d", value);
-    read_register(MARGIN, value);
-    $display("tb: value ctle_margin %0d", value);
-    $display("tb: value ctle_best_codes %0d", dut.ctle_search.best_codes);
   endtask
 
   task automatic check_locked_run(input string prefix);
@@ -323,7 +313,7 @@ module tb_logic;
     repeat (20) @(posedge refclk);
 
     case (case_name)
-      "long", "short": begin
+      "long", "short", "crosstalk": begin
         bring_up(ended);
         check("bring_up_ended", ended, "");
         report_codes();

@@ -19,7 +19,6 @@ module tb_reset;
   logic [2:0]   ctle_code;
   logic [3:0]   dcc_trim;
   logic [1:0]   d_trim;
-  logic [5:0]   sample_delay;
   logic [7:0]   status;
   logic         hclk;
   logic [127:0] data;
@@ -46,7 +45,6 @@ module tb_reset;
     .ctle_code    (ctle_code),
     .dcc_trim     (dcc_trim),
     .d_trim       (d_trim),
-    .sample_delay (sample_delay),
     .status       (status),
     .hclk         (hclk),
     .data         (data)
@@ -66,8 +64,8 @@ module tb_reset;
     int count;
     count = unknown_bits(256'(rdata), 8) + unknown_bits(256'(band), 2) + unknown_bits(256'(dac), 6)
             + unknown_bits(256'(trim), 5) + unknown_bits(256'(ctle_code), 3) + unknown_bits(256'(dcc_trim), 4)
-            + unknown_bits(256'(d_trim), 2) + unknown_bits(256'(sample_delay), 6) + unknown_bits(256'(status), 8)
-            + unknown_bits(256'(hclk), 1) + unknown_bits(256'(data), 128);
+            + unknown_bits(256'(d_trim), 2) + unknown_bits(256'(status), 8) + unknown_bits(256'(hclk), 1)
+            + unknown_bits(256'(data), 128);
     $display("tb: sample %s unknown %0d", when, count);
     if (count > worst)
       worst = count;
