@@ -55,33 +55,33 @@ Codes
 The bring-up logic (doc/logic.rst) sets the codes by counting the replica oscillator against refclk, trimming
 the main ring in the idle input, and searching the CTLE codes with the PRBS checker. The model bench trains them
 on the real-number model with block parameters simulated at each corner (benches/model.py). The codes below
-come from the model bench in the CI run of commit 1cb27a7 (model). The transistor oscillators at those band and dac
-codes are within 0.21 % of 8 GHz at every corner (osc_freq_error).
+come from the model bench run with signoff sim at each corner (model, on block parameters from the schematic).
+The transistor oscillators at those band and dac codes are within 0.21 % of 8 GHz at every corner
+(osc_freq_error).
 
 ======= ==== === ==== ================ =================
 Corner  Band Dac Trim CTLE code, long  CTLE code, short
 ======= ==== === ==== ================ =================
-typical 1    33  16   2                2
-slow    3    10  17   2                1
-fast    0    60  13   3                2
-cold    2    21  16   2                2
+typical 1    33  16   3                3
+slow    3    10  17   3                3
+fast    0    60  13   3                3
+cold    2    21  16   3                3
 ======= ==== === ==== ================ =================
 
-Every CTLE code gave an error-free burst on both channels, and the search kept the code with the largest late
-timing margin, found by delaying the sampling clock in steps of UI / 64 (sample_delay, doc/logic.rst). That
-delay exists in the logic and the model only, because the slice has no such delay yet.
+Every CTLE code was error-free on both channels at every corner, so the search took the centre of codes 0 to
+7, which is code 3. The short channel's code falls below the long channel's only when crosstalk closes its top
+codes.
 
 The transistor lane takes its band, dac and CTLE code from the same training on the model, made by the lane
 bench itself from its own block simulations at its corner, with the dcc trim at its middle code 8 and the d trim
-at 0. The slice has neither the main ring's trim nor the sampling-clock delay, so the trim code and the delay
-act on the model only.
+at 0. The slice has no trim of the main ring, so the trim code acts on the model only.
 
 Crosstalk penalty
 -----------------
 
-The eye at the CTLE output on the long channel at the trained code (2, and 3 at fast), with both neighbours
-switching, and its widening with them quiet come from the lane bench's ctle-only runs in the CI run of commit
-1cb27a7 (schematic).
+The eye at the CTLE output on the long channel at code 2 (3 at fast), the code that the earlier margin search
+trained, with both neighbours switching, and its widening with them quiet come from the lane bench's ctle-only
+runs in the CI run of commit 1cb27a7 (schematic).
 
 ======= ========== =================
 Corner  Eye (UI)   Penalty (UI)
@@ -132,9 +132,7 @@ Address Name         Access Reset  Content
 8       main_trim    rw     16     Main ring trim, live
 9       errors_low   rw     0      Error count, bits 7 to 0. A write clears the count
 10      errors_high  rw     0      Error count, bits 15 to 8. A write clears the count
-11      clean        r      0      Bit n set when CTLE code n was clean in the last search
-12      sample_delay rw     0      Sampling clock delay in UI / 64, bits 5 to 0, live
-13      margin       r      0      Largest margin of the last CTLE search, in UI / 64
+11      clean        r      0      Bit n set when CTLE code n was error-free in the last search
 ======= ============ ====== ====== ===========================================================================
 
 Blocks

@@ -295,7 +295,9 @@ from a held lane at slow. Figures named here come from the schematic.
      - serious
      - The search takes the centre of the error-free codes; sample_delay leaves the logic and the model.
      - logic bench crosstalk case; eye at every CTLE code on both channels.
-     - not built
+     - partly built; sample_delay is out of the logic and the model, the search takes the centre of the
+       error-free codes, and the logic bench's crosstalk case sets code 2 against the long channel's 3; the
+       eye at every code is not tabled yet
    * - DR-34
      - At the measured rates the lane and the other benches exceed the plan's CPU table.
      - serious

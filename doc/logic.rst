@@ -3,8 +3,8 @@ Bring-up logic
 
 The logic sets the slice's codes at bring-up and holds them against drift. It counts the replica oscillator
 and the main ring's word clock against the bench reference, searches the band, the dac and the main ring's
-trim, then searches the CTLE code by the late timing margin that a PRBS7 checker sees, and keeps tracking both
-rings once locked. It also turns the 64-bit word at 250 MHz into 128 bits at 125 MHz. The logic is
+trim, then sets the CTLE code to the centre of the codes that a PRBS7 checker finds error-free, and keeps
+tracking both rings once locked. It also turns the 64-bit word at 250 MHz into 128 bits at 125 MHz. The logic is
 synthesisable SystemVerilog in ``rtl/``, one module a file, for the sg13g2 standard cells at VDD.
 
 ============== ====================== ==============================================================
@@ -41,7 +41,6 @@ trim         out    5     refclk     Main ring's steering trim
 ctle_code    out    3     refclk     CTLE degeneration code
 dcc_trim     out    4     refclk     dcc trim, from its register
 d_trim       out    2     refclk     match_delay trim, from its register
-sample_delay out    6     refclk     Sampling clock delay, UI / 64 a step, set by the CTLE search
 status       out    8     refclk     Status bits, as the status register
 hclk         out    1     wclk       wclk over 2
 data         out    128   hclk       Two words, ``data[63:0]`` the earlier, changing on the falling edge of hclk
@@ -78,7 +77,7 @@ Step Name    Time-out      Ends when
 ==== ======= ============= ==========================================================================
 1    fll     131072 cycles A band brackets the target and the dac search is done, or no band fits
 2    trim    131072 cycles The trim search is done and the tracking target is taken
-3    ctle    131072 cycles Every code has been judged
+3    ctle    131072 cycles Every code has been judged and the code is set
 4    locked                Stays until the next start
 ==== ======= ============= ==========================================================================
 
@@ -134,43 +133,37 @@ trim step.
 CTLE search
 -----------
 
-The clock is launched by the data edge whose bit it samples, so the early side of every bit keeps d at every
-CTLE code, and the code acts only on the late side, which is the narrowest bit less d. In the lane model that
-late margin is 0.46 to 0.64 UI at every code on both channels, with the test parameters and with those that the
-model bench characterises at typical. Every code is therefore error-free at the normal sampling point, and an
-error count taken there cannot rank the codes. The search instead measures each code's late margin by
-delaying the sampling clock until errors appear.
+The search takes the codes 0 to 7 in turn. After each code change it waits 512 refclk cycles, so that errors
+of the previous code still in the checker and the handshake are dropped, and then counts checked words. A code
+is error-free after 1024 words (65536 bits) with no error, and is left at its first error. The result is held
+in the clean register.
 
-``sample_delay`` delays the clock of the ddff and the divider tree by n UI / 64, with n from 0 to 63. It is 0
-outside the search, or the register value in manual mode.
+The code set is the centre of the error-free codes. An even number of them takes the lower of the two middle
+codes, because extra boost only amplifies crosstalk on the short channel. When the error-free codes are not
+contiguous, the centre of the longest run is taken, and of two runs of the same length the lower one, so that
+an error-free code isolated among failing codes is not mistaken for the middle of an open range. When no code
+is error-free, ``ctle_fail`` is set and the code is 0.
 
-The search takes the codes 0 to 7 in turn. After each code change it waits 512 refclk cycles and counts
-checked words at delay 0. A setting is clean after 1024 words (65536 bits) with no error, and is left at its
-first error. A code that is clean at delay 0 is then counted at rising delays, each after 64 refclk cycles,
-and its margin is its last clean delay. The first clean code climbs in steps of 4 and then in single steps
-from its last clean delay. The coarse step must stay below the width of the band of failing delays (8 steps on
-the short channel in the model), because past that band every sample takes the next bit and the checker sees
-no error. Every later code starts one step below the largest margin so far, because a code
-that fails there cannot be among the best.
+========================== =========
+Error-free codes           Code set
+========================== =========
+0 to 7                     3
+1 to 5                     3
+0 to 5                     2
+0 to 2 and 5 to 7          1
+1 to 2 and 4 to 6          5
+none                       0, ``ctle_fail``
+========================== =========
 
-The best codes are the clean codes whose margin is at most one step below the largest. This tolerance absorbs
-the spread of a margin measured on 65536 bits, because the crosstalk that the neighbours add differs from one
-count to the next. The search takes the centre of the longest run of best codes. An even run takes the higher
-of its two middle codes, because the margin falls faster toward less boost (on the long channel in the logic
-bench, by 6 steps from code 5 down to code 0 and by 1 step up to code 7) and a channel loses more as it
-warms. When no code is clean, ``ctle_fail`` is set and the code is 0. The search then waits another
-512 cycles, so that errors of its last setting that are still in the handshake are not counted as the lane's.
-Words count only inside bursts, so the search needs data and times out on an idle input.
+After code 7 the search sets the code and waits another 512 cycles before it signals done, so that errors of
+code 7 still in flight are not counted as the lane's. Words count only inside bursts, so the search needs data,
+and on an idle input the sequencer's ctle time-out of 131072 cycles ends bring-up with ``timeout`` set. With
+30 us bursts one code takes about 8.2 us.
 
-The slice has no control that can move the sampling point this far late. The d trim delays the data by about
-2.5 ps a step, so it can only lower d, by 7.5 ps at most, and the early side that this stresses is the same at
-every code. The dcc trim moves half of the clock edges by about 5 ps at most. A dac offset moves only the later
-samples of a run of identical bits, and in the model it shifts the window of error-free dac codes with the
-CTLE code without narrowing it (45 to 48 dac codes wide at every code on the long channel). ``sample_delay``
-therefore needs a delay that the slice does not have yet, such as a phase interpolator between adjacent ring
-taps (UI / 4 apart) ahead of the dcc, with a copy of its delay at code 0 in match_delay. It exists in the lane
-model (``pg_gvco_pair``) and in the logic only. The model moves the delay one step a clock edge toward its
-code, so that no edge overtakes the one before it.
+The clock is launched by the data edge whose bit it samples, so in the lane model every code is error-free on
+both channels unless crosstalk or loss closes the eye (late margin 0.46 to 0.64 UI at every code with the test
+parameters). The code then falls at the middle of the range. Crosstalk rises with boost, because the far-end
+coupling grows with frequency, so it closes the top codes first and moves the centre down.
 
 PRBS check
 ----------
@@ -212,15 +205,13 @@ Address Name         Access Reset  Content
 8       main_trim    rw     16     Main ring trim, live
 9       errors_low   rw     0      Error count, bits 7 to 0. A write clears the count
 10      errors_high  rw     0      Error count, bits 15 to 8. A write clears the count
-11      clean        r      0      Bit n set when CTLE code n was clean in the last search
-12      sample_delay rw     0      Sampling clock delay in UI / 64, bits 5 to 0, live
-13      margin       r      0      Largest margin of the last CTLE search, in UI / 64
+11      clean        r      0      Bit n set when CTLE code n was error-free in the last search
 ======= ============ ====== ====== ===========================================================================
 
 The reset values of the live codes are those of the FLL and the search before a start. The error count sums
 error bits while locked, saturates at 65535, and clears at every start. Tracking runs while bit 1 of the control
 register is set. A write to the control register sets all three bits, so a start with tracking is a write of
-0x03.
+0x03. Addresses 12 to 15 read 0.
 
 === ========== ===================================================================
 Bit Name       Set when
@@ -229,7 +220,7 @@ Bit Name       Set when
 1   locked     Bring-up has ended without a failure
 2   fll_fail   No band brackets the target between dac 0 and 63
 3   trim_sat   The trim search ended at code 0 or 31
-4   ctle_fail  No CTLE code was clean
+4   ctle_fail  No CTLE code was error-free
 5   timeout    A step did not end within its time-out
 === ========== ===================================================================
 
@@ -252,7 +243,8 @@ Case           Lane                                            Checked
 long           Long channel                                    Locked, no error in 400 us of bursts, main
                                                                ring within 0.4 %, replica within the
                                                                threshold of the target, no reversed move
-short          Short channel                                   As long, and its CTLE code below the long
+short          Short channel                                   As long
+crosstalk      Short channel, both far-end pulses times 10     As long, and its CTLE code below the long
                                                                channel's
 no_band        Every band's frequency times 0.7                fll_fail, step 1, held for 100 us
 dead_fll_clk   fll_clk held low at the logic's input           timeout, step 1, held for 100 us
@@ -264,12 +256,15 @@ ramp_60k       Offset 0.75 %, 60 K ramp from the end of the    As long, from the
                trim at 0.001 % of f a microsecond              end of the run
 ============== =============================================== ==========================================
 
-On the stand-in plant every code outside a window of codes has errors, the late margin is 40 steps at the
-centre of the window and 4 steps less a code away, and the no-clean-code case empties the window. The lane
-model has no parameter that spoils every code, so in that case the testbench inverts bit 0 of the word
+In the crosstalk case the bench multiplies both neighbours' pulses of the short channel in the test parameters
+by 10, which puts the far-end coupling at about -6 dB at 8 GHz. In the lane model that closes codes 6 and 7 of
+the short channel and leaves its lower codes error-free, while the long channel keeps every code. On the
+stand-in plant every code outside a window of codes has errors, the crosstalk case keeps the lower half of the
+long channel's window on the short channel, and the no-clean-code case empties the window. The lane model has
+no parameter that spoils every code, so in that case the testbench inverts bit 0 of the word
 whenever bits 1 and 9 are both set. A reversed move is a dac move opposite to the move before it.
 
-The bench prints ``failures`` (failed checks of all cases, and the short channel's code not below the long
+The bench prints ``failures`` (failed checks of all cases, and the crosstalk case's code not below the long
 channel's), ``cases`` and ``unknown_outputs``. The last comes from a reset test in Icarus (``iverilog
 -g2012``), which runs pg_logic alone with all three clocks, and counts the output bits that are unknown while
 reset is held, on release, at every register address and 2 us later.
@@ -277,44 +272,39 @@ reset is held, on release, at every register address and 2 us later.
 Results
 -------
 
-Both runs used the same logic and testbench, at the settings above. The lane model run (``signoff sim
-signoff/pathgate.toml logic``) took 5 min 23 s with two cases at a time (8.3 CPU minutes), the stand-in run
-35 s.
+The figures below come from ``signoff sim signoff/pathgate.toml logic`` on the lane model with the test
+parameters, which took 136 CPU seconds (``cpu_s``) with two cases at a time.
 
-========================================= ================================ ================================
-Figure                                    Lane model                       Stand-in plant
-========================================= ================================ ================================
-Codes, long channel (band, dac, trim,     1, 31, 11, 5                     1, 31, 13, 3
+========================================= ========================================================
+Figure                                    Lane model
+========================================= ========================================================
+Codes, long channel (band, dac, trim,     1, 31, 11, 3
 CTLE)
-CTLE code, short channel                  4                                2
-Clean CTLE codes, both channels           0 to 7                           1 to 5 long, 0 to 3 short
-Best CTLE codes, long channel             3 to 7, margin 37 steps          3, margin 40 steps
-Best CTLE codes, short channel            0 to 7, margin 38 steps          1 and 2, margin 38 steps
-Bring-up time, long channel               1184 us                          1125 us
-Worst main ring error, long and short     0.007 %                          0.023 %
-Worst main ring error, +5 K               0.107 %, 1 dac move              0.099 %, 1 dac move
-Worst main ring error, 60 K ramp          0.251 %, 15 dac moves            0.226 %, 19 dac moves
-Reversed dac moves, all cases             0                                0
-Errors while locked, all cases            0                                0
-no_band, dead_fll_clk, no_clean_code,     pass                             pass
+CTLE code, short channel                  3
+CTLE code, short channel with crosstalk   2
+Error-free CTLE codes                     0 to 7 on the long and short channels, 0 to 5 with
+                                          crosstalk
+Bring-up time, long channel               1037 us
+Worst main ring error, long and short     0.007 %
+Worst main ring error, +5 K               0.100 %, 1 dac move
+Worst main ring error, 60 K ramp          0.181 %, 15 dac moves
+Reversed dac moves, all cases             0
+Errors while locked, all cases            0
+no_band, dead_fll_clk, no_clean_code,     pass
 trim_end
-failures                                  0                                0
-cases                                     8                                8
-unknown_outputs                           0                                0
-========================================= ================================ ================================
+failures                                  0
+cases                                     9
+unknown_outputs                           0
+========================================= ========================================================
 
-A rerun of the long and short cases with every count printed gave the same codes. The long channel's margins
-rose from 31 steps at code 0 to 37 at code 5 and were 36 at codes 6 and 7, and the short channel's were 37 or
-38 at every code. The short channel's best codes therefore cover the whole range, and their centre lies below
-that of the long channel's. The main ring errors are measured in the idle gaps only, where the ring runs free.
-The search adds about 150 us to bring-up (1037 us for the long case with the earlier search), and its 2 us
-gaps are too short for the trim tracking to fill a window, so the main ring drifts longer under the 60 K ramp
-(0.173 % worst with the earlier search).
+The main ring errors are measured in the idle gaps only, where the ring runs free. The search's 2 us gaps are
+too short for the trim tracking to fill a window, so the main ring drifts longer under the 60 K ramp. The
+stand-in plant has not been run with this search.
 
 The planted fault ``tests/faults/logic_track_sign.patch`` reverses the direction of the dac tracking step.
-On the lane model the full bench gave 5 failures with it (drift_5k and ramp_60k lost the replica, by 283 and
-540 counts, the main ring was 5.9 % and 11.7 % off, and the ramp made errors while locked). On the stand-in
-plant, with the earlier search, it gave 6 failures.
+With the margin search that this search replaced, the full bench on the lane model gave 5 failures with it
+(drift_5k and ramp_60k lost the replica, by 283 and 540 counts, the main ring was 5.9 % and 11.7 % off, and the
+ramp made errors while locked), and on the stand-in plant 6 failures.
 
 .. image:: img/training_trace.png
 

@@ -262,3 +262,9 @@ model_params_no_band.txt      band 1 runs from 7.95 to 6.55 GHz, so no band brac
 model_params_closed.txt       both channels lose 30 dB at 8 GHz, so the eye is closed at every CTLE code
 model_params_trim_end.txt     the main ring runs 1.6 % above the replica, beyond the trim's reach
 ============================= ===============================================================================
+
+The logic bench's crosstalk case writes its own variant of model_params.txt, with both far-end pulses of the
+short channel multiplied by 10 (about -6 dB of coupling at 8 GHz). In the model the crosstalk that the CTLE
+passes grows with its boost, so this closes codes 6 and 7 of the short channel and leaves codes 0 to 5
+error-free, and the logic's search sets code 2 there against code 3 on the long channel (Bring-up logic,
+section CTLE search).

@@ -18,3 +18,6 @@ With the lower middle code of an even run, as before, that run tied at code 1, b
 best codes were 1 and 2. An even run now takes the higher middle code, since the margin falls faster
 toward less boost. The slice has no delay of its sampling clock, so ``sample_delay`` exists in the model and
 the logic only.
+
+The margin search has since been replaced by the centre of the error-free codes, and ``sample_delay`` has
+left the logic and the model (Bring-up logic, section CTLE search).
