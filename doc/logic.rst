@@ -298,8 +298,11 @@ unknown_outputs                           0
 ========================================= ========================================================
 
 The main ring errors are measured in the idle gaps only, where the ring runs free. The search's 2 us gaps are
-too short for the trim tracking to fill a window, so the main ring drifts longer under the 60 K ramp. The
-stand-in plant has not been run with this search.
+too short for the trim tracking to fill a window, so the main ring drifts longer under the 60 K ramp.
+
+On the stand-in plant (``python3 -m benches.logic`` with the lane model absent, 32 CPU seconds) all nine cases
+passed with 0 failures and 0 unknown outputs. The search set code 3 on the long channel (error-free codes 1 to
+5), code 1 on the short channel (0 to 3) and code 2 with crosstalk (1 to 3).
 
 The planted fault ``tests/faults/logic_track_sign.patch`` reverses the direction of the dac tracking step.
 With the margin search that this search replaced, the full bench on the lane model gave 5 failures with it
