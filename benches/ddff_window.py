@@ -7,6 +7,7 @@ from benches.spice import run, signoff_env
 from pathgate import cpu, window
 from pathgate.wave import read_wrdata
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 125e-12
 UI = PERIOD / 2
 PS = 1e-12
@@ -49,6 +50,7 @@ VECTORS = ["data", "clock", "q0", "q1"]
 PROBES = "v(dp)-v(dn) v(ckp)-v(ckn) v(q0p)-v(q0n) v(q1p)-v(q1n)"
 CASES = [(clock, data) for clock in (1, -1) for data in (1, -1)]
 SENSE = {1: "rise", -1: "fall"}
+DECKS = ["window_coarse", "window_fine", "offset_coarse", "offset_fine"]
 
 
 def clock_edge(index, sense):
@@ -82,7 +84,13 @@ def common_lines(env, name):
 
 def control_lines(name, stop, before=()):
     return [".control", "set num_threads=1", *before, f"tran {STEP} {stop} 0 {MAX_STEP}",
-            f"wrdata {name}.txt {PROBES}", ".endc", ".end"]
+            f"wrdata {name}.txt {PROBES}", f"shell python3 {ROOT / 'benches' / 'ngspice_cpu.py'}", ".endc", ".end"]
+
+
+def deck_seconds(folder, names=DECKS):
+    """CPU seconds of the named decks, from their logs."""
+    return sum(cpu.ngspice_seconds((pathlib.Path(folder) / f"{name}.log").read_text(errors="replace"))
+               for name in names)
 
 
 def pwl(points):
@@ -235,19 +243,16 @@ def thresholds(path, segments):
     return found
 
 
-def main():
-    env = signoff_env("ddff_window")
-    folder = pathlib.Path(env["dir"])
-    figures = {}
-
-    # window, coarse then fine
-    coarse = {case: list(COARSE) for case in CASES}
-    found, scale, waves = window_run(env, folder, "window_coarse", coarse)
-    swing, edge = window.edge_time(waves["time"], waves["data"])
-    clock_swing, clock_edge_time = window.edge_time(waves["time"], waves["clock"])
+def window_search(env, folder, coarse=COARSE):
+    """Every trial of the coarse and fine window runs, the output scales and the coarse run's waves."""
+    found, scale, waves = window_run(env, folder, "window_coarse", {case: list(coarse) for case in CASES})
     fine, _, _ = window_run(env, folder, "window_fine", refine(found))
-    trials = found + fine
+    return found + fine, scale, waves
 
+
+def window_figures(trials):
+    """Setup, hold and bracketing step of each case, the worst of each and the aperture, in ps."""
+    figures = {}
     setups, holds = [], []
     for clock, data in CASES:
         case = [trial for trial in trials if (trial["clock"], trial["data"]) == (clock, data)]
@@ -265,17 +270,24 @@ def main():
     figures["setup_ps"] = max(setups) / PS
     figures["hold_ps"] = max(holds) / PS
     figures["aperture_ps"] = (max(setups) + max(holds)) / PS
+    return figures
 
-    # offset and hysteresis, coarse then fine, a ramp up from a low decision and down from a high one
-    coarse = offset_run(env, folder, "offset_coarse", [(-COARSE_SPAN, COARSE_SPAN), (COARSE_SPAN, -COARSE_SPAN)],
-                        COARSE_PERIODS)
+
+def offset_search(env, folder, span=COARSE_SPAN, periods=COARSE_PERIODS, fine_periods=FINE_PERIODS):
+    """Flip levels of the fine offset run by clock sense, the coarse ramps going from -span to span and back."""
+    coarse = offset_run(env, folder, "offset_coarse", [(-span, span), (span, -span)], periods)
     ramps = []
     for ramp, direction in enumerate((1, -1)):
         levels = [coarse[sense][ramp][0] for sense in (1, -1)]
-        span = FINE_SPAN + abs(levels[0] - levels[1]) / 2
+        width = FINE_SPAN + abs(levels[0] - levels[1]) / 2
         centre = sum(levels) / 2
-        ramps.append((centre - direction * span, centre + direction * span))
-    fine = offset_run(env, folder, "offset_fine", ramps, FINE_PERIODS)
+        ramps.append((centre - direction * width, centre + direction * width))
+    return offset_run(env, folder, "offset_fine", ramps, fine_periods)
+
+
+def offset_figures(fine):
+    """Offset and hysteresis of each clock edge, the worst of each and the largest bracketing step, in mV."""
+    figures = {}
     offsets, widths, steps = [], [], []
     for sense in (1, -1):
         (up, up_step), (down, down_step) = fine[sense]
@@ -287,7 +299,19 @@ def main():
     figures["offset_mv"] = max(offsets, key=abs) * 1e3
     figures["hysteresis_mv"] = max(widths, key=abs) * 1e3
     figures["offset_step_mv"] = max(steps) * 1e3
+    return figures
 
+
+def main():
+    env = signoff_env("ddff_window")
+    folder = pathlib.Path(env["dir"])
+
+    trials, scale, waves = window_search(env, folder)
+    figures = window_figures(trials)
+    figures |= offset_figures(offset_search(env, folder))
+
+    swing, edge = window.edge_time(waves["time"], waves["data"])
+    clock_swing, clock_edge_time = window.edge_time(waves["time"], waves["clock"])
     figures["data_swing_mv"] = swing * 1e3
     figures["data_edge_ps"] = edge / PS
     figures["clock_swing_mv"] = clock_swing * 1e3

@@ -8,7 +8,7 @@ import numpy as np
 from benches import model as model_bench
 from benches.rings import frequency_between
 from benches.spice import run, signoff_env
-from pathgate import cpu, edges
+from pathgate import cpu, edges, window
 from pathgate.compare import compare, compare_words, serialise
 from pathgate.energy import energy_per_bit, mean_current
 from pathgate.eye import eye_width
@@ -376,6 +376,10 @@ def main():
     if waves is None:
         return
     figures = analyse(waves, env, {})
+    try:
+        figures |= window.sampling_margins(figures, model.setup, model.hold, UI)
+    except ValueError as error:
+        print(f"lane: sampling margins not measured: {error}", file=sys.stderr)
     report(figures)
     agreement = {}
     for name, ours, theirs in (("eye_error_pct", "lane_eye_ui", "eye_ui"),

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import logic
+from benches import ddff_window, logic
 from benches.rings import frequency, kicks
 from benches.spice import corner_temperature, run, signoff_env
 from pathgate import characterise, cpu, edges
@@ -57,9 +57,15 @@ DATA_SWING = 0.6
 HYSTERESIS = 0.05
 DCC_TRIM_PINS = "0 0 0 vcc"
 
+# sampler window and offset by the ddff window bench's search on the part of its coarse grid that brackets the
+# window at every corner, so that the fine trials land where the full sweep puts them, and on shorter offset
+# ramps of the same coarse step
+WINDOW_COARSE = ddff_window.COARSE[np.abs(ddff_window.COARSE) < 7e-12]
+OFFSET_SPAN = 8e-3
+OFFSET_PERIODS = 8
+OFFSET_FINE_PERIODS = 12
+
 # parameters this bench does not simulate, each with its reason in doc/notes/model-bench-parameters.rst
-SAMPLER_OFFSET_V = 0.0
-SAMPLER_APERTURE_PS = 2.5
 TRIM_PCT_PER_CODE = 0.07
 OFFSET_SCALE_PER_K = 0.0
 
@@ -327,6 +333,12 @@ def realign_figures(realign, phase):
     return figures
 
 
+def sampler_figures(trials, flips, folder):
+    """Window and offset figures of the ddff, and the CPU seconds of their decks."""
+    figures = ddff_window.window_figures(trials) | ddff_window.offset_figures(flips)
+    return figures | {"cpu_s": ddff_window.deck_seconds(folder)}
+
+
 def characterisation(env, folder, parallel=PARALLEL):
     """Every block run at this corner; returns the measured results, a failed block left out."""
     results = {"replica_hz": {band: {} for band in range(BANDS)}, "ctle_step": {}, "pulse": {}}
@@ -336,6 +348,8 @@ def characterisation(env, folder, parallel=PARALLEL):
         ends = {(band, dac): pool.submit(ring_run, env, folder, band, dac) for band in range(BANDS) for dac in (0, 63)}
         channels = {channel: pool.submit(channel_run, env, folder, channel) for channel in ("long", "short")}
         limamp = pool.submit(limamp_run, env, folder)
+        window = pool.submit(ddff_window.window_search, env, folder, WINDOW_COARSE)
+        offset = pool.submit(ddff_window.offset_search, env, folder, OFFSET_SPAN, OFFSET_PERIODS, OFFSET_FINE_PERIODS)
 
         for (band, dac), future in ends.items():
             try:
@@ -403,6 +417,11 @@ def characterisation(env, folder, parallel=PARALLEL):
         except (RuntimeError, ValueError, OSError) as error:
             fail("limamp not measured", error)
             failed.append("limamp")
+        try:
+            results["sampler"] = sampler_figures(window.result()[0], offset.result(), folder)
+        except (RuntimeError, ValueError, OSError) as error:
+            fail("sampler window not measured", error)
+            failed.append("sampler")
     return results, failed
 
 
@@ -426,6 +445,7 @@ def print_characterisation(results):
     for (channel, table), (times, value) in sorted(results["pulse"].items()):
         figures[f"channel_{channel}_{table}_peak_v"] = float(value[np.argmax(np.abs(value))])
     figures |= results.get("limamp", {})
+    figures |= {f"sampler_{name}": value for name, value in results.get("sampler", {}).items()}
     if "realign" in results:
         for name, value in results["realign"].items():
             if name == "osc_realign_ps":
@@ -440,7 +460,7 @@ def print_characterisation(results):
 
 def parameters(results, figures):
     """The model's parameters from the block results; raises KeyError naming what is missing."""
-    needed = ["limamp", "realign", "main_low", "hot"]
+    needed = ["limamp", "realign", "main_low", "hot", "sampler"]
     missing = [name for name in needed if name not in results]
     if len(results["ctle_step"]) < CODES:
         missing.append("ctle")
@@ -451,12 +471,14 @@ def parameters(results, figures):
     if missing:
         raise KeyError(", ".join(missing))
     realign = results["realign"]
+    sampler = results["sampler"]
     scalars = results["limamp"] | {
         "match_delay_skew_ps": realign["match_delay_skew_ps"], "clock_delay_ps": realign["clock_delay_ps"],
         "clock_duty_ps": realign["clock_duty_ps"], "osc_skew_ps": realign["osc_skew_ps"],
         "osc_phase_ps": realign["osc_phase_ps"], "match_delay_ps": realign["match_delay_ps"],
         "osc_offset_pct": figures["main_low_offset_pct"], "osc_temp_pct_per_k": figures["osc_temp_pct_per_k"],
-        "sampler_offset_v": SAMPLER_OFFSET_V, "sampler_aperture_ps": SAMPLER_APERTURE_PS,
+        "sampler_offset_v": sampler["offset_mv"] * 1e-3, "sampler_setup_ps": sampler["setup_ps"],
+        "sampler_hold_ps": sampler["hold_ps"],
         "osc_trim_pct_per_code": TRIM_PCT_PER_CODE, "osc_offset_scale_per_k": OFFSET_SCALE_PER_K,
     }
     realign_s = {run: delay * 1e-12 for run, delay in enumerate(realign["osc_realign_ps"], 1)}
@@ -502,8 +524,7 @@ def train(env, folder, parallel=PARALLEL):
         problems += len(failed)
         try:
             write_parameters(params, parameters(results, figures))
-            print(f"model: parameters written to {params}; sampler offset {SAMPLER_OFFSET_V} V and aperture"
-                  f" {SAMPLER_APERTURE_PS} ps, trim step {TRIM_PCT_PER_CODE} % a code and offset scale"
+            print(f"model: parameters written to {params}; trim step {TRIM_PCT_PER_CODE} % a code and offset scale"
                   f" {OFFSET_SCALE_PER_K} /K are not simulated here")
         except KeyError as error:
             fail("no parameter file", f"blocks not measured: {error.args[0]}")

@@ -76,9 +76,9 @@ CTLE           pg_ctle             y = x * g_code (convolution), g_code the deri
 limamp         pg_limamp           dy/dt = 2 pi bw (swing tanh(gain x / swing) - y)
 match_delay    pg_match_delay      d(t) = y(t - M(interval) - s skew_md / 2), M a straight line through
                                    its values at intervals of 0.5, 1, 2 .. 8 UI, held beyond them
-sampler (ddff) pg_sampler, pg_ddff q = 1 when the mean of d over the aperture around the clock edge
-                                   exceeds the offset; q0 on the rising edge, q1 on the falling edge
-                                   retimed to the rising edge
+sampler (ddff) pg_sampler, pg_ddff q = 1 when the mean of d over [t - setup, t + hold] exceeds
+                                   the offset, t being the clock edge; q0 on the rising edge, q1 on the
+                                   falling edge retimed to the rising edge
 gvco_pair      pg_gvco_pair        f_replica = F_band(dac) (1 + tc dtemp), f_main = f_replica
                                    (1 + offset (1 + k dtemp)) (1 + step (trim - 16)); clock edges
                                    every 1 / (2 f_main); a data edge at t aims the nearest edge at
@@ -95,6 +95,12 @@ tspc divider   pg_tspc_div         clk2 over 8 on its falling edges, wclk 250 ps
 In these equations s is +1 after a rising data edge and -1 after a falling one, and the interval is the time
 from the previous data edge at the limamp output. A sample at the ddff reads the limamp output through the
 delay of the data edge that reaches the ddff nearest to it.
+
+The sampler's window runs from the setup time before the clock edge to the hold time after it, a positive
+setup time meaning data ahead of the clock, as the ddff window bench measures them. Either can be negative,
+but the window can't be. A data crossing outside the window leaves the decision alone. A sharp crossing
+inside it turns the decision over where it passes the middle of the window, t + (hold - setup) / 2, which the
+ddff leaves undecided. Setup and hold times of a / 2 each give a centred aperture a.
 
 F_band is the monotone piecewise-cubic Hermite curve (Fritsch and Carlson) through the frequencies at dac 0,
 16, 32, 48 and 63 of a band that brackets 8 GHz. A band characterised at dac 0 and 63 only is a straight line
@@ -149,7 +155,8 @@ match_delay_ps             9       ps      M, limamp output to ddff data, after 
                                            0.5, 1, 2, 3, 4, 5, 6, 7 and 8 UI
 match_delay_skew_ps        1       ps      M after a rising less after a falling data edge       -10 to 10
 sampler_offset_v           1       V       decision threshold at the ddff input                  -0.2 to 0.2
-sampler_aperture_ps        1       ps      averaging window of the decision                      0 to 30
+sampler_setup_ps           1       ps      start of the decision window before the clock edge    -15 to 15
+sampler_hold_ps            1       ps      end of the decision window after the clock edge       -15 to 15
 ctle_code0_step .. code7   16-2048 V/V     CTLE unit-step response at 1 ps                       DC gain 0.05
                                                                                                  to 20
 channel_long_victim        64-8192 V       pulse at the pads for one UI of +0.4 V from the       peak 0.01 to 1
@@ -159,9 +166,9 @@ channel_short_*            64-8192 V       as channel_long_*
 ========================== ======= ======= ===================================================== =============
 
 The pulse starts at the driver's first bit edge. The shortest delay of match_delay_ps less half of
-match_delay_skew_ps must cover half the aperture, so that a decision reads only the past. clock_duty_ps and
-osc_skew_ps are the duty and data-skew terms that gvco_ddj fits to its delays (duty_error_ui and
-data_skew_ui). Only the sum of osc_realign_ps and clock_delay_ps reaches the ddff, so delays measured up to the
+match_delay_skew_ps must cover the hold time, so that a decision reads only the past. The window's width,
+setup plus hold, must lie between 0 and 30 ps. clock_duty_ps and osc_skew_ps are the duty and data-skew terms
+that gvco_ddj fits to its delays (duty_error_ui and data_skew_ui). Only the sum of osc_realign_ps and clock_delay_ps reaches the ddff, so delays measured up to the
 ddff clock go with a clock_delay_ps of 0. The model bench fits D, G, the duty and skew terms and M to its
 realignment and phase runs (pathgate.characterise, ``realignment_phase_terms`` and ``match_delay_terms``).
 
@@ -199,7 +206,8 @@ jtol_Fmhz_uipp         UIpp    largest sinusoidal jitter at F MHz with zero erro
 
 The lane figures run on the lane bench's stimulus without random jitter, so two seeds give the same edges.
 A sample's early margin is its time less the last data edge before it at the sampler's threshold, and its late
-margin is the next such edge less its time, both less half the aperture. A tolerance run carries at least 4064
+margin is the next such edge less its time. The setup time is taken off the early margin and the hold time
+off the late one. A tolerance run carries at least 4064
 bits and two periods of the jitter. The amplitude is doubled until a run fails and then bisected to 1 %. Random
 jitter enters the estimate through the 7.03 sigma allowance. ``+rj_ps`` adds the seeded Gaussian to the edges
 of a run for an error count.

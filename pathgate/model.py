@@ -177,11 +177,11 @@ def error_pct(model_value, transistor_value):
     return 100 * abs(model_value - transistor_value) / abs(transistor_value)
 
 
-def sample_margins(level_edges, clock_edges, aperture, start, stop):
+def sample_margins(level_edges, clock_edges, setup, hold, start, stop):
     """Early and late margin (seconds) of every sample between start and stop that has a data edge on both sides.
 
-    The early margin of a sample is its time less the last data edge before it, the late margin the next data
-    edge less its time, each less half the aperture.
+    The early margin of a sample is its time less the last data edge before it less the setup time, the late
+    margin the next data edge less its time less the hold time.
     """
     level_edges = np.sort(np.asarray(level_edges, dtype=float))
     clock_edges = np.asarray(clock_edges, dtype=float)
@@ -193,12 +193,12 @@ def sample_margins(level_edges, clock_edges, aperture, start, stop):
     if not np.any(inside):
         raise ValueError("no sample lies between two data edges")
     samples, after = samples[inside], after[inside]
-    return samples - level_edges[after - 1] - aperture / 2, level_edges[after] - samples - aperture / 2
+    return samples - level_edges[after - 1] - setup, level_edges[after] - samples - hold
 
 
-def margins(level_edges, clock_edges, aperture, start, stop):
+def margins(level_edges, clock_edges, setup, hold, start, stop):
     """Worst early and late margin (seconds) of the samples between start and stop."""
-    early, late = sample_margins(level_edges, clock_edges, aperture, start, stop)
+    early, late = sample_margins(level_edges, clock_edges, setup, hold, start, stop)
     return float(early.min()), float(late.min())
 
 
@@ -245,7 +245,8 @@ class Model:
         self.binary = build(self.folder / "build", jobs)
         self.channel = channel
         self.codes = dict(codes or {})
-        self.aperture = self.values["sampler_aperture_ps"][0] * 1e-12
+        self.setup = self.values["sampler_setup_ps"][0] * 1e-12
+        self.hold = self.values["sampler_hold_ps"][0] * 1e-12
 
     def run(self, **options):
         codes = {name: self.codes[name] for name in ("band", "dac", "trim", "ctle") if name in self.codes}
@@ -267,8 +268,8 @@ class Model:
         figures = {"errors": result.errors, "bits_compared": result.bits_compared,
                    "first_good_bit": result.first_good_bit}
         earliest, median, latest = sampling_offsets(trace.data_edges, trace.clock_edges)
-        early, late = sample_margins(trace.level_edges, trace.clock_edges, self.aperture, (FIRST_COMPARED - 0.5) * UI,
-                                     (PREAMBLE_START + PAYLOAD + 2) * UI)
+        early, late = sample_margins(trace.level_edges, trace.clock_edges, self.setup, self.hold,
+                                     (FIRST_COMPARED - 0.5) * UI, (PREAMBLE_START + PAYLOAD + 2) * UI)
         figures |= {"eye_ui": ctle_eye(trace.time, trace.eq),
                     "jitter_uipp": clock_jitter(trace.data_edges, trace.clock_edges, (FIRST_COMPARED - 0.5) * UI),
                     "d_ui": median, "d_min_ui": earliest, "d_max_ui": latest,
@@ -294,7 +295,7 @@ class Model:
         delay = sj_uipp / 2 * UI
         start = (FIRST_COMPARED - 0.5) * UI + delay
         stop = (PREAMBLE_START + bits - 2) * UI + delay
-        early, late = margins(trace.level_edges, trace.clock_edges, self.aperture, start, stop)
+        early, late = margins(trace.level_edges, trace.clock_edges, self.setup, self.hold, start, stop)
         return early, late, errors
 
     def jitter_tolerance(self, sj_hz, rj=RJ_PS * 1e-12):

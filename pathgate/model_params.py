@@ -21,7 +21,7 @@ CHANNEL_TABLES = [f"channel_{channel}_{lane}" for channel in ("long", "short")
 CTLE_TABLES = [f"ctle_code{code}_step" for code in range(CODES)]
 SCALARS = [
     "limamp_gain", "limamp_swing_v", "limamp_bandwidth_ghz", "match_delay_skew_ps", "sampler_offset_v",
-    "sampler_aperture_ps", "osc_trim_pct_per_code", "osc_temp_pct_per_k", "osc_offset_pct",
+    "sampler_setup_ps", "sampler_hold_ps", "osc_trim_pct_per_code", "osc_temp_pct_per_k", "osc_offset_pct",
     "osc_offset_scale_per_k", "clock_delay_ps", "clock_duty_ps", "osc_skew_ps",
 ]
 # name: (fewest values, most values)

@@ -145,3 +145,20 @@ def edge_time(time, value, low=0.2, high=0.8):
     if not times:
         raise ValueError("no complete transition")
     return swing, float(np.median(times))
+
+
+def sampling_margins(figures, setup, hold, ui):
+    """Early and late margin in UI from a lane's d_min_ui, d_max_ui and narrowest_bit_ui, setup and hold in seconds.
+
+    The early margin is d_min less the setup time, the late margin the narrowest bit less d_max less the hold
+    time.
+    """
+    needed = ["d_min_ui", "d_max_ui", "narrowest_bit_ui"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} for the sampling margins")
+    values = [figures[name] for name in needed] + [setup / ui, hold / ui]
+    if not all(np.isfinite(value) for value in values):
+        raise ValueError("a figure of the sampling margins is not finite")
+    d_min, d_max, narrowest, setup_ui, hold_ui = values
+    return {"early_margin_ui": d_min - setup_ui, "late_margin_ui": narrowest - d_max - hold_ui}

@@ -113,17 +113,20 @@ def test_clock_jitter_ignores_edges_before_the_first_checked_bit():
 def test_margins_take_each_side_apart():
     data = np.array([0.0, 1.0, 3.0, 4.0]) * UI
     samples = np.array([0.30, 1.25, 2.25, 3.45]) * UI
-    early, late = model.margins(data, samples, 0.0, 0.0, 4 * UI)
+    early, late = model.margins(data, samples, 0.0, 0.0, 0.0, 4 * UI)
     assert early == pytest.approx(0.25 * UI)
     assert late == pytest.approx(0.55 * UI)
-    early, late = model.margins(data, samples, 4e-12, 0.0, 4 * UI)
-    assert early == pytest.approx(0.25 * UI - 2e-12)
-    assert late == pytest.approx(0.55 * UI - 2e-12)
+    early, late = model.margins(data, samples, 3e-12, 1e-12, 0.0, 4 * UI)
+    assert early == pytest.approx(0.25 * UI - 3e-12)
+    assert late == pytest.approx(0.55 * UI - 1e-12)
+    # a negative setup time, data allowed to arrive after the clock, widens the early side
+    early, late = model.margins(data, samples, -2e-12, 1e-12, 0.0, 4 * UI)
+    assert early == pytest.approx(0.25 * UI + 2e-12)
 
 
 def test_margins_need_edges_on_both_sides():
     with pytest.raises(ValueError):
-        model.margins([1e-9], [0.5e-9, 1.5e-9], 0.0, 0.0, 2e-9)
+        model.margins([1e-9], [0.5e-9, 1.5e-9], 0.0, 0.0, 0.0, 2e-9)
 
 
 # jitter tolerance
@@ -149,7 +152,7 @@ def ideal_margins(amplitude, frequency, d=0.31, bits=4000):
     data = (changes + amplitude / 2 * np.sin(2 * math.pi * frequency * changes * UI)) * UI
     runs = np.diff(np.append(changes, bits))
     samples = np.concatenate([start + (d + np.arange(run)) * UI for start, run in zip(data, runs)])
-    return model.margins(data, samples, 0.0, 8 * UI, (bits - 10) * UI)
+    return model.margins(data, samples, 0.0, 0.0, 8 * UI, (bits - 10) * UI)
 
 
 def test_ideal_gated_oscillator_meets_eq_6():
@@ -213,7 +216,8 @@ def test_broken_parameter_files_fail_in_the_model(tmp_path, binary):
     text = PARAMS.read_text()
     for old, new in (("osc_phase_ps 5\n0 0 0 0 0", "osc_phase_ps 5\n0 0 40 0 0"),
                      ("match_delay_ps 9\n40.1", "match_delay_ps 9\n-3"),
-                     ("match_delay_ps 9\n40.1", "match_delay_ps 8\n40.1")):
+                     ("match_delay_ps 9\n40.1", "match_delay_ps 8\n40.1"),
+                     ("sampler_hold_ps 1\n2", "sampler_hold_ps 1\n-3")):
         path = tmp_path / "range.txt"
         assert old in text
         path.write_text(text.replace(old, new, 1))
@@ -287,8 +291,8 @@ def test_parameters_from_simulation_results(tmp_path, parameters):
     time = 0.5e-12 * np.arange(3000)
     results = {name: parameters[name][0] for name in
                ["limamp_gain", "limamp_swing_v", "limamp_bandwidth_ghz", "match_delay_skew_ps", "sampler_offset_v",
-                "sampler_aperture_ps", "osc_trim_pct_per_code", "osc_temp_pct_per_k", "osc_offset_pct",
-                "osc_offset_scale_per_k", "clock_delay_ps", "clock_duty_ps", "osc_skew_ps"]}
+                "sampler_setup_ps", "sampler_hold_ps", "osc_trim_pct_per_code", "osc_temp_pct_per_k",
+                "osc_offset_pct", "osc_offset_scale_per_k", "clock_delay_ps", "clock_duty_ps", "osc_skew_ps"]}
     results["osc_phase_ps"] = [-12.0, 1.0, 0.0, -8.0, -14.0]
     results["match_delay_ps"] = [34.0, 40.0, 42.0, 42.0, 42.0, 42.0, 42.0, 42.0, 42.5]
     results["pulse"] = {(channel, lane): (time, 0.1 * np.exp(-((time - 200e-12) / 30e-12) ** 2))
@@ -402,10 +406,10 @@ def test_sample_delay_past_the_late_margin_gives_errors(tmp_path, binary, parame
     bits = 4 * 127 + 4
     runs = {delay: model.run(binary, PARAMS, tmp_path, burst_bits=bits, band=1, dac=31, trim=11, ctle=0,
                              sample_delay=delay) for delay in (0, 20, 40)}
-    aperture = parameters["sampler_aperture_ps"][0] * 1e-12
+    setup, hold = parameters["sampler_setup_ps"][0] * 1e-12, parameters["sampler_hold_ps"][0] * 1e-12
     start, stop = (model.PREAMBLE_START + 20) * UI, (model.PREAMBLE_START + bits - 2) * UI
-    _, late = model.margins(runs[0].level_edges, runs[0].clock_edges, aperture, start, stop)
-    _, late_delayed = model.margins(runs[20].level_edges, runs[20].clock_edges, aperture, start, stop)
+    _, late = model.margins(runs[0].level_edges, runs[0].clock_edges, setup, hold, start, stop)
+    _, late_delayed = model.margins(runs[20].level_edges, runs[20].clock_edges, setup, hold, start, stop)
     assert late_delayed == pytest.approx(late - 20 * UI / 64, abs=0.1e-12)
     # code 0 on the long channel keeps about 0.46 UI (30 steps) of late margin
     assert 20 * UI / 64 < late < 40 * UI / 64

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from benches import ddff_window
 from benches import model as bench
 from pathgate import characterise
 from pathgate.model_params import PHASE_KNOTS_UI, RUNS, UI
@@ -250,7 +251,7 @@ def test_parameters_name_missing_blocks():
     results = {"replica_hz": {band: {0: 9e9, 63: 7e9} for band in range(4)}, "ctle_step": {}, "pulse": {}}
     with pytest.raises(KeyError) as error:
         bench.parameters(results, {})
-    for name in ("limamp", "realign", "ctle", "channel"):
+    for name in ("limamp", "realign", "ctle", "channel", "sampler"):
         assert name in error.value.args[0]
     assert "replica" not in error.value.args[0]
 
@@ -294,3 +295,12 @@ def test_ctle_step_amplitude(monkeypatch):
     step = pwl_levels(sources["vsp"]) - pwl_levels(sources["vsn"])
     assert step[-1] - step[0] == pytest.approx(bench.CTLE_STEP_V)
     assert "vk0 k0 0 {vdd}" in lines and "vk1 k1 0 0" in lines and "vk2 k2 0 {vdd}" in lines
+
+
+def test_model_window_grid_is_part_of_the_full_sweep():
+    full = np.round(ddff_window.COARSE / 1e-12, 6)
+    short = np.round(bench.WINDOW_COARSE / 1e-12, 6)
+    assert set(short) <= set(full)
+    assert short.min() <= -6 and short.max() >= 6
+    assert 2 * bench.OFFSET_SPAN / bench.OFFSET_PERIODS == pytest.approx(
+        2 * ddff_window.COARSE_SPAN / ddff_window.COARSE_PERIODS)

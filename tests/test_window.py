@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import ddff_window as bench
+from benches import lane
 from pathgate import window
 
 PS = 1e-12
@@ -232,3 +233,62 @@ def test_edge_time_of_a_trapezoid():
     swing, edge = window.edge_time(time, value)
     assert swing == pytest.approx(2 * SWING)
     assert edge == pytest.approx(0.6 * EDGE, rel=0.02)
+
+
+# sampling margins of the lane
+
+def test_sampling_margins_of_known_figures():
+    figures = {"d_min_ui": 0.20, "d_max_ui": 0.35, "narrowest_bit_ui": 0.80}
+    found = window.sampling_margins(figures, 1.25 * PS, 2.5 * PS, 62.5 * PS)
+    assert found["early_margin_ui"] == pytest.approx(0.18)
+    assert found["late_margin_ui"] == pytest.approx(0.41)
+
+
+def test_sampling_margins_take_the_sign_of_setup_and_hold():
+    figures = {"d_min_ui": 0.20, "d_max_ui": 0.35, "narrowest_bit_ui": 0.80}
+    found = window.sampling_margins(figures, -1.25 * PS, -2.5 * PS, 62.5 * PS)
+    assert found["early_margin_ui"] == pytest.approx(0.22)
+    assert found["late_margin_ui"] == pytest.approx(0.49)
+
+
+def test_sampling_margins_need_every_figure():
+    figures = {"d_min_ui": 0.20, "d_max_ui": 0.35, "narrowest_bit_ui": 0.80}
+    for name in figures:
+        with pytest.raises(ValueError, match=name):
+            window.sampling_margins({key: value for key, value in figures.items() if key != name}, 0.0, 0.0,
+                                    62.5 * PS)
+    with pytest.raises(ValueError):
+        window.sampling_margins(figures | {"d_max_ui": float("nan")}, 0.0, 0.0, 62.5 * PS)
+    with pytest.raises(ValueError):
+        window.sampling_margins(figures, float("nan"), 0.0, 62.5 * PS)
+
+
+def lane_waves(moved_bit, shift):
+    """Lane vectors whose match_delay output follows the lane's stimulus and whose clock has an edge 0.3 UI
+    into every bit, one data edge moved late by shift."""
+    ui = lane.UI
+    bits = lane.stimulus()[0]
+    time = np.arange(0, (bits.size + 2) * ui, 0.5 * PS)
+    boundaries = np.nonzero(np.diff(np.concatenate([[0], bits])))[0]
+    data_edges = boundaries * ui + 5 * PS + np.where(boundaries == moved_bit, shift, 0.0)
+    clock_edges = np.arange(bits.size + 1) * ui + 5 * PS + 0.3 * ui
+    waves = {name: np.zeros_like(time) for name in lane.LANE_VECTORS}
+    waves["time"] = time
+    waves["md"] = square(time, data_edges)
+    waves["eq"] = waves["md"]
+    waves["ck"] = square(time, clock_edges)
+    waves["osc"] = waves["ck"]
+    return waves
+
+
+def test_lane_margins_on_a_synthetic_lane():
+    moved = lane.PREAMBLE_START + 40
+    bits = lane.stimulus()[0]
+    assert bits[moved] != bits[moved - 1]
+    figures = lane.analyse(lane_waves(moved, 0.1 * lane.UI), {"vcc": 2.5, "vdd": 1.2}, {})
+    assert figures["d_min_ui"] == pytest.approx(0.2, abs=0.01)
+    assert figures["d_max_ui"] == pytest.approx(0.3, abs=0.01)
+    assert figures["narrowest_bit_ui"] == pytest.approx(0.9, abs=0.01)
+    found = window.sampling_margins(figures, 1.0 * PS, 2.0 * PS, lane.UI)
+    assert found["early_margin_ui"] == pytest.approx(0.2 - 1.0 / 62.5, abs=0.01)
+    assert found["late_margin_ui"] == pytest.approx(0.9 - 0.3 - 2.0 / 62.5, abs=0.01)
