@@ -50,7 +50,6 @@ VECTORS = ["data", "clock", "q0", "q1"]
 PROBES = "v(dp)-v(dn) v(ckp)-v(ckn) v(q0p)-v(q0n) v(q1p)-v(q1n)"
 CASES = [(clock, data) for clock in (1, -1) for data in (1, -1)]
 SENSE = {1: "rise", -1: "fall"}
-DECKS = ["window_coarse", "window_fine", "offset_coarse", "offset_fine"]
 
 
 def clock_edge(index, sense):
@@ -87,10 +86,12 @@ def control_lines(name, stop, before=()):
             f"wrdata {name}.txt {PROBES}", f"shell python3 {ROOT / 'benches' / 'ngspice_cpu.py'}", ".endc", ".end"]
 
 
-def deck_seconds(folder, names=DECKS):
-    """CPU seconds of the named decks, from their logs."""
-    return sum(cpu.ngspice_seconds((pathlib.Path(folder) / f"{name}.log").read_text(errors="replace"))
-               for name in names)
+def deck_seconds(folder):
+    """CPU seconds of the window and offset decks in folder, from their logs."""
+    logs = sorted(pathlib.Path(folder).glob("window_*.log")) + sorted(pathlib.Path(folder).glob("offset_*.log"))
+    if not logs:
+        raise ValueError(f"no window or offset deck logs in {folder}")
+    return sum(cpu.ngspice_seconds(log.read_text(errors="replace")) for log in logs)
 
 
 def pwl(points):
@@ -178,8 +179,12 @@ def interleaved(cases, clock):
     return [(delays[pair], sense) for pair in range(count) for sense, delays in ((1, rising), (-1, falling))]
 
 
-def refine(found):
-    """Source delays that split the step around each window edge of each case into FINE_POINTS + 1 parts."""
+def refine(found, points=FINE_POINTS, resolution=None):
+    """Source delays that split the step around each window edge of each case into points + 1 parts.
+
+    With resolution, an edge already bracketed that closely gets no trials, and a case left with none gets one
+    at the earliest coarse delay, so that it still pairs with the other data sense.
+    """
     cases = {}
     for case in CASES:
         trials = [trial for trial in found if (trial["clock"], trial["data"]) == case]
@@ -187,10 +192,23 @@ def refine(found):
         shift = float(np.median([trial["delay"] - trial["given"] for trial in trials]))
         setup, hold, setup_step, hold_step = window.window(delays, [t["new"] for t in trials],
                                                           [t["old"] for t in trials])
-        targets = [setup - setup_step * k / (FINE_POINTS + 1) for k in range(1, FINE_POINTS + 1)]
-        targets += [-hold + hold_step * k / (FINE_POINTS + 1) for k in range(1, FINE_POINTS + 1)]
-        cases[case] = [target - shift for target in targets]
+        targets = []
+        if resolution is None or setup_step > resolution:
+            targets += [setup - setup_step * k / (points + 1) for k in range(1, points + 1)]
+        if resolution is None or hold_step > resolution:
+            targets += [-hold + hold_step * k / (points + 1) for k in range(1, points + 1)]
+        cases[case] = [target - shift for target in targets] or [float(COARSE[0])]
     return cases
+
+
+def resolved(trials):
+    """Whether every window edge of every case is bracketed to RESOLUTION."""
+    for case in CASES:
+        chosen = [trial for trial in trials if (trial["clock"], trial["data"]) == case]
+        steps = window.window([t["delay"] for t in chosen], [t["new"] for t in chosen], [t["old"] for t in chosen])[2:]
+        if max(steps) > RESOLUTION:
+            return False
+    return True
 
 
 def offset_input(ramps, periods):
@@ -243,11 +261,20 @@ def thresholds(path, segments):
     return found
 
 
-def window_search(env, folder, coarse=COARSE):
-    """Every trial of the coarse and fine window runs, the output scales and the coarse run's waves."""
+def window_search(env, folder, coarse=COARSE, points=FINE_POINTS, rounds=1):
+    """Every trial of the coarse and fine window runs, the output scales and the coarse run's waves.
+
+    A fine round after the first splits only the edges that are not yet bracketed to RESOLUTION.
+    """
     found, scale, waves = window_run(env, folder, "window_coarse", {case: list(coarse) for case in CASES})
-    fine, _, _ = window_run(env, folder, "window_fine", refine(found))
-    return found + fine, scale, waves
+    fine, _, _ = window_run(env, folder, "window_fine", refine(found, points))
+    trials = found + fine
+    for round_number in range(2, rounds + 1):
+        if resolved(trials):
+            break
+        fine, _, _ = window_run(env, folder, f"window_fine{round_number}", refine(trials, points, RESOLUTION))
+        trials += fine
+    return trials, scale, waves
 
 
 def window_figures(trials):

@@ -57,10 +57,12 @@ DATA_SWING = 0.6
 HYSTERESIS = 0.05
 DCC_TRIM_PINS = "0 0 0 vcc"
 
-# sampler window and offset by the ddff window bench's search on the part of its coarse grid that brackets the
-# window at every corner, so that the fine trials land where the full sweep puts them, and on shorter offset
-# ramps of the same coarse step
-WINDOW_COARSE = ddff_window.COARSE[np.abs(ddff_window.COARSE) < 7e-12]
+# sampler window and offset by the ddff window bench's search on a shorter grid. The data path's delay moves
+# with the trials around it by up to 0.4 ps, so a fine trial can miss its target, and a second fine round
+# splits only the edges that the first left wider than the bench's resolution
+WINDOW_COARSE = np.arange(-3, 4) * 1.5e-12
+WINDOW_FINE_POINTS = 3
+WINDOW_ROUNDS = 2
 OFFSET_SPAN = 8e-3
 OFFSET_PERIODS = 8
 OFFSET_FINE_PERIODS = 12
@@ -348,7 +350,8 @@ def characterisation(env, folder, parallel=PARALLEL):
         ends = {(band, dac): pool.submit(ring_run, env, folder, band, dac) for band in range(BANDS) for dac in (0, 63)}
         channels = {channel: pool.submit(channel_run, env, folder, channel) for channel in ("long", "short")}
         limamp = pool.submit(limamp_run, env, folder)
-        window = pool.submit(ddff_window.window_search, env, folder, WINDOW_COARSE)
+        window = pool.submit(ddff_window.window_search, env, folder, WINDOW_COARSE, WINDOW_FINE_POINTS,
+                             WINDOW_ROUNDS)
         offset = pool.submit(ddff_window.offset_search, env, folder, OFFSET_SPAN, OFFSET_PERIODS, OFFSET_FINE_PERIODS)
 
         for (band, dac), future in ends.items():

@@ -297,10 +297,11 @@ def test_ctle_step_amplitude(monkeypatch):
     assert "vk0 k0 0 {vdd}" in lines and "vk1 k1 0 0" in lines and "vk2 k2 0 {vdd}" in lines
 
 
-def test_model_window_grid_is_part_of_the_full_sweep():
+def test_model_window_grid_holds_the_full_sweep_within_its_reach():
     full = np.round(ddff_window.COARSE / 1e-12, 6)
     short = np.round(bench.WINDOW_COARSE / 1e-12, 6)
-    assert set(short) <= set(full)
-    assert short.min() <= -6 and short.max() >= 6
+    assert set(full[np.abs(full) <= short.max()]) <= set(short)
+    assert short.min() <= -4.5 and short.max() >= 4.5
+    assert np.diff(short).max() / (bench.WINDOW_FINE_POINTS + 1) < ddff_window.RESOLUTION / 1e-12
     assert 2 * bench.OFFSET_SPAN / bench.OFFSET_PERIODS == pytest.approx(
         2 * ddff_window.COARSE_SPAN / ddff_window.COARSE_PERIODS)

@@ -292,3 +292,25 @@ def test_lane_margins_on_a_synthetic_lane():
     found = window.sampling_margins(figures, 1.0 * PS, 2.0 * PS, lane.UI)
     assert found["early_margin_ui"] == pytest.approx(0.2 - 1.0 / 62.5, abs=0.01)
     assert found["late_margin_ui"] == pytest.approx(0.9 - 0.3 - 2.0 / 62.5, abs=0.01)
+
+
+def coarse_and_fine(fine_cases):
+    """Trials of a sampler with setup 0.7 ps and hold 0.8 ps on a 1.5 ps grid, plus fine trials of some cases."""
+    trials = []
+    for case in bench.CASES:
+        delays = [-3.0, -1.5, 0.0, 1.5, 3.0] + ([-0.9, -0.7, 0.6, 0.9] if case in fine_cases else [])
+        for delay in delays:
+            trials.append({"clock": case[0], "data": case[1], "delay": delay * PS, "given": delay * PS,
+                           "new": delay >= 0.7, "old": delay <= -0.8})
+    return trials
+
+
+def test_a_second_round_splits_only_the_wide_edges():
+    trials = coarse_and_fine([(1, 1)])
+    assert not bench.resolved(trials)
+    cases = bench.refine(trials, 3, bench.RESOLUTION)
+    assert cases[(1, 1)] == [pytest.approx(bench.COARSE[0])]
+    for case in bench.CASES[1:]:
+        assert len(cases[case]) == 6
+        assert all(-1.5 * PS < delay < 1.5 * PS for delay in cases[case])
+    assert bench.resolved(coarse_and_fine(bench.CASES))
