@@ -289,7 +289,9 @@ from a held lane at slow. Figures named here come from the schematic.
      - ddff window bench and lane margins at four corners; margin-scan plot.
      - partly built; the ddff window bench gives setup -0.7 to 1.1 ps, hold 0.0 to 2.5 ps and offset within
        0.2 mV at four corners, which leaves an early margin of 0.057 UI at cold against the lane's d
-       (doc/notes/ddff-window.rst); the lane prints no margins, and match_delay's trim is still one-sided
+       (doc/notes/ddff-window.rst); the model bench measures setup, hold and offset at its corner and the
+       model's sampler uses them, the lane prints early_margin_ui and late_margin_ui from them (not yet run
+       on transistors), and match_delay's trim is still one-sided
    * - DR-33
      - The CTLE search ranks codes by a sampling-clock delay that exists in the logic and the model only.
      - serious

@@ -128,7 +128,9 @@ Margins against the lane
 The lane bench gives the sampling point d at the ddff (lowest to highest over the burst) and the narrowest bit
 at the ddff input at each corner (lane, CI at typical and signoff sim at the others, schematic). The early
 margin is d_min less the setup time, and the late margin the narrowest bit less d_max less the hold time,
-with the setup and hold times above. Margins in UI are of 62.5 ps.
+with the setup and hold times above. Margins in UI are of 62.5 ps. The lane bench prints both margins
+(early_margin_ui and late_margin_ui) at its corner, with the setup and hold times of the characterisation that
+it runs through the model bench, so its own figures can differ from this table by that search's uncertainty.
 
 ======== ============= ============== ================= =================
 Corner   d (UI)        Narrowest bit  Early margin      Late margin
@@ -149,21 +151,7 @@ short, and every other side at least 0.05 UI to spare.
 For the model
 -------------
 
-The model's sampler averages its input over an aperture centred on the clock edge, and its margins take half
-the aperture off each side. The bench's window is not centred on the clock crossing. An aperture of
-setup_ps + hold_ps with the sampling instant moved (hold_ps - setup_ps) / 2 later represents it exactly.
-Without that shift, an aperture of twice the larger of setup_ps and hold_ps keeps both margins on the safe
-side.
-
-======== ============== =================== =========================
-Corner   Aperture (ps)  Sampling instant    Centred aperture (ps)
-======== ============== =================== =========================
-typical  0.82           0.24 ps later       1.30
-slow     1.79           1.58 ps later       4.95
-fast     1.13           0.58 ps earlier     2.29
-cold     0.82           0.26 ps later       1.33
-======== ============== =================== =========================
-
-The offset is within 0.2 mV of zero at every corner, against a data swing of 0.5 to 0.6 V, so
-sampler_offset_v can stay 0. The hysteresis has no counterpart in the model and needs none at full swing.
-The model's 2.5 ps aperture covers typical, fast and cold, and is short of the centred figure at slow.
+The model bench runs these window and offset searches at its own corner on a shorter grid, and the model's
+sampler takes the worst setup and hold times and the offset from them (see "Lane model", section Blocks, for
+the decision's equation, and "Model sampler window" for the shorter search and how far its figures lie from
+the table above). The hysteresis has no counterpart in the model and needs none at full swing.

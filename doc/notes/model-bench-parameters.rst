@@ -32,6 +32,11 @@ channel_*                        Pulse at the victim's pads for one bit (0.8 V o
                                  rx_term and the CTLE at the victim's far end, 2 ns after the bit's first edge
 limamp_gain, limamp_bandwidth    AC run behind 60 ohm at the limamp input, two select pairs as its load
 limamp_swing_v                   Half the peak-to-peak output of a DC sweep of the input from -0.4 to 0.4 V
+sampler_setup_ps,                The ddff window bench's window and offset searches at the corner, on a
+sampler_hold_ps                  shorter grid (below); the worst setup and hold times over both clock edges
+                                 and data senses
+sampler_offset_v                 The offset of the same searches, the clock edge with the larger magnitude,
+                                 in volts at the ddff pins
 ================================ ===========================================================================
 
 The realignment run is gvco_pair with idac, a dcc on each ring and the clkbuf behind the main ring's dcc,
@@ -44,14 +49,12 @@ gave the same replica frequency as the lane's run of 2.5 ns within 0.002 % at ty
 Parameters that are not simulated
 ---------------------------------
 
-Four parameters are not simulated by this bench. They do not change the long and short training cases or the
+Two parameters are not simulated by this bench. They do not change the long and short training cases or the
 jitter tolerance at 160 MHz except as stated.
 
 ========================== ========== =====================================================================
 Parameter                  Value      Reason
 ========================== ========== =====================================================================
-sampler_offset_v           0 V        The schematic has no mismatch and the ddff is symmetric
-sampler_aperture_ps        2.5 ps     The plan's budget of 0.04 UI for the whole aperture
 osc_trim_pct_per_code      0.07 %     The idac has no main trim inputs yet (no mtrim pins in blocks/idac.sp);
                                       the value lies within the plan's limits (reach at least 1.0 % with 15
                                       codes, step at most 0.1 %)
