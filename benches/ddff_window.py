@@ -7,6 +7,7 @@ from benches.spice import run, signoff_env
 from pathgate import cpu, window
 from pathgate.wave import read_wrdata
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 125e-12
 UI = PERIOD / 2
 PS = 1e-12
@@ -82,7 +83,15 @@ def common_lines(env, name):
 
 def control_lines(name, stop, before=()):
     return [".control", "set num_threads=1", *before, f"tran {STEP} {stop} 0 {MAX_STEP}",
-            f"wrdata {name}.txt {PROBES}", ".endc", ".end"]
+            f"wrdata {name}.txt {PROBES}", f"shell python3 {ROOT / 'benches' / 'ngspice_cpu.py'}", ".endc", ".end"]
+
+
+def deck_seconds(folder):
+    """CPU seconds of the window and offset decks in folder, from their logs."""
+    logs = sorted(pathlib.Path(folder).glob("window_*.log")) + sorted(pathlib.Path(folder).glob("offset_*.log"))
+    if not logs:
+        raise ValueError(f"no window or offset deck logs in {folder}")
+    return sum(cpu.ngspice_seconds(log.read_text(errors="replace")) for log in logs)
 
 
 def pwl(points):
@@ -170,8 +179,12 @@ def interleaved(cases, clock):
     return [(delays[pair], sense) for pair in range(count) for sense, delays in ((1, rising), (-1, falling))]
 
 
-def refine(found):
-    """Source delays that split the step around each window edge of each case into FINE_POINTS + 1 parts."""
+def refine(found, points=FINE_POINTS, resolution=None):
+    """Source delays that split the step around each window edge of each case into points + 1 parts.
+
+    With resolution, an edge already bracketed that closely gets no trials, and a case left with none gets one
+    at the earliest coarse delay, so that it still pairs with the other data sense.
+    """
     cases = {}
     for case in CASES:
         trials = [trial for trial in found if (trial["clock"], trial["data"]) == case]
@@ -179,10 +192,23 @@ def refine(found):
         shift = float(np.median([trial["delay"] - trial["given"] for trial in trials]))
         setup, hold, setup_step, hold_step = window.window(delays, [t["new"] for t in trials],
                                                           [t["old"] for t in trials])
-        targets = [setup - setup_step * k / (FINE_POINTS + 1) for k in range(1, FINE_POINTS + 1)]
-        targets += [-hold + hold_step * k / (FINE_POINTS + 1) for k in range(1, FINE_POINTS + 1)]
-        cases[case] = [target - shift for target in targets]
+        targets = []
+        if resolution is None or setup_step > resolution:
+            targets += [setup - setup_step * k / (points + 1) for k in range(1, points + 1)]
+        if resolution is None or hold_step > resolution:
+            targets += [-hold + hold_step * k / (points + 1) for k in range(1, points + 1)]
+        cases[case] = [target - shift for target in targets] or [float(COARSE[0])]
     return cases
+
+
+def resolved(trials):
+    """Whether every window edge of every case is bracketed to RESOLUTION."""
+    for case in CASES:
+        chosen = [trial for trial in trials if (trial["clock"], trial["data"]) == case]
+        steps = window.window([t["delay"] for t in chosen], [t["new"] for t in chosen], [t["old"] for t in chosen])[2:]
+        if max(steps) > RESOLUTION:
+            return False
+    return True
 
 
 def offset_input(ramps, periods):
@@ -235,19 +261,25 @@ def thresholds(path, segments):
     return found
 
 
-def main():
-    env = signoff_env("ddff_window")
-    folder = pathlib.Path(env["dir"])
-    figures = {}
+def window_search(env, folder, coarse=COARSE, points=FINE_POINTS, rounds=1):
+    """Every trial of the coarse and fine window runs, the output scales and the coarse run's waves.
 
-    # window, coarse then fine
-    coarse = {case: list(COARSE) for case in CASES}
-    found, scale, waves = window_run(env, folder, "window_coarse", coarse)
-    swing, edge = window.edge_time(waves["time"], waves["data"])
-    clock_swing, clock_edge_time = window.edge_time(waves["time"], waves["clock"])
-    fine, _, _ = window_run(env, folder, "window_fine", refine(found))
+    A fine round after the first splits only the edges that are not yet bracketed to RESOLUTION.
+    """
+    found, scale, waves = window_run(env, folder, "window_coarse", {case: list(coarse) for case in CASES})
+    fine, _, _ = window_run(env, folder, "window_fine", refine(found, points))
     trials = found + fine
+    for round_number in range(2, rounds + 1):
+        if resolved(trials):
+            break
+        fine, _, _ = window_run(env, folder, f"window_fine{round_number}", refine(trials, points, RESOLUTION))
+        trials += fine
+    return trials, scale, waves
 
+
+def window_figures(trials):
+    """Setup, hold and bracketing step of each case, the worst of each and the aperture, in ps."""
+    figures = {}
     setups, holds = [], []
     for clock, data in CASES:
         case = [trial for trial in trials if (trial["clock"], trial["data"]) == (clock, data)]
@@ -265,17 +297,24 @@ def main():
     figures["setup_ps"] = max(setups) / PS
     figures["hold_ps"] = max(holds) / PS
     figures["aperture_ps"] = (max(setups) + max(holds)) / PS
+    return figures
 
-    # offset and hysteresis, coarse then fine, a ramp up from a low decision and down from a high one
-    coarse = offset_run(env, folder, "offset_coarse", [(-COARSE_SPAN, COARSE_SPAN), (COARSE_SPAN, -COARSE_SPAN)],
-                        COARSE_PERIODS)
+
+def offset_search(env, folder, span=COARSE_SPAN, periods=COARSE_PERIODS, fine_periods=FINE_PERIODS):
+    """Flip levels of the fine offset run by clock sense, the coarse ramps going from -span to span and back."""
+    coarse = offset_run(env, folder, "offset_coarse", [(-span, span), (span, -span)], periods)
     ramps = []
     for ramp, direction in enumerate((1, -1)):
         levels = [coarse[sense][ramp][0] for sense in (1, -1)]
-        span = FINE_SPAN + abs(levels[0] - levels[1]) / 2
+        width = FINE_SPAN + abs(levels[0] - levels[1]) / 2
         centre = sum(levels) / 2
-        ramps.append((centre - direction * span, centre + direction * span))
-    fine = offset_run(env, folder, "offset_fine", ramps, FINE_PERIODS)
+        ramps.append((centre - direction * width, centre + direction * width))
+    return offset_run(env, folder, "offset_fine", ramps, fine_periods)
+
+
+def offset_figures(fine):
+    """Offset and hysteresis of each clock edge, the worst of each and the largest bracketing step, in mV."""
+    figures = {}
     offsets, widths, steps = [], [], []
     for sense in (1, -1):
         (up, up_step), (down, down_step) = fine[sense]
@@ -287,7 +326,19 @@ def main():
     figures["offset_mv"] = max(offsets, key=abs) * 1e3
     figures["hysteresis_mv"] = max(widths, key=abs) * 1e3
     figures["offset_step_mv"] = max(steps) * 1e3
+    return figures
 
+
+def main():
+    env = signoff_env("ddff_window")
+    folder = pathlib.Path(env["dir"])
+
+    trials, scale, waves = window_search(env, folder)
+    figures = window_figures(trials)
+    figures |= offset_figures(offset_search(env, folder))
+
+    swing, edge = window.edge_time(waves["time"], waves["data"])
+    clock_swing, clock_edge_time = window.edge_time(waves["time"], waves["clock"])
     figures["data_swing_mv"] = swing * 1e3
     figures["data_edge_ps"] = edge / PS
     figures["clock_swing_mv"] = clock_swing * 1e3

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from benches import ddff_window
 from benches import model as bench
 from pathgate import characterise
 from pathgate.model_params import PHASE_KNOTS_UI, RUNS, UI
@@ -250,7 +251,7 @@ def test_parameters_name_missing_blocks():
     results = {"replica_hz": {band: {0: 9e9, 63: 7e9} for band in range(4)}, "ctle_step": {}, "pulse": {}}
     with pytest.raises(KeyError) as error:
         bench.parameters(results, {})
-    for name in ("limamp", "realign", "ctle", "channel"):
+    for name in ("limamp", "realign", "ctle", "channel", "sampler"):
         assert name in error.value.args[0]
     assert "replica" not in error.value.args[0]
 
@@ -309,3 +310,13 @@ def test_idac_nodeset_without_an_operating_point_fails():
         bench.idac_nodeset("Warning: source stepping failed\n")
     with pytest.raises(ValueError):
         bench.idac_nodeset("xdac.pd = 1.373e+00\n")
+
+
+def test_model_window_grid_holds_the_full_sweep_within_its_reach():
+    full = np.round(ddff_window.COARSE / 1e-12, 6)
+    short = np.round(bench.WINDOW_COARSE / 1e-12, 6)
+    assert set(full[np.abs(full) <= short.max()]) <= set(short)
+    assert short.min() <= -4.5 and short.max() >= 4.5
+    assert np.diff(short).max() / (bench.WINDOW_FINE_POINTS + 1) < ddff_window.RESOLUTION / 1e-12
+    assert 2 * bench.OFFSET_SPAN / bench.OFFSET_PERIODS == pytest.approx(
+        2 * ddff_window.COARSE_SPAN / ddff_window.COARSE_PERIODS)
