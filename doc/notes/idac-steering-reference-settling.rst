@@ -26,5 +26,13 @@ xmdn, xmpd   pd within 1 mV isteer within 1 mV Main ring within 0.1 % Final ring
 16, 432      22.8 ns        22.1 ns            28 ns                  7.9927 GHz
 ============ ============== ================== ====================== ==========
 
-Sixteen and 432 add about 0.36 mA, under 0.06 pJ/bit, and move the final ring by 0.003 %. The change is not in
-idac yet, because no lane or CI run has carried it.
+Sixteen and 432 add about 0.36 mA, under 0.06 pJ/bit, and move the final ring by 0.003 %. idac now has 16 and
+432. In the power-up bench pd comes within 1 mV 22.8, 25.6, 19.2 and 20.6 ns after the ramp at typical, slow,
+fast and cold (doc/power_up.rst).
+
+With 16 and 432 the model bench's ring decks at slow found no operating point by gmin or source stepping,
+while with 8 and 216 the realignment deck at typical found none, so neither size was safe on its own. The
+operating point of idac alone, with a diode on each steering output, took 0.4 CPU s at typical, and the model
+bench's ring, realignment and phase decks and ring_step now start from it through a .nodeset of vload and
+every net inside idac. Run by hand with such a node set, the realignment deck at typical (8 and 216) converged
+by direct iteration, and the slow ring deck (16 and 432) after true gmin stepping.
