@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 MODEL_PARAMS ?= tests/cases/model_params.txt
 
-.PHONY: lane check test signoff bands proof plots logic model jtol crossed
+.PHONY: lane check test signoff bands proof plots logic model jtol crossed eyes
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -35,6 +35,10 @@ jtol:
 
 crossed:
 	$(PYTHON) -m benches.crossed
+
+eyes:
+	signoff sim corners/ctle_eyes.toml ctle_eyes --corner typical
+	@cat build/signoff/ctle_eyes.sim.ctle_eyes/spec/ctle_eyes/typical/ctle_eyes.txt
 
 proof:
 	$(PYTHON) -m behav.realign_proof

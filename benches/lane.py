@@ -84,8 +84,8 @@ def pwl_source(name, node, time, value):
     return [f"{name} {node} 0 pwl("] + [f"+ {row}" for row in rows] + ["+ )"]
 
 
-def drivers(vtt, victim, first, second, start=None):
-    """The bench driver on each lane and the long channel.
+def drivers(vtt, victim, first, second, start=None, channel="long"):
+    """The bench driver on each lane and the channel, long unless named.
 
     The sources are inline PWL, so that their corners are breakpoints and the time step need not be capped.
     Each side has 50 ohm and 200 fF of pad, as in channel/driver.sp. With start, the stimulus begins there: the
@@ -93,7 +93,10 @@ def drivers(vtt, victim, first, second, start=None):
     """
     begin = start or 0.0
     hold = begin + len(victim) * UI + 2e-9
-    lines = [f".include {ROOT / 'channel' / 'channel_long.sp'}"]
+    model = ROOT / "channel" / f"channel_{channel}.sp"
+    if not model.is_file():
+        raise ValueError(f"no channel model {model.name}")
+    lines = [f".include {model}"]
     for lane, bits, offset in (("v", victim, vtt), ("a", first, 0.0), ("b", second, 0.0)):
         if start is None:
             time, positive, negative = waveform(bits, offset=offset, hold=hold)
@@ -107,7 +110,7 @@ def drivers(vtt, victim, first, second, start=None):
         lines += pwl_source(f"vs{lane}n", f"s{lane}n", time, negative)
         lines += [f"rs{lane}p s{lane}p t{lane}p 50", f"rs{lane}n s{lane}n t{lane}n 50",
                   f"cp{lane}p t{lane}p 0 200f", f"cp{lane}n t{lane}n 0 200f"]
-    lines += ["xch tvp tvn padp padn tap tan rxap rxan tbp tbn rxbp rxbn 0 channel_long",
+    lines += [f"xch tvp tvn padp padn tap tan rxap rxan tbp tbn rxbp rxbn 0 channel_{channel}",
               "rrxap rxap 0 50", "rrxan rxan 0 50", "rrxbp rxbp 0 50", "rrxbn rxbn 0 50"]
     return lines
 
@@ -136,14 +139,14 @@ def control_sources(codes, ramp=False):
     return [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in bits.items()]
 
 
-def ctle_run(env, folder, codes, neighbours):
+def ctle_run(env, folder, codes, neighbours, channel="long"):
     """Pad to CTLE output with the limamp as its load; returns time and the CTLE's differential output."""
     name = f"ctle_{codes['ctle']}_{'on' if neighbours else 'quiet'}"
     stop = stimulus()[0].size * UI
     victim, first, second = stimulus()
     if not neighbours:
         first, second = np.zeros_like(first), np.zeros_like(second)
-    lines = header(env, name) + drivers(0.8 * float(env["vcc"]), victim, first, second)
+    lines = header(env, name) + drivers(0.8 * float(env["vcc"]), victim, first, second, channel=channel)
     lines += [
         "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
         "xterm padp padn vtt vcc 0 rx_term",

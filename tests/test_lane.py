@@ -86,6 +86,20 @@ def test_victim_ramps_with_the_supplies_and_neighbours_stay_quiet():
     assert quiet == [0.0, 0.0, pytest.approx(40e-9 - 12.5e-12), 0.0]
 
 
+def test_drivers_take_the_named_channel():
+    bits = lane.stimulus()
+    for channel in ("long", "short"):
+        lines = lane.drivers(2.0, *bits, channel=channel)
+        assert lines[0].endswith(f"channel/channel_{channel}.sp")
+        instance = [line for line in lines if line.startswith("xch ")]
+        assert len(instance) == 1 and instance[0].endswith(f" channel_{channel}")
+
+
+def test_drivers_refuse_a_channel_with_no_model():
+    with pytest.raises(ValueError):
+        lane.drivers(2.0, *lane.stimulus(), channel="nokit")
+
+
 def test_ramped_refuses_a_waveform_that_moves_during_the_ramp():
     time = np.array([0.0, 0.5e-9, 2e-9])
     with pytest.raises(ValueError):
