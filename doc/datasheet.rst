@@ -76,6 +76,33 @@ The transistor lane takes its band, dac and CTLE code from the same training on 
 bench itself from its own block simulations at its corner, with the dcc trim at its middle code 8 and the d trim
 at 0. The slice has no trim of the main ring, so the trim code acts on the model only.
 
+Eye at the CTLE output by code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The eye at the CTLE output at every code is given below beside the trained code, which is 3 on both channels at
+typical. Each figure comes from the lane bench's ctle-only run (pad to CTLE output, limamp as the load) with the
+channel named, run by ``make eyes`` at typical on the schematic at commit 0e1a5e1, 32 ngspice runs in 238 CPU
+seconds. The eye is measured with both neighbours switching, and the penalty is its widening when they are
+quiet. No eye height is measured.
+
+====== =============== ================= ================ ==================
+Code   Long eye (UI)   Long penalty (UI) Short eye (UI)   Short penalty (UI)
+====== =============== ================= ================ ==================
+0      0.746           0.064             0.872            0.077
+1      0.813           0.080             0.897            0.081
+2      0.836           0.095             0.876            0.068
+3      0.814           0.100             0.850            0.059
+4      0.793           0.094             0.838            0.045
+5      0.780           0.075             0.834            0.027
+6      0.777           0.053             0.825            0.017
+7      0.778           0.028             0.810            0.018
+====== =============== ================= ================ ==================
+
+The widest eye is at code 2 on the long channel and at code 1 on the short channel. The trained code 3 gives up
+0.022 UI and 0.047 UI against them. Above code 3 the penalty falls on both channels while the eye with the
+neighbours switching keeps narrowing. Code 2 on the long channel repeats the typical row of the crosstalk
+penalty table below.
+
 Crosstalk penalty
 -----------------
 
