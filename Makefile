@@ -14,12 +14,10 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the held transistor lane costs more than an hour of CPU a corner, so the whole run takes it at typical alone
-# and `make lane` runs the other corners
 signoff:
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
-	PATHGATE_LANE_CORNERS=typical signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(CONFIG) -j $(JOBS)
 
 bands:
 	$(PYTHON) -m benches.band_sweep

@@ -110,11 +110,11 @@ make lane CORNER=typical     # the transistor lane at one corner (typical, slow,
 make check                   # the project's tests, then signoff run
 ```
 
-The transistor lane starts from a held power-up (doc/notes/lane-start.rst) and costs 42 to 88 CPU minutes a
-corner, depending on the machine and its load (the lane bench at typical took 2494 CPU s in a signoff sim run,
-2944 s in the CI run of 1cb27a7 and 5280 s in that of e08b166), so `make check` sets `PATHGATE_LANE_CORNERS=typical` and signoff run takes it at typical alone. At slow,
-fast and cold the lane bench then prints its ctle-only and model figures, and its transistor rows stand in
-`signoff/pending` with the figures of `make lane` at those corners.
+The transistor lane starts from a held power-up (doc/notes/lane-start.rst) and costs about 50 CPU minutes a
+corner, so signoff run spends most of its time on the four lane corners, which run side by side.
+`PATHGATE_LANE_CORNERS=typical` (a comma-separated list of corners) limits the transistor lane to the corners
+named, while the lane bench still prints its ctle-only and model figures at the others. It is meant for work on
+one corner and is not set by `make check`.
 
 Other targets: `make logic` runs the logic bench around the model, `make model` and `make jtol` run the model
 with its test parameters, `make crossed` runs the crossed corners, `make bands` sweeps the replica oscillator
