@@ -271,17 +271,18 @@ from a held lane at slow. Figures named here come from the schematic.
      - Every whole-slice deck starts from zero with ``uic``, both rings held by a bench current while the bias
        settles, then released (doc/notes/lane-start.rst).
      - lane at four corners, printing the bias drift and the ring's idle and flush frequency.
-     - 0 errors in 124 bits and first good bit 1 at four corners (typical in CI, the others with signoff sim);
-       signoff run takes the lane at typical alone because of its cost (DR-31)
+     - met; 0 errors in 124 bits, first good bit 1 and no word error at four corners (signoff sim, and
+       signoff run takes the lane at every corner)
    * - DR-31
      - A lane corner costs over an hour of CPU and CI took 128 minutes against its limit of 120.
      - major
      - KLU, only the read vectors saved, a larger maximum step checked against a 2.5 ps run, a shorter model
        characterisation, CI within 90 minutes of wall and 200 of CPU.
      - CI wall time and CPU at each landing; each bench prints cpu_s.
-     - pending; KLU and saved vectors are in, every bench prints cpu_s, the lane still costs about 96 CPU
-       minutes a corner, so CI runs it at typical alone; no larger step is taken, because 2.5 ps already
-       reads the rings 0.2 % slow (DR-36), and no shorter characterisation yet
+     - partly met; KLU and saved vectors are in, every bench prints cpu_s, and with pd settled before the
+       release a lane corner costs 49 to 58 CPU minutes, so CI runs the lane at four corners; no larger step
+       is taken, because 2.5 ps already reads the rings 0.2 % slow (DR-36), and total CPU stays above the
+       aim of 200 minutes (README)
    * - DR-32
      - The sampler's setup and hold window is not measured, so the early margin is unknown.
      - serious
@@ -314,9 +315,10 @@ from a held lane at slow. Figures named here come from the schematic.
      - Hold for the corner's settling time plus 10 ns, ramp the hold off over 1 to 2 ns, judge the start on
        the ring (within 0.1 %) and the bias drift (within 1 mV).
      - lane prints both frequencies and the drift at four corners.
-     - pending; 0.02 to 0.18 % and 1.3 to 4.2 mV of vload drift; the ring is read about 4 ns after the
-       release, while vload recovers from the release with a time constant of about 3.7 ns and pd settles
-       with one of about 5.8 ns (doc/notes/lane-start.rst)
+     - met; with pd fed four times the reference, each hold set by the latest of vload, pd, the steering
+       outputs and the rings, and 6 ns of free run, idle and flush are 0.010, -0.022, 0.050 and 0.050 %
+       apart and every bias node drifts less than 0.7 mV from the release to the last compared bit
+       (doc/notes/lane-start.rst)
    * - DR-36
      - A coarse step can leave the rings 1.5 % slow while errors, d, jitter and energy hold.
      - major
@@ -330,8 +332,9 @@ from a held lane at slow. Figures named here come from the schematic.
      - major
      - The budget is redone from the lane's d_min and d_max and the ddff window bench.
      - lane margins at four corners.
-     - not built (the window bench is, DR-32); d runs 0.171 to 0.342 UI at typical, 0.226 to 0.349 at slow, 0.162 to 0.333 at fast and
-       0.063 to 0.344 at cold
+     - not built (the window bench is, DR-32); at CTLE code 3 d runs 0.086 to 0.346 UI at typical, 0.175 to
+       0.366 at slow, 0.147 to 0.336 at fast and 0.056 to 0.339 at cold (lane, signoff sim), and the lane
+       prints its margins at every corner
    * - DR-38
      - The word comparison chose its own alignment and printed word_errors = 2 at slow where the words were
        right.

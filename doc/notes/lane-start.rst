@@ -4,10 +4,10 @@ Lane start
 The transistor lane starts from a held power-up. Supplies, control bits and the victim driver's first level
 ramp from zero over 1 ns with ``uic``, and the neighbours stay quiet. A bench current of 1 mA into c1p of the
 main ring and of the replica holds both rings static while the bias settles. The hold lasts the power-up
-bench's settling time of the corner plus 10 ns (42.0, 44.2, 43.6 and 39.3 ns after the start of the ramp at
-typical, slow, fast and cold), and the current then ramps off over 1.5 ns. The rings run free for 2 ns before
-the stimulus, whose 16 settling and 16 idle bits follow. The hold is no part of the IP, in the same way as the
-short push that started the rings before.
+bench's latest settling time of the corner (vload, idac's pd and steering outputs, both rings) plus 10 ns,
+33.8, 44.7, 30.7 and 35.6 ns after the start of the ramp at typical, slow, fast and cold, and the current then
+ramps off over 1.5 ns. The rings run free for 6 ns before the stimulus, whose 16 settling and 16 idle bits
+follow. The hold is no part of the IP, in the same way as the short push that started the rings before.
 
 Why not an operating point
 --------------------------
@@ -27,36 +27,48 @@ The held start needs no operating point and reaches the bias at every corner.
 Figures
 -------
 
-Each row is the lane bench run with ``signoff sim signoff/pathgate.toml lane --corner CORNER`` on the same
-sources, schematic, with the codes that the logic found on the model (band, dac and CTLE code below, dcc code
-8, d code 0). The word comparison of this landing was applied afterwards to the waveforms of those runs. The
-frequencies are the main ring's over the last idle nanosecond before the preamble and over the flush. Drift
-is the mean over the last nanosecond before the last compared bit less the mean over the first nanosecond
-after the hold has ramped off. The second fast row comes from the sources with the model's jitter terms
-(doc/notes/model-jitter-agreement.rst), whose training gives CTLE code 3 at fast.
+Each row is the lane bench run with ``signoff sim signoff/pathgate.toml lane --corner CORNER``, schematic,
+with the codes that the logic found on the model (band 1, 3, 0 and 2, dac 33, 10, 60 and 21, CTLE code 3 at
+every corner, dcc code 8, d code 0) and idac's pd fed four times the reference. The frequencies are the main
+ring's over the last idle nanosecond before the preamble and over the flush. Drift is the mean over the last
+nanosecond before the last compared bit less the mean over the nanosecond before the hold starts to ramp off.
 
-======= ========= ============= =========== =========== ============ ========== ===========
-Corner  Codes     Errors, bits  First good  Idle, GHz   Flush, GHz   vload, mV  isteer, mV
-======= ========= ============= =========== =========== ============ ========== ===========
-typical 1, 33, 2  0 in 124      1           8.0095      7.9950       -2.07      0.84
-slow    3, 10, 2  0 in 124      1           7.9800      7.9815       -4.22      0.48
-fast    0, 60, 2  0 in 124      1           8.0296      8.0167       1.46       0.15
-fast    0, 60, 3  0 in 124      1           8.0296      8.0180       1.46       0.15
-cold    2, 21, 2  0 in 124      1           8.0186      8.0046       -1.31      0.47
-======= ========= ============= =========== =========== ============ ========== ===========
+======= ============= =========== =========== ============ ======== ========= ========== ============ ======
+Corner  Errors, bits  First good  Idle, GHz   Flush, GHz   Apart, % vload, mV isteer, mV isteer_m, mV CPU
+======= ============= =========== =========== ============ ======== ========= ========== ============ ======
+typical 0 in 124      1           7.9949      7.9941       0.010    -0.00     0.02       0.14         2945 s
+slow    0 in 124      1           7.9789      7.9807       -0.022   -0.62     0.12       0.02         3462 s
+fast    0 in 124      1           8.0223      8.0182       0.050    -0.09     0.02       0.17         3198 s
+cold    0 in 124      1           8.0077      8.0037       0.050    0.25      -0.00      0.08         3421 s
+======= ============= =========== =========== ============ ======== ========= ========== ============ ======
 
-The design review asks for the idle and flush frequencies within 0.1 % and every bias drift within 1 mV.
-Neither holds: the frequencies differ by 0.18, 0.02, 0.16 and 0.17 %, and vload moves 1.3 to 4.2 mV. The hold
-follows the power-up bench's vload and ring settling, but idac's steering reference pd takes longer. With pd
-timed in the same bench (within 1 mV), the bias settles 46.1, 50.2, 39.4 and 42.1 ns after the ramp, so the
-hold releases 7 to 17 ns early. A start-up path on pd, tried in idac, brought those times to 21.4, 32.6, 19.1
-and 24.3 ns in the power-up bench (schematic, signoff sim). It is not part of idac yet, because no lane has
-run with it.
+The design review asks for the idle and flush frequencies within 0.1 % and every bias drift within 1 mV, and
+both hold at every corner. The four runs shared the machine's 8 cores with each other and with up to four
+other runs and took 49 to 56 minutes of wall time each.
+
+The bias is read before the release, because the rings kick vload as they start. In the lane at typical with
+7 ns of free run and pd at its former current, vload sat at 1014.77 mV in the hold, rose to 1019.5 mV while
+the hold ramped off, fell to 1013.3 mV 2 ns later and was back within 0.5 mV of its held value 6 ns after the
+release. Read over the nanosecond after the ramp, as the lane did before, that kick showed as a drift of
+-2.03 mV although vload ended where the hold had left it. The ring's idle frequency, read 6 ns after the
+release, judges the kick instead.
+
+The same lanes with 2 ns of free run, the hold set by vload and ring settling alone and pd at its former
+current had missed both limits:
+
+======= ========= =========== ============ ==========
+Corner  Codes     Idle, GHz   Flush, GHz   vload, mV
+======= ========= =========== ============ ==========
+typical 1, 33, 2  8.0095      7.9950       -2.07
+slow    3, 10, 2  7.9800      7.9815       -4.22
+fast    0, 60, 3  8.0296      8.0180       1.46
+cold    2, 21, 2  8.0186      8.0046       -1.31
+======= ========= =========== ============ ==========
 
 Release transient
 -----------------
 
-The idle and flush frequencies differ because the ring is still settling when the idle bits are read. The
+The idle and flush frequencies differed because the ring was still settling when the idle bits were read. The
 power-up bench's deck (bias, idac, level shifters, gvco_pair and a dcc on each ring, band 1, dac 33, typical,
 2.5 ps, run by hand outside the project without the band step) was given the lane's 1 mA holds, released at
 42 to 43.5 ns, and the main ring's frequency was read over 1 ns windows against its value at 65 to 70 ns.
@@ -82,7 +94,8 @@ to 1373.1 mV from 44 to 64 ns) and isteer (842.4 to 843.5 mV) settle with a time
 Self-heating is not the cause, because with selft=0 on every npn13G2 of gvco_pair the ring moves the same
 within 0.015 %, and a hold ramped off over 6 ns instead of 1.5 ns left the ring 0.15 % fast 1 ns after it
 ended. Meeting the 0.1 % therefore needs both a faster pd and 4 to 6 ns more free run after the release, at
-about 90 CPU seconds a nanosecond. Neither is in the lane yet.
+about 90 CPU seconds a nanosecond. Both are in the lane now, with pd fed four times the reference
+(doc/notes/idac-steering-reference-settling.rst).
 
 The lane bench at typical with 7 ns of free run instead of 2 (``signoff sim`` with the constant changed in a
 copy, schematic) read 7.9964 GHz over the last idle nanosecond and 7.9943 GHz in the flush, 0.027 % apart,
@@ -159,6 +172,6 @@ the step. Written as behavioural sources of time, which set no breakpoints, they
 lane deck at typical with its hold shortened to 4 ns (844 against 917 CPU s for 21 ns, outside the project),
 too little to change the drivers.
 
-At about 96 CPU minutes a corner, four corners would take CI past its limit, so ``make check`` runs the
-transistor lane at typical alone (``PATHGATE_LANE_CORNERS=typical``), and the other corners are run with
-``make lane``. The ctle-only runs and the model's figures still print at every corner.
+With pd settled before the release, the holds are 4 to 13 ns shorter at typical, fast and cold and 0.5 ns
+longer at slow, and the free run is 4 ns longer, so a corner costs 49 to 58 CPU minutes, and ``make check`` runs the
+transistor lane at all four corners side by side.
