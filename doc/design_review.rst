@@ -332,9 +332,9 @@ from a held lane at slow. Figures named here come from the schematic.
      - major
      - The budget is redone from the lane's d_min and d_max and the ddff window bench.
      - lane margins at four corners.
-     - not built (the window bench is, DR-32); at CTLE code 3 d runs 0.086 to 0.346 UI at typical, 0.175 to
-       0.366 at slow, 0.147 to 0.336 at fast and 0.056 to 0.339 at cold (lane, signoff sim), and the lane
-       prints its margins at every corner
+     - budget redone (doc/timing_budget.rst); after setup and random jitter the early side keeps 0.027,
+       0.130, 0.073 and -0.003 UI at typical, slow, fast and cold and the late side about 0.4 UI, so d sits
+       too early and is not centred yet (DR-32)
    * - DR-38
      - The word comparison chose its own alignment and printed word_errors = 2 at slow where the words were
        right.

@@ -23,11 +23,9 @@ layout) at the corners of the specification: typical (tt, 25 C), slow (ss, 125 C
 SystemVerilog model. The run that made each one is named in the table; "signoff sim" runs were made with
 `signoff sim signoff/pathgate.toml BENCH --corner CORNER` on the landed sources, outside the CI run. Rows of the
 specification that are not met stand in `signoff/pending` with their figures. "CI" marks the CI run of commit
-1cb27a7 (`make check` on a clean clone with an empty HOME, 8 cores, 51 minutes 41 s of wall time, verdict
-SIGNOFF OPEN with every failure on the pending list). The flow and the
-oscillator layout are not built yet. A short transistor run proves no error rate. The lane's transistor
-figures at slow, fast and cold come from signoff sim runs of the sources of commit 1cb27a7, fast at the CTLE
-code 3 that its model now trains.
+8706343 (`make check` on a clean clone with an empty HOME, 8 cores, 58 minutes 28 s of wall time, verdict
+SIGNOFF OPEN with every failure on the pending list), which ran the transistor lane at all four corners. The
+flow and the oscillator layout are not built yet. A short transistor run proves no error rate.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -37,48 +35,48 @@ code 3 that its model now trains.
 | CTLE boost at code 0 | 0.22 dB | 0.19 dB | | | ctle_boost_low, at most 2 at slow: met | ctle_ac, schematic |
 | CTLE boost at code 7 | 9.98 dB | 8.25 dB | | | ctle_boost_high, at least 6 at slow: met | ctle_ac, schematic |
 | Clock DDJ, PRBS7 through the limamp | | 0.043 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, CI, schematic |
-| Clock DDJ, six mismatch samples, each at its own dac | 0.142, 0.067, 0.125, 0.035, 0.039, 0.039 UIpp | 0.201, 0.090, 0.133, 0.054, 0.027, 0.076 UIpp | | | clock_ddj_mismatch, at most 0.08: pending (samples 1 and 3 miss on duty error) | gvco_ddj, CI at typical, signoff sim at slow, schematic |
+| Clock DDJ, six mismatch samples, each at its own dac | 0.142, 0.066, 0.123, 0.034, 0.038, 0.040 UIpp | 0.201, 0.090, 0.133, 0.054, 0.027, 0.076 UIpp | | | clock_ddj_mismatch, at most 0.08: pending (samples 1 and 3 miss on duty error) | gvco_ddj, CI at typical, signoff sim at slow before the pd change, schematic |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
 | Largest voltage across an sg13_lv device, CMOS demultiplexer | 1.418 V | 1.359 V | 1.477 V | 1.416 V | printed (DR-4), 1.5 V | cmos_demux, CI, schematic |
-| Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | prbs_typical: met; prbs_long, bits_compared, burst_lock: met at typical, pending elsewhere (not run in CI) | lane, CI at typical, signoff sim at the others, schematic |
-| Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 110 | 0 in 97 | 0 in 52 | 0 in 57 | word_errors, at most 0: met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic |
-| Lane: runts at the ddff input, sampling point d (lowest to highest) | 0, 0.28 UI (0.17 to 0.34) | 0, 0.31 UI (0.23 to 0.35) | 0, 0.26 UI (0.14 to 0.34) | 0, 0.29 UI (0.06 to 0.34) | printed (DR-1, DR-21) | lane, CI at typical, signoff sim at the others, schematic |
-| Lane: narrowest bit at the ddff input | 0.78 UI | 0.80 UI | 0.80 UI | 0.79 UI | printed (DR-1) | lane, CI at typical, signoff sim at the others, schematic |
-| Lane: clock jitter at the ddff, transistors and model | 0.171 and 0.115 UIpp | 0.123 and 0.119 UIpp | 0.202 and 0.152 UIpp | 0.156 and 0.137 UIpp | model_jitter_agreement, at most 20 %: 33.0, 3.3, 25.0 and 11.6 %, pending (not run in CI at slow, fast and cold) | lane, CI at typical, signoff sim at the others, schematic and model |
-| Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | 0.836 and 0.838 UI | 0.830 and 0.835 UI | 0.834 and 0.833 UI | model_eye_agreement, at most 20 %: 0.31, 0.27, 0.69 and 0.07 %, met at typical, pending elsewhere | lane, CI at typical, signoff sim at the others, schematic and model |
-| Lane start: main ring over the last idle ns and in the flush | 8.0095 and 7.9950 GHz | 7.9800 and 7.9815 GHz | 8.0296 and 8.0180 GHz | 8.0186 and 8.0046 GHz | printed (DR-35: within 0.1 %, missed at typical, fast and cold) | lane, CI at typical, signoff sim at the others, schematic |
-| Lane start: vload drift after the release | -2.07 mV | -4.22 mV | 1.46 mV | -1.31 mV | printed (DR-35: within 1 mV, missed) | lane, CI at typical, signoff sim at the others, schematic |
-| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI | 0.836 UI | 0.830 UI | 0.834 UI | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
-| Crosstalk penalty on that eye | 0.095 UI | 0.097 UI | 0.091 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
-| Lane energy, whole slice | 21.9 pJ/bit | 18.7 pJ/bit | 26.6 pJ/bit | 17.6 pJ/bit | energy, at most 25 at typical: met | lane, CI at typical, signoff sim at the others, schematic |
+| Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | prbs_typical, prbs_long, bits_compared, burst_lock: met | lane, CI, schematic |
+| Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 52 | 0 in 100 | 0 in 62 | 0 in 63 | word_errors, at most 0: met | lane, CI, schematic |
+| Lane: runts at the ddff input, sampling point d (lowest to highest) | 0, 0.28 UI (0.09 to 0.35) | 0, 0.30 UI (0.18 to 0.37) | 0, 0.26 UI (0.15 to 0.34) | 0, 0.29 UI (0.06 to 0.34) | printed (DR-1, DR-21) | lane, CI, schematic |
+| Lane: narrowest bit at the ddff input | 0.84 UI | 0.85 UI | 0.80 UI | 0.85 UI | printed (DR-1) | lane, CI, schematic |
+| Lane: clock jitter at the ddff, transistors and model | 0.195 and 0.132 UIpp | 0.177 and 0.141 UIpp | 0.189 and 0.147 UIpp | 0.160 and 0.165 UIpp | model_jitter_agreement, at most 20 %: 32.3, 20.2, 21.8 and 3.3 %, pending | lane, CI, schematic and model |
+| Lane: eye at the CTLE output, transistors and model | 0.814 and 0.819 UI | 0.825 and 0.808 UI | 0.830 and 0.835 UI | 0.812 and 0.796 UI | model_eye_agreement, at most 20 %: 0.66, 2.11, 0.69 and 1.95 %, met | lane, CI, schematic and model |
+| Lane start: main ring over the last idle ns and in the flush | 7.9949 and 7.9941 GHz | 7.9789 and 7.9807 GHz | 8.0223 and 8.0182 GHz | 8.0077 and 8.0037 GHz | printed (DR-35: within 0.1 %, met: 0.010, -0.022, 0.050 and 0.050 %) | lane, CI, schematic |
+| Lane start: vload drift from the release to the last compared bit | -0.00 mV | -0.62 mV | -0.09 mV | 0.25 mV | printed (DR-35: every bias node within 1 mV, met) | lane, CI, schematic |
+| CTLE eye, long channel, neighbours on, chosen code (3) | 0.814 UI | 0.825 UI | 0.830 UI | 0.812 UI | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
+| Crosstalk penalty on that eye | 0.100 UI | 0.094 UI | 0.091 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
+| Lane energy, whole slice | 22.0 pJ/bit | 18.7 pJ/bit | 26.7 pJ/bit | 17.6 pJ/bit | energy, at most 25 at typical: met | lane, CI, schematic |
 | Main ring at the lane's 2.5 ps maximum step against a 0.5 ps run | -0.195 % | -0.159 % | -0.173 % | -0.202 % | printed (DR-36: within 0.05 %, missed; 1.25 ps is the largest step within it) | ring_step, signoff sim, schematic |
 | Sampler window: setup, hold, offset | 0.17 ps, 0.65 ps, -0.18 mV | -0.68 ps, 2.48 ps, -0.17 mV | 1.15 ps, -0.01 ps, 0.10 mV | 0.16 ps, 0.67 ps, -0.01 mV | printed (DR-32), doc/notes/ddff-window.rst | ddff_window, signoff sim, schematic |
-| Sampler margins against the lane's d: early, late | 0.167, 0.430 UI | 0.241, 0.410 UI | 0.142, 0.410 UI | 0.057, 0.439 UI | printed (DR-32, DR-37), not yet by the lane | ddff_window and lane, signoff sim, schematic |
-| Power-up settling, vload and both rings | 31.0 ns | 33.2 ns | 32.6 ns | 28.3 ns | printed (DR-20), doc/power_up.rst | power_up, signoff sim, schematic |
-| Oscillator frequency error at the trained codes | 0.087 % | 0.206 % | 0.181 % | 0.087 % | osc_freq_error, at most 0.4: met | model bench, CI, schematic beside model |
-| Jitter tolerance at 160 MHz | 1.58 UIpp | 1.95 UIpp | 1.54 UIpp | 1.50 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI, model (0.5 ps rms) |
-| Trained codes, long and short channel | band 1, dac 33, trim 16, CTLE 2 and 2 | band 3, dac 10, trim 17, CTLE 2 and 1 | band 0, dac 60, trim 13, CTLE 3 and 2 | band 2, dac 21, trim 16, CTLE 2 and 2 | ctle_code_long, ctle_code_short, printed | model bench, CI, model |
-| Logic bench cases and failures | 8 cases, 0 failures | | | | logic_cases, logic_failures: met | logic bench, CI, model |
+| Sampler margins against the lane's d: early, late | 0.076, 0.481 UI | 0.188, 0.436 UI | 0.126, 0.469 UI | 0.040, 0.498 UI | printed (DR-32, DR-37), doc/timing_budget.rst | lane with the model bench's window search, CI, schematic |
+| Power-up settling, vload, idac's pd and steering outputs, both rings | 22.8 ns | 33.6 ns | 19.6 ns | 24.5 ns | printed (DR-20), doc/power_up.rst | power_up, signoff sim, schematic |
+| Oscillator frequency error at the trained codes | 0.085 % | 0.206 % | 0.187 % | 0.088 % | osc_freq_error, at most 0.4: met | model bench, CI, schematic beside model |
+| Jitter tolerance at 160 MHz | 1.52 UIpp | 2.02 UIpp | 1.53 UIpp | 1.35 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI, model (0.5 ps rms) |
+| Trained codes, long and short channel | band 1, dac 33, trim 16, CTLE 3 and 3 | band 3, dac 10, trim 17, CTLE 3 and 3 | band 0, dac 60, trim 13, CTLE 3 and 3 | band 2, dac 21, trim 16, CTLE 3 and 3 | ctle_code_long, ctle_code_short, printed | model bench, CI, model |
+| Logic bench cases and failures | 9 cases, 0 failures | | | | logic_cases, logic_failures: met | logic bench, CI, model |
 | Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, CI, Icarus |
 | Replica covers 8 GHz, four bands | yes | yes | yes | yes | printed (DR-2), step at most 0.488 % | make bands, schematic |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
 
-CPU of each bench in the CI run of 1cb27a7 (`cpu_s`, the bench and its simulators; gvco_ddj's six mismatch
+CPU of each bench in the CI run of 8706343 (`cpu_s`, the bench and its simulators; gvco_ddj's six mismatch
 samples run at typical):
 
 | Bench | Typical | Slow | Fast | Cold | No corner |
 |---|---|---|---|---|---|
-| lane (transistor lane at typical alone) | 2944 s | 790 s | 766 s | 722 s | |
-| model | 659 s | 725 s | 710 s | 662 s | |
-| cmos_demux | 349 s | 355 s | 416 s | 506 s | |
-| gvco_ddj | 150 to 225 s a sample, 1199 s for six | 167 s | | | |
+| lane | 3091 s | 3534 s | 3282 s | 3473 s | |
+| model | 859 s | 962 s | 915 s | 854 s | |
+| cmos_demux | 352 s | 383 s | 444 s | 510 s | |
+| gvco_ddj | 157 to 253 s a sample, 1196 s for six | 177 s | | | |
 | ctle_ac | | 4 s | | | |
-| logic | | | | | 157 s |
+| logic | | | | | 116 s |
 | channel | | | | | 14 s |
 
-These add up to about 186 CPU minutes, against an aim of 200. The typical lane is the longest path, at 49 CPU
-minutes, and the planted faults took 112 s of wall time after it. The same benches took about 359 CPU minutes and 92 minutes of wall time in the CI run of e08b166, where the
-typical lane bench alone took 5280 CPU s, so these figures move with the machine and its load.
+These add up to about 336 CPU minutes, against an aim of 200, of which the four lane corners take 223. The
+lanes ran side by side and ended 51 to 57 minutes after CI started, and the planted faults took 62 s of wall
+time after them. The CPU seconds that a bench prints grow with the machine's load.
 ddff_window, power_up and ring_step have no row, so signoff run does not run them.
 
 The crossed corners (doc/crossed_corners.rst, `make crossed`, outside CI) held the CTLE boost rows and the
@@ -117,7 +115,8 @@ named, while the lane bench still prints its ctle-only and model figures at the 
 one corner and is not set by `make check`.
 
 Other targets: `make logic` runs the logic bench around the model, `make model` and `make jtol` run the model
-with its test parameters, `make crossed` runs the crossed corners, `make bands` sweeps the replica oscillator
+with its test parameters, `make crossed` runs the crossed corners, `make eyes` gives the eye at the CTLE output at every code on both
+channels at typical (doc/datasheet.rst), `make bands` sweeps the replica oscillator
 at dac 0 and 63 of every band at all four corners (results in `doc/band_coverage.rst`), `make proof` reruns
 the behavioural realignment proof of the oscillator wiring (`behav/realign_results.txt`), and `make plots`
 redraws the figures in `doc/img/`. `signoff sim signoff/pathgate.toml ring_step --corner CORNER` compares the
