@@ -100,42 +100,42 @@ Code   Long eye (UI)   Long penalty (UI) Short eye (UI)   Short penalty (UI)
 
 The widest eye is at code 2 on the long channel and at code 1 on the short channel. The trained code 3 gives up
 0.022 UI and 0.047 UI against them. Above code 3 the penalty falls on both channels while the eye with the
-neighbours switching keeps narrowing. Code 2 on the long channel repeats the typical row of the crosstalk
+neighbours switching keeps narrowing. Code 3 on the long channel repeats the typical row of the crosstalk
 penalty table below.
 
 Crosstalk penalty
 -----------------
 
-The eye at the CTLE output on the long channel at code 2 (3 at fast), the code that the earlier margin search
-trained, with both neighbours switching, and its widening with them quiet come from the lane bench's ctle-only
-runs in the CI run of commit 1cb27a7 (schematic).
+The eye at the CTLE output on the long channel at the trained code 3, with both neighbours switching, and its
+widening with them quiet come from the lane bench's ctle-only runs in the CI run of commit 8706343
+(schematic).
 
 ======= ========== =================
 Corner  Eye (UI)   Penalty (UI)
 ======= ========== =================
-typical 0.836      0.095
-slow    0.836      0.097
+typical 0.814      0.100
+slow    0.825      0.094
 fast    0.830      0.091
-cold    0.834      0.089
+cold    0.812      0.089
 ======= ========== =================
 
 Energy
 ------
 
-The lane at typical (lane bench in the CI run of commit 1cb27a7, schematic, 0 errors in 124 bits) draws 21.9
+The lane at typical (lane bench in the CI run of commit 8706343, schematic, 0 errors in 124 bits) draws 22.0
 pJ/bit for the whole slice with the replica chain, the clock buffers and the CMOS demultiplexers.
 
 =================================== ==========
 Supply group                        pJ/bit
 =================================== ==========
-front end (rx_term, ctle, limamp)   3.18
+front end (rx_term, ctle, limamp)   3.19
 oscillators and idac                4.28
 clock (dcc, clkbuf)                 2.70
 match_delay                         3.19
 ddff                                1.35
 cml tree                            5.47
 cml2cmos, VCC side                  0.94
-controls, VCC side                  0.27
+controls, VCC side                  0.32
 cml2cmos, VDD side                  0.24
 tspc                                0.27
 controls, VDD side                  0.05
