@@ -100,3 +100,17 @@ The fit leaves out the ring edges whose residual exceeds six times the median, 1
 typical, slow, fast and cold (realign_edges_left_out, model bench, signoff sim). Most of them follow a one-UI
 interval after a large phase error, and the others are cycle slips near half a UI. A term in the phase error of the edge before, fitted with them
 kept, took at most 8 ps per UI of that error and reduced the residual little, so it was not added.
+
+With the settled start
+----------------------
+
+The start was then settled (doc/notes/lane-start.rst): the ring's idle and flush frequencies now agree within
+0.05 % at every corner and no bias node drifts by 1 mV. In the CI run of commit 8706343 (lane bench, CTLE code
+3 at every corner, schematic and model) the transistor lane's clock jitter at the ddff is 0.195, 0.177, 0.189
+and 0.160 UIpp at typical, slow, fast and cold against the model's 0.132, 0.141, 0.147 and 0.165 UIpp, 32.3,
+20.2, 21.8 and 3.3 % apart. The miss at typical is unchanged, so the start was not its cause. The earlier
+transistor figure at typical with code 2 and the settled start (0.165 UIpp against 0.115 UIpp, 30.7 %, signoff
+sim) shows that the code moves both sides together. The attempts recorded in this note are the model's
+constant delays, the run-length delay with partial realignment, and the settled start; typical, slow and fast
+stay above 20 %, and the part of the jitter outside the fitted blocks (about 0.04 UIpp at typical) is still
+not located.
