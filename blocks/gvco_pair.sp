@@ -105,12 +105,13 @@ cw_c4p c4p vss 4f
 cw_c4n c4n vss 4f
 
 * co, clock output
+* taken from c3 rather than c2, one cell later, so the sample sits in the middle of the sampler's window
 xlcop clkp vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
 xlcon clkn vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
-xqcoa0 clkn c2p co_e0 vss npn13G2 Nx=1
-xqcob0 clkp c2n co_e0 vss npn13G2 Nx=1
-xqcoa1 clkn c2p co_e1 vss npn13G2 Nx=1
-xqcob1 clkp c2n co_e1 vss npn13G2 Nx=1
+xqcoa0 clkn c3p co_e0 vss npn13G2 Nx=1
+xqcob0 clkp c3n co_e0 vss npn13G2 Nx=1
+xqcoa1 clkn c3p co_e1 vss npn13G2 Nx=1
+xqcob1 clkp c3n co_e1 vss npn13G2 Nx=1
 xqcos0 co_e0 hn co_t vss npn13G2 Nx=1
 xqcos1 co_e1 hp co_t vss npn13G2 Nx=1
 xmcot co_t ta vss vss sg13_hv_nmos w=50u l=0.45u ng=10 ; 1.25 times a ring cell, for the standard cml swing into the dcc
@@ -196,13 +197,13 @@ xmrc4x rc4_x isteer_r vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 cw_rc4p rc4p vss 4f
 cw_rc4n rc4n vss 4f
 
-* rco, replica clock output
+* rco, replica clock output, tapped as the main one
 xlrcop rclkp vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
 xlrcon rclkn vload vcc vcc sg13_hv_pmos w=50u l=0.4u ng=10
-xqrcoa0 rclkn rc2p rco_e0 vss npn13G2 Nx=1
-xqrcob0 rclkp rc2n rco_e0 vss npn13G2 Nx=1
-xqrcoa1 rclkn rc2p rco_e1 vss npn13G2 Nx=1
-xqrcob1 rclkp rc2n rco_e1 vss npn13G2 Nx=1
+xqrcoa0 rclkn rc3p rco_e0 vss npn13G2 Nx=1
+xqrcob0 rclkp rc3n rco_e0 vss npn13G2 Nx=1
+xqrcoa1 rclkn rc3p rco_e1 vss npn13G2 Nx=1
+xqrcob1 rclkp rc3n rco_e1 vss npn13G2 Nx=1
 xqrcos0 rco_e0 rhn rco_t vss npn13G2 Nx=1
 xqrcos1 rco_e1 rhp rco_t vss npn13G2 Nx=1
 xmrcot rco_t rta vss vss sg13_hv_nmos w=50u l=0.45u ng=10 ; 1.25 times a ring cell, for the standard cml swing into the dcc
