@@ -3,13 +3,24 @@ CONFIG := signoff/pathgate.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 MODEL_PARAMS ?= tests/cases/model_params.txt
+SETUP := build/setup.stamp
 
-.PHONY: lane check test signoff bands proof plots logic model jtol crossed eyes
+.PHONY: setup lane check test signoff bands proof plots logic model jtol crossed eyes
 
-lane:
+# python packages, installed again only when requirements.txt changes
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p $(@D)
+	@touch $@
+
+setup: $(SETUP)
+
+lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-check: test signoff
+# a second make keeps the tests and signoff behind the set-up under -j
+check: setup
+	$(MAKE) --no-print-directory test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
