@@ -21,6 +21,8 @@ PARALLEL = 2
 # ramp rate of the ring under a temperature ramp, % of f per microsecond
 RAMP_DRIFT_PCT_PER_US = 0.001
 LARGEST_DAC_STEP_PCT = 0.5
+# the trim's reach on its longer side, from code 32 to code 0
+TRIM_REACH_CODES = 32
 # the crosstalk case multiplies the short channel's far-end pulses by this. At 10, codes 6 and 7 close in the
 # lane model with the test parameters, and at 8 only code 7 fails on a short burst.
 CROSSTALK_SCALE = 10.0
@@ -122,6 +124,9 @@ class StandIn:
     def tempco_pct_per_k(self):
         return read_standin_params(self.base)["tempco_pct_per_k"][0]
 
+    def trim_reach_pct(self):
+        return TRIM_REACH_CODES * abs(read_standin_params(self.base)["trim_gain_pct"][0])
+
     def write(self, path, scale_frequency=1.0, offset_pct=None, no_clean_code=False, fext_scale=1.0):
         params = read_standin_params(self.base)
         for band in range(4):
@@ -153,6 +158,10 @@ class LaneModel:
         from pathgate.model_params import read_parameters
         return float(read_parameters(self.base)["osc_temp_pct_per_k"][0])
 
+    def trim_reach_pct(self):
+        from pathgate.model_params import read_parameters
+        return TRIM_REACH_CODES * abs(float(read_parameters(self.base)["osc_trim_pct_per_code"][0]))
+
     def write(self, path, scale_frequency=1.0, offset_pct=None, no_clean_code=False, fext_scale=1.0):
         from pathgate.model_params import read_parameters, write_parameters
         params = read_parameters(self.base)
@@ -177,6 +186,8 @@ def cases(lane):
     ramp_us = max(1000.0, 60 * tempco / RAMP_DRIFT_PCT_PER_US)
     drift_moves = 1 if 5 * tempco > LARGEST_DAC_STEP_PCT else 0
     ramp_moves = int(60 * tempco / LARGEST_DAC_STEP_PCT)
+    gaps_us = max(1000.0, 12 * tempco / RAMP_DRIFT_PCT_PER_US)
+    gaps_moves = int(12 * tempco / LARGEST_DAC_STEP_PCT)
     return [
         ("long", ["+channel=long"], {}),
         ("short", ["+channel=short"], {}),
@@ -184,8 +195,9 @@ def cases(lane):
         ("no_band", [], {"scale_frequency": 0.6}),
         ("dead_fll_clk", [], {}),
         ("no_clean_code", [], {"no_clean_code": True}),
-        ("trim_end", [], {"offset_pct": 1.4}),
+        ("trim_end", [], {"offset_pct": lane.trim_reach_pct() + 0.4}),
         ("drift_5k", [f"+min_moves={drift_moves}"], {}),
+        ("gaps_12k", ["+burst_us=0.5", "+gap_us=0.5", "+no_skip", f"+ramp_us={gaps_us:.0f}", f"+min_moves={gaps_moves}"], {}),
         ("ramp_60k", [f"+ramp_us={ramp_us:.0f}", f"+min_moves={ramp_moves}"], {"offset_pct": 0.75}),
     ]
 

@@ -14,8 +14,8 @@ from benches.spice import corner_temperature, run, signoff_env
 from pathgate import characterise, cpu, edges
 from pathgate.channel import read_ac
 from pathgate.model import Q_BER, RJ_PS, Model
-from pathgate.model_params import (BANDS, CODES, DAC_CODES, INTERVAL_KNOTS_UI, PHASE_KNOTS_UI, RUNS, UI,
-                                   parameters_from_results, write_parameters)
+from pathgate.model_params import (BANDS, CODES, DAC_CODES, INTERVAL_KNOTS_UI, PHASE_KNOTS_UI, RUNS, TRIM_MIDDLE,
+                                   UI, parameters_from_results, write_parameters)
 from pathgate.prbs import prbs
 from pathgate.pwl import waveform
 from pathgate.wave import read_wrdata
@@ -68,8 +68,12 @@ OFFSET_SPAN = 8e-3
 OFFSET_PERIODS = 8
 OFFSET_FINE_PERIODS = 12
 
+# the main trim's step is taken from the ring at code 32 and at this code, the d trim's from two match_delay
+# copies at the ends of its range
+TRIM_FAR_CODE = 0
+D_TRIM_LOW, D_TRIM_HIGH = -16, 15
+
 # parameters this bench does not simulate, each with its reason in doc/notes/model-bench-parameters.rst
-TRIM_PCT_PER_CODE = 0.07
 OFFSET_SCALE_PER_K = 0.0
 
 
@@ -107,21 +111,29 @@ def drift_kelvin(env):
     return HOT_KELVIN if corner_temperature(env) + HOT_KELVIN <= HOTTEST_C else -HOT_KELVIN
 
 
-def control_pins(band, dac):
+def control_pins(band, dac, trim=TRIM_MIDDLE):
     bits = {f"d{index}": (dac >> index) & 1 for index in range(6)}
     bits |= {f"b{index}": (band >> index) & 1 for index in range(2)}
+    bits |= {f"mt{index}": (trim >> index) & 1 for index in range(6)}
     return [f"v{pin} {pin} 0 {'{vcc}' if level else 0}" for pin, level in bits.items()]
 
 
-IDAC = "xdac d0 d1 d2 d3 d4 d5 b0 b1 vload isteer isteer_r isteer_m vcc 0 idac"
+def d_trim_pins(code):
+    """match_delay's trim pins for a signed code, high at vcc."""
+    if not -16 <= code <= 15:
+        raise ValueError(f"d trim {code} is not a 5-bit signed code")
+    return " ".join("vcc" if (code & 31) >> index & 1 else "0" for index in range(5))
 
 
-def idac_deck(env, name, band, dac, temperature=None):
+IDAC = "xdac d0 d1 d2 d3 d4 d5 b0 b1 mt0 mt1 mt2 mt3 mt4 mt5 vload isteer isteer_r isteer_m vcc 0 idac"
+
+
+def idac_deck(env, name, band, dac, temperature=None, trim=TRIM_MIDDLE):
     """idac alone with a diode on each steering output, for its operating point."""
     lines = header(env, f"idac band {band} dac {dac}")
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
-    lines += control_pins(band, dac) + [
+    lines += control_pins(band, dac, trim) + [
         IDAC,
         "xmis isteer isteer 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
         "xmisr isteer_r isteer_r 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
@@ -139,21 +151,21 @@ def idac_nodeset(text):
     return ".nodeset " + " ".join(f"v({name})={float(value):.6g}" for name, value in values)
 
 
-def idac_start(env, folder, name, band, dac, temperature=None):
+def idac_start(env, folder, name, band, dac, temperature=None, trim=TRIM_MIDDLE):
     """The larger decks with idac and gvco_pair find no operating point at some corners and codes from zero,
     so they start from idac's own, which it finds alone."""
-    return idac_nodeset(run(folder, f"{name}_idac", idac_deck(env, f"{name}_idac", band, dac, temperature)))
+    return idac_nodeset(run(folder, f"{name}_idac", idac_deck(env, f"{name}_idac", band, dac, temperature, trim)))
 
 
-def ring_deck(env, name, band, dac, data_high=True, temperature=None, step=STEP, nodeset=None):
+def ring_deck(env, name, band, dac, data_high=True, temperature=None, step=STEP, nodeset=None, trim=TRIM_MIDDLE):
     """Both rings with the idac and a dcc on each, the main ring held in one data loop."""
     high, low = ("datp", "datn") if data_high else ("datn", "datp")
-    lines = header(env, f"ring band {band} dac {dac} data {'high' if data_high else 'low'}")
+    lines = header(env, f"ring band {band} dac {dac} trim {trim} data {'high' if data_high else 'low'}")
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
     if nodeset:
         lines.append(nodeset)
-    lines += control_pins(band, dac)
+    lines += control_pins(band, dac, trim)
     lines += [
         f"v{high} {high} 0 {{vcc-0.02}}", f"v{low} {low} 0 {{vcc-0.32}}",
         IDAC,
@@ -168,11 +180,12 @@ def ring_deck(env, name, band, dac, data_high=True, temperature=None, step=STEP,
     return lines
 
 
-def ring_run(env, folder, band, dac, data_high=True, temperature=None):
+def ring_run(env, folder, band, dac, data_high=True, temperature=None, trim=TRIM_MIDDLE):
     """Replica and main ring frequencies (Hz) at these codes."""
-    name = f"ring_b{band}_d{dac}_{'high' if data_high else 'low'}" + ("_drift" if temperature is not None else "")
-    nodeset = idac_start(env, folder, name, band, dac, temperature)
-    run(folder, name, ring_deck(env, name, band, dac, data_high, temperature, nodeset=nodeset))
+    name = (f"ring_b{band}_d{dac}_{'high' if data_high else 'low'}" + ("_drift" if temperature is not None else "")
+            + (f"_t{trim}" if trim != TRIM_MIDDLE else ""))
+    nodeset = idac_start(env, folder, name, band, dac, temperature, trim)
+    run(folder, name, ring_deck(env, name, band, dac, data_high, temperature, nodeset=nodeset, trim=trim))
     waves = read_wrdata(folder / f"{name}.txt", ["replica", "main"])
     return (frequency(waves["time"], waves["replica"], RING_SETTLE),
             frequency(waves["time"], waves["main"], RING_SETTLE))
@@ -279,7 +292,7 @@ def realign_deck(env, name, band, dac, bits, shifts=None, nodeset=None):
         "rsrcp srcp inp 60", "rsrcn srcn inn 60", "cw_inp inp 0 5f", "cw_inn inn 0 5f",
         "xlim inp inn datp datn vcc 0 limamp",
         IDAC,
-        "xmd datp datn mdp mdn vload isteer_m b0 b1 0 0 vcc 0 match_delay",
+        f"xmd datp datn mdp mdn vload isteer_m b0 b1 {d_trim_pins(0)} vcc 0 match_delay",
         "cw_mdp mdp 0 10f", "cw_mdn mdn 0 10f",
         "xosc datp datn oscp oscn roscp roscn vload isteer isteer_r b0 b1 vcc 0 gvco_pair",
         f"xdcc oscp oscn dccp dccn {DCC_TRIM_PINS} vcc 0 dcc",
@@ -290,6 +303,39 @@ def realign_deck(env, name, band, dac, bits, shifts=None, nodeset=None):
     lines += [".option rshunt=1e9", ".control", "set num_threads=1", f"tran {STEP} {stop} 0 {STEP}",
               f"wrdata {name}.txt v(datp)-v(datn) v(oscp)-v(oscn) v(ckp)-v(ckn) v(mdp)-v(mdn)", ".endc", ".end"]
     return lines
+
+
+def d_trim_deck(env, name, band, dac, bits, nodeset=None):
+    """Two match_delay copies at the ends of the d trim on one limamp, the idac's ring outputs on diodes."""
+    stop = (bits.size + 4) * UI
+    times, positive, negative = waveform(bits, amplitude=DATA_SWING, hold=stop + 1e-9)
+    lines = header(env, name.replace("_", " ")) + ([nodeset] if nodeset else []) + control_pins(band, dac) + [
+        "vcm cm 0 {vcc-0.17}",
+        pwl("vdp", "srcp", "cm", zip(times, positive)), pwl("vdn", "srcn", "cm", zip(times, negative)),
+        "rsrcp srcp inp 60", "rsrcn srcn inn 60", "cw_inp inp 0 5f", "cw_inn inn 0 5f",
+        "xlim inp inn datp datn vcc 0 limamp",
+        IDAC,
+        "xmis isteer isteer 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
+        "xmisr isteer_r isteer_r 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
+        f"xmdl datp datn lowp lown vload isteer_m b0 b1 {d_trim_pins(D_TRIM_LOW)} vcc 0 match_delay",
+        f"xmdh datp datn highp highn vload isteer_m b0 b1 {d_trim_pins(D_TRIM_HIGH)} vcc 0 match_delay",
+        "cw_lowp lowp 0 10f", "cw_lown lown 0 10f", "cw_highp highp 0 10f", "cw_highn highn 0 10f",
+    ]
+    lines += [".option rshunt=1e9", ".control", "set num_threads=1", f"tran {STEP} {stop} 0 {STEP}",
+              f"wrdata {name}.txt v(lowp)-v(lown) v(highp)-v(highn)", ".endc", ".end"]
+    return lines
+
+
+def d_trim_run(env, folder, band, dac):
+    """match_delay's delay change a d trim code (ps), from its copies at both ends of the trim."""
+    bits = np.concatenate([np.zeros(IDLE_UI, int), RUN_BITS])
+    nodeset = idac_start(env, folder, "d_trim", band, dac)
+    run(folder, "d_trim", d_trim_deck(env, "d_trim", band, dac, bits, nodeset=nodeset))
+    waves = read_wrdata(folder / "d_trim.txt", ["low", "high"])
+    found = {name: edges.edges(waves["time"], waves[name], hysteresis=HYSTERESIS) for name in ("low", "high")}
+    settled = {name: found[name][found[name] > (IDLE_UI - 0.5) * UI] for name in found}
+    return 1e12 * characterise.delay_per_code(settled["low"], settled["high"], D_TRIM_LOW, D_TRIM_HIGH, 2 * UI,
+                                              UI / 4)
 
 
 def realign_run(env, folder, band, dac):
@@ -410,6 +456,8 @@ def characterisation(env, folder, parallel=PARALLEL):
             later["realign"] = pool.submit(realign_run, env, folder, band, dac)
             later["phase"] = pool.submit(phase_run, env, folder, band, dac)
             later["main_low"] = pool.submit(ring_run, env, folder, band, dac, False)
+            later["main_trim"] = pool.submit(ring_run, env, folder, band, dac, False, None, TRIM_FAR_CODE)
+            later["d_trim_ps"] = pool.submit(d_trim_run, env, folder, band, dac)
             results["drift_kelvin"] = drift_kelvin(env)
             later["hot"] = pool.submit(ring_run, env, folder, band, dac, False,
                                        corner_temperature(env) + results["drift_kelvin"])
@@ -477,6 +525,12 @@ def print_characterisation(results):
             replica, main = results[f"main_{loop}"]
             figures |= {f"near_replica_{loop}_ghz": replica / 1e9, f"near_main_{loop}_ghz": main / 1e9,
                         f"main_{loop}_offset_pct": characterise.offset_pct(main, replica)}
+    if "main_trim" in results and "main_low" in results:
+        figures["osc_trim_pct_per_code"] = characterise.trim_pct_per_code(results["main_low"][1],
+                                                                          results["main_trim"][1], TRIM_FAR_CODE)
+    if "d_trim_ps" in results:
+        figures["match_delay_trim_ps_per_code"] = results["d_trim_ps"]
+        figures["d_trim_ui_per_code"] = results["d_trim_ps"] * 1e-12 / UI
     if "hot" in results and "main_low" in results:
         figures["osc_temp_pct_per_k"] = characterise.temperature_pct_per_k(results["hot"][0], results["main_low"][0],
                                                                            results["drift_kelvin"])
@@ -501,7 +555,7 @@ def print_characterisation(results):
 
 def parameters(results, figures):
     """The model's parameters from the block results; raises KeyError naming what is missing."""
-    needed = ["limamp", "realign", "main_low", "hot", "sampler"]
+    needed = ["limamp", "realign", "main_low", "main_trim", "d_trim_ps", "hot", "sampler"]
     missing = [name for name in needed if name not in results]
     if len(results["ctle_step"]) < CODES:
         missing.append("ctle")
@@ -520,7 +574,9 @@ def parameters(results, figures):
         "osc_offset_pct": figures["main_low_offset_pct"], "osc_temp_pct_per_k": figures["osc_temp_pct_per_k"],
         "sampler_offset_v": sampler["offset_mv"] * 1e-3, "sampler_setup_ps": sampler["setup_ps"],
         "sampler_hold_ps": sampler["hold_ps"],
-        "osc_trim_pct_per_code": TRIM_PCT_PER_CODE, "osc_offset_scale_per_k": OFFSET_SCALE_PER_K,
+        "osc_trim_pct_per_code": figures["osc_trim_pct_per_code"],
+        "match_delay_trim_ps_per_code": figures["match_delay_trim_ps_per_code"],
+        "osc_offset_scale_per_k": OFFSET_SCALE_PER_K,
     }
     realign_s = {run: delay * 1e-12 for run, delay in enumerate(realign["osc_realign_ps"], 1)}
     return parameters_from_results(scalars | {"pulse": results["pulse"], "ctle_step": results["ctle_step"],
@@ -565,8 +621,8 @@ def train(env, folder, parallel=PARALLEL):
         problems += len(failed)
         try:
             write_parameters(params, parameters(results, figures))
-            print(f"model: parameters written to {params}; trim step {TRIM_PCT_PER_CODE} % a code and offset scale"
-                  f" {OFFSET_SCALE_PER_K} /K are not simulated here")
+            print(f"model: parameters written to {params}; the offset scale {OFFSET_SCALE_PER_K} /K is not"
+                  " simulated here")
         except KeyError as error:
             fail("no parameter file", f"blocks not measured: {error.args[0]}")
             problems += 1
@@ -637,10 +693,9 @@ def main():
 def oscillators(env, folder, model, codes):
     """Replica and main ring on transistors at the trained codes, each beside the model's frequency."""
     band, dac = codes["band"], codes["dac"]
-    print("model: the idac has no main trim input, so the transistor rings run at the trained band and dac alone")
     with ThreadPoolExecutor(2) as pool:
-        high = pool.submit(ring_run, env, folder, band, dac, True)
-        low = pool.submit(ring_run, env, folder, band, dac, False)
+        high = pool.submit(ring_run, env, folder, band, dac, True, None, codes["trim"])
+        low = pool.submit(ring_run, env, folder, band, dac, False, None, codes["trim"])
         try:
             model_main, model_replica = model.frequencies(band, dac, codes["trim"])
         except (RuntimeError, ValueError, OSError) as error:

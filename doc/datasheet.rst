@@ -155,8 +155,10 @@ Address Name         Access Reset  Content
 4       dac          rw     32     Dac code, live
 5       ctle         rw     0      CTLE code, live
 6       dcc_trim     rw     8      dcc trim, bits 3 to 0
-7       d_trim       rw     0      match_delay trim, bits 1 to 0
-8       main_trim    rw     16     Main ring trim, live
+7       d_trim       rw     0      match_delay trim, bits 4 to 0, two's complement (-16 to 15). Reads
+                                   sign-extended to 8 bits. Positive codes sample later
+8       main_trim    rw     32     Main ring trim, bits 5 to 0, live. 32 is the zero of the trim, and a
+                                   higher code slows the main ring
 9       errors_low   rw     0      Error count, bits 7 to 0. A write clears the count
 10      errors_high  rw     0      Error count, bits 15 to 8. A write clears the count
 11      clean        r      0      Bit n set when CTLE code n was error-free in the last search

@@ -37,10 +37,10 @@ wr           in     1     refclk     Write strobe, one cycle
 rdata        out    8     refclk     Read data of ``addr``, combinational
 band         out    2     refclk     Oscillator band, to the idac
 dac          out    6     refclk     Steering dac, to both rings and match_delay
-trim         out    5     refclk     Main ring's steering trim
+trim         out    6     refclk     Main ring's steering trim, 32 at its zero
 ctle_code    out    3     refclk     CTLE degeneration code
 dcc_trim     out    4     refclk     dcc trim, from its register
-d_trim       out    2     refclk     match_delay trim, from its register
+d_trim       out    5     refclk     match_delay trim, two's complement, from its register
 status       out    8     refclk     Status bits, as the status register
 hclk         out    1     wclk       wclk over 2
 data         out    128   hclk       Two words, ``data[63:0]`` the earlier, changing on the falling edge of hclk
@@ -96,10 +96,11 @@ the start of its first window, and the sequencer's fll time-out ends bring-up wi
 count would otherwise read as a ring too slow for every band.
 
 The word clock is counted only while the input is idle, because a burst realigns the main ring to the data.
-The count is taken in chunks of 32 refclk cycles. A chunk is added to the window only when it and the chunks
-on either side of it were idle throughout, so the chunks next to each burst edge are dropped. A window ends
-after 128 chunks, however long the gaps between bursts are. With a busy input the window never ends, and the
-trim step times out.
+The count is taken in chunks of 8 refclk cycles (64 ns). A chunk is added to the window only when it and the
+chunks on either side of it were idle throughout, so the chunks next to each burst edge are dropped. A window
+ends after 512 chunks, so the idle time of many short gaps adds up to a full window. A gap of 0.5 us gives
+four to six chunks, and a window then takes about 110 us with 0.5 us bursts every microsecond. With a busy
+input the window never ends, and the trim step times out.
 
 The acquisition runs as follows:
 
@@ -110,10 +111,10 @@ The acquisition runs as follows:
 3. Dac search. A binary search from the top bit keeps each bit while the count is not yet past the target.
 4. Neighbour check. The code found and its two neighbours are counted, and the nearest of the three to the
    target is kept. Half the count difference between the neighbours is the dac step ``s``.
-5. Trim search, with the dac held and the input idle. The main trim is counted at codes 0 and 31 for its
-   sign, then searched and checked against its neighbours in the same way against 8192 word clock counts.
-   Half the count difference between the trim's neighbours is the trim step ``t``. ``trim_sat`` is set when
-   the code kept is 0 or 31.
+5. Trim search, with the dac held and the input idle. The main trim is counted at codes 0 and 63 for its
+   sign, then searched from code 32 and checked against its neighbours in the same way against 8192 word
+   clock counts. Half the count difference between the trim's neighbours is the trim step ``t``. ``trim_sat``
+   is set when the code kept is 0 or 63.
 6. Tracking target. The replica count of the first window after the trim is the target ``T``.
 
 Once locked, the replica and the word clock are counted continuously:
@@ -121,14 +122,15 @@ Once locked, the replica and the word clock are counted continuously:
 - When the replica count is off ``T`` by more than s / 2 + 2 counts, the dac moves one code toward it. A move
   leaves the count at most s / 2 - 2 counts off on the other side, so the code cannot move back while the
   ring stands still.
-- A dac move changes the main ring as well, by twice ``s`` in word clock counts. The trim is moved by
-  round(2 s / t) codes the other way in the same cycle, so the main ring does not jump by a dac step before
-  trim tracking can act.
-- When an idle window's word clock count is off 8192 by more than ``t``, the trim moves one code toward it.
+- A dac move changes both rings by the same share, so it corrects the main ring too, and the trim is left as
+  it is. Both windows restart after the move.
+- The main ring is expected at 8192 + 2 (R - T) word clock counts, where R is the replica's latest window.
+  When an idle window's word clock count is off that by more than ``t``, the trim moves one code toward it
+  and the main window restarts. The trim therefore takes out only the main ring's own drift against the
+  replica (its offset changes with temperature), and not the common drift that the dac follows.
 
-Each move restarts the windows that it affects. The replica's count at 8 GHz is fixed by the reference, so
-tracking holds the replica at the count found right after the trim, and the main ring at 8 GHz within one
-trim step.
+The replica's count at 8 GHz is fixed by the reference, so tracking holds the replica within s / 2 + 2
+counts of the count found right after the trim, and the main ring within that band plus one trim step.
 
 CTLE search
 -----------
@@ -201,8 +203,10 @@ Address Name         Access Reset  Content
 4       dac          rw     32     Dac code, live
 5       ctle         rw     0      CTLE code, live
 6       dcc_trim     rw     8      dcc trim, bits 3 to 0
-7       d_trim       rw     0      match_delay trim, bits 1 to 0
-8       main_trim    rw     16     Main ring trim, live
+7       d_trim       rw     0      match_delay trim, bits 4 to 0, two's complement (-16 to 15). Reads
+                                   sign-extended to 8 bits. Positive codes sample later
+8       main_trim    rw     32     Main ring trim, bits 5 to 0, live. 32 is the zero of the trim, and a
+                                   higher code slows the main ring
 9       errors_low   rw     0      Error count, bits 7 to 0. A write clears the count
 10      errors_high  rw     0      Error count, bits 15 to 8. A write clears the count
 11      clean        r      0      Bit n set when CTLE code n was error-free in the last search
@@ -219,7 +223,7 @@ Bit Name       Set when
 0   busy       A bring-up step is running
 1   locked     Bring-up has ended without a failure
 2   fll_fail   No band brackets the target between dac 0 and 63
-3   trim_sat   The trim search ended at code 0 or 31
+3   trim_sat   The trim search ended at code 0 or 63
 4   ctle_fail  No CTLE code was error-free
 5   timeout    A step did not end within its time-out
 === ========== ===================================================================

@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 
 // f_replica = F_band(dac) (1 + tc dtemp), F piecewise-cubic (monotone Hermite) through dac 0, 16, 32, 48, 63
-// f_main = f_replica (1 + offset (1 + k dtemp)) (1 + step (trim - 16))
+// f_main = f_replica (1 + offset (1 + k dtemp)) (1 + step (trim - 32)), step signed as measured (the idac's
+// trim slows the main ring at higher codes)
 // the main ring's clock edges advance at 2 f_main. a data edge at t aims the nearest one at the target
 // T = t + D(run) +- skew / 2 (+ after a rising data edge), and the edge comes at T + G(p - T), p being where it
 // would have come free-running and G a straight line through its values at -0.5, -0.25, 0, 0.25 and 0.5 UI;
@@ -9,7 +10,7 @@
 module pg_gvco_pair (
   input logic [1:0] band,
   input logic [5:0] dac,
-  input logic [4:0] trim,
+  input logic [5:0] trim,
   input real dtemp,
   output logic fll_clk
 );
@@ -18,7 +19,7 @@ module pg_gvco_pair (
   localparam int BANDS = 4;
   localparam int POINTS = 5;
   localparam int RUNS = 8;
-  localparam int TRIM_MIDDLE = 16;
+  localparam int TRIM_MIDDLE = 32;
   localparam int PHASE_KNOTS = 5;
 
   real dac_codes[POINTS];
@@ -125,7 +126,7 @@ module pg_gvco_pair (
           else $fatal(1, "osc_band%0d_ghz is not monotonic", index);
       end
     end
-    expect_range("osc_trim_pct_per_code", trim_pct, 0.0, 1.0);
+    expect_range("osc_trim_pct_per_code", trim_pct, -1.0, 1.0);
     expect_range("osc_temp_pct_per_k", temp_pct_per_k, -2.0, 2.0);
     expect_range("osc_offset_pct", offset_pct, -5.0, 5.0);
     expect_range("osc_offset_scale_per_k", offset_scale_per_k, -0.05, 0.05);
@@ -191,7 +192,7 @@ module pg_gvco_pair (
   endfunction
 
   function automatic real main_hz(int index, int code, int trim_code, real kelvin);
-    assert (trim_code >= 0 && trim_code <= 31) else $fatal(1, "trim %0d out of range", trim_code);
+    assert (trim_code >= 0 && trim_code <= 63) else $fatal(1, "trim %0d out of range", trim_code);
     return replica_hz(index, code, kelvin) * (1 + offset_pct * (1 + offset_scale_per_k * kelvin) / 100)
            * (1 + trim_pct * (trim_code - TRIM_MIDDLE) / 100);
   endfunction

@@ -5,7 +5,8 @@
 module pg_lane_model (
   input logic [1:0] band,
   input logic [5:0] dac,
-  input logic [4:0] trim,
+  input logic [5:0] trim,
+  input logic [4:0] d_trim,
   input logic [2:0] ctle_code,
   input logic [2:0] dcc_trim,
   input logic idle,
@@ -24,7 +25,7 @@ module pg_lane_model (
   pg_channel channel();
   pg_ctle ctle();
   pg_limamp limamp();
-  pg_match_delay match_delay();
+  pg_match_delay match_delay(.trim(d_trim));
   pg_sampler sampler();
   pg_gvco_pair gvco (
     .band(band), .dac(dac), .trim(trim), .dtemp(dtemp), .fll_clk(fll_clk)

@@ -5,7 +5,8 @@ module pg_model_bench;
 
   logic [1:0] band;
   logic [5:0] dac;
-  logic [4:0] trim;
+  logic [5:0] trim;
+  logic [4:0] d_trim;
   logic [2:0] ctle_code;
   logic idle;
   real dtemp;
@@ -13,8 +14,8 @@ module pg_model_bench;
   logic [63:0] word;
 
   pg_lane_model lane (
-    .band(band), .dac(dac), .trim(trim), .ctle_code(ctle_code), .dcc_trim(3'd4), .idle(idle), .dtemp(dtemp),
-    .fll_clk(fll_clk), .wclk(wclk), .word(word)
+    .band(band), .dac(dac), .trim(trim), .d_trim(d_trim), .ctle_code(ctle_code), .dcc_trim(3'd4), .idle(idle),
+    .dtemp(dtemp), .fll_clk(fll_clk), .wclk(wclk), .word(word)
   );
 
   int word_fd;
@@ -30,13 +31,18 @@ module pg_model_bench;
     string word_path;
     band = 1;
     dac = 32;
-    trim = 16;
+    trim = 32;
+    d_trim = 0;
     ctle_code = 3;
     dtemp = 0;
     idle = 1;
     if ($value$plusargs("band=%d", code)) band = code;
     if ($value$plusargs("dac=%d", code)) dac = code;
     if ($value$plusargs("trim=%d", code)) trim = code;
+    if ($value$plusargs("dtrim=%d", code)) begin
+      assert (code >= -16 && code <= 15) else $fatal(1, "d trim %0d is not a 5-bit signed code", code);
+      d_trim = 5'(code);
+    end
     if ($value$plusargs("ctle=%d", code)) ctle_code = code;
     if ($value$plusargs("dtemp=%f", kelvin)) dtemp = kelvin;
     if (!$value$plusargs("burst_start=%d", burst_start)) burst_start = 32;

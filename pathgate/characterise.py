@@ -235,3 +235,33 @@ def realignment_phase_terms(data_edges, ring_edges, clock_edges, half, clock_del
         previous, kept = moved, settled
     table = {run: float(delay[run - 1]) for run in range(1, longest + 1)}
     return table, duty, skew, response, kept
+
+
+def trim_pct_per_code(middle_hz, far_hz, far_code, middle_code=32):
+    """Main ring frequency change a trim code, in % of the middle code's, signed as the code moves it."""
+    if far_code == middle_code:
+        raise ValueError("the two trim codes are the same")
+    if not (middle_hz > 0 and far_hz > 0 and math.isfinite(middle_hz) and math.isfinite(far_hz)):
+        raise ValueError("a ring frequency is not a positive number")
+    return 100 * (far_hz / middle_hz - 1) / (far_code - middle_code)
+
+
+def delay_per_code(low_edges, high_edges, low_code, high_code, reach, spread):
+    """Delay change a trim code between two copies of a block on one input, from their output edges.
+
+    The edges are paired in order. Every shift must lie within reach, and the shifts within spread of each
+    other, so a lost or added edge fails rather than pairing the wrong edges.
+    """
+    low_edges = np.asarray(low_edges, dtype=float)
+    high_edges = np.asarray(high_edges, dtype=float)
+    if high_code == low_code:
+        raise ValueError("the two trim codes are the same")
+    if low_edges.size < 4 or low_edges.size != high_edges.size:
+        raise ValueError(f"{low_edges.size} and {high_edges.size} output edges: the copies do not pair")
+    shift = high_edges - low_edges
+    if np.any(np.diff(low_edges) <= 0) or np.any(np.diff(high_edges) <= 0):
+        raise ValueError("output edges must increase")
+    if np.any(np.abs(shift) > reach) or np.ptp(shift) > spread:
+        raise ValueError(f"the copies' edges move by {1e12 * shift.min():.1f} to {1e12 * shift.max():.1f} ps:"
+                         " an edge is lost or added")
+    return float(np.mean(shift)) / (high_code - low_code)

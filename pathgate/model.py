@@ -249,7 +249,7 @@ class Model:
         self.hold = self.values["sampler_hold_ps"][0] * 1e-12
 
     def run(self, **options):
-        codes = {name: self.codes[name] for name in ("band", "dac", "trim", "ctle") if name in self.codes}
+        codes = {name: self.codes[name] for name in ("band", "dac", "trim", "dtrim", "ctle") if name in self.codes}
         return run(self.binary, self.params, self.folder / "runs", channel=self.channel, **(codes | options))
 
     def frequencies(self, band, dac, trim, dtemp=0.0):

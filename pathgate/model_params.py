@@ -12,7 +12,9 @@ RUNS = 8
 # phase errors
 INTERVAL_KNOTS_UI = (0.5, 1, 2, 3, 4, 5, 6, 7, 8)
 PHASE_KNOTS_UI = (-0.5, -0.25, 0.0, 0.25, 0.5)
-TRIM_MIDDLE = 16
+TRIM_MIDDLE = 32
+TRIM_CODES = 64
+D_TRIM_CODES = range(-16, 16)
 UI = 62.5e-12
 STEP = 1e-12
 
@@ -20,7 +22,8 @@ CHANNEL_TABLES = [f"channel_{channel}_{lane}" for channel in ("long", "short")
                   for lane in ("victim", "fext_a", "fext_b")]
 CTLE_TABLES = [f"ctle_code{code}_step" for code in range(CODES)]
 SCALARS = [
-    "limamp_gain", "limamp_swing_v", "limamp_bandwidth_ghz", "match_delay_skew_ps", "sampler_offset_v",
+    "limamp_gain", "limamp_swing_v", "limamp_bandwidth_ghz", "match_delay_skew_ps", "match_delay_trim_ps_per_code",
+    "sampler_offset_v",
     "sampler_setup_ps", "sampler_hold_ps", "osc_trim_pct_per_code", "osc_temp_pct_per_k", "osc_offset_pct",
     "osc_offset_scale_per_k", "clock_delay_ps", "clock_duty_ps", "osc_skew_ps",
 ]
@@ -215,5 +218,5 @@ def nearest_codes(parameters, target=8e9):
     """Band and dac that put the replica nearest the target, then the trim that puts the main ring nearest it."""
     band, dac = min(((band, dac) for band in range(BANDS) for dac in range(64)),
                     key=lambda code: abs(math.log(replica_hz(parameters, *code) / target)))
-    trim = min(range(32), key=lambda code: abs(math.log(main_hz(parameters, band, dac, code) / target)))
+    trim = min(range(TRIM_CODES), key=lambda code: abs(math.log(main_hz(parameters, band, dac, code) / target)))
     return {"band": band, "dac": dac, "trim": trim}

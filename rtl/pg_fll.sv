@@ -1,7 +1,7 @@
 module pg_fll #(
   parameter int WINDOW = 4096,
   parameter int SETTLE = 512,
-  parameter int CHUNK = 32,
+  parameter int CHUNK = 8,
   parameter int REPLICA_TARGET = 4096,
   parameter int MAIN_TARGET = 8192
 ) (
@@ -18,7 +18,7 @@ module pg_fll #(
   input  logic        stop,
   output logic [1:0]  band,
   output logic [5:0]  dac,
-  output logic [4:0]  trim,
+  output logic [5:0]  trim,
   output logic        acquired,
   output logic        fll_fail,
   output logic        trimmed,
@@ -133,7 +133,8 @@ module pg_fll #(
         endcase
     end
 
-  // main window: wclk over idle chunks, dropping the chunks next to every burst edge
+  // main window: wclk over idle chunks, dropping the chunks next to every burst edge. The chunks are short
+  // (64 ns) so that gaps of a few hundred ns still add up to a full window.
   typedef enum logic [1:0] {M_IDLE, M_SETTLE, M_COUNT} main_state_t;
 
   main_state_t main_state;
@@ -141,7 +142,7 @@ module pg_fll #(
   logic [15:0] main_timer, main_result, main_sum;
   logic [7:0]  chunk_sum, held_sum, chunk_total;
   logic        chunk_idle, held_idle, held_valid, before_idle, chunk_all_idle;
-  logic [7:0]  chunks;
+  logic [15:0] chunks;
 
   assign chunk_total = chunk_sum + 8'(main_delta);
   assign chunk_all_idle = chunk_idle && idle;
@@ -192,8 +193,8 @@ module pg_fll #(
               before_idle <= held_idle;
               if (held_valid && before_idle && held_idle && chunk_all_idle) begin
                 main_sum <= main_sum + 16'(held_sum);
-                chunks <= chunks + 8'd1;
-                if (chunks == 8'(CHUNKS - 1)) begin
+                chunks <= chunks + 16'd1;
+                if (chunks == 16'(CHUNKS - 1)) begin
                   main_state <= M_IDLE;
                   main_result <= main_sum + 16'(held_sum);
                   main_done <= 1'b1;
@@ -225,8 +226,7 @@ module pg_fll #(
   logic [1:0]  neighbour;
   logic [15:0] neighbour_counts [3];
   logic [2:0]  neighbour_valid;
-  logic [15:0] dac_step, trim_step, target, threshold, remainder;
-  logic [4:0]  ratio;
+  logic [15:0] dac_step, trim_step, target, threshold;
 
   // closest untried band at dac 32
   logic [1:0]  best_band;
@@ -264,10 +264,10 @@ module pg_fll #(
       spread = distance(neighbour_counts[2], neighbour_counts[1]);
   end
 
-  // one tracking step either way, held at the ends of the range
+  // one tracking step either way, held at the ends of the range. A dac step moves both rings, so the trim
+  // is left where it is.
   logic [5:0] dac_faster, dac_slower;
-  logic [4:0] trim_faster, trim_slower;
-  logic [4:0] trim_after_faster, trim_after_slower;
+  logic [5:0] trim_faster, trim_slower;
   logic       can_go_faster, can_go_slower;
 
   always_comb begin
@@ -275,41 +275,39 @@ module pg_fll #(
     dac_slower = dac_falling ? dac + 6'd1 : dac - 6'd1;
     can_go_faster = dac_falling ? dac != 6'd0 : dac != 6'd63;
     can_go_slower = dac_falling ? dac != 6'd63 : dac != 6'd0;
-    trim_faster = trim_rising ? (trim != 5'd31 ? trim + 5'd1 : trim) : (trim != 5'd0 ? trim - 5'd1 : trim);
-    trim_slower = trim_rising ? (trim != 5'd0 ? trim - 5'd1 : trim) : (trim != 5'd31 ? trim + 5'd1 : trim);
-    // a dac step moves the main ring too, so the trim takes back the same step in trim codes
-    if (trim_rising == 1'b1) begin
-      trim_after_faster = trim >= ratio ? trim - ratio : 5'd0;
-      trim_after_slower = 6'(trim) + 6'(ratio) <= 6'd31 ? trim + ratio : 5'd31;
-    end else begin
-      trim_after_faster = 6'(trim) + 6'(ratio) <= 6'd31 ? trim + ratio : 5'd31;
-      trim_after_slower = trim >= ratio ? trim - ratio : 5'd0;
-    end
+    trim_faster = trim_rising ? (trim != 6'd63 ? trim + 6'd1 : trim) : (trim != 6'd0 ? trim - 6'd1 : trim);
+    trim_slower = trim_rising ? (trim != 6'd0 ? trim - 6'd1 : trim) : (trim != 6'd63 ? trim + 6'd1 : trim);
   end
 
   // binary search: keep a bit while the ring is not yet past the target
   logic [5:0] dac_kept;
-  logic [4:0] trim_kept, trim_chosen;
+  logic [5:0] trim_kept, trim_chosen;
 
   assign dac_kept = (dac_falling ? replica_result >= 16'(REPLICA_TARGET)
                                  : replica_result <= 16'(REPLICA_TARGET)) ? dac : search_code;
   assign trim_kept = (trim_rising ? main_result <= 16'(MAIN_TARGET)
-                                  : main_result >= 16'(MAIN_TARGET)) ? trim : 5'(search_code);
-  assign trim_chosen = 5'(search_code) + 5'(nearest) - 5'd1;
+                                  : main_result >= 16'(MAIN_TARGET)) ? trim : search_code;
+  assign trim_chosen = search_code + 6'(nearest) - 6'd1;
 
-  logic replica_high, replica_low, main_high, main_low;
+  // the main ring is held at its ratio to the replica as the trim left it: its count is expected off
+  // MAIN_TARGET by twice the replica's latest offset from its target
+  logic               replica_high, replica_low, main_high, main_low;
+  logic signed [17:0] main_expected, main_signed, trim_margin;
 
+  assign main_expected = 18'(MAIN_TARGET) + 18'(signed'({1'b0, replica_result}) - signed'({1'b0, target})) * 2;
+  assign main_signed = 18'(main_result);
+  assign trim_margin = 18'(trim_step);
   assign replica_high = replica_result > target + threshold;
   assign replica_low = replica_result + threshold < target;
-  assign main_high = main_result > 16'(MAIN_TARGET) + trim_step;
-  assign main_low = main_result + trim_step < 16'(MAIN_TARGET);
+  assign main_high = main_signed > main_expected + trim_margin;
+  assign main_low = main_signed + trim_margin < main_expected;
 
   always_ff @(posedge refclk or negedge rst_n)
     if (!rst_n) begin
       state <= F_IDLE;
       band <= 2'd0;
       dac <= 6'd32;
-      trim <= 5'd16;
+      trim <= 6'd32;
       acquired <= 1'b0;
       fll_fail <= 1'b0;
       trimmed <= 1'b0;
@@ -333,8 +331,6 @@ module pg_fll #(
       trim_step <= '0;
       target <= '0;
       threshold <= '0;
-      remainder <= '0;
-      ratio <= '0;
     end else begin
       replica_go <= 1'b0;
       main_go <= 1'b0;
@@ -345,7 +341,7 @@ module pg_fll #(
         state <= F_BAND;
         band <= 2'd0;
         dac <= 6'd32;
-        trim <= 5'd16;
+        trim <= 6'd32;
         band_index <= 2'd0;
         acquired <= 1'b0;
         fll_fail <= 1'b0;
@@ -444,7 +440,7 @@ module pg_fll #(
           // main trim with the input idle and the dac held
           F_ACQUIRED:
             if (trim_start) begin
-              trim <= 5'd0;
+              trim <= 6'd0;
               main_go <= 1'b1;
               state <= F_TRIM_LOW;
             end
@@ -452,7 +448,7 @@ module pg_fll #(
           F_TRIM_LOW:
             if (main_done) begin
               low_count <= main_result;
-              trim <= 5'd31;
+              trim <= 6'd63;
               main_go <= 1'b1;
               state <= F_TRIM_HIGH;
             end
@@ -461,24 +457,24 @@ module pg_fll #(
             if (main_done) begin
               trim_rising <= main_result > low_count;
               search_code <= 6'd0;
-              bit_index <= 3'd4;
-              trim <= 5'd16;
+              bit_index <= 3'd5;
+              trim <= 6'd32;
               main_go <= 1'b1;
               state <= F_TRIM_SAR;
             end
 
           F_TRIM_SAR:
             if (main_done) begin
-              search_code <= 6'(trim_kept);
+              search_code <= trim_kept;
               if (bit_index == 3'd0) begin
-                neighbour_valid <= {trim_kept != 5'd31, 1'b1, trim_kept != 5'd0};
-                neighbour <= trim_kept != 5'd0 ? 2'd0 : 2'd1;
-                trim <= trim_kept != 5'd0 ? trim_kept - 5'd1 : trim_kept;
+                neighbour_valid <= {trim_kept != 6'd63, 1'b1, trim_kept != 6'd0};
+                neighbour <= trim_kept != 6'd0 ? 2'd0 : 2'd1;
+                trim <= trim_kept != 6'd0 ? trim_kept - 6'd1 : trim_kept;
                 main_go <= 1'b1;
                 state <= F_TRIM_NEIGHBOUR;
               end else begin
                 bit_index <= bit_index - 3'd1;
-                trim <= trim_kept | (5'd1 << (bit_index - 3'd1));
+                trim <= trim_kept | (6'd1 << (bit_index - 3'd1));
                 main_go <= 1'b1;
               end
             end
@@ -488,7 +484,7 @@ module pg_fll #(
               neighbour_counts[neighbour] <= main_result;
               if (neighbour == 2'd0 || (neighbour == 2'd1 && neighbour_valid[2])) begin
                 neighbour <= neighbour + 2'd1;
-                trim <= 5'(search_code) + 5'(neighbour);
+                trim <= search_code + 6'(neighbour);
                 main_go <= 1'b1;
               end else
                 state <= F_TRIM_CHOOSE;
@@ -497,37 +493,24 @@ module pg_fll #(
           F_TRIM_CHOOSE: begin
             trim <= trim_chosen;
             trim_step <= spread;
-            trim_sat <= trim_chosen == 5'd0 || trim_chosen == 5'd31;
+            trim_sat <= trim_chosen == 6'd0 || trim_chosen == 6'd63;
             replica_go <= 1'b1;
-            ratio <= '0;
-                  remainder <= (dac_step << 1) + (spread >> 1);
             state <= F_TARGET;
           end
 
-          // tracking target and the dac step in trim codes (main counts run at twice the replica's)
-          F_TARGET: begin
-            if (trim_step != 0 && remainder >= trim_step && ratio != 5'd31) begin
-              remainder <= remainder - trim_step;
-              ratio <= ratio + 5'd1;
-            end
+          // tracking target
+          F_TARGET:
             if (replica_done) begin
               target <= replica_result;
               trimmed <= 1'b1;
               state <= F_TRACK;
             end
-          end
 
           F_TRACK:
             if (track) begin
-              if (replica_done && (replica_high || replica_low)) begin
-                if (replica_low && can_go_faster) begin
-                  dac <= dac_faster;
-                  trim <= trim_after_faster;
-                end
-                if (replica_high && can_go_slower) begin
-                  dac <= dac_slower;
-                  trim <= trim_after_slower;
-                end
+              // both windows restart after a dac move, which moves both rings
+              if (replica_done && ((replica_low && can_go_faster) || (replica_high && can_go_slower))) begin
+                dac <= replica_low ? dac_faster : dac_slower;
                 replica_go <= 1'b1;
                 main_go <= 1'b1;
               end else begin

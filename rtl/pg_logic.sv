@@ -11,10 +11,10 @@ module pg_logic (
   output logic [7:0]   rdata,
   output logic [1:0]   band,
   output logic [5:0]   dac,
-  output logic [4:0]   trim,
+  output logic [5:0]   trim,
   output logic [2:0]   ctle_code,
   output logic [3:0]   dcc_trim,
-  output logic [1:0]   d_trim,
+  output logic [4:0]   d_trim,
   output logic [7:0]   status,
   output logic         hclk,
   output logic [127:0] data
@@ -86,7 +86,7 @@ module pg_logic (
   logic [1:0] band_set, fll_band;
   logic [5:0] dac_set, fll_dac;
   logic [2:0] ctle_set, search_code;
-  logic [4:0] trim_set, fll_trim;
+  logic [5:0] trim_set, fll_trim;
   logic       acquired, fll_fail, trimmed, trim_sat;
   logic       fll_acquire, trim_start, ctle_start, stop;
   logic       ctle_done, ctle_fail;

@@ -11,15 +11,15 @@ module pg_regs (
   output logic [1:0]  band_set,
   output logic [5:0]  dac_set,
   output logic [2:0]  ctle_set,
-  output logic [4:0]  trim_set,
+  output logic [5:0]  trim_set,
   output logic [3:0]  dcc_trim,
-  output logic [1:0]  d_trim,
+  output logic [4:0]  d_trim,
   input  logic [7:0]  status,
   input  logic [2:0]  step,
   input  logic [1:0]  band,
   input  logic [5:0]  dac,
   input  logic [2:0]  ctle_code,
-  input  logic [4:0]  trim,
+  input  logic [5:0]  trim,
   input  logic [7:0]  clean,
   input  logic        count_enable,
   input  logic        update,
@@ -52,9 +52,9 @@ module pg_regs (
       band_set <= 2'd0;
       dac_set <= 6'd32;
       ctle_set <= 3'd0;
-      trim_set <= 5'd16;
+      trim_set <= 6'd32;
       dcc_trim <= 4'd8;
-      d_trim <= 2'd0;
+      d_trim <= 5'd0;
       error_count <= '0;
     end else begin
       start <= wr && addr == CONTROL && wdata[0];
@@ -69,8 +69,8 @@ module pg_regs (
           DAC: dac_set <= wdata[5:0];
           CTLE: ctle_set <= wdata[2:0];
           DCC_TRIM: dcc_trim <= wdata[3:0];
-          D_TRIM: d_trim <= wdata[1:0];
-          MAIN_TRIM: trim_set <= wdata[4:0];
+          D_TRIM: d_trim <= wdata[4:0];
+          MAIN_TRIM: trim_set <= wdata[5:0];
           default: ;
         endcase
 
@@ -90,8 +90,8 @@ module pg_regs (
       DAC: rdata = {2'd0, dac};
       CTLE: rdata = {5'd0, ctle_code};
       DCC_TRIM: rdata = {4'd0, dcc_trim};
-      D_TRIM: rdata = {6'd0, d_trim};
-      MAIN_TRIM: rdata = {3'd0, trim};
+      D_TRIM: rdata = {{3{d_trim[4]}}, d_trim};
+      MAIN_TRIM: rdata = {2'd0, trim};
       ERRORS_LOW: rdata = error_count[7:0];
       ERRORS_HIGH: rdata = error_count[15:8];
       CLEAN: rdata = clean;

@@ -60,7 +60,7 @@ def test_model_tuning_matches_the_python_curve(binary, parameters):
 
 
 def test_model_frequencies_move_with_trim_and_temperature(binary, parameters):
-    for trim, kelvin in [(16, 0.0), (0, 0.0), (31, 25.0), (5, -60.0)]:
+    for trim, kelvin in [(32, 0.0), (0, 0.0), (63, 25.0), (5, -60.0)]:
         result = subprocess.run([str(binary), f"+params={PARAMS}", "+frequencies", "+band=1", "+dac=40",
                                  f"+trim={trim}", f"+dtemp={kelvin}"], capture_output=True, text=True, check=True)
         found = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
@@ -236,7 +236,7 @@ def test_writer_refuses_a_missing_entry(tmp_path, parameters):
 # lane runs
 
 def test_prbs7_crosses_the_lane_with_no_errors(tmp_path, binary):
-    trace = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=11, ctle=5, channel="long")
+    trace = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=37, ctle=5, channel="long")
     result = model.comparison(trace)
     assert result.errors == 0
     assert result.bits_compared == 124
@@ -245,8 +245,24 @@ def test_prbs7_crosses_the_lane_with_no_errors(tmp_path, binary):
     assert 0.2 < d_min <= d_median <= d_max < 0.45
 
 
+def test_d_trim_moves_the_sample_by_its_step(tmp_path, binary, parameters):
+    # the test parameters shorten match_delay by 0.6 ps a code, so code 15 samples 9 ps later than code 0
+    step = -parameters["match_delay_trim_ps_per_code"][0] * 1e-12 / UI
+    found = {}
+    for code in (0, 15, -16):
+        trace = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=37, ctle=5, dtrim=code)
+        found[code] = model.sampling_offsets(trace.data_edges, trace.clock_edges)[1]
+    assert found[15] - found[0] == pytest.approx(15 * step, abs=0.01)
+    assert found[-16] - found[0] == pytest.approx(-16 * step, abs=0.01)
+
+
+def test_d_trim_out_of_range_fails(tmp_path, binary):
+    with pytest.raises(RuntimeError):
+        model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=37, ctle=5, dtrim=16)
+
+
 def test_words_hold_prbs7_with_the_earliest_bit_first(tmp_path, binary):
-    trace = model.run(binary, PARAMS, tmp_path, burst_bits=1000, band=1, dac=31, trim=11, ctle=5)
+    trace = model.run(binary, PARAMS, tmp_path, burst_bits=1000, band=1, dac=31, trim=37, ctle=5)
     inside = [word for time, word in zip(trace.word_times, trace.words)
               if (model.PREAMBLE_START + 100) * UI < time < (model.PREAMBLE_START + 1000) * UI]
     assert len(inside) >= 10
@@ -256,16 +272,16 @@ def test_words_hold_prbs7_with_the_earliest_bit_first(tmp_path, binary):
 
 
 def test_seeds_change_nothing_without_random_jitter(tmp_path, binary):
-    first = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=11, ctle=5, seed=1)
-    second = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=11, ctle=5, seed=7)
+    first = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=37, ctle=5, seed=1)
+    second = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=37, ctle=5, seed=7)
     assert np.array_equal(first.clock_edges, second.clock_edges)
-    jittered = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=11, ctle=5, seed=7, rj_ps=0.5)
+    jittered = model.run(binary, PARAMS, tmp_path, band=1, dac=31, trim=37, ctle=5, seed=7, rj_ps=0.5)
     assert not np.array_equal(first.data_edges, jittered.data_edges)
 
 
 def word_log(binary, folder, name, *options):
     path = folder / f"{name}.txt"
-    subprocess.run([str(binary), f"+params={PARAMS}", "+band=1", "+dac=31", "+trim=11", "+ctle=5",
+    subprocess.run([str(binary), f"+params={PARAMS}", "+band=1", "+dac=31", "+trim=37", "+ctle=5",
                     "+burst_bits=2000", "+bursts=3", "+gap_ui=20000", f"+words={path}", *options],
                    capture_output=True, text=True, check=True)
     rows = [line.split() for line in path.read_text().splitlines()]
@@ -291,7 +307,8 @@ def test_idle_stretch_keeps_wclk_and_words(tmp_path, binary):
 def test_parameters_from_simulation_results(tmp_path, parameters):
     time = 0.5e-12 * np.arange(3000)
     results = {name: parameters[name][0] for name in
-               ["limamp_gain", "limamp_swing_v", "limamp_bandwidth_ghz", "match_delay_skew_ps", "sampler_offset_v",
+               ["limamp_gain", "limamp_swing_v", "limamp_bandwidth_ghz", "match_delay_skew_ps", "match_delay_trim_ps_per_code",
+                "sampler_offset_v",
                 "sampler_setup_ps", "sampler_hold_ps", "osc_trim_pct_per_code", "osc_temp_pct_per_k",
                 "osc_offset_pct", "osc_offset_scale_per_k", "clock_delay_ps", "clock_duty_ps", "osc_skew_ps"]}
     results["osc_phase_ps"] = [-12.0, 1.0, 0.0, -8.0, -14.0]
@@ -331,7 +348,7 @@ def test_duty_and_skew_move_the_clock_edges(tmp_path, binary, parameters):
     def delays(duty, skew):
         path = tmp_path / f"duty{duty}_skew{skew}.txt"
         write_parameters(path, parameters | {"clock_duty_ps": duty, "osc_skew_ps": skew})
-        trace = model.run(binary, path, tmp_path, band=1, dac=31, trim=11, ctle=5)
+        trace = model.run(binary, path, tmp_path, band=1, dac=31, trim=37, ctle=5)
         # the burst's first edge rises out of the idle zeros
         data = trace.data_edges[trace.data_edges > (model.PREAMBLE_START - 1) * UI]
         rising_data = np.arange(data.size) % 2 == 0
@@ -354,7 +371,7 @@ def test_match_delay_follows_the_interval_and_the_sense(tmp_path, binary, parame
     def arrivals(curve, skew):
         path = tmp_path / f"match{curve[0]}_{skew}.txt"
         write_parameters(path, parameters | {"match_delay_ps": curve, "match_delay_skew_ps": skew})
-        return model.run(binary, path, tmp_path, band=1, dac=31, trim=11, ctle=5).data_edges
+        return model.run(binary, path, tmp_path, band=1, dac=31, trim=37, ctle=5).data_edges
 
     base = arrivals([40.0] * 9, 0.0)
     limamp = base - 40e-12
@@ -373,7 +390,7 @@ def test_phase_response_moves_the_realigned_edges(tmp_path, binary, parameters):
     def delays(response):
         path = tmp_path / f"phase{response[0]}.txt"
         write_parameters(path, parameters | {"osc_phase_ps": response})
-        trace = model.run(binary, path, tmp_path, band=1, dac=31, trim=11, ctle=5)
+        trace = model.run(binary, path, tmp_path, band=1, dac=31, trim=37, ctle=5)
         data = trace.data_edges[(trace.data_edges > model.FIRST_COMPARED * UI)
                                 & (trace.data_edges < (model.PREAMBLE_START + model.PAYLOAD) * UI)]
         return trace.clock_edges[np.searchsorted(trace.clock_edges, data, side="right")] - data

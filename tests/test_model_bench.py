@@ -110,6 +110,59 @@ def test_ring_deck_holds_each_loop():
     assert ".temp 35" in bench.ring_deck(ENV, "r", 1, 33, temperature=35)
 
 
+def test_ring_deck_sets_the_main_trim():
+    middle = bench.ring_deck(ENV, "r", 1, 33)
+    assert "vmt5 mt5 0 {vcc}" in middle and all(f"vmt{index} mt{index} 0 0" in middle for index in range(5))
+    far = bench.ring_deck(ENV, "r", 1, 33, trim=5)
+    assert "vmt0 mt0 0 {vcc}" in far and "vmt1 mt1 0 0" in far and "vmt2 mt2 0 {vcc}" in far
+    assert "vmt5 mt5 0 0" in far
+    assert any(line.startswith("xdac ") and " mt0 mt1 mt2 mt3 mt4 mt5 vload " in line for line in far)
+
+
+def test_d_trim_pins_are_twos_complement():
+    assert bench.d_trim_pins(0) == "0 0 0 0 0"
+    assert bench.d_trim_pins(-1) == "vcc vcc vcc vcc vcc"
+    assert bench.d_trim_pins(15) == "vcc vcc vcc vcc 0"
+    assert bench.d_trim_pins(-16) == "0 0 0 0 vcc"
+    for code in (16, -17):
+        with pytest.raises(ValueError):
+            bench.d_trim_pins(code)
+
+
+def test_d_trim_deck_has_a_copy_at_each_end():
+    lines = bench.d_trim_deck(ENV | {"vcc": "2.5", "vdd": "1.2"}, "d", 1, 33, np.array([0, 1, 0, 1, 1, 0]))
+    low = [line for line in lines if line.startswith("xmdl ")]
+    high = [line for line in lines if line.startswith("xmdh ")]
+    assert low == ["xmdl datp datn lowp lown vload isteer_m b0 b1 0 0 0 0 vcc vcc 0 match_delay"]
+    assert high == ["xmdh datp datn highp highn vload isteer_m b0 b1 vcc vcc vcc vcc 0 vcc 0 match_delay"]
+
+
+def test_trim_step_from_two_codes():
+    # 1 % faster at code 0 than at 32 is -1/32 % a code, since the higher code is the slower one
+    assert characterise.trim_pct_per_code(8e9, 8.08e9, 0) == pytest.approx(-1 / 32)
+    assert characterise.trim_pct_per_code(8e9, 7.92e9, 63) == pytest.approx(-1 / 31)
+    assert characterise.trim_pct_per_code(8e9, 8.08e9, 63) == pytest.approx(1 / 31)
+    for middle, far, code in ((8e9, 8.1e9, 32), (0.0, 8e9, 0), (8e9, float("nan"), 0)):
+        with pytest.raises(ValueError):
+            characterise.trim_pct_per_code(middle, far, code)
+
+
+def test_delay_per_code_from_paired_edges():
+    low = 1e-12 * np.array([100.0, 162.5, 287.5, 350.0, 475.0])
+    high = low - 31 * 1.9e-12
+    reach, spread = 125e-12, 15e-12
+    assert characterise.delay_per_code(low, high, -16, 15, reach, spread) == pytest.approx(-1.9e-12)
+    assert characterise.delay_per_code(high, low, 15, -16, reach, spread) == pytest.approx(-1.9e-12)
+    assert characterise.delay_per_code(high, low, -16, 15, reach, spread) == pytest.approx(1.9e-12)
+    with pytest.raises(ValueError):
+        characterise.delay_per_code(low, high[:-1], -16, 15, reach, spread)
+    lost = np.concatenate([high[:2], high[3:], [high[-1] + 125e-12]])
+    with pytest.raises(ValueError):
+        characterise.delay_per_code(low, lost, -16, 15, reach, spread)
+    with pytest.raises(ValueError):
+        characterise.delay_per_code(low, high, 3, 3, reach, spread)
+
+
 def ring_edges(data, lengths, rising, realign_ps, skew=0.0, phase_ps=(0, 0, 0, 0, 0)):
     """Ring edges every UI that each data edge moves as the model does, from a free ring before the first."""
     osc = list(np.arange(0.4 * UI, data[0], UI))
@@ -251,7 +304,7 @@ def test_parameters_name_missing_blocks():
     results = {"replica_hz": {band: {0: 9e9, 63: 7e9} for band in range(4)}, "ctle_step": {}, "pulse": {}}
     with pytest.raises(KeyError) as error:
         bench.parameters(results, {})
-    for name in ("limamp", "realign", "ctle", "channel", "sampler"):
+    for name in ("limamp", "realign", "ctle", "channel", "sampler", "main_trim", "d_trim_ps"):
         assert name in error.value.args[0]
     assert "replica" not in error.value.args[0]
 

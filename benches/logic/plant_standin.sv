@@ -5,7 +5,8 @@
 module pg_lane_model (
   input  logic [1:0]  band,
   input  logic [5:0]  dac,
-  input  logic [4:0]  trim,
+  input  logic [5:0]  trim,
+  input  logic [4:0]  d_trim,
   input  logic [2:0]  ctle_code,
   input  logic [2:0]  dcc_trim,
   input  logic        idle,
@@ -95,7 +96,7 @@ module pg_lane_model (
 
   function automatic real main_hz();
     return replica_hz() * (1.0 + offset * (1.0 + offset_tempco * dtemp))
-           * (1.0 + trim_gain * (real'(trim) - 16.0));
+           * (1.0 + trim_gain * (real'(trim) - 32.0));
   endfunction
 
   // rings; a data burst holds the main ring at the data rate

@@ -35,10 +35,10 @@ module tb_logic;
   logic [63:0]  plant_word, word;
   logic [1:0]   band;
   logic [5:0]   dac;
-  logic [4:0]   trim;
+  logic [5:0]   trim;
   logic [2:0]   ctle_code;
   logic [3:0]   dcc_trim;
-  logic [1:0]   d_trim;
+  logic [4:0]   d_trim;
   logic [7:0]   status;
   logic         hclk;
   logic [127:0] data;
@@ -50,6 +50,7 @@ module tb_logic;
     .band         (band),
     .dac          (dac),
     .trim         (trim),
+    .d_trim       (d_trim),
     .ctle_code    (ctle_code),
     .dcc_trim     (dcc_trim[2:0]),
     .idle         (idle),
@@ -122,6 +123,9 @@ module tb_logic;
   endtask
 
   // link: idle through the fll and the trim, long bursts for the ctle search, then short bursts
+  real    burst_us = 0.5;
+  real    gap_us = 23.5;
+
   initial begin
     forever begin
       if (dut.sequencer.step == STEP_CTLE && dut.sequencer.busy) begin
@@ -131,9 +135,9 @@ module tb_logic;
         #(2.0 * US);
       end else if (dut.sequencer.step == STEP_LOCKED) begin
         idle = 1'b0;
-        #(0.5 * US);
+        #(burst_us * US);
         idle = 1'b1;
-        #(23.5 * US);
+        #(gap_us * US);
       end else begin
         idle = 1'b1;
         #(1.0 * US);
@@ -169,6 +173,13 @@ module tb_logic;
       edge_times[idle_edges % 8] = $realtime;
       idle_edges++;
     end
+
+  // main windows that end while tracking
+  int     main_windows = 0;
+
+  always @(posedge refclk)
+    if (trimmed && dut.fll.main_done)
+      main_windows++;
 
   // dac moves while tracking, and moves that reverse the one before
   int     dac_moves = 0;
@@ -288,6 +299,8 @@ module tb_logic;
           $sformatf("count %0d off target %0d, threshold %0d", residual, dut.fll.target, threshold));
     check({prefix, "_no_reversal"}, reversals == 0, $sformatf("%0d moves, %0d reversals", dac_moves, reversals));
     check({prefix, "_dac_moves"}, dac_moves >= min_moves, $sformatf("%0d moves, at least %0d", dac_moves, min_moves));
+    check({prefix, "_main_windows"}, main_windows >= 2, $sformatf("%0d main windows ended", main_windows));
+    check({prefix, "_trim_inside"}, trim != 6'd0 && trim != 6'd63, $sformatf("trim %0d", trim));
   endtask
 
   initial begin
@@ -305,6 +318,8 @@ module tb_logic;
     void'($value$plusargs("ramp_us=%f", ramp_us));
     void'($value$plusargs("hold_us=%f", hold_us));
     void'($value$plusargs("min_moves=%d", min_moves));
+    void'($value$plusargs("burst_us=%f", burst_us));
+    void'($value$plusargs("gap_us=%f", gap_us));
     dead_fll = case_name == "dead_fll_clk";
     flip_words = $test$plusargs("flip_words");
 
@@ -359,7 +374,7 @@ module tb_logic;
         check("bring_up_ended", ended, "");
         report_codes();
         read_register(MAIN_TRIM, value);
-        check("trim_sat_set", trim_sat && (value == 8'd0 || value == 8'd31),
+        check("trim_sat_set", trim_sat && (value == 8'd0 || value == 8'd63),
               $sformatf("status %02h trim %0d", status, value));
         #(100.0 * US);
         check("trim_sat_held", trim_sat, $sformatf("status %02h", status));
@@ -374,6 +389,18 @@ module tb_logic;
         #(hold_us * US);
         report_codes();
         check_locked_run("drift_5k");
+      end
+
+      // bursts closer than three 256 ns chunks, so the main window adds up its idle time from many gaps
+      "gaps_12k": begin
+        bring_up(ended);
+        check("bring_up_ended", ended, "");
+        report_codes();
+        #(50.0 * US);
+        ramp(0.0, 12.0, ramp_us);
+        #(hold_us * US);
+        report_codes();
+        check_locked_run("gaps_12k");
       end
 
       // the ramp starts at the end of the trim, so the ctle search runs on a moving ring

@@ -15,10 +15,10 @@ module tb_reset;
   logic [7:0]   rdata;
   logic [1:0]   band;
   logic [5:0]   dac;
-  logic [4:0]   trim;
+  logic [5:0]   trim;
   logic [2:0]   ctle_code;
   logic [3:0]   dcc_trim;
-  logic [1:0]   d_trim;
+  logic [4:0]   d_trim;
   logic [7:0]   status;
   logic         hclk;
   logic [127:0] data;
@@ -63,8 +63,8 @@ module tb_reset;
   task automatic sample(input string when);
     int count;
     count = unknown_bits(256'(rdata), 8) + unknown_bits(256'(band), 2) + unknown_bits(256'(dac), 6)
-            + unknown_bits(256'(trim), 5) + unknown_bits(256'(ctle_code), 3) + unknown_bits(256'(dcc_trim), 4)
-            + unknown_bits(256'(d_trim), 2) + unknown_bits(256'(status), 8) + unknown_bits(256'(hclk), 1)
+            + unknown_bits(256'(trim), 6) + unknown_bits(256'(ctle_code), 3) + unknown_bits(256'(dcc_trim), 4)
+            + unknown_bits(256'(d_trim), 5) + unknown_bits(256'(status), 8) + unknown_bits(256'(hclk), 1)
             + unknown_bits(256'(data), 128);
     $display("tb: sample %s unknown %0d", when, count);
     if (count > worst)

@@ -68,10 +68,11 @@ def parameters(long_loss_db=7.2, short_loss_db=2.6):
         "limamp_bandwidth_ghz": 12.0,
         "match_delay_ps": [40.1] * 9,
         "match_delay_skew_ps": 0.0,
+        "match_delay_trim_ps_per_code": -0.6,
         "sampler_offset_v": 0.005,
         "sampler_setup_ps": 2.0,
         "sampler_hold_ps": 2.0,
-        "osc_trim_pct_per_code": 0.07,
+        "osc_trim_pct_per_code": -0.07,
         "osc_temp_pct_per_k": -0.08,
         "osc_offset_pct": 0.3,
         "osc_offset_scale_per_k": -0.0044,
@@ -93,7 +94,7 @@ def parameters(long_loss_db=7.2, short_loss_db=2.6):
 def variants():
     no_band = parameters() | {"osc_band1_ghz": [7.95, 7.50, 7.12, 6.80, 6.55]}
     closed = parameters(long_loss_db=30.0, short_loss_db=30.0)
-    trim_end = parameters() | {"osc_offset_pct": 1.6}
+    trim_end = parameters() | {"osc_offset_pct": 2.8}
     return {"model_params": parameters(), "model_params_no_band": no_band, "model_params_closed": closed,
             "model_params_trim_end": trim_end}
 
