@@ -25,7 +25,8 @@ Port           Direction Use
 ============== ========= ===================================================================================
 band[1:0]      in        oscillator band
 dac[5:0]       in        steering DAC, shared by both rings
-trim[4:0]      in        main ring trim, code 16 at the middle
+trim[5:0]      in        main ring trim, code 32 at its zero
+d_trim[4:0]    in        match_delay trim, two's complement, code 0 at the working point
 ctle_code[2:0] in        CTLE code
 dcc_trim[2:0]  in        not used by the model
 idle           in        1 while no data reaches the pad; unknown counts as 1
@@ -54,7 +55,7 @@ Plusarg              Use                                                        
 +no_skip             keeps the demultiplexer tree clocked through idle stretches
 ==================== =========================================================================== ===========
 
-The model's own testbench, pg_model_bench, sets the codes (+band, +dac, +trim, +ctle, +dtemp) and the bursts
+The model's own testbench, pg_model_bench, sets the codes (+band, +dac, +trim, +dtrim, +ctle, +dtemp) and the bursts
 (+burst_start and +burst_bits in UI, +bursts and +gap_ui for more than one, +stop_ui), prints the ring
 frequencies at its codes with +frequencies and the replica's whole tuning table with +tuning, and logs the
 word at every rising wclk edge with +words=FILE.
@@ -74,13 +75,14 @@ channel        pg_channel          v(t) = sum_k s_k p(t - k UI), s_k = +1 or -1;
 CTLE           pg_ctle             y = x * g_code (convolution), g_code the derivative of the step response,
                                    so H_l = h_l * g_code, computed once per code
 limamp         pg_limamp           dy/dt = 2 pi bw (swing tanh(gain x / swing) - y)
-match_delay    pg_match_delay      d(t) = y(t - M(interval) - s skew_md / 2), M a straight line through
-                                   its values at intervals of 0.5, 1, 2 .. 8 UI, held beyond them
+match_delay    pg_match_delay      d(t) = y(t - M(interval) - s skew_md / 2 - c m), M a straight line
+                                   through its values at intervals of 0.5, 1, 2 .. 8 UI, held beyond
+                                   them, c the d trim code and m the delay a code
 sampler (ddff) pg_sampler, pg_ddff q = 1 when the mean of d over [t - setup, t + hold] exceeds
                                    the offset, t being the clock edge; q0 on the rising edge, q1 on the
                                    falling edge retimed to the rising edge
 gvco_pair      pg_gvco_pair        f_replica = F_band(dac) (1 + tc dtemp), f_main = f_replica
-                                   (1 + offset (1 + k dtemp)) (1 + step (trim - 16)); clock edges
+                                   (1 + offset (1 + k dtemp)) (1 + step (trim - 32)); clock edges
                                    every 1 / (2 f_main); a data edge at t aims the nearest edge at
                                    T = t + D(run) + s skew / 2 and moves it to T + G(p - T), p being
                                    its free-running time; at the ddff a rising clock edge comes
@@ -138,7 +140,8 @@ Name                       Values  Unit    Meaning                              
 osc_dac_codes              5               the codes of the tuning points, 0 16 32 48 63          exact
 osc_band0_ghz .. band3     2 or 5  GHz     replica frequency at dac 0 and 63, or at the five     1 to 40,
                                            codes                                                  monotonic
-osc_trim_pct_per_code      1       %       main ring step per trim code                          0 to 1
+osc_trim_pct_per_code      1       %       main ring change per trim code, negative when a       -1 to 1
+                                           higher code slows the ring (the idac's sense)
 osc_temp_pct_per_k         1       %/K     both rings                                            -2 to 2
 osc_offset_pct             1       %       main over replica at dtemp 0                          -5 to 5
 osc_offset_scale_per_k     1       1/K     relative change of that offset per kelvin              -0.05 to 0.05
@@ -154,6 +157,8 @@ limamp_bandwidth_ghz       1       GHz     output pole                          
 match_delay_ps             9       ps      M, limamp output to ddff data, after intervals of     0 to 500
                                            0.5, 1, 2, 3, 4, 5, 6, 7 and 8 UI
 match_delay_skew_ps        1       ps      M after a rising less after a falling data edge       -10 to 10
+match_delay_trim_ps_per_code 1     ps      m, the delay change a d trim code, negative when a    -10 to 10
+                                           positive code samples later
 sampler_offset_v           1       V       decision threshold at the ddff input                  -0.2 to 0.2
 sampler_setup_ps           1       ps      start of the decision window before the clock edge    -15 to 15
 sampler_hold_ps            1       ps      end of the decision window after the clock edge       -15 to 15
@@ -166,7 +171,7 @@ channel_short_*            64-8192 V       as channel_long_*
 ========================== ======= ======= ===================================================== =============
 
 The pulse starts at the driver's first bit edge. The shortest delay of match_delay_ps less half of
-match_delay_skew_ps must cover the hold time, so that a decision reads only the past. The window's width,
+match_delay_skew_ps, at the d trim code that shortens it most, must cover the hold time, so that a decision reads only the past. The window's width,
 setup plus hold, must lie between 0 and 30 ps. clock_duty_ps and osc_skew_ps are the duty and data-skew terms
 that gvco_ddj fits to its delays (duty_error_ui and data_skew_ui). Only the sum of osc_realign_ps and clock_delay_ps reaches the ddff, so delays measured up to the
 ddff clock go with a clock_delay_ps of 0. The model bench fits D, G, the duty and skew terms and M to its
@@ -226,9 +231,9 @@ the paper's half UI replaced by the late side 1 - d. The table's header gives N,
 U = (1 - d) - (worst late margin) - 7 x (frequency error). The model must lie between 0.85 and 1.0 times the
 bound at every point.
 
-On tests/cases/model_params.txt (made-up parameters, long channel, band 1, dac 31, trim 11, CTLE code 6, main
-ring +0.007 %), the run gave a numerator of 0.505 UI, d = 0.314 UI and U = 0.124 UI. All eight points lay
-between 0.883 and 0.930 times the bound, and four of them are listed here.
+On tests/cases/model_params.txt (made-up parameters, long channel, band 1, dac 31, trim 11 of the earlier 5-bit
+trim, CTLE code 6, main ring +0.007 %), the run gave a numerator of 0.505 UI, d = 0.314 UI and U = 0.124 UI.
+All eight points lay between 0.883 and 0.930 times the bound, and four of them are listed here.
 
 ============== ============ ============ =======
 Frequency      Model        Eq. (6)      Ratio
@@ -268,7 +273,7 @@ File                          Change from model_params.txt
 ============================= ===============================================================================
 model_params_no_band.txt      band 1 runs from 7.95 to 6.55 GHz, so no band brackets 8 GHz
 model_params_closed.txt       both channels lose 30 dB at 8 GHz, so the eye is closed at every CTLE code
-model_params_trim_end.txt     the main ring runs 1.6 % above the replica, beyond the trim's reach
+model_params_trim_end.txt     the main ring runs 2.8 % above the replica, beyond the trim's reach
 ============================= ===============================================================================
 
 The logic bench's crosstalk case writes its own variant of model_params.txt, with both far-end pulses of the

@@ -345,6 +345,7 @@ def add_code_options(parser):
     parser.add_argument("--band", type=int)
     parser.add_argument("--dac", type=int)
     parser.add_argument("--trim", type=int)
+    parser.add_argument("--dtrim", type=int, help="match_delay trim, -16 to 15 (default 0)")
     parser.add_argument("--ctle", type=int, help="ctle code; trained on the model's eye when left out")
     parser.add_argument("--folder", default=None, help="build and run folder")
 
@@ -356,6 +357,8 @@ def prepared(options):
     for name in ("band", "dac", "trim"):
         if getattr(options, name) is not None:
             codes[name] = getattr(options, name)
+    if options.dtrim is not None:
+        codes["dtrim"] = options.dtrim
     model.codes = codes
     print("codes: band, dac and trim nearest 8 GHz by the model's own tuning unless given; not the logic's")
     if options.ctle is None:

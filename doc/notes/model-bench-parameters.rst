@@ -16,6 +16,10 @@ osc_band0_ghz .. osc_band3_ghz   Replica frequency (gvco_pair with idac, a dcc o
 osc_offset_pct                   Main over replica at the dac nearest 8 GHz by the band ends, main ring in its
                                  data-low loop, because the logic sets the trim with the input idle
 osc_temp_pct_per_k               The same run at the corner's temperature plus 10 K, replica ring
+osc_trim_pct_per_code            The main ring in its data-low loop at the same dac, at main trim code 0 against
+                                 code 32: the change over 32 codes, divided by -32
+match_delay_trim_ps_per_code     Two match_delay copies on one limamp output, at d trim -16 and 15, over the
+                                 realignment pattern: the mean shift of their output edges, divided by 31
 osc_realign_ps, osc_phase_ps     Realignment and phase runs together: delay from each limamp output
                                  crossing to the clkbuf output crossing of the ring edge that it moves,
                                  fitted as a delay for each run length, the phase response, and duty and
@@ -49,22 +53,22 @@ gave the same replica frequency as the lane's run of 2.5 ns within 0.002 % at ty
 Parameters that are not simulated
 ---------------------------------
 
-Two parameters are not simulated by this bench. They do not change the long and short training cases or the
-jitter tolerance at 160 MHz except as stated.
+One parameter is not simulated by this bench. It does not change the long and short training cases or the
+jitter tolerance at 160 MHz.
 
 ========================== ========== =====================================================================
 Parameter                  Value      Reason
 ========================== ========== =====================================================================
-osc_trim_pct_per_code      0.07 %     The idac has no main trim inputs yet (no mtrim pins in blocks/idac.sp);
-                                      the value lies within the plan's limits (reach at least 1.0 % with 15
-                                      codes, step at most 0.1 %)
 osc_offset_scale_per_k     0 /K       The offset on the schematic is systematic; its scaling with
                                       temperature comes from a mismatch run at -40 and 125 C, which this
                                       bench does not run
 ========================== ========== =====================================================================
 
-Because the idac has no trim, the trained trim code acts on the model alone, and the transistor rings of the
-oscillator runs use the trained band and dac only.
+The transistor rings of the oscillator runs use the trained band, dac and main trim. The trim step is taken
+over 32 codes, so it is the mean step on the fast side of code 32, not the largest step between neighbours,
+which gvco_tune holds with main_trim_step. The two match_delay copies of the d trim run load the limamp with
+twice the lane's match_delay, so that run gives the step alone, and the delay at code 0 still comes from the
+realignment and phase runs.
 
 The channel pulse follows the model's equation with symbols of +1 and -1 and the lane's 800 mVppd at a matched
 pad. The made-up set in tests/cases/model_params.txt has half that pulse.
