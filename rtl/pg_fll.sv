@@ -133,8 +133,8 @@ module pg_fll #(
         endcase
     end
 
-  // main window: wclk over idle chunks, dropping the chunks next to every burst edge. The chunks are short
-  // (64 ns) so that gaps of a few hundred ns still add up to a full window.
+  // main window: wclk over idle chunks, dropping the chunks next to every burst edge. chunks are 64 ns
+  // so that gaps of a few hundred ns still add up to a full window
   typedef enum logic [1:0] {M_IDLE, M_SETTLE, M_COUNT} main_state_t;
 
   main_state_t main_state;
@@ -142,7 +142,7 @@ module pg_fll #(
   logic [15:0] main_timer, main_result, main_sum;
   logic [7:0]  chunk_sum, held_sum, chunk_total;
   logic        chunk_idle, held_idle, held_valid, before_idle, chunk_all_idle;
-  logic [15:0] chunks;
+  logic [9:0]  chunks;
 
   assign chunk_total = chunk_sum + 8'(main_delta);
   assign chunk_all_idle = chunk_idle && idle;
@@ -193,8 +193,8 @@ module pg_fll #(
               before_idle <= held_idle;
               if (held_valid && before_idle && held_idle && chunk_all_idle) begin
                 main_sum <= main_sum + 16'(held_sum);
-                chunks <= chunks + 16'd1;
-                if (chunks == 16'(CHUNKS - 1)) begin
+                chunks <= chunks + 10'd1;
+                if (chunks == 10'(CHUNKS - 1)) begin
                   main_state <= M_IDLE;
                   main_result <= main_sum + 16'(held_sum);
                   main_done <= 1'b1;
@@ -226,7 +226,7 @@ module pg_fll #(
   logic [1:0]  neighbour;
   logic [15:0] neighbour_counts [3];
   logic [2:0]  neighbour_valid;
-  logic [15:0] dac_step, trim_step, target, threshold;
+  logic [15:0] trim_step, target, threshold;
 
   // closest untried band at dac 32
   logic [1:0]  best_band;
@@ -264,8 +264,8 @@ module pg_fll #(
       spread = distance(neighbour_counts[2], neighbour_counts[1]);
   end
 
-  // one tracking step either way, held at the ends of the range. A dac step moves both rings, so the trim
-  // is left where it is.
+  // one tracking step either way, held at the ends of the range. a dac step moves both rings, so it takes
+  // nothing back from the trim
   logic [5:0] dac_faster, dac_slower;
   logic [5:0] trim_faster, trim_slower;
   logic       can_go_faster, can_go_slower;
@@ -327,7 +327,6 @@ module pg_fll #(
       for (int n = 0; n < 3; n++)
         neighbour_counts[n] <= '0;
       neighbour_valid <= '0;
-      dac_step <= '0;
       trim_step <= '0;
       target <= '0;
       threshold <= '0;
@@ -431,7 +430,6 @@ module pg_fll #(
 
           F_CHOOSE: begin
             dac <= search_code + 6'(nearest) - 6'd1;
-            dac_step <= spread;
             threshold <= (spread >> 1) + 16'd2;
             acquired <= 1'b1;
             state <= F_ACQUIRED;

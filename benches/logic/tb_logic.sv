@@ -391,7 +391,7 @@ module tb_logic;
         check_locked_run("drift_5k");
       end
 
-      // bursts closer than three 256 ns chunks, so the main window adds up its idle time from many gaps
+      // 0.5 us gaps, so each main window adds up the idle time of about a hundred gaps
       "gaps_12k": begin
         bring_up(ended);
         check("bring_up_ended", ended, "");
