@@ -238,7 +238,8 @@ The logic bench (``python3 -m benches.logic``) closes the loops around the lane 
 model is absent, around the small stand-in plant ``benches/logic/plant_standin.sv`` with
 ``tests/cases/logic_standin.params``. It builds once with Verilator and runs each case from reset with a start
 through the register port. The testbench acts as the link: the input is idle through the FLL and trim steps,
-carries 30 us bursts with 2 us gaps during the CTLE search, and 0.5 us bursts every 24 us once locked. The main
+carries 30 us bursts with 2 us gaps during the CTLE search, and 0.5 us bursts every 24 us once locked (every
+microsecond in gaps_12k, which runs the model with ``+no_skip``). The main
 ring's frequency is measured in the testbench over eight wclk periods inside the idle gaps.
 
 ============== =============================================== ==========================================
@@ -246,16 +247,21 @@ Case           Lane                                            Checked
 ============== =============================================== ==========================================
 long           Long channel                                    Locked, no error in 400 us of bursts, main
                                                                ring within 0.4 %, replica within the
-                                                               threshold of the target, no reversed move
+                                                               threshold of the target, no reversed move,
+                                                               two main windows ended or more, trim off
+                                                               its end codes
 short          Short channel                                   As long
 crosstalk      Short channel, both far-end pulses times 10     As long, and its CTLE code below the long
                                                                channel's
 no_band        Every band's frequency times 0.7                fll_fail, step 1, held for 100 us
 dead_fll_clk   fll_clk held low at the logic's input           timeout, step 1, held for 100 us
 no_clean_code  Every code in error                             ctle_fail, step 3, no clean code, held
-trim_end       Main-to-replica offset 1.4 %                    trim_sat with the trim at 0 or 31, held
+trim_end       Main-to-replica offset 0.4 % beyond the trim's  trim_sat with the trim at 0 or 63, held
+               reach (2.64 % with the test parameters)
 drift_5k       +5 K over 1 ms after lock                       As long, and at least one dac move when
                                                                5 K moves the ring by more than 0.5 %
+gaps_12k       0.5 us bursts every microsecond once locked,    As drift_5k
+               +12 K over 1 ms after lock
 ramp_60k       Offset 0.75 %, 60 K ramp from the end of the    As long, from the end of the trim to the
                trim at 0.001 % of f a microsecond              end of the run
 ============== =============================================== ==========================================
@@ -276,33 +282,37 @@ reset is held, on release, at every register address and 2 us later.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/pathgate.toml logic`` on the lane model with the test
-parameters, which took 136 CPU seconds (``cpu_s``) with two cases at a time.
+The figures below come from ``python3 -m benches.logic`` on the lane model with the test parameters, run one
+case at a time (PARALLEL 1), which took 244 CPU seconds (``cpu_s``).
 
 ========================================= ========================================================
 Figure                                    Lane model
 ========================================= ========================================================
-Codes, long channel (band, dac, trim,     1, 31, 11, 3
+Codes, long channel (band, dac, trim,     1, 31, 37, 3
 CTLE)
 CTLE code, short channel                  3
 CTLE code, short channel with crosstalk   2
 Error-free CTLE codes                     0 to 7 on the long and short channels, 0 to 5 with
                                           crosstalk
-Bring-up time, long channel               1037 us
+Bring-up time, long channel               1070 us
 Worst main ring error, long and short     0.007 %
-Worst main ring error, +5 K               0.100 %, 1 dac move
-Worst main ring error, 60 K ramp          0.181 %, 15 dac moves
+Worst main ring error, +5 K               0.228 %, 1 dac move
+Worst main ring error, gaps_12k           0.264 %, 3 dac moves, 12 main windows
+Worst main ring error, 60 K ramp          0.308 %, 15 dac moves
+Trim, trim_end                            63, trim_sat set
 Reversed dac moves, all cases             0
 Errors while locked, all cases            0
 no_band, dead_fll_clk, no_clean_code,     pass
 trim_end
 failures                                  0
-cases                                     9
+cases                                     10
 unknown_outputs                           0
 ========================================= ========================================================
 
-The main ring errors are measured in the idle gaps only, where the ring runs free. The search's 2 us gaps are
-too short for the trim tracking to fill a window, so the main ring drifts longer under the 60 K ramp.
+The main ring errors are measured in the idle gaps only, where the ring runs free. With the trim tracking
+the main ring against the replica, the main ring moves with the replica inside the replica's tracking band
+(half the dac step plus two counts), so the drift cases sit nearer that band than they did when the trim was
+held at 8192 counts. The search's 2 us gaps fill a main window too, now that the chunks are 64 ns.
 
 On the stand-in plant (``python3 -m benches.logic`` with the lane model absent, 32 CPU seconds) all nine cases
 passed with 0 failures and 0 unknown outputs. The search set code 3 on the long channel (error-free codes 1 to
