@@ -314,14 +314,16 @@ the main ring against the replica, the main ring moves with the replica inside t
 (half the dac step plus two counts), so the drift cases sit nearer that band than they did when the trim was
 held at 8192 counts. The search's 2 us gaps fill a main window too, now that the chunks are 64 ns.
 
-On the stand-in plant (``python3 -m benches.logic`` with the lane model absent, 32 CPU seconds) all nine cases
-passed with 0 failures and 0 unknown outputs. The search set code 3 on the long channel (error-free codes 1 to
+On the stand-in plant (``python3 -m benches.logic`` with the lane model absent, one case at a time, 28 CPU
+seconds) all ten cases passed with 0 failures and 0 unknown outputs. The search set code 3 on the long channel (error-free codes 1 to
 5), code 1 on the short channel (0 to 3) and code 2 with crosstalk (1 to 3).
 
 The planted fault ``tests/faults/logic_track_sign.patch`` reverses the direction of the dac tracking step.
 With the margin search that this search replaced, the full bench on the lane model gave 5 failures with it
 (drift_5k and ramp_60k lost the replica, by 283 and 540 counts, the main ring was 5.9 % and 11.7 % off, and the
-ramp made errors while locked), and on the stand-in plant 6 failures.
+ramp made errors while locked), and on the stand-in plant 6 failures. Rewritten for the 6-bit trim's tracking
+step, it gave 2 failures in drift_5k on the lane model (the replica 272 counts off its target and the main ring
+6.9 % off), in a run of the long and drift_5k cases only.
 
 .. image:: img/training_trace.png
 
