@@ -8,5 +8,10 @@ at its time at the ddff. That edge is committed before the data path has reached
 arrives first and realigns the ring can queue an earlier edge behind it. Long gaps have never shown it,
 which suggests it needs a data edge within a clock path's delay of the stretch's end.
 
+The model's own bench did not reproduce it: 400 bursts of 8000 UI with 8000 UI gaps (band 1, dac 31, trim
+37), and 150 such bursts at dtemp 2.3, 5.7, 9.1 and 11.9 K with dac 28 and 30, all ran to the end. In the logic
+bench the temperature ramp changes dtemp every microsecond, on the same grid as the bursts, and the FLL moves
+the dac, which the model's bench does not do.
+
 The case now runs with ``+no_skip``, which keeps the data path stepping through every gap, at about 140 CPU
 seconds for the case. The stretch itself was not changed and its cause above is not confirmed by a run.
