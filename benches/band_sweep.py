@@ -61,7 +61,7 @@ def deck(corner, name, band, dac):
     lines += [
         "vdatp datp 0 {vcc-0.02}",
         "vdatn datn 0 {vcc-0.32}",
-        "xdac d0 d1 d2 d3 d4 d5 band0 band1 vload isteer isteer_r isteer_m vcc 0 idac",
+        "xdac d0 d1 d2 d3 d4 d5 band0 band1 0 0 0 0 0 vcc vload isteer isteer_r isteer_m vcc 0 idac",
         "xmis isteer_m isteer_m 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
         "xosc datp datn clkp clkn rclkp rclkn vload isteer isteer_r band0 band1 vcc 0 gvco_pair",
         "xdcc clkp clkn ckp ckn 0 0 0 vcc vcc 0 dcc",

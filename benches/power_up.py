@@ -70,7 +70,7 @@ def deck(env, band, dac):
     lines += [
         "rref vcc iref 10k",
         "xbias iref vbias vcc 0 bias",
-        "xdac hd0 hd1 hd2 hd3 hd4 hd5 hb0 hb1 vload isteer isteer_r isteer_m vcc 0 idac",
+        "xdac hd0 hd1 hd2 hd3 hd4 hd5 hb0 hb1 0 0 0 0 0 vcc vload isteer isteer_r isteer_m vcc 0 idac",
         "xmis isteer_m isteer_m 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
         "xosc datp datn oscp oscn roscp roscn vload isteer isteer_r hb0 hb1 vcc 0 gvco_pair",
         "xdcc oscp oscn dccp dccn 0 0 0 vcc vcc 0 dcc",

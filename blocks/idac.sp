@@ -1,4 +1,4 @@
-.subckt idac d0 d1 d2 d3 d4 d5 band0 band1 vload isteer isteer_r isteer_m vcc vss
+.subckt idac d0 d1 d2 d3 d4 d5 band0 band1 mtrim0 mtrim1 mtrim2 mtrim3 mtrim4 mtrim5 vload isteer isteer_r isteer_m vcc vss
 
 * isteer, isteer_r and isteer_m each source (code + 4)/108 of the band reference into a diode-connected
 * sg13_hv_nmos w=5u l=0.45u at the far end, about 55 ua at code 63 in band 0 at typical.
@@ -21,10 +21,11 @@ xrrf rf vss vss rppd w=1u l=3.3u b=0
 xmpb pb pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 xmpn na pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 xmna na na vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-* pd drives 600 um2 of steering gate, so it gets four times the reference and settles within 19 to 34 ns of
-* the ramp; 1 um devices rather than wider ones keep the narrow-width offset that the bands are tuned with
-xmdn pd na vss vss sg13_hv_nmos w=1u l=0.45u m=16
-xmpd pd pd vcc vcc sg13_hv_pmos w=1u l=3u m=432 ; 432 units, so one unit is 1/108 of the reference
+* pd drives 2000 um2 of steering and trim gate, so it gets eight times the reference; by gate area over current
+* that settles about a fifth slower than 600 um2 at four times did (19 to 34 ns after the ramp). 1 um devices
+* rather than wider ones keep the narrow-width offset that the bands are tuned with
+xmdn pd na vss vss sg13_hv_nmos w=1u l=0.45u m=32
+xmpd pd pd vcc vcc sg13_hv_pmos w=1u l=3u m=864 ; 864 units, so one unit is 1/108 of the reference
 
 * bit inverters
 xmi0n d0b d0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -60,6 +61,47 @@ xmda4 vss d4 sa4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
 xmsa5 sa5 pd vcc vcc sg13_hv_pmos w=1u l=3u m=32
 xmoa5 isteer d5b sa5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
 xmda5 vss d5 sa5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+
+* main trim
+* each trim unit is five dac units long, a fifth of a dac unit from the same gate. the fixed sink takes 32 of
+* them back, so code 32 leaves isteer equal to isteer_r. below code 32 the sink eats into the always-on units:
+* at dac 0 to 2 with codes under about 12 it takes all of isteer and the main ring's cross-coupled pairs stop
+xmti0n mt0b mtrim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmti0p mt0b mtrim0 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmti1n mt1b mtrim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmti1p mt1b mtrim1 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmti2n mt2b mtrim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmti2p mt2b mtrim2 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmti3n mt3b mtrim3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmti3p mt3b mtrim3 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmti4n mt4b mtrim4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmti4p mt4b mtrim4 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmti5n mt5b mtrim5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmti5p mt5b mtrim5 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmst0 st0 pd vcc vcc sg13_hv_pmos w=1u l=15u m=1
+xmot0 isteer mt0b st0 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdt0 vss mtrim0 st0 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmst1 st1 pd vcc vcc sg13_hv_pmos w=1u l=15u m=2
+xmot1 isteer mt1b st1 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdt1 vss mtrim1 st1 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmst2 st2 pd vcc vcc sg13_hv_pmos w=1u l=15u m=4
+xmot2 isteer mt2b st2 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdt2 vss mtrim2 st2 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmst3 st3 pd vcc vcc sg13_hv_pmos w=1u l=15u m=8
+xmot3 isteer mt3b st3 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdt3 vss mtrim3 st3 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmst4 st4 pd vcc vcc sg13_hv_pmos w=1u l=15u m=16
+xmot4 isteer mt4b st4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdt4 vss mtrim4 st4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmst5 st5 pd vcc vcc sg13_hv_pmos w=1u l=15u m=32
+xmot5 isteer mt5b st5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmdt5 vss mtrim5 st5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
+xmsks sks pd vcc vcc sg13_hv_pmos w=1u l=15u m=32
+* the on switch's drop, so the sink reference sees the bit5 group's drain voltage
+xmsko nsk vss sks vcc sg13_hv_pmos w=2u l=0.4u ng=1
+* long sink devices keep the mirror's error small as isteer moves with the dac
+xmskd nsk nsk vss vss sg13_hv_nmos w=2u l=4u ng=1
+xmsk isteer nsk vss vss sg13_hv_nmos w=2u l=4u ng=1
 
 * isteer_r steering
 xmsrf isteer_r pd vcc vcc sg13_hv_pmos w=1u l=3u m=4
