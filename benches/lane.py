@@ -37,6 +37,9 @@ HYSTERESIS = 0.05
 RUNT_UI = 0.25
 # the dcc's middle code, since no bring-up step searches it
 DCC_CODE = 8
+# pg_regs' d_trim after reset, which bring-up leaves as it is
+D_CODE = 0
+D_BITS = 5
 # held start: supplies, control bits and the victim's first level ramp up from zero over RAMP, while a bench
 # current into one node of each ring holds both rings static until the bias has settled
 RAMP = 1e-9
@@ -133,10 +136,18 @@ def control_sources(codes, ramp=False):
     bits |= {f"dac{index}": (codes["dac"] >> index) & 1 for index in range(6)}
     bits |= {f"band{index}": (codes["band"] >> index) & 1 for index in range(2)}
     bits |= {f"trim{index}": (codes["dcc"] >> index) & 1 for index in range(4)}
-    bits |= {f"dtrim{index}": (codes["d"] >> index) & 1 for index in range(2)}
+    bits |= {f"mtrim{index}": (codes["trim"] >> index) & 1 for index in range(6)}
+    bits |= {f"dtrim{index}": bit for index, bit in enumerate(signed_bits(codes["d"], D_BITS))}
     if ramp:
         return [f"v{name} {name} 0 pwl(0 0 {RAMP:g} {'{vdd}' if level else 0})" for name, level in bits.items()]
     return [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in bits.items()]
+
+
+def signed_bits(code, width):
+    """Bits of a two's complement code, least significant first."""
+    if not -2 ** (width - 1) <= code < 2 ** (width - 1):
+        raise ValueError(f"code {code} does not fit {width} signed bits")
+    return [(code >> index) & 1 for index in range(width)]
 
 
 def ctle_run(env, folder, codes, neighbours, channel="long"):
@@ -185,7 +196,8 @@ def slice_instance():
 
 def slice_ports():
     ports = ["padp", "padn"] + [f"code{i}" for i in range(3)] + [f"dac{i}" for i in range(6)]
-    ports += ["band0", "band1"] + [f"trim{i}" for i in range(4)] + ["dtrim0", "dtrim1"]
+    ports += ["band0", "band1"] + [f"trim{i}" for i in range(4)] + [f"mtrim{i}" for i in range(6)]
+    ports += [f"dtrim{i}" for i in range(D_BITS)]
     ports += [f"w{stream}_{bit}" for stream in range(8) for bit in range(8)]
     return ports + ["wclk", "fll_clk", "iref", "vbias"] + list(PORT_OF_SUPPLY.values()) + ["0"]
 
@@ -327,7 +339,8 @@ def main():
     if not trained or not model:
         print("lane: transistor lane not run: the logic found no codes on the model", file=sys.stderr)
         return
-    codes = {"band": trained["band"], "dac": trained["dac"], "ctle": trained["ctle_long"], "dcc": DCC_CODE, "d": 0}
+    codes = {"band": trained["band"], "dac": trained["dac"], "trim": trained["trim"], "ctle": trained["ctle_long"],
+             "dcc": DCC_CODE, "d": D_CODE}
     model.codes = {name: trained[name] for name in ("band", "dac", "trim")} | {"ctle": trained["ctle_long"]}
 
     # the ctle-only runs and the model's run of the lane's stimulus take the spare cores beside the lane
@@ -367,8 +380,7 @@ def main():
             report(start)
             for fault in start_faults(start):
                 print(f"lane: start not settled: {fault}", file=sys.stderr)
-    print("codes: band, dac and ctle from the logic on the model at this corner; the transistor slice has no"
-          " main trim input, so the trim code acts on the model alone")
+    print("codes: band, dac, trim and ctle from the logic on the model at this corner")
     for name in ["ctle", "dcc", "d"]:
         print(f"code_{name} = {codes[name]}")
     # the model's figures keep their significant digits, because its error rate estimate is far below 1e-4
@@ -408,11 +420,14 @@ def analyse(waves, env, extra):
     measures = {"lane_eye_ui": lambda: ctle_eye(time, waves["eq"])} | extra
 
     # sampling point and clock edges at the ddff, runts merged
-    def sampler():
+    def sampler_edges():
         raw = edges.edges(time, waves["md"], hysteresis=HYSTERESIS)
         raw = raw[raw > (PREAMBLE_START - 1) * UI]
         burst, runts = edges.merge_runts(raw, UI, RUNT_UI)
-        clock_edges = edges.edges(time, waves["ck"], hysteresis=HYSTERESIS)
+        return raw, burst, runts, edges.edges(time, waves["ck"], hysteresis=HYSTERESIS)
+
+    def sampler():
+        raw, burst, runts, clock_edges = sampler_edges()
         earliest, median, latest = edges.sampling_offset(burst[:-1], clock_edges, UI)
         boundaries = edges.bit_boundaries(burst, UI, after=FLUSH // 2)
         counts = edges.edges_per_bit(clock_edges, boundaries, offset=(median - 0.5) * UI)
@@ -421,6 +436,12 @@ def analyse(waves, env, extra):
         return {"runts": runts, "d_ui": median, "d_min_ui": earliest, "d_max_ui": latest,
                 "narrowest_bit_ui": edges.narrowest_bit(burst, UI), "added_edges": added, "lost_edges": lost,
                 "lane_jitter_uipp": jitter}
+
+    # d over the compared bits apart from the first preamble edge's, which the free-running ring sets
+    def compared():
+        _, burst, _, clock_edges = sampler_edges()
+        return edges.compared_figures(burst, clock_edges, stimulus()[0], PREAMBLE_START, FIRST_COMPARED, LAST_BIT,
+                                      UI)
 
     # oscillator swing at the end of the idle bits against its settled swing
     def swing():
@@ -437,7 +458,7 @@ def analyse(waves, env, extra):
         total, shares = energy_per_bit(supplies, BIT_RATE)
         return {"energy_pj_per_bit": total} | {f"energy_{name}_pj": share for name, share in shares.items()}
 
-    measures |= {"sampler": sampler, "clock_swing_ratio": swing, "energy": energy}
+    measures |= {"sampler": sampler, "compared": compared, "clock_swing_ratio": swing, "energy": energy}
     figures = {}
     for name, measure in measures.items():
         try:

@@ -1,4 +1,4 @@
-.subckt match_delay inp inn outp outn vload isteer_m band0 band1 trim0 trim1 vcc vss
+.subckt match_delay inp inn outp outn vload isteer_m band0 band1 trim0 trim1 trim2 trim3 trim4 vcc vss
 
 * copies of the oscillator's band reference and tail bias, on the third steering output
 xrr0 vcc ra vss rppd w=1u l=67.6u b=0 ; about 90 ua in band 0
@@ -51,17 +51,46 @@ xmm1x m1_x isteer_m vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 cw_m1p m1p vss 4f
 cw_m1n m1n vss 4f
 
-* d trim, 2.5 ps a step of extra load on the select-path cell; a set bit delays the data
-xct0p m1p t0p cap_cmim w=2.8u l=2.8u
-xct0n m1n t0n cap_cmim w=2.8u l=2.8u
-xst0p t0p trim0 vss vss sg13_hv_nmos w=2u l=0.45u
-xst0n t0n trim0 vss vss sg13_hv_nmos w=2u l=0.45u
-xct1p m1p t1p cap_cmim w=4u l=4u
-xct1n m1n t1n cap_cmim w=4u l=4u
-xst1p t1p trim1 vss vss sg13_hv_nmos w=4u l=0.45u
-xst1n t1n trim1 vss vss sg13_hv_nmos w=4u l=0.45u
+* d trim, a signed code; a positive code takes load off and samples later
+* bits 0 to 3 switch their units out and the sign bit switches its own in, so code 0 carries the fifteen units
+* of bits 0 to 3. a unit is about 0.55 ps at slow and 0.7 ps at fast, the most that the select-path cell takes
+* before a single bit fails to settle at code -16, so the sign bit's weight goes on the dcc copy's input nodes
+* inverted bits
+xmit0p nt0 trim0 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
+xmit0n nt0 trim0 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmit1p nt1 trim1 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
+xmit1n nt1 trim1 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmit2p nt2 trim2 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
+xmit2n nt2 trim2 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmit3p nt3 trim3 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
+xmit3n nt3 trim3 vss vss sg13_hv_nmos w=0.3u l=0.45u
 
-* dcc copy at its middle code (trim3 set), inverters left out
+* bits 0 to 3 on the select-path cell
+xct0p m1p t0p cap_cmim w=1.9u l=1.9u m=1
+xct0n m1n t0n cap_cmim w=1.9u l=1.9u m=1
+xst0p t0p nt0 vss vss sg13_hv_nmos w=1.5u l=0.45u m=1
+xst0n t0n nt0 vss vss sg13_hv_nmos w=1.5u l=0.45u m=1
+xct1p m1p t1p cap_cmim w=1.9u l=1.9u m=2
+xct1n m1n t1n cap_cmim w=1.9u l=1.9u m=2
+xst1p t1p nt1 vss vss sg13_hv_nmos w=1.5u l=0.45u m=2
+xst1n t1n nt1 vss vss sg13_hv_nmos w=1.5u l=0.45u m=2
+xct2p m1p t2p cap_cmim w=1.9u l=1.9u m=4
+xct2n m1n t2n cap_cmim w=1.9u l=1.9u m=4
+xst2p t2p nt2 vss vss sg13_hv_nmos w=1.5u l=0.45u m=4
+xst2n t2n nt2 vss vss sg13_hv_nmos w=1.5u l=0.45u m=4
+xct3p m1p t3p cap_cmim w=1.9u l=1.9u m=8
+xct3n m1n t3n cap_cmim w=1.9u l=1.9u m=8
+xst3p t3p nt3 vss vss sg13_hv_nmos w=1.5u l=0.45u m=8
+xst3n t3n nt3 vss vss sg13_hv_nmos w=1.5u l=0.45u m=8
+
+* sign bit on the dcc copy, sized for sixteen units of the bank above at typical
+xct4p d_mp t4p cap_cmim w=7u l=7u m=2
+xct4n d_mn t4n cap_cmim w=7u l=7u m=2
+xst4p t4p trim4 vss vss sg13_hv_nmos w=2u l=0.45u m=16
+xst4n t4n trim4 vss vss sg13_hv_nmos w=2u l=0.45u m=16
+
+* dcc copy at its middle code (trim3 set), inverters left out. its slow-edge capacitor is left out as well,
+* so that the trim bank's load at code 0 does not push the sampling point early
 xdrref vcc d_nbias vss rppd w=1u l=16.8u b=0
 xdqref d_nbias d_bref d_eref vss npn13G2 Nx=1
 xdrer d_eref vss vss rppd w=1u l=3.45u b=0
@@ -69,7 +98,6 @@ xdrx d_nbias d_bref vss rppd w=0.5u l=19u b=0
 xdrshift vcc d_top1 vss rppd w=12u l=1.12u b=0
 xdr1p d_top1 d_mp vss rppd w=3u l=1.23u b=0
 xdr1n d_top1 d_mn vss rppd w=3u l=1.23u b=0
-xdcslow d_mp d_mn cap_cmim w=3.7u l=3.7u
 xdq1p d_mn m1p d_e1 vss npn13G2 Nx=2
 xdq1n d_mp m1n d_e1 vss npn13G2 Nx=2
 xdqt1 d_e1 d_nbias d_t1 vss npn13G2 Nx=4

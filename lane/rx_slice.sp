@@ -1,5 +1,5 @@
 .subckt rx_slice padp padn code0 code1 code2 dac0 dac1 dac2 dac3 dac4 dac5 band0 band1
-+ trim0 trim1 trim2 trim3 dtrim0 dtrim1
++ trim0 trim1 trim2 trim3 mtrim0 mtrim1 mtrim2 mtrim3 mtrim4 mtrim5 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4
 + w0_0 w0_1 w0_2 w0_3 w0_4 w0_5 w0_6 w0_7 w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w1_6 w1_7 w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 w4_0 w4_1 w4_2 w4_3 w4_4 w4_5 w4_6 w4_7 w5_0 w5_1 w5_2 w5_3 w5_4 w5_5 w5_6 w5_7 w6_0 w6_1 w6_2 w6_3 w6_4 w6_5 w6_6 w6_7 w7_0 w7_1 w7_2 w7_3 w7_4 w7_5 w7_6 w7_7
 + wclk fll_clk iref vbias
 + vcc_front vcc_osc vcc_clk vcc_match vcc_ddff vcc_tree vcc_conv vcc_ctl vdd_conv vdd_tspc vdd_ctl vss
@@ -20,10 +20,19 @@ xls_trim0 trim0 htrim0 vdd_ctl vcc_ctl vss lvlshift
 xls_trim1 trim1 htrim1 vdd_ctl vcc_ctl vss lvlshift
 xls_trim2 trim2 htrim2 vdd_ctl vcc_ctl vss lvlshift
 xls_trim3 trim3 htrim3 vdd_ctl vcc_ctl vss lvlshift
+xls_mtrim0 mtrim0 hmtrim0 vdd_ctl vcc_ctl vss lvlshift
+xls_mtrim1 mtrim1 hmtrim1 vdd_ctl vcc_ctl vss lvlshift
+xls_mtrim2 mtrim2 hmtrim2 vdd_ctl vcc_ctl vss lvlshift
+xls_mtrim3 mtrim3 hmtrim3 vdd_ctl vcc_ctl vss lvlshift
+xls_mtrim4 mtrim4 hmtrim4 vdd_ctl vcc_ctl vss lvlshift
+xls_mtrim5 mtrim5 hmtrim5 vdd_ctl vcc_ctl vss lvlshift
 xls_dtrim0 dtrim0 hdtrim0 vdd_ctl vcc_ctl vss lvlshift
 xls_dtrim1 dtrim1 hdtrim1 vdd_ctl vcc_ctl vss lvlshift
+xls_dtrim2 dtrim2 hdtrim2 vdd_ctl vcc_ctl vss lvlshift
+xls_dtrim3 dtrim3 hdtrim3 vdd_ctl vcc_ctl vss lvlshift
+xls_dtrim4 dtrim4 hdtrim4 vdd_ctl vcc_ctl vss lvlshift
 xbias iref vbias vcc_ctl vss bias
-xdac hdac0 hdac1 hdac2 hdac3 hdac4 hdac5 hband0 hband1 vload isteer isteer_r isteer_m vcc_ctl vss idac
+xdac hdac0 hdac1 hdac2 hdac3 hdac4 hdac5 hband0 hband1 hmtrim0 hmtrim1 hmtrim2 hmtrim3 hmtrim4 hmtrim5 vload isteer isteer_r isteer_m vcc_ctl vss idac
 
 * front end
 xterm padp padn vtt vcc_front vss rx_term
@@ -36,7 +45,7 @@ xdcc oscp oscn dccp dccn htrim0 htrim1 htrim2 htrim3 vcc_clk vss dcc
 xbuf dccp dccn ckp ckn vcc_clk vss clkbuf
 
 * data to the sampler
-xmatch datp datn mdp mdn vload isteer_m hband0 hband1 hdtrim0 hdtrim1 vcc_match vss match_delay
+xmatch datp datn mdp mdn vload isteer_m hband0 hband1 hdtrim0 hdtrim1 hdtrim2 hdtrim3 hdtrim4 vcc_match vss match_delay
 xff mdp mdn ckp ckn evp evn odp odn vcc_ddff vss ddff
 
 * cml tree

@@ -134,8 +134,8 @@ def sampling_offset(data_edges, clock_edges, ui):
     return float(delays.min()), float(np.median(delays)), float(delays.max())
 
 
-def narrowest_bit(data_edges, ui):
-    """Narrowest bit in UI: each run between data edges less the whole UIs after its first bit."""
+def bit_widths(data_edges, ui):
+    """Width in UI of the first bit of each run between data edges: the run less the whole UIs after that bit."""
     data_edges = _sorted_times(data_edges, "data")
     if data_edges.size < 2:
         raise ValueError("at least two data edges are needed")
@@ -143,7 +143,61 @@ def narrowest_bit(data_edges, ui):
     bits = np.round(runs)
     if np.any(bits < 1):
         raise ValueError("data edges less than half a UI apart")
-    return float(np.min(runs - (bits - 1)))
+    return runs - (bits - 1)
+
+
+def narrowest_bit(data_edges, ui):
+    """Narrowest bit in UI over every run between data edges."""
+    return float(np.min(bit_widths(data_edges, ui)))
+
+
+def sent_edges(bits, first=0):
+    """Index of each bit that starts with an edge, from bit first on."""
+    try:
+        bits = np.asarray(bits)
+    except (TypeError, ValueError):
+        raise ValueError("bits must be a sequence of 0 and 1") from None
+    if bits.ndim != 1 or bits.size < 2 or bits.dtype.kind not in "biu" or np.any((bits != 0) & (bits != 1)):
+        raise ValueError("bits must be a sequence of 0 and 1, two or more")
+    if not 1 <= first < bits.size:
+        raise ValueError(f"first bit {first} is outside the {bits.size} bits")
+    index = np.nonzero(np.diff(bits))[0] + 1
+    return index[index >= first]
+
+
+def compared_edges(data_edges, bits, first, first_compared, last_compared):
+    """Indices into data_edges of the edges that start a bit from first_compared to last_compared.
+
+    The data edges are taken one for one as the edges of the sent bits from bit first on, so a count that
+    differs fails rather than shifting every edge onto the wrong bit.
+    """
+    data_edges = _sorted_times(data_edges, "data")
+    sent = sent_edges(bits, first)
+    if data_edges.size != sent.size:
+        raise ValueError(f"{data_edges.size} data edges where {sent.size} were sent from bit {first} on")
+    if not first <= first_compared <= last_compared:
+        raise ValueError(f"compared bits {first_compared} to {last_compared} do not follow bit {first}")
+    found = np.nonzero((sent >= first_compared) & (sent <= last_compared))[0]
+    if found.size == 0:
+        raise ValueError("no edge starts a compared bit")
+    return found
+
+
+def compared_figures(data_edges, clock_edges, bits, first, first_compared, last_compared, ui):
+    """d of the first edge, and the lowest and highest d and the narrowest bit over the compared bits, in UI.
+
+    The narrowest bit is taken over the runs that a compared bit starts and that end at a later data edge.
+    """
+    data_edges = _sorted_times(data_edges, "data")
+    found = compared_edges(data_edges, bits, first, first_compared, last_compared)
+    delays = sampling_delays(data_edges, clock_edges, ui) / ui
+    widths = bit_widths(data_edges, ui)
+    bounded = found[found < widths.size]
+    if bounded.size == 0:
+        raise ValueError("no compared bit ends at a data edge")
+    return {"first_edge_d_ui": float(delays[0]), "compared_d_min_ui": float(delays[found].min()),
+            "compared_d_max_ui": float(delays[found].max()),
+            "compared_narrowest_bit_ui": float(widths[bounded].min())}
 
 
 def directions(time, value, edge_times):

@@ -148,12 +148,12 @@ def edge_time(time, value, low=0.2, high=0.8):
 
 
 def sampling_margins(figures, setup, hold, ui):
-    """Early and late margin in UI from a lane's d_min_ui, d_max_ui and narrowest_bit_ui, setup and hold in seconds.
+    """Early and late margin in UI over the compared bits, setup and hold in seconds.
 
-    The early margin is d_min less the setup time, the late margin the narrowest bit less d_max less the hold
-    time.
+    The early margin is the compared bits' lowest d less the setup time, the late margin their narrowest bit
+    less their highest d less the hold time.
     """
-    needed = ["d_min_ui", "d_max_ui", "narrowest_bit_ui"]
+    needed = ["compared_d_min_ui", "compared_d_max_ui", "compared_narrowest_bit_ui"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise ValueError(f"no {', '.join(missing)} for the sampling margins")
