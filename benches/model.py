@@ -327,15 +327,17 @@ def d_trim_deck(env, name, band, dac, bits, nodeset=None):
 
 
 def d_trim_run(env, folder, band, dac):
-    """match_delay's delay change a d trim code (ps), from its copies at both ends of the trim."""
+    """match_delay's delay change a d trim code (ps), from its copies at both ends of the trim, with the least
+    and largest shift of an edge between them (ps)."""
     bits = np.concatenate([np.zeros(IDLE_UI, int), RUN_BITS])
     nodeset = idac_start(env, folder, "d_trim", band, dac)
     run(folder, "d_trim", d_trim_deck(env, "d_trim", band, dac, bits, nodeset=nodeset))
     waves = read_wrdata(folder / "d_trim.txt", ["low", "high"])
     found = {name: edges.edges(waves["time"], waves[name], hysteresis=HYSTERESIS) for name in ("low", "high")}
     settled = {name: found[name][found[name] > (IDLE_UI - 0.5) * UI] for name in found}
-    return 1e12 * characterise.delay_per_code(settled["low"], settled["high"], D_TRIM_LOW, D_TRIM_HIGH, 2 * UI,
-                                              UI / 4)
+    step, shifts = characterise.delay_per_code(settled["low"], settled["high"], D_TRIM_LOW, D_TRIM_HIGH, 2 * UI,
+                                               UI / 2)
+    return 1e12 * step, 1e12 * float(shifts.min()), 1e12 * float(shifts.max())
 
 
 def realign_run(env, folder, band, dac):
@@ -529,8 +531,10 @@ def print_characterisation(results):
         figures["osc_trim_pct_per_code"] = characterise.trim_pct_per_code(results["main_low"][1],
                                                                           results["main_trim"][1], TRIM_FAR_CODE)
     if "d_trim_ps" in results:
-        figures["match_delay_trim_ps_per_code"] = results["d_trim_ps"]
-        figures["d_trim_ui_per_code"] = results["d_trim_ps"] * 1e-12 / UI
+        step, least, largest = results["d_trim_ps"]
+        figures["match_delay_trim_ps_per_code"] = step
+        figures["d_trim_ui_per_code"] = -step * 1e-12 / UI
+        figures |= {"d_trim_shift_least_ps": least, "d_trim_shift_largest_ps": largest}
     if "hot" in results and "main_low" in results:
         figures["osc_temp_pct_per_k"] = characterise.temperature_pct_per_k(results["hot"][0], results["main_low"][0],
                                                                            results["drift_kelvin"])
@@ -589,7 +593,7 @@ def training(folder, params):
     lane.base = params
     work = folder / "logic"
     work.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(1) as pool:
         model = pool.submit(Model, params, folder / "model", "long")
         binary = logic.build(lane, work)
         cases = {name: pool.submit(logic.run_case, binary, lane, work, name, [f"+channel={name}"], {}, False)
@@ -693,7 +697,7 @@ def main():
 def oscillators(env, folder, model, codes):
     """Replica and main ring on transistors at the trained codes, each beside the model's frequency."""
     band, dac = codes["band"], codes["dac"]
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(1) as pool:
         high = pool.submit(ring_run, env, folder, band, dac, True, None, codes["trim"])
         low = pool.submit(ring_run, env, folder, band, dac, False, None, codes["trim"])
         try:

@@ -247,10 +247,13 @@ def trim_pct_per_code(middle_hz, far_hz, far_code, middle_code=32):
 
 
 def delay_per_code(low_edges, high_edges, low_code, high_code, reach, spread):
-    """Delay change a trim code between two copies of a block on one input, from their output edges.
+    """Delay change a trim code between two copies of a block on one input, from their output edges, and the
+    shift of every edge pair.
 
     The edges are paired in order. Every shift must lie within reach, and the shifts within spread of each
-    other, so a lost or added edge fails rather than pairing the wrong edges.
+    other, so a lost or added edge fails rather than pairing the wrong edges. The change a code is the median
+    shift over the codes between the copies, because the shift depends on the interval before the edge and
+    the median follows the edges of the common intervals rather than a few narrow pulses.
     """
     low_edges = np.asarray(low_edges, dtype=float)
     high_edges = np.asarray(high_edges, dtype=float)
@@ -264,4 +267,4 @@ def delay_per_code(low_edges, high_edges, low_code, high_code, reach, spread):
     if np.any(np.abs(shift) > reach) or np.ptp(shift) > spread:
         raise ValueError(f"the copies' edges move by {1e12 * shift.min():.1f} to {1e12 * shift.max():.1f} ps:"
                          " an edge is lost or added")
-    return float(np.mean(shift)) / (high_code - low_code)
+    return float(np.median(shift)) / (high_code - low_code), shift

@@ -151,9 +151,14 @@ def test_delay_per_code_from_paired_edges():
     low = 1e-12 * np.array([100.0, 162.5, 287.5, 350.0, 475.0])
     high = low - 31 * 1.9e-12
     reach, spread = 125e-12, 15e-12
-    assert characterise.delay_per_code(low, high, -16, 15, reach, spread) == pytest.approx(-1.9e-12)
-    assert characterise.delay_per_code(high, low, 15, -16, reach, spread) == pytest.approx(-1.9e-12)
-    assert characterise.delay_per_code(high, low, -16, 15, reach, spread) == pytest.approx(1.9e-12)
+    step, shifts = characterise.delay_per_code(low, high, -16, 15, reach, spread)
+    assert step == pytest.approx(-1.9e-12) and shifts == pytest.approx(high - low)
+    assert characterise.delay_per_code(high, low, 15, -16, reach, spread)[0] == pytest.approx(-1.9e-12)
+    assert characterise.delay_per_code(high, low, -16, 15, reach, spread)[0] == pytest.approx(1.9e-12)
+    # one narrow pulse moves less; the median keeps the other edges' step
+    narrow = high.copy()
+    narrow[1] += 10e-12
+    assert characterise.delay_per_code(low, narrow, -16, 15, reach, spread)[0] == pytest.approx(-1.9e-12)
     with pytest.raises(ValueError):
         characterise.delay_per_code(low, high[:-1], -16, 15, reach, spread)
     lost = np.concatenate([high[:2], high[3:], [high[-1] + 125e-12]])
