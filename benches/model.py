@@ -593,7 +593,7 @@ def training(folder, params):
     lane.base = params
     work = folder / "logic"
     work.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(1) as pool:
+    with ThreadPoolExecutor(3) as pool:
         model = pool.submit(Model, params, folder / "model", "long")
         binary = logic.build(lane, work)
         cases = {name: pool.submit(logic.run_case, binary, lane, work, name, [f"+channel={name}"], {}, False)
@@ -697,7 +697,7 @@ def main():
 def oscillators(env, folder, model, codes):
     """Replica and main ring on transistors at the trained codes, each beside the model's frequency."""
     band, dac = codes["band"], codes["dac"]
-    with ThreadPoolExecutor(1) as pool:
+    with ThreadPoolExecutor(2) as pool:
         high = pool.submit(ring_run, env, folder, band, dac, True, None, codes["trim"])
         low = pool.submit(ring_run, env, folder, band, dac, False, None, codes["trim"])
         try:
