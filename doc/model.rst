@@ -253,6 +253,25 @@ On this machine a Verilator build takes about 30 s on two jobs. With the made-up
 about 7 us of data-carrying lane a second and about 360 us of idle lane a second. Icarus spends about 8 s
 loading the made-up parameters and then runs about 7 ns of lane a second.
 
+Margin scan
+-----------
+
+``make margin`` (doc/plots/margin_scan.py) runs the model on the lane's stimulus, without random jitter, at
+every d trim code from -16 to 15, with the parameters that the model bench left for each corner, and plots the
+worst early and late margin of the compared bits against the code into doc/img/margin_scan.png. The band, dac
+and trim are the model's own nearest 8 GHz and the CTLE code is 3. Where the lane bench's run folder holds a
+log with early_margin_ui and late_margin_ui, the plot marks them at code 0, the lane's code, and otherwise it
+says that no lane figures exist.
+
+.. image:: img/margin_scan.png
+
+The plot in the repository comes from the model only, with the parameters of one model bench run at typical on
+the schematic (``signoff sim signoff/pathgate.toml model --corner typical``: band 1, dac 33, trim 33, d trim
+step -0.789 ps a code). No model bench ran at slow, fast or cold, and no lane run was at hand, so those panels
+and the lane's marks are empty. At typical no code gave an error. The early margin runs from 0.034 UI at code
+-16 to 0.425 UI at code 15 and the late margin from 0.529 to 0.138 UI, and they are equal between codes 3 and
+4 (about 0.28 UI each).
+
 Tests
 -----
 
@@ -262,7 +281,8 @@ values and an ideal gated oscillator against Eq. (6), broken parameter files in 
 PRBS7 burst through the long channel with no errors, the word order, and that a seed changes nothing without
 random jitter, that wclk keeps its edge times through an idle stretch, that the duty and skew parameters
 move the clock edges by half their value each way, that match_delay follows its interval curve and skew and
-that the phase response moves the realigned edges, and that Icarus reads the sources. The tests build the
+that the phase response moves the realigned edges, that the d trim moves the sample by its step at codes 15
+and -16 and refuses code 16, and that Icarus reads the sources. The tests build the
 model in build/model unless PATHGATE_MODEL_BUILD names another folder.
 
 Beside the test set, tests/cases holds three made-up variants for the logic bench's failure cases, written by
