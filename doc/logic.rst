@@ -283,7 +283,7 @@ Results
 -------
 
 The figures below come from ``python3 -m benches.logic`` on the lane model with the test parameters, run one
-case at a time (PARALLEL 1), which took 244 CPU seconds (``cpu_s``).
+case at a time (PARALLEL 1), which took 247 CPU seconds (``cpu_s``).
 
 ========================================= ========================================================
 Figure                                    Lane model
