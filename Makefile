@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 MODEL_PARAMS ?= tests/cases/model_params.txt
 
-.PHONY: lane check test signoff bands proof plots logic model jtol crossed eyes
+.PHONY: lane check test signoff bands proof plots logic model jtol crossed eyes main-trim
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -37,6 +37,10 @@ crossed:
 eyes:
 	signoff sim corners/ctle_eyes.toml ctle_eyes --corner typical
 	@cat build/signoff/ctle_eyes.sim.ctle_eyes/spec/ctle_eyes/typical/ctle_eyes.txt
+
+main-trim:
+	signoff sim signoff/gvco_pair.toml main_trim --corner typical --samples 6 -j $(JOBS) --out build/signoff/main_trim_samples
+	signoff sim signoff/gvco_pair.toml main_trim --corner slow,fast --at offset=0.75,-0.75 -j $(JOBS) --out build/signoff/main_trim_offsets
 
 proof:
 	$(PYTHON) -m behav.realign_proof
