@@ -1,6 +1,5 @@
 import pathlib
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -13,16 +12,17 @@ from pathgate.wave import read_wrdata
 
 UI = 62.5e-12
 STEP = 0.5e-12
-PARALLEL = 2
 HYSTERESIS = 0.05
 DATA_SWING = 0.6
-# idle zeros, 1010, then runs of one to five bits of each sense
-IDLE = 16
-BITS = [1, 0, 1, 0] + [bit for length in range(1, 6) for bit in [1] * length + [0] * length] + [1, 0, 0]
-# the first edges after the idle bits are left out, because the followers' currents are still settling there
-FIRST_EDGE = 4
 TRIM_BITS = 5
-CODES_SIGNED = [-16, -1, 0, 1, 15]
+CODES_SIGNED = list(range(-2 ** (TRIM_BITS - 1), 2 ** (TRIM_BITS - 1)))
+# every code runs in one transient: idle zeros, then for each code a gap of zeros in which the trim bits
+# switch, and runs of one to three bits of each sense
+IDLE = 16
+GAP = 6
+PATTERN = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0]
+SEGMENT = GAP + len(PATTERN)
+TRIM_EDGE = 20e-12
 
 
 def corner():
@@ -40,15 +40,42 @@ def trim_levels(code):
     return [(word >> index) & 1 for index in range(TRIM_BITS)]
 
 
-def deck(env, name, band, dac, code, nodeset):
-    bits = np.concatenate([np.zeros(IDLE, int), BITS]).astype(int)
-    stop = (bits.size + 2) * UI
+def stimulus(codes):
+    """Data bits of the whole run, and the start of each code's segment in seconds."""
+    bits = [0] * IDLE
+    starts = []
+    for _ in codes:
+        starts.append(len(bits) * UI)
+        bits += [0] * GAP + PATTERN
+    return np.array(bits + [0, 0]), np.array(starts)
+
+
+def trim_sources(codes, starts):
+    """One PWL source a trim bit, stepping to each code at the start of its segment."""
+    lines = []
+    for index in range(TRIM_BITS):
+        points = []
+        level = None
+        for code, start in zip(codes, starts):
+            new = trim_levels(code)[index]
+            if level is None:
+                points.append(f"0 {'{vcc}' if new else 0}")
+            elif new != level:
+                points += [f"{start:.6e} {'{vcc}' if level else 0}", f"{start + TRIM_EDGE:.6e} {'{vcc}' if new else 0}"]
+            level = new
+        points.append(f"1 {'{vcc}' if level else 0}")
+        lines.append(f"vt{index} t{index} 0 pwl(" + " ".join(points) + ")")
+    return lines
+
+
+def deck(env, name, band, dac, nodeset, codes=CODES_SIGNED):
+    bits, starts = stimulus(codes)
+    stop = bits.size * UI
     times, positive, negative = waveform(bits, amplitude=DATA_SWING, hold=stop + 1e-9)
     source = [f"{t:.6e} {v:.6e}" for t, v in zip(times, positive)]
     sink = [f"{t:.6e} {v:.6e}" for t, v in zip(times, negative)]
-    trims = [f"vt{index} t{index} 0 {'{vcc}' if level else 0}" for index, level in enumerate(trim_levels(code))]
-    lines = model_bench.header(env, f"match_delay trim code {code}") + [nodeset] + model_bench.control_pins(band, dac)
-    lines += trims + [
+    lines = model_bench.header(env, "match_delay against its trim code") + [nodeset]
+    lines += model_bench.control_pins(band, dac) + trim_sources(codes, starts) + [
         "vcm cm 0 {vcc-0.17}",
         "vdp srcp cm pwl(" + " ".join(source) + ")",
         "vdn srcn cm pwl(" + " ".join(sink) + ")",
@@ -60,6 +87,7 @@ def deck(env, name, band, dac, code, nodeset):
         "xmis isteer isteer 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
         "xmisr isteer_r isteer_r 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
         "xmd datp datn mdp mdn vload isteer_m b0 b1 t0 t1 t2 t3 t4 vcc 0 match_delay",
+        # the ddff's data inputs and the slice's wire estimate
         "cw_mdp mdp 0 10f", "cw_mdn mdn 0 10f",
         ".option rshunt=1e9", ".control", "set num_threads=1", f"tran {STEP} {stop} 0 {STEP}",
         f"wrdata {name}.txt v(datp)-v(datn) v(mdp)-v(mdn)", ".endc", ".end",
@@ -67,31 +95,27 @@ def deck(env, name, band, dac, code, nodeset):
     return lines
 
 
-def delays(waves):
-    """Delay from each data edge to its match_delay edge, after the settling edges."""
+def delays(waves, codes=CODES_SIGNED):
+    """Mean delay from a data edge to its match_delay edge over each code's segment."""
     time = waves["time"]
     data = edges.edges(time, waves["data"], hysteresis=HYSTERESIS)
     out = edges.edges(time, waves["md"], hysteresis=HYSTERESIS)
     data = data[data > (IDLE - 0.5) * UI]
-    out = out[out > data[0]]
-    if data.size != out.size or data.size <= FIRST_EDGE:
-        raise ValueError(f"{data.size} data edges against {out.size} at match_delay's output")
+    out = out[out > data[0]] if data.size else out
+    edges_per_code = int(np.count_nonzero(np.diff(np.concatenate([[0], PATTERN, [0] * GAP]))))
+    if data.size != edges_per_code * len(codes) or out.size != data.size:
+        raise ValueError(f"{data.size} data edges and {out.size} at match_delay's output where"
+                         f" {edges_per_code * len(codes)} were sent")
     delay = out - data
     if np.any(delay <= 0) or np.any(delay > 2 * UI):
         raise ValueError("match_delay's edges do not follow the data edges one for one")
-    return delay[FIRST_EDGE:]
-
-
-def code_run(env, folder, band, dac, code, nodeset):
-    name = f"md_trim_{code + 2 ** (TRIM_BITS - 1):02d}"
-    run(folder, name, deck(env, name, band, dac, code, nodeset))
-    return float(np.mean(delays(read_wrdata(folder / f"{name}.txt", ["data", "md"]))))
+    return {code: float(np.mean(part)) for code, part in zip(codes, delay.reshape(len(codes), edges_per_code))}
 
 
 def step_figures(delay):
     """Shift of the sampling point against code 0 (positive later), the largest step and the reach each way."""
     codes = sorted(delay)
-    if codes != sorted(CODES_SIGNED):
+    if codes != CODES_SIGNED:
         raise ValueError("a trim code is missing")
     values = np.array([delay[code] for code in codes])
     steps = -np.diff(values)
@@ -109,14 +133,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     band, dac = CODES[env["corner"]]
     nodeset = model_bench.idac_start(env, folder, "md_trim", band, dac)
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = {code: pool.submit(code_run, env, folder, band, dac, code, nodeset) for code in CODES_SIGNED}
-        delay = {}
-        for code, future in runs.items():
-            try:
-                delay[code] = future.result()
-            except (RuntimeError, ValueError) as error:
-                print(f"match_delay_trim: code {code}: {error}", file=sys.stderr)
+    run(folder, "md_trim", deck(env, "md_trim", band, dac, nodeset))
+    delay = delays(read_wrdata(folder / "md_trim.txt", ["data", "md"]))
     for code in sorted(delay):
         print(f"delay_ps[{code}] = {1e12 * delay[code]:.3f}")
     for name, value in step_figures(delay).items():

@@ -51,10 +51,10 @@ xmm1x m1_x isteer_m vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 cw_m1p m1p vss 4f
 cw_m1n m1n vss 4f
 
-* d trim, a signed code; a positive code takes load off and samples later
-* bits 0 to 3 switch their units out and the sign bit switches its own in, so code 0 carries the fifteen units
-* of bits 0 to 3. a unit is about 0.55 ps at slow and 0.7 ps at fast, the most that the select-path cell takes
-* before a single bit fails to settle at code -16, so the sign bit's weight goes on the dcc copy's input nodes
+* d trim, a signed code; a positive code takes load off and samples later. bits 0 to 3 switch their
+* units out and the sign bit switches its sixteen in, so code 0 carries fifteen. each unit loads the
+* select-path cell, the dcc copy's input and the clkbuf copy's first stage alike, so that the binary weights
+* hold at every corner although the cell's pmos loads and the copies' rppd loads move apart
 * inverted bits
 xmit0p nt0 trim0 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
 xmit0n nt0 trim0 vss vss sg13_hv_nmos w=0.3u l=0.45u
@@ -65,32 +65,74 @@ xmit2n nt2 trim2 vss vss sg13_hv_nmos w=0.3u l=0.45u
 xmit3p nt3 trim3 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
 xmit3n nt3 trim3 vss vss sg13_hv_nmos w=0.3u l=0.45u
 
-* bits 0 to 3 on the select-path cell
-xct0p m1p t0p cap_cmim w=1.9u l=1.9u m=1
-xct0n m1n t0n cap_cmim w=1.9u l=1.9u m=1
-xst0p t0p nt0 vss vss sg13_hv_nmos w=1.5u l=0.45u m=1
-xst0n t0n nt0 vss vss sg13_hv_nmos w=1.5u l=0.45u m=1
-xct1p m1p t1p cap_cmim w=1.9u l=1.9u m=2
-xct1n m1n t1n cap_cmim w=1.9u l=1.9u m=2
-xst1p t1p nt1 vss vss sg13_hv_nmos w=1.5u l=0.45u m=2
-xst1n t1n nt1 vss vss sg13_hv_nmos w=1.5u l=0.45u m=2
-xct2p m1p t2p cap_cmim w=1.9u l=1.9u m=4
-xct2n m1n t2n cap_cmim w=1.9u l=1.9u m=4
-xst2p t2p nt2 vss vss sg13_hv_nmos w=1.5u l=0.45u m=4
-xst2n t2n nt2 vss vss sg13_hv_nmos w=1.5u l=0.45u m=4
-xct3p m1p t3p cap_cmim w=1.9u l=1.9u m=8
-xct3n m1n t3n cap_cmim w=1.9u l=1.9u m=8
-xst3p t3p nt3 vss vss sg13_hv_nmos w=1.5u l=0.45u m=8
-xst3n t3n nt3 vss vss sg13_hv_nmos w=1.5u l=0.45u m=8
+* bit 0, 1 unit
+xca0p m1p a0p cap_cmim w=1u l=1u m=1
+xca0n m1n a0n cap_cmim w=1u l=1u m=1
+xsa0p a0p nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+xsa0n a0n nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+xcb0p d_mp b0p cap_cmim w=1.2u l=1.2u m=1
+xcb0n d_mn b0n cap_cmim w=1.2u l=1.2u m=1
+xsb0p b0p nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+xsb0n b0n nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+xcc0p k_ap c0p cap_cmim w=1.2u l=1.2u m=1
+xcc0n k_an c0n cap_cmim w=1.2u l=1.2u m=1
+xsc0p c0p nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+xsc0n c0n nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+* bit 1, 2 units
+xca1p m1p a1p cap_cmim w=1u l=1u m=2
+xca1n m1n a1n cap_cmim w=1u l=1u m=2
+xsa1p a1p nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+xsa1n a1n nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+xcb1p d_mp b1p cap_cmim w=1.2u l=1.2u m=2
+xcb1n d_mn b1n cap_cmim w=1.2u l=1.2u m=2
+xsb1p b1p nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+xsb1n b1n nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+xcc1p k_ap c1p cap_cmim w=1.2u l=1.2u m=2
+xcc1n k_an c1n cap_cmim w=1.2u l=1.2u m=2
+xsc1p c1p nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+xsc1n c1n nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+* bit 2, 4 units
+xca2p m1p a2p cap_cmim w=1u l=1u m=4
+xca2n m1n a2n cap_cmim w=1u l=1u m=4
+xsa2p a2p nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+xsa2n a2n nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+xcb2p d_mp b2p cap_cmim w=1.2u l=1.2u m=4
+xcb2n d_mn b2n cap_cmim w=1.2u l=1.2u m=4
+xsb2p b2p nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+xsb2n b2n nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+xcc2p k_ap c2p cap_cmim w=1.2u l=1.2u m=4
+xcc2n k_an c2n cap_cmim w=1.2u l=1.2u m=4
+xsc2p c2p nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+xsc2n c2n nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+* bit 3, 8 units
+xca3p m1p a3p cap_cmim w=1u l=1u m=8
+xca3n m1n a3n cap_cmim w=1u l=1u m=8
+xsa3p a3p nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+xsa3n a3n nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+xcb3p d_mp b3p cap_cmim w=1.2u l=1.2u m=8
+xcb3n d_mn b3n cap_cmim w=1.2u l=1.2u m=8
+xsb3p b3p nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+xsb3n b3n nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+xcc3p k_ap c3p cap_cmim w=1.2u l=1.2u m=8
+xcc3n k_an c3n cap_cmim w=1.2u l=1.2u m=8
+xsc3p c3p nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+xsc3n c3n nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+* bit 4, 16 units
+xca4p m1p a4p cap_cmim w=1u l=1u m=16
+xca4n m1n a4n cap_cmim w=1u l=1u m=16
+xsa4p a4p trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+xsa4n a4n trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+xcb4p d_mp b4p cap_cmim w=1.2u l=1.2u m=16
+xcb4n d_mn b4n cap_cmim w=1.2u l=1.2u m=16
+xsb4p b4p trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+xsb4n b4n trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+xcc4p k_ap c4p cap_cmim w=1.2u l=1.2u m=16
+xcc4n k_an c4n cap_cmim w=1.2u l=1.2u m=16
+xsc4p c4p trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+xsc4n c4n trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
 
-* sign bit on the dcc copy, sized for sixteen units of the bank above at typical
-xct4p d_mp t4p cap_cmim w=7u l=7u m=2
-xct4n d_mn t4n cap_cmim w=7u l=7u m=2
-xst4p t4p trim4 vss vss sg13_hv_nmos w=2u l=0.45u m=16
-xst4n t4n trim4 vss vss sg13_hv_nmos w=2u l=0.45u m=16
-
-* dcc copy at its middle code (trim3 set), inverters left out. its slow-edge capacitor is left out as well,
-* so that the trim bank's load at code 0 does not push the sampling point early
+* dcc copy at its middle code (trim3 set), inverters and slow-edge capacitor left out, the latter because the
+* trim bank's fifteen units at code 0 load its input nodes instead
 xdrref vcc d_nbias vss rppd w=1u l=16.8u b=0
 xdqref d_nbias d_bref d_eref vss npn13G2 Nx=1
 xdrer d_eref vss vss rppd w=1u l=3.45u b=0

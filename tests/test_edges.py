@@ -199,3 +199,99 @@ def test_merge_runts_rejects_bad_input():
         edges.merge_runts([1.0, 0.5], 1.0)
     with pytest.raises(ValueError):
         edges.merge_runts([0.0, 1.0], 0.0)
+
+
+# edges of the compared bits
+
+BITS = [0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 1, 0]
+# bits 2, 3, 4, 6, 9 and 11 start with an edge
+SENT = [2, 3, 4, 6, 9, 11]
+
+
+def test_sent_edges_of_known_bits():
+    assert list(edges.sent_edges(BITS, 1)) == SENT
+    assert list(edges.sent_edges(BITS, 4)) == [4, 6, 9, 11]
+
+
+def test_sent_edges_reject_garbled_bits():
+    for bits in ([0, 2, 1], [0], [[0, 1], [1, 0]], ["a", "b"]):
+        with pytest.raises(ValueError):
+            edges.sent_edges(bits, 1)
+    with pytest.raises(ValueError):
+        edges.sent_edges(BITS, 0)
+    with pytest.raises(ValueError):
+        edges.sent_edges(BITS, len(BITS))
+
+
+def test_compared_edges_pick_the_bits_in_range():
+    data = np.array(SENT, dtype=float) + 0.3
+    assert list(edges.compared_edges(data, BITS, 1, 4, 9)) == [2, 3, 4]
+    assert list(edges.compared_edges(data, BITS, 1, 5, 8)) == [3]
+
+
+def test_compared_edges_fail_on_a_lost_or_extra_edge():
+    data = np.array(SENT, dtype=float) + 0.3
+    with pytest.raises(ValueError, match="data edges"):
+        edges.compared_edges(data[:-1], BITS, 1, 4, 9)
+    with pytest.raises(ValueError, match="data edges"):
+        edges.compared_edges(np.append(data, 12.3), BITS, 1, 4, 9)
+    with pytest.raises(ValueError):
+        edges.compared_edges(data, BITS, 1, 7, 8)
+    with pytest.raises(ValueError):
+        edges.compared_edges(data, BITS, 5, 4, 9)
+
+
+def compared_case(shifts, ui=1.0):
+    """Data edges of BITS with some moved late, and a clock edge 0.3 UI into every bit."""
+    data = np.array([(bit + shifts.get(bit, 0.0)) * ui for bit in SENT])
+    clock = (np.arange(len(BITS) + 2) + 0.3) * ui
+    return data, clock
+
+
+def test_compared_figures_of_a_known_case():
+    # bit 4's edge 0.1 UI late (d 0.2) and bit 9's 0.05 UI early (d 0.35); the first edge keeps d 0.3
+    data, clock = compared_case({4: 0.1, 9: -0.05})
+    found = edges.compared_figures(data, clock, BITS, 1, 4, 9, 1.0)
+    assert found["first_edge_d_ui"] == pytest.approx(0.3)
+    assert found["compared_d_min_ui"] == pytest.approx(0.2)
+    assert found["compared_d_max_ui"] == pytest.approx(0.35)
+    # bit 4 runs to bit 6 (1.9 UI, so 0.9), bit 9 to bit 11 (2.05 UI, so 1.05)
+    assert found["compared_narrowest_bit_ui"] == pytest.approx(0.9)
+
+
+def test_compared_figures_leave_out_the_bits_before_and_after():
+    # a late first edge and a late edge after the compared bits change neither the minimum nor the narrowest
+    data, clock = compared_case({2: 0.25, 11: 0.2})
+    found = edges.compared_figures(data, clock, BITS, 1, 4, 9, 1.0)
+    assert found["first_edge_d_ui"] == pytest.approx(0.05)
+    assert found["compared_d_min_ui"] == pytest.approx(0.3)
+    assert found["compared_narrowest_bit_ui"] == pytest.approx(1.0)
+
+
+def test_compared_figures_take_the_worst_in_either_order():
+    early, clock = compared_case({4: -0.1, 9: 0.1})
+    late, _ = compared_case({4: 0.1, 9: -0.1})
+    first = edges.compared_figures(early, clock, BITS, 1, 4, 9, 1.0)
+    second = edges.compared_figures(late, clock, BITS, 1, 4, 9, 1.0)
+    assert first["compared_d_min_ui"] == pytest.approx(0.2)
+    assert first["compared_d_max_ui"] == pytest.approx(0.4)
+    assert second["compared_d_min_ui"] == pytest.approx(0.2)
+    assert second["compared_d_max_ui"] == pytest.approx(0.4)
+    # the narrowest is bit 9's in the first case and bit 4's in the second
+    assert first["compared_narrowest_bit_ui"] == pytest.approx(0.9)
+    assert second["compared_narrowest_bit_ui"] == pytest.approx(0.9)
+
+
+def test_compared_figures_scale_with_the_ui():
+    data, clock = compared_case({4: 0.1}, ui=62.5e-12)
+    found = edges.compared_figures(data, clock, BITS, 1, 4, 9, 62.5e-12)
+    assert found["compared_d_min_ui"] == pytest.approx(0.2)
+    assert found["compared_narrowest_bit_ui"] == pytest.approx(0.9)
+
+
+def test_compared_figures_fail_on_a_missing_edge():
+    data, clock = compared_case({})
+    with pytest.raises(ValueError):
+        edges.compared_figures(data[1:], clock, BITS, 1, 4, 9, 1.0)
+    with pytest.raises(ValueError):
+        edges.compared_figures(data, np.array([]), BITS, 1, 4, 9, 1.0)

@@ -127,3 +127,28 @@ def test_transistor_corners_from_the_environment(monkeypatch):
     monkeypatch.setenv("PATHGATE_LANE_CORNERS", "typical,nokit")
     with pytest.raises(ValueError):
         lane.transistor_corners()
+
+
+def test_signed_bits_in_twos_complement():
+    assert lane.signed_bits(0, 5) == [0, 0, 0, 0, 0]
+    assert lane.signed_bits(5, 5) == [1, 0, 1, 0, 0]
+    assert lane.signed_bits(-1, 5) == [1, 1, 1, 1, 1]
+    assert lane.signed_bits(-16, 5) == [0, 0, 0, 0, 1]
+    assert lane.signed_bits(15, 5) == [1, 1, 1, 1, 0]
+    for code in (16, -17):
+        with pytest.raises(ValueError):
+            lane.signed_bits(code, 5)
+
+
+def test_control_sources_drive_the_main_and_d_trims():
+    codes = {"ctle": 3, "dac": 33, "band": 1, "dcc": 8, "trim": 34, "d": -3}
+    levels = {line.split()[0][1:]: line.split()[-1] for line in lane.control_sources(codes)}
+    assert [levels[f"mtrim{index}"] for index in range(6)] == ["0", "{vdd}", "0", "0", "0", "{vdd}"]
+    # -3 is 11101
+    assert [levels[f"dtrim{index}"] for index in range(5)] == ["{vdd}", "0", "{vdd}", "{vdd}", "{vdd}"]
+    ports = lane.slice_ports()
+    assert ports.index("mtrim0") == ports.index("trim3") + 1
+    assert ports.index("dtrim0") == ports.index("mtrim5") + 1
+    assert ports.index("w0_0") == ports.index("dtrim4") + 1
+    with pytest.raises(KeyError):
+        lane.control_sources({name: value for name, value in codes.items() if name != "trim"})

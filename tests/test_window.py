@@ -238,27 +238,27 @@ def test_edge_time_of_a_trapezoid():
 # sampling margins of the lane
 
 def test_sampling_margins_of_known_figures():
-    figures = {"d_min_ui": 0.20, "d_max_ui": 0.35, "narrowest_bit_ui": 0.80}
+    figures = {"compared_d_min_ui": 0.20, "compared_d_max_ui": 0.35, "compared_narrowest_bit_ui": 0.80}
     found = window.sampling_margins(figures, 1.25 * PS, 2.5 * PS, 62.5 * PS)
     assert found["early_margin_ui"] == pytest.approx(0.18)
     assert found["late_margin_ui"] == pytest.approx(0.41)
 
 
 def test_sampling_margins_take_the_sign_of_setup_and_hold():
-    figures = {"d_min_ui": 0.20, "d_max_ui": 0.35, "narrowest_bit_ui": 0.80}
+    figures = {"compared_d_min_ui": 0.20, "compared_d_max_ui": 0.35, "compared_narrowest_bit_ui": 0.80}
     found = window.sampling_margins(figures, -1.25 * PS, -2.5 * PS, 62.5 * PS)
     assert found["early_margin_ui"] == pytest.approx(0.22)
     assert found["late_margin_ui"] == pytest.approx(0.49)
 
 
 def test_sampling_margins_need_every_figure():
-    figures = {"d_min_ui": 0.20, "d_max_ui": 0.35, "narrowest_bit_ui": 0.80}
+    figures = {"compared_d_min_ui": 0.20, "compared_d_max_ui": 0.35, "compared_narrowest_bit_ui": 0.80}
     for name in figures:
         with pytest.raises(ValueError, match=name):
             window.sampling_margins({key: value for key, value in figures.items() if key != name}, 0.0, 0.0,
                                     62.5 * PS)
     with pytest.raises(ValueError):
-        window.sampling_margins(figures | {"d_max_ui": float("nan")}, 0.0, 0.0, 62.5 * PS)
+        window.sampling_margins(figures | {"compared_d_max_ui": float("nan")}, 0.0, 0.0, 62.5 * PS)
     with pytest.raises(ValueError):
         window.sampling_margins(figures, float("nan"), 0.0, 62.5 * PS)
 
@@ -289,9 +289,35 @@ def test_lane_margins_on_a_synthetic_lane():
     assert figures["d_min_ui"] == pytest.approx(0.2, abs=0.01)
     assert figures["d_max_ui"] == pytest.approx(0.3, abs=0.01)
     assert figures["narrowest_bit_ui"] == pytest.approx(0.9, abs=0.01)
+    assert figures["compared_d_min_ui"] == pytest.approx(0.2, abs=0.01)
+    assert figures["compared_narrowest_bit_ui"] == pytest.approx(0.9, abs=0.01)
+    assert figures["first_edge_d_ui"] == pytest.approx(0.3, abs=0.01)
     found = window.sampling_margins(figures, 1.0 * PS, 2.0 * PS, lane.UI)
     assert found["early_margin_ui"] == pytest.approx(0.2 - 1.0 / 62.5, abs=0.01)
     assert found["late_margin_ui"] == pytest.approx(0.9 - 0.3 - 2.0 / 62.5, abs=0.01)
+
+
+def test_lane_margins_leave_out_the_first_preamble_edge():
+    # the first preamble edge moved 0.25 UI late, so its d is 0.05 UI, while the compared bits keep 0.3
+    figures = lane.analyse(lane_waves(lane.PREAMBLE_START, 0.25 * lane.UI), {"vcc": 2.5, "vdd": 1.2}, {})
+    assert figures["first_edge_d_ui"] == pytest.approx(0.05, abs=0.01)
+    assert figures["d_min_ui"] == pytest.approx(0.05, abs=0.01)
+    assert figures["compared_d_min_ui"] == pytest.approx(0.3, abs=0.01)
+    assert figures["compared_d_max_ui"] == pytest.approx(0.3, abs=0.01)
+    found = window.sampling_margins(figures, 0.0, 0.0, lane.UI)
+    assert found["early_margin_ui"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_lane_with_a_lost_data_edge_prints_no_margins():
+    waves = lane_waves(lane.PREAMBLE_START + 40, 0.0)
+    bits = lane.stimulus()[0]
+    # a glitch-free wave that leaves out the last two data edges of the burst
+    boundaries = np.nonzero(np.diff(np.concatenate([[0], bits])))[0]
+    waves["md"] = square(waves["time"], boundaries[:-2] * lane.UI + 5 * PS)
+    figures = lane.analyse(waves, {"vcc": 2.5, "vdd": 1.2}, {})
+    assert "compared_d_min_ui" not in figures
+    with pytest.raises(ValueError):
+        window.sampling_margins(figures, 0.0, 0.0, lane.UI)
 
 
 def coarse_and_fine(fine_cases):
