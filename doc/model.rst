@@ -267,10 +267,10 @@ says that no lane figures exist.
 
 The plot in the repository comes from the model only, with the parameters of one model bench run at typical on
 the schematic (``signoff sim signoff/pathgate.toml model --corner typical``: band 1, dac 33, trim 33, d trim
-step -0.789 ps a code). No model bench ran at slow, fast or cold, and no lane run was at hand, so those panels
-and the lane's marks are empty. At typical no code gave an error. The early margin runs from 0.034 UI at code
--16 to 0.425 UI at code 15 and the late margin from 0.529 to 0.138 UI, and they are equal between codes 3 and
-4 (about 0.28 UI each).
+step -0.484 ps a code). No model bench ran at slow, fast or cold, and no lane run was at hand, so those panels
+and the lane's marks are empty. At typical no code gave an error. The early margin runs from 0.233 UI at code
+-16 to 0.473 UI at code 15 and the late margin from 0.484 to 0.244 UI, and they are equal at code 0 (0.357 and
+0.360 UI).
 
 Tests
 -----

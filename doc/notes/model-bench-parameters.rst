@@ -129,23 +129,27 @@ Training includes both Verilator builds (the logic's testbench and the model run
 Results with the main trim and the d trim
 -----------------------------------------
 
-After the 6-bit main trim (idac) and the 5-bit d trim (match_delay) landed, and with the clock outputs of
-gvco_pair tapped from c3, the bench ran once at typical on the schematic through ``signoff sim
-signoff/pathgate.toml model --corner typical``, one ngspice at a time.
+After the 6-bit main trim (idac) and the 5-bit d trim (match_delay, with its trim units spread over the
+select-path cell and both copies) landed, and with the clock outputs of gvco_pair tapped from c3, the bench ran
+once at typical on the schematic through ``signoff sim signoff/pathgate.toml model --corner typical``, one
+ngspice at a time.
 
 ================================= ===================================================================
 Figure                            Value
 ================================= ===================================================================
 Main over replica at dac 32       +0.120 % (data low), +0.119 % (data high)
 osc_trim_pct_per_code             -0.0579 % (main ring, data low, band 1, dac 32, codes 0 and 32)
-match_delay_trim_ps_per_code      -0.789 ps (0.0126 UI later a code); the edge shifts between codes -16
-                                  and 15 ran from -26.8 to +1.5 ps, the narrow preamble pulses moving least
-d at the ddff (transistors)       0.274 UI
+match_delay_trim_ps_per_code      -0.484 ps (0.0077 UI later a code, about 0.12 UI either way over the
+                                  range); the edge shifts between codes -16 and 15 ran from -16.4 to
+                                  -5.6 ps, the narrow preamble pulses moving least
+d at the ddff (transistors)       0.395 UI
 Trained codes                     band 1, dac 33, trim 33, CTLE code 3 on both channels
 Replica, main (data high, low)    7.9946, 7.9994, 7.9994 GHz on transistors; model 7.9949, 7.9999 GHz
 freq_error_pct                    0.067 %
-jtol_uipp at 160 MHz              1.045 UIpp (early margin 0.160 UI, late 0.292 UI at zero jitter)
-CPU                               799 s block runs, 110 s training, 46 s oscillators, 6 s jtol, 961 s in all
+jtol_uipp at 160 MHz              1.751 UIpp (early margin 0.284 UI, late 0.329 UI at zero jitter)
+CPU                               724 s block runs, 85 s training, 35 s oscillators, 3 s jtol, 846 s in all
 ================================= ===================================================================
 
-Both training cases passed all eleven checks of the logic's testbench.
+Both training cases passed all eleven checks of the logic's testbench. By the median edge shift the d trim
+reaches about 0.12 UI each way, short of the 0.15 UI that the plan asks of match_delay. An earlier run with
+the first d trim bank (trim units in one place) gave -0.789 ps a code, with edge shifts from -26.8 to +1.5 ps.
