@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 MODEL_PARAMS ?= tests/cases/model_params.txt
 SETUP := build/setup.stamp
 
-.PHONY: setup lane check test signoff bands proof plots logic model jtol crossed eyes
+.PHONY: setup lane check test signoff bands proof plots logic model jtol crossed eyes margin main-trim
 
 # python packages, installed again only when requirements.txt changes
 $(SETUP): requirements.txt
@@ -49,6 +49,10 @@ eyes:
 	signoff sim corners/ctle_eyes.toml ctle_eyes --corner typical
 	@cat build/signoff/ctle_eyes.sim.ctle_eyes/spec/ctle_eyes/typical/ctle_eyes.txt
 
+main-trim:
+	signoff sim signoff/gvco_pair.toml main_trim --corner typical --samples 6 -j $(JOBS) --out build/signoff/main_trim_samples
+	signoff sim signoff/gvco_pair.toml main_trim --corner slow,fast --at offset=0.75,-0.75 -j $(JOBS) --out build/signoff/main_trim_offsets
+
 proof:
 	$(PYTHON) -m behav.realign_proof
 
@@ -57,3 +61,6 @@ plots:
 	$(PYTHON) doc/plots/lane_eye.py
 	$(PYTHON) -m benches.logic --case long
 	$(PYTHON) doc/plots/training_trace.py
+
+margin:
+	$(PYTHON) doc/plots/margin_scan.py

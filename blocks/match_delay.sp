@@ -1,4 +1,4 @@
-.subckt match_delay inp inn outp outn vload isteer_m band0 band1 trim0 trim1 vcc vss
+.subckt match_delay inp inn outp outn vload isteer_m band0 band1 trim0 trim1 trim2 trim3 trim4 vcc vss
 
 * copies of the oscillator's band reference and tail bias, on the third steering output
 xrr0 vcc ra vss rppd w=1u l=67.6u b=0 ; about 90 ua in band 0
@@ -51,17 +51,88 @@ xmm1x m1_x isteer_m vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 cw_m1p m1p vss 4f
 cw_m1n m1n vss 4f
 
-* d trim, 2.5 ps a step of extra load on the select-path cell; a set bit delays the data
-xct0p m1p t0p cap_cmim w=2.8u l=2.8u
-xct0n m1n t0n cap_cmim w=2.8u l=2.8u
-xst0p t0p trim0 vss vss sg13_hv_nmos w=2u l=0.45u
-xst0n t0n trim0 vss vss sg13_hv_nmos w=2u l=0.45u
-xct1p m1p t1p cap_cmim w=4u l=4u
-xct1n m1n t1n cap_cmim w=4u l=4u
-xst1p t1p trim1 vss vss sg13_hv_nmos w=4u l=0.45u
-xst1n t1n trim1 vss vss sg13_hv_nmos w=4u l=0.45u
+* d trim, a signed code; a positive code takes load off and samples later. bits 0 to 3 switch their
+* units out and the sign bit switches its sixteen in, so code 0 carries fifteen. each unit loads the
+* select-path cell, the dcc copy's input and the clkbuf copy's first stage alike, so that the binary weights
+* hold at every corner although the cell's pmos loads and the copies' rppd loads move apart
+* inverted bits
+xmit0p nt0 trim0 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
+xmit0n nt0 trim0 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmit1p nt1 trim1 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
+xmit1n nt1 trim1 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmit2p nt2 trim2 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
+xmit2n nt2 trim2 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmit3p nt3 trim3 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
+xmit3n nt3 trim3 vss vss sg13_hv_nmos w=0.3u l=0.45u
 
-* dcc copy at its middle code (trim3 set), inverters left out
+* bit 0, 1 unit
+xca0p m1p a0p cap_cmim w=1u l=1u m=1
+xca0n m1n a0n cap_cmim w=1u l=1u m=1
+xsa0p a0p nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+xsa0n a0n nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+xcb0p d_mp b0p cap_cmim w=1.2u l=1.2u m=1
+xcb0n d_mn b0n cap_cmim w=1.2u l=1.2u m=1
+xsb0p b0p nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+xsb0n b0n nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+xcc0p k_ap c0p cap_cmim w=1.2u l=1.2u m=1
+xcc0n k_an c0n cap_cmim w=1.2u l=1.2u m=1
+xsc0p c0p nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+xsc0n c0n nt0 vss vss sg13_hv_nmos w=0.7u l=0.45u m=1
+* bit 1, 2 units
+xca1p m1p a1p cap_cmim w=1u l=1u m=2
+xca1n m1n a1n cap_cmim w=1u l=1u m=2
+xsa1p a1p nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+xsa1n a1n nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+xcb1p d_mp b1p cap_cmim w=1.2u l=1.2u m=2
+xcb1n d_mn b1n cap_cmim w=1.2u l=1.2u m=2
+xsb1p b1p nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+xsb1n b1n nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+xcc1p k_ap c1p cap_cmim w=1.2u l=1.2u m=2
+xcc1n k_an c1n cap_cmim w=1.2u l=1.2u m=2
+xsc1p c1p nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+xsc1n c1n nt1 vss vss sg13_hv_nmos w=0.7u l=0.45u m=2
+* bit 2, 4 units
+xca2p m1p a2p cap_cmim w=1u l=1u m=4
+xca2n m1n a2n cap_cmim w=1u l=1u m=4
+xsa2p a2p nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+xsa2n a2n nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+xcb2p d_mp b2p cap_cmim w=1.2u l=1.2u m=4
+xcb2n d_mn b2n cap_cmim w=1.2u l=1.2u m=4
+xsb2p b2p nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+xsb2n b2n nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+xcc2p k_ap c2p cap_cmim w=1.2u l=1.2u m=4
+xcc2n k_an c2n cap_cmim w=1.2u l=1.2u m=4
+xsc2p c2p nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+xsc2n c2n nt2 vss vss sg13_hv_nmos w=0.7u l=0.45u m=4
+* bit 3, 8 units
+xca3p m1p a3p cap_cmim w=1u l=1u m=8
+xca3n m1n a3n cap_cmim w=1u l=1u m=8
+xsa3p a3p nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+xsa3n a3n nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+xcb3p d_mp b3p cap_cmim w=1.2u l=1.2u m=8
+xcb3n d_mn b3n cap_cmim w=1.2u l=1.2u m=8
+xsb3p b3p nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+xsb3n b3n nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+xcc3p k_ap c3p cap_cmim w=1.2u l=1.2u m=8
+xcc3n k_an c3n cap_cmim w=1.2u l=1.2u m=8
+xsc3p c3p nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+xsc3n c3n nt3 vss vss sg13_hv_nmos w=0.7u l=0.45u m=8
+* bit 4, 16 units
+xca4p m1p a4p cap_cmim w=1u l=1u m=16
+xca4n m1n a4n cap_cmim w=1u l=1u m=16
+xsa4p a4p trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+xsa4n a4n trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+xcb4p d_mp b4p cap_cmim w=1.2u l=1.2u m=16
+xcb4n d_mn b4n cap_cmim w=1.2u l=1.2u m=16
+xsb4p b4p trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+xsb4n b4n trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+xcc4p k_ap c4p cap_cmim w=1.2u l=1.2u m=16
+xcc4n k_an c4n cap_cmim w=1.2u l=1.2u m=16
+xsc4p c4p trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+xsc4n c4n trim4 vss vss sg13_hv_nmos w=0.7u l=0.45u m=16
+
+* dcc copy at its middle code (trim3 set), inverters and slow-edge capacitor left out, the latter because the
+* trim bank's fifteen units at code 0 load its input nodes instead
 xdrref vcc d_nbias vss rppd w=1u l=16.8u b=0
 xdqref d_nbias d_bref d_eref vss npn13G2 Nx=1
 xdrer d_eref vss vss rppd w=1u l=3.45u b=0
@@ -69,7 +140,6 @@ xdrx d_nbias d_bref vss rppd w=0.5u l=19u b=0
 xdrshift vcc d_top1 vss rppd w=12u l=1.12u b=0
 xdr1p d_top1 d_mp vss rppd w=3u l=1.23u b=0
 xdr1n d_top1 d_mn vss rppd w=3u l=1.23u b=0
-xdcslow d_mp d_mn cap_cmim w=3.7u l=3.7u
 xdq1p d_mn m1p d_e1 vss npn13G2 Nx=2
 xdq1n d_mp m1n d_e1 vss npn13G2 Nx=2
 xdqt1 d_e1 d_nbias d_t1 vss npn13G2 Nx=4
