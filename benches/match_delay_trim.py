@@ -1,5 +1,6 @@
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -11,18 +12,17 @@ from pathgate.pwl import waveform
 from pathgate.wave import read_wrdata
 
 UI = 62.5e-12
-STEP = 0.5e-12
+STEP = 1e-12
 HYSTERESIS = 0.05
 DATA_SWING = 0.6
 TRIM_BITS = 5
 CODES_SIGNED = list(range(-2 ** (TRIM_BITS - 1), 2 ** (TRIM_BITS - 1)))
-# every code runs in one transient: idle zeros, then for each code a gap of zeros in which the trim bits
-# switch, and runs of one to three bits of each sense
+PARALLEL = 2
+# idle zeros, then runs of one to three bits of each sense, twice; the edges after the idle bits are left
+# out, because the followers' currents are still settling there
 IDLE = 16
-GAP = 6
-PATTERN = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0]
-SEGMENT = GAP + len(PATTERN)
-TRIM_EDGE = 20e-12
+PATTERN = [1, 0, 1, 0] + [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0] * 2
+FIRST_EDGE = 4
 
 
 def corner():
@@ -40,42 +40,19 @@ def trim_levels(code):
     return [(word >> index) & 1 for index in range(TRIM_BITS)]
 
 
-def stimulus(codes):
-    """Data bits of the whole run, and the start of each code's segment in seconds."""
-    bits = [0] * IDLE
-    starts = []
-    for _ in codes:
-        starts.append(len(bits) * UI)
-        bits += [0] * GAP + PATTERN
-    return np.array(bits + [0, 0]), np.array(starts)
+def stimulus():
+    return np.array([0] * IDLE + PATTERN + [0, 0])
 
 
-def trim_sources(codes, starts):
-    """One PWL source a trim bit, stepping to each code at the start of its segment."""
-    lines = []
-    for index in range(TRIM_BITS):
-        points = []
-        level = None
-        for code, start in zip(codes, starts):
-            new = trim_levels(code)[index]
-            if level is None:
-                points.append(f"0 {'{vcc}' if new else 0}")
-            elif new != level:
-                points += [f"{start:.6e} {'{vcc}' if level else 0}", f"{start + TRIM_EDGE:.6e} {'{vcc}' if new else 0}"]
-            level = new
-        points.append(f"1 {'{vcc}' if level else 0}")
-        lines.append(f"vt{index} t{index} 0 pwl(" + " ".join(points) + ")")
-    return lines
-
-
-def deck(env, name, band, dac, nodeset, codes=CODES_SIGNED):
-    bits, starts = stimulus(codes)
+def deck(env, name, band, dac, code, nodeset):
+    bits = stimulus()
     stop = bits.size * UI
     times, positive, negative = waveform(bits, amplitude=DATA_SWING, hold=stop + 1e-9)
     source = [f"{t:.6e} {v:.6e}" for t, v in zip(times, positive)]
     sink = [f"{t:.6e} {v:.6e}" for t, v in zip(times, negative)]
-    lines = model_bench.header(env, "match_delay against its trim code") + [nodeset]
-    lines += model_bench.control_pins(band, dac) + trim_sources(codes, starts) + [
+    trims = [f"vt{index} t{index} 0 {'{vcc}' if level else 0}" for index, level in enumerate(trim_levels(code))]
+    lines = model_bench.header(env, f"match_delay at trim code {code}") + [nodeset]
+    lines += model_bench.control_pins(band, dac) + trims + [
         "vcm cm 0 {vcc-0.17}",
         "vdp srcp cm pwl(" + " ".join(source) + ")",
         "vdn srcn cm pwl(" + " ".join(sink) + ")",
@@ -95,21 +72,26 @@ def deck(env, name, band, dac, nodeset, codes=CODES_SIGNED):
     return lines
 
 
-def delays(waves, codes=CODES_SIGNED):
-    """Mean delay from a data edge to its match_delay edge over each code's segment."""
+def delays(waves):
+    """Delay from each data edge to its match_delay edge, after the settling edges."""
     time = waves["time"]
     data = edges.edges(time, waves["data"], hysteresis=HYSTERESIS)
     out = edges.edges(time, waves["md"], hysteresis=HYSTERESIS)
     data = data[data > (IDLE - 0.5) * UI]
+    sent = int(np.count_nonzero(np.diff(stimulus())))
     out = out[out > data[0]] if data.size else out
-    edges_per_code = int(np.count_nonzero(np.diff(np.concatenate([[0], PATTERN, [0] * GAP]))))
-    if data.size != edges_per_code * len(codes) or out.size != data.size:
-        raise ValueError(f"{data.size} data edges and {out.size} at match_delay's output where"
-                         f" {edges_per_code * len(codes)} were sent")
+    if data.size != sent or out.size != sent:
+        raise ValueError(f"{data.size} data edges and {out.size} at match_delay's output where {sent} were sent")
     delay = out - data
     if np.any(delay <= 0) or np.any(delay > 2 * UI):
         raise ValueError("match_delay's edges do not follow the data edges one for one")
-    return {code: float(np.mean(part)) for code, part in zip(codes, delay.reshape(len(codes), edges_per_code))}
+    return delay[FIRST_EDGE:]
+
+
+def code_run(env, folder, band, dac, code, nodeset):
+    name = f"md_trim_{code + 2 ** (TRIM_BITS - 1):02d}"
+    run(folder, name, deck(env, name, band, dac, code, nodeset))
+    return float(np.mean(delays(read_wrdata(folder / f"{name}.txt", ["data", "md"]))))
 
 
 def step_figures(delay):
@@ -133,8 +115,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     band, dac = CODES[env["corner"]]
     nodeset = model_bench.idac_start(env, folder, "md_trim", band, dac)
-    run(folder, "md_trim", deck(env, "md_trim", band, dac, nodeset))
-    delay = delays(read_wrdata(folder / "md_trim.txt", ["data", "md"]))
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = {code: pool.submit(code_run, env, folder, band, dac, code, nodeset) for code in CODES_SIGNED}
+        delay = {}
+        for code, future in runs.items():
+            try:
+                delay[code] = future.result()
+            except (RuntimeError, ValueError) as error:
+                print(f"match_delay_trim: code {code}: {error}", file=sys.stderr)
     for code in sorted(delay):
         print(f"delay_ps[{code}] = {1e12 * delay[code]:.3f}")
     for name, value in step_figures(delay).items():

@@ -54,7 +54,11 @@ cw_m1n m1n vss 4f
 * d trim, a signed code; a positive code takes load off and samples later. bits 0 to 3 switch their
 * units out and the sign bit switches its sixteen in, so code 0 carries fifteen. each unit loads the
 * select-path cell, the dcc copy's input and the clkbuf copy's first stage alike, so that the binary weights
-* hold at every corner although the cell's pmos loads and the copies' rppd loads move apart
+* hold at every corner although the cell's pmos loads and the copies' rppd loads move apart. a unit is
+* 0.36 to 0.37 ps at slow, 0.38 to 0.41 ps at fast and 0.45 to 0.48 ps at cold. it moves little because
+* the replica loop holds the cell's loads at the rppd reference, so every stage it loads has an rppd-set
+* resistance. larger units reach further but narrow the isolated bits at code -16 past the model bench's
+* pairing limit (see the note "match_delay trim range")
 * inverted bits
 xmit0p nt0 trim0 vcc vcc sg13_hv_pmos w=0.6u l=0.45u
 xmit0n nt0 trim0 vss vss sg13_hv_nmos w=0.3u l=0.45u

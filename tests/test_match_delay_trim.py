@@ -49,13 +49,12 @@ def test_step_figures_fail_on_a_missing_or_backward_code():
         bench.step_figures(linear_delays(-0.7 * PS))
 
 
-def edge_waves(delay_of_code, codes=bench.CODES_SIGNED, lost=None):
-    """Data and match_delay output of the bench's stimulus, each code's output edges its own delay later."""
-    bits, starts = bench.stimulus(codes)
+def edge_waves(delay, lost=None):
+    """Data and match_delay output of the bench's stimulus, the output delay later."""
+    bits = bench.stimulus()
     time = np.arange(0, bits.size * bench.UI, 0.5 * PS)
     sent = np.nonzero(np.diff(np.concatenate([[0], bits])))[0] * bench.UI
-    segment = np.searchsorted(starts, sent, side="right") - 1
-    out = sent + np.array([delay_of_code(codes[index]) for index in segment])
+    out = sent + delay
     if lost is not None:
         out = np.delete(out, [lost, lost + 1])
 
@@ -68,26 +67,23 @@ def edge_waves(delay_of_code, codes=bench.CODES_SIGNED, lost=None):
     return {"time": time, "data": wave(sent), "md": wave(out)}
 
 
-def test_delays_of_a_known_trim():
-    found = bench.delays(edge_waves(lambda code: 40 * PS - code * 0.7 * PS))
-    assert sorted(found) == bench.CODES_SIGNED
-    assert found[0] == pytest.approx(40 * PS, abs=0.6 * PS)
-    assert found[-16] - found[15] == pytest.approx(31 * 0.7 * PS, abs=0.6 * PS)
-    figures = bench.step_figures(found)
-    assert figures["reach_later_ps"] == pytest.approx(15 * 0.7, abs=0.6)
+def test_delays_of_a_known_shift():
+    found = bench.delays(edge_waves(40 * PS))
+    assert found.size == np.count_nonzero(np.diff(bench.stimulus())) - bench.FIRST_EDGE
+    assert found == pytest.approx(40 * PS, abs=0.6 * PS)
+    assert np.mean(bench.delays(edge_waves(20 * PS))) == pytest.approx(20 * PS, abs=0.6 * PS)
 
 
 def test_delays_fail_on_a_lost_output_edge():
     with pytest.raises(ValueError):
-        bench.delays(edge_waves(lambda code: 40 * PS, lost=30))
+        bench.delays(edge_waves(40 * PS, lost=6))
+    with pytest.raises(ValueError):
+        bench.delays(edge_waves(3 * bench.UI))
 
 
-def test_trim_sources_step_at_each_segment():
-    codes = [-16, -15, 0]
-    _, starts = bench.stimulus(codes)
-    lines = bench.trim_sources(codes, starts)
-    # trim0 rises at the second segment and falls at the third; trim4 falls at the third
-    assert lines[0].split("pwl(")[1].split()[:6] == ["0", "0", f"{starts[1]:.6e}", "0", f"{starts[1] + bench.TRIM_EDGE:.6e}",
-                                                    "{vcc}"]
-    assert f"{starts[2] + bench.TRIM_EDGE:.6e} 0" in lines[4]
-    assert "{vcc}" not in lines[2]
+def test_deck_drives_the_trim_code():
+    env = {"header": "h.spice", "netlist": "n.spice"}
+    lines = bench.deck(env, "case", 1, 33, -3, ".nodeset v(vload)=1")
+    levels = [line.split()[-1] for line in lines if line.startswith("vt")]
+    assert levels == ["{vcc}", "0", "{vcc}", "{vcc}", "{vcc}"]
+    assert any(line.startswith("xmd ") and line.split()[9:14] == ["t0", "t1", "t2", "t3", "t4"] for line in lines)
