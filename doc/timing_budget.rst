@@ -3,50 +3,69 @@ Timing budget at the sampler
 
 The ddff samples each bit d after the data edge that starts it, at the clock edge that the same data edge
 realigned. The early side of a bit keeps d, and the late side keeps the narrowest bit less d. Both lose the
-sampler's window, random jitter and, on the late side, the ring's drift over the longest run of identical
-bits. What is left serves sinusoidal jitter.
+sampler's window and random jitter, and the late side also loses the ring's drift over the longest run of
+identical bits. What is left serves sinusoidal jitter.
 
-The data-dependent part of the budget is no longer an estimate. The lane's lowest and highest d over the
-burst (d_min and d_max) already hold the data-dependent jitter of the clock, the spread of match_delay and
-the static error of d at the corner, so the budget below starts from them. The window comes from the ddff
-window bench at the same corner.
+The clock outputs of gvco_pair are tapped from c3, one cell (UI/4) later than from c2, and match_delay's
+code 0 adds back about 6 ps of data delay so that the margins of the compared bits come out even. The d trim then moves d by 5.5 to 7.4 ps either way (see the note "match_delay trim range").
 
-Budget by corner
-----------------
+The budget starts from the lane's lowest and highest d and its narrowest bit over the edges of the compared
+bits (compared_d_min_ui, compared_d_max_ui and compared_narrowest_bit_ui). These already hold the clock's
+data-dependent jitter, the spread of match_delay and the static error of d at the corner. The first edge of
+the preamble is budgeted apart, because its clock edge comes from the free-running ring, only partly
+realigned, and no bit that the comparison counts depends on it.
 
-All figures are in UI (62.5 ps). d_min, d_max and the narrowest bit come from the lane bench at CTLE code 3
-(``signoff sim signoff/pathgate.toml lane --corner CORNER``, schematic), setup and hold from the ddff window
-bench (``signoff sim signoff/pathgate.toml ddff_window --corner CORNER``, schematic). Random jitter is 7.03
-times 0.5 ps rms (BER 1e-12), as in the model. The drift is that of seven identical bits at 0.25 % frequency
-error.
+Budget of the compared bits
+---------------------------
 
-============================ ======= ======= ======= =======
-Item                         Typical Slow    Fast    Cold
-============================ ======= ======= ======= =======
-Early side: d_min            0.086   0.175   0.147   0.056
-Setup time                   -0.003  +0.011  -0.018  -0.003
-Random jitter                -0.056  -0.056  -0.056  -0.056
-Early side left              0.027   0.130   0.073   -0.003
-Late side: narrowest bit     0.839   0.845   0.798   0.848
-d_max                        -0.346  -0.366  -0.336  -0.339
-Hold time                    -0.010  -0.040  +0.000  -0.011
-Random jitter                -0.056  -0.056  -0.056  -0.056
-Drift over seven bits        -0.018  -0.018  -0.018  -0.018
-Late side left               0.408   0.366   0.388   0.425
-============================ ======= ======= ======= =======
+All figures are in UI (62.5 ps). The typical column is the lane bench on commit 12b8ec4
+(``signoff sim signoff/pathgate.toml lane --corner typical``, schematic, band 1, dac 33, main trim 33, CTLE
+code 3, d code 0), with the setup and hold times of the model bench's window search that the lane bench runs
+at its corner. The other corners come from the next CI run. Random jitter is 7.03 times 0.5 ps rms (BER
+1e-12), as in the model, and the drift is that of seven identical bits at 0.25 % frequency error.
 
-The narrowest bit and d_max need not fall on the same bit, so the late side is counted conservatively.
+============================== ======= ============ ============ ============
+Item                           Typical Slow         Fast         Cold
+============================== ======= ============ ============ ============
+Early side: d_min              0.282   next CI run  next CI run  next CI run
+Setup time                     -0.010
+Early margin (lane)            0.273
+Random jitter                  -0.056
+Early side left                0.217
+Late side: narrowest bit       0.857
+d_max                          -0.531
+Hold time                      -0.011
+Late margin (lane)             0.315
+Random jitter                  -0.056
+Drift over seven bits          -0.018
+Late side left                 0.241
+============================== ======= ============ ============ ============
+
+The setup and hold times at typical are 0.595 ps and 0.707 ps. The early and late margins are the lane's own
+early_margin_ui and late_margin_ui.
+
+The narrowest bit and the highest d need not fall on the same bit, so the late side is counted
+conservatively.
+
+Lock margin
+-----------
+
+The first preamble edge's d (first_edge_d_ui) was 0.419 UI at typical in the same run. After the setup time
+and random jitter its early side keeps 0.354 UI. The first edge's d depends on the phase at which the burst
+finds the free-running ring, so a single run gives one phase only. The phase sweep prints it over every
+start phase, and the other corners come from the next CI run.
 
 Reading the budget
 ------------------
 
-The late side keeps about 0.4 UI at every corner, while the early side keeps 0.13 UI at slow, 0.07 UI at fast,
-0.03 UI at typical and nothing at cold, although the median d is 0.26 to 0.30 UI. The sampling point therefore
-sits too early, and moving d later by 0.12 (slow) to 0.21 UI (cold) would balance the two sides. match_delay's trim in the landed slice only lowers d, and a
-signed four-bit trim that moves d up to 8 ps later (0.13 UI) is designed but not in the slice yet, so the early
-side stays listed as unmet in signoff/pending under sampling_margin.
+At typical both sides keep more than 0.15 UI after random jitter, 0.217 UI early and 0.241 UI late, and the
+two margins before jitter differ by 0.04 UI, so code 0 sits near the centre. The lane made no error in 124
+compared bits, with first good bit 1.
 
-The model's jitter tolerance (jtol_160mhz, 1.35 to 2.02 UIpp at 160 MHz on the model bench) uses the same
-margins on either side of every sample and its own random jitter, so it is not a second budget. It follows
-the model's d, which runs later than the transistors' at the early end (0.21 against 0.10 UI at typical with
-CTLE code 2), and is optimistic on the early side for that reason.
+The spread of d over the compared bits is 0.249 UI, against about 0.2 UI before the tap change. The narrowest
+bit over the whole burst (0.750 UI) falls outside the compared bits and is left out of the late side, as is
+the first edge's d.
+
+The d trim reaches 5.5 to 7.4 ps (0.09 to 0.12 UI) either way, short of the 0.15 UI aimed at, so it can take
+up a static error of d but not a full corner's imbalance. The model's jitter tolerance (jtol_160mhz) uses
+its own margins on either side of every sample and its own random jitter, so it is not a second budget.
