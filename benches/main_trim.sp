@@ -156,7 +156,8 @@ echo "replica_error_pct = $&replica_error"
 * scaled to the wanted offset
 let own = 100*($main/$freq - 1)
 echo "own_offset_pct = $&own"
-set offset = $&own
+set own = $&own
+set offset = $own
 if $wanted ne 0
   let probe = 1e-6*(2*($wanted gt 0) - 1)
   alterparam ioff = $&probe
@@ -169,9 +170,9 @@ if $wanted ne 0
   let moved = 100*((rise_last - rise_first)/(main_last - main_first) - 1)
   set moved = $&moved
   destroy all
-  let current = $&probe*($wanted - $own)/($moved - $own)
-  set current = $&current
-  alterparam ioff = $current
+  let drawn = $&probe*($wanted - $own)/($moved - $own)
+  set drawn = $&drawn
+  alterparam ioff = $drawn
   reset
   tran 1p 3n 0 1p
   meas tran rise_first when v(rclkp)=v(rclkn) rise=1 td=0.8n
@@ -185,8 +186,8 @@ if $wanted ne 0
   destroy all
   let made = 100*($main/$freq - 1)
   set offset = $&made
-  let current_ua = 1e6*$current
-  echo "bench_current_ua = $&current_ua"
+  let drawn_ua = 1e6*$drawn
+  echo "bench_current_ua = $&drawn_ua"
 end
 echo "offset_pct = $offset"
 

@@ -1,7 +1,8 @@
 .subckt idac d0 d1 d2 d3 d4 d5 band0 band1 mtrim0 mtrim1 mtrim2 mtrim3 mtrim4 mtrim5 vload isteer isteer_r isteer_m vcc vss
 
 * isteer, isteer_r and isteer_m each source (code + 4)/108 of the band reference into a diode-connected
-* sg13_hv_nmos w=5u l=0.45u at the far end, about 55 ua at code 63 in band 0 at typical.
+* sg13_hv_nmos w=5u l=0.45u at the far end, about 55 ua at code 63 in band 0 at typical. isteer also carries
+* the main trim, (mtrim - 32)/5 of a unit, so it equals isteer_r at mtrim 32.
 
 * band reference, the same as in gvco_pair so that the steering keeps its share of the cell current
 xrr0 vcc ra vss rppd w=1u l=67.6u b=0
