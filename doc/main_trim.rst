@@ -1,0 +1,122 @@
+Main ring trim
+==============
+
+The main ring's own trim sits in idac and acts on isteer alone, so the replica's steering current isteer_r
+and match_delay's isteer_m never see it. It takes out the main ring's offset against the replica, which the
+FLL cannot see because it counts the replica only. The trim is set at bring-up by counting wclk against
+refclk with the input idle, and is tracked on the main ring afterwards.
+
+Circuit
+-------
+
+The trim is a 6-bit code at vcc levels on mtrim0 to mtrim5. Each bit switches a binary group of trim units
+either into isteer or to vss, as the dac bits do. A trim unit is an sg13_hv PMOS five dac units long on the
+dac's own gate pd, so it follows the band reference and carries a fifth of a dac unit nominally (0.188 of a
+dac unit at typical in band 1). A fixed sink of 32 trim units, mirrored through a long sg13_hv NMOS pair,
+takes the same current back out of isteer, so code 32 is the trim's zero.
+
+======= =========== ================================================================================
+Code    isteer      Main ring
+======= =========== ================================================================================
+0       -6.4 units  faster by the trim's reach
+32      isteer_r    the replica's steering, whatever the dac code and band
+63      +6.2 units  slower by the trim's reach
+======= =========== ================================================================================
+
+At code 32 the DC operating point of idac alone gave isteer 0.10 % above isteer_r at typical in band 1 and
+dac 32, about 0.01 % of the ring's frequency. Below code 32 the sink takes current from the four always-on
+units as well. At dac 0 to 2 with trim codes below about 12 it takes all of isteer, and the main ring's
+cross-coupled pairs stop conducting. The band search and the dac search run at code 32, and the best band
+keeps 8 GHz at least 3 % inside its ends, which is several dac codes from dac 0, so a locked main ring does
+not reach that corner.
+
+The trim's gate load on pd is 1425 um2, more than twice the dac's own 600 um2. xmdn and xmpd were doubled
+together (32 and 864 units), which keeps a dac unit's current and gives pd eight times the reference. By gate
+area over current pd then settles about a fifth slower after power-up than it did. This is an estimate. The
+power-up bench was not rerun with the trim.
+
+Reach and step
+--------------
+
+The bench gvco_tune in signoff/gvco_pair.toml runs the pair's schematic with idac and a dcc on each ring,
+idac and dcc included as schematics. It finds the replica's frequencies at dac 0 and 63 of every band, takes
+the band that brackets 8 GHz with the most room, and steps the dac one code at a time from a log-linear guess
+to the code nearest 8 GHz. At that code one transient steps the trim through codes 0, 1, 7, 8, 15, 16, 23,
+24, 31, 32, 39, 40, 47, 48, 55, 56, 62 and 63, holding each for 7 ns and reading the main ring against the
+replica over its last 1.5 ns. The reach is the smaller of the moves from code 32 to codes 0 and 63, and the
+step is the largest move of the pairs. The main ring runs in its select-low loop with the input idle.
+
+The figures below come from ``signoff run signoff/gvco_pair.toml -j 2`` on the schematic (no layout exists
+yet), with the band references of this branch.
+
+Cover is cover_margin_pct, offset the main ring against the replica at code 32 (select-low loop against
+the replica's select-high loop), up and down the moves to codes 0 and 63, and the CPU that of the whole
+bench at the corner.
+
+======= ==== === ============ ======== ========= ===== ======= ================ ======
+Corner  Band Dac Replica, GHz Cover, % Offset, % Up, % Down, % Largest step, %  CPU, s
+======= ==== === ============ ======== ========= ===== ======= ================ ======
+typical 1    33  7.993        9.92     0.112     1.879 1.856   0.069 (55 to 56) 552
+slow    3    9   8.006        2.58     0.008     1.589 1.340   0.058 (7 to 8)   589
+fast    0    60  8.009        1.33     0.116     2.873 2.764   0.097 (62 to 63) 802
+cold    2    21  7.998        5.96     0.160     1.608 1.673   0.059 (55 to 56) 785
+======= ==== === ============ ======== ========= ===== ======= ================ ======
+
+The steps hold the locked limit of 0.1 % at every corner, with 3 % to spare at fast. The reach holds the
+locked 1.0 % at every corner but misses the project's 1.5 % at slow, where the move to code 63 is 1.34 %.
+At slow the main ring sits at dac 9 of band 3, where its frequency bends strongly with steering current: the
+steps fall from 0.058 % near code 0 to 0.039 % at code 63, so adding current moves it less than taking it
+away. Raising the trim unit by the 12 % that slow needs would put the fast step near 0.108 %. With the
+present bands no single share of a dac unit meets both (doc/notes/idac-trim-window.rst). The coverage
+misses 3 % at slow and fast with the present band references; that figure belongs to the band retune.
+
+The bench took 9 to 13 CPU minutes a corner, 45 for the four, against about 3 a corner in the plan. Most of
+it is the trim transient, because at slow the steering node settles with a time constant of about 1 ns and
+each code is held 7 ns (doc/notes/gvco-tune-trim-settling.rst).
+
+Mismatch
+--------
+
+``make main-trim`` runs the bench main_trim in signoff/gvco_pair.toml, which has no row. At each run it takes
+the band whose replica at dac 32 is nearest 8 GHz, the replica's dac nearest 8 GHz, reads the main ring
+against the replica there at trim code 32, and then picks the trim code that puts the main ring nearest
+8 GHz, as the logic's count does. Every frequency is read over 6 or 8 periods after 0.8 ns of a run from
+the operating point at a 1 ps step. The six fixed-seed samples run at typical with the kit's mismatch
+models (``signoff sim ... --samples 6``). The fixed offset cases run at slow and fast without mismatch, with
+a bench current drawn from the main ring's steering node and sized in the run to give a main-to-replica
+offset of +0.75 % or -0.75 % at trim code 32 (``--at offset=0.75,-0.75``). Every case must end with the main
+ring within 0.4 % of 8 GHz.
+
+The samples ran with ``signoff sim signoff/gvco_pair.toml main_trim --corner typical --samples 6`` on the
+schematic, each in band 1, and took 145 to 193 CPU seconds. The replica and main ring columns are the
+errors from 8 GHz at the dac and trim codes found, and the offset is the main ring against the replica at
+trim code 32.
+
+====== === ========== ========= ========= ============
+Sample Dac Replica, % Offset, % Trim code Main ring, %
+====== === ========== ========= ========= ============
+1      44  +0.112     -2.670    0         -0.483
+2      41  -0.150     +0.066    31        -0.018
+3      25  -0.139     +1.723    59        +0.003
+4      41  -0.022     +0.411    38        +0.007
+5      35  -0.029     +0.270    36        -0.009
+6      31  +0.041     -1.263    12        -0.008
+====== === ========== ========= ========= ============
+
+Sample 1 misses the 0.4 % limit. Its offset of -2.67 % is beyond the trim's reach of 1.88 % at typical, so
+the search ends at code 0 and the main ring stays 0.48 % slow. The six offsets spread by 1.52 % (one sigma),
+six times the 0.25 % that the planned 0.75 % at three sigma implies (doc/notes/main-trim-mismatch-spread.rst).
+
+The fixed offset cases ran with ``signoff sim signoff/gvco_pair.toml main_trim --corner slow,fast --at
+offset=0.75,-0.75``, without mismatch, and took 417 to 455 CPU seconds each. The bench current is drawn from
+the main ring's steering node (negative: fed into it), sized from a 1 uA trial to the wanted offset, and the
+offset column is what it gave. Every case ends within 0.05 % of 8 GHz.
+
+====== ==== === ================= ========= ========= ============
+Corner Band Dac Bench current, uA Offset, % Trim code Main ring, %
+====== ==== === ================= ========= ========= ============
+slow   3    9   -4.08             -0.737    17        -0.011
+slow   3    9   +3.72             +0.771    50        +0.017
+fast   0    60  -2.19             -0.750    25        -0.010
+fast   0    60  +1.62             +0.750    42        -0.044
+====== ==== === ================= ========= ========= ============
