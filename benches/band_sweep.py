@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from benches.model import idac_nodeset
 from benches.rings import frequency, kicks
 from benches.spice import run
 from pathgate.wave import read_wrdata
@@ -51,17 +52,31 @@ def header(corner):
     return lines
 
 
-def deck(corner, name, band, dac):
+IDAC = "xdac d0 d1 d2 d3 d4 d5 band0 band1 0 0 0 0 0 vcc vload isteer isteer_r isteer_m vcc 0 idac"
+
+
+def levels(band, dac):
+    bits = {f"d{bit}": (dac >> bit) & 1 for bit in range(6)} | {f"band{bit}": (band >> bit) & 1 for bit in range(2)}
+    return [f"v{pin} {pin} 0 {'{vcc}' if level else 0}" for pin, level in bits.items()]
+
+
+def idac_deck(corner, band, dac):
+    """idac alone with a diode on each steering output, whose operating point starts the ring deck."""
+    lines = [f"idac band {band} dac {dac}"] + header(corner)
+    lines += [f".include {ROOT / 'blocks' / 'idac'}.sp", "vcc vcc 0 {vcc}"] + levels(band, dac) + [IDAC]
+    lines += [f"xm{pin} {pin} {pin} 0 0 sg13_hv_nmos w=5u l=0.45u ng=1" for pin in ("isteer", "isteer_r", "isteer_m")]
+    return lines + [".option rshunt=1e9", ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+
+
+def deck(corner, name, band, dac, nodeset):
     """Both rings of gvco_pair with idac, the main ring in its select-high loop, each into a dcc."""
-    levels = {f"d{bit}": (dac >> bit) & 1 for bit in range(6)} | {f"band{bit}": (band >> bit) & 1 for bit in range(2)}
-    lines = [f"replica band {band} dac {dac}"] + header(corner)
+    lines = [f"replica band {band} dac {dac}"] + header(corner) + [nodeset]
     lines += [f".include {ROOT / 'blocks' / cell}.sp" for cell in ("gvco_pair", "idac", "dcc")]
     lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "rdd vdd 0 10k"]
-    lines += [f"v{pin} {pin} 0 {'{vcc}' if level else 0}" for pin, level in levels.items()]
-    lines += [
+    lines += levels(band, dac) + [
         "vdatp datp 0 {vcc-0.02}",
         "vdatn datn 0 {vcc-0.32}",
-        "xdac d0 d1 d2 d3 d4 d5 band0 band1 0 0 0 0 0 vcc vload isteer isteer_r isteer_m vcc 0 idac",
+        IDAC,
         "xmis isteer_m isteer_m 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
         "xosc datp datn clkp clkn rclkp rclkn vload isteer isteer_r band0 band1 vcc 0 gvco_pair",
         "xdcc clkp clkn ckp ckn 0 0 0 vcc vcc 0 dcc",
@@ -82,7 +97,9 @@ def deck(corner, name, band, dac):
 def measure(folder, corner, band, dac):
     """Replica and main frequency of one run."""
     name = f"{corner['name']}_b{band}_d{dac}"
-    run(folder, name, deck(corner, name, band, dac))
+    # the ring deck finds no operating point from zero at slow in band 0, so it starts from idac's own
+    nodeset = idac_nodeset(run(folder, f"{name}_idac", idac_deck(corner, band, dac)))
+    run(folder, name, deck(corner, name, band, dac, nodeset))
     waves = read_wrdata(folder / f"{name}.txt", ["replica", "main"])
     return tuple(frequency(waves["time"], waves[ring], SETTLE) for ring in ("replica", "main"))
 
