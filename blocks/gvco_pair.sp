@@ -4,13 +4,13 @@
 * cross-coupled tail mirrors it two to one, and a copy is drawn from ta, so each cell's total current holds.
 
 * band reference, (vcc - vbe) over rppd
-xrr0 vcc ra vss rppd w=1u l=67.6u b=0 ; about 90 ua in band 0
-xrr1 vcc rb1 vss rppd w=1u l=296u b=0 ; band0 adds 23 percent
+xrr0 vcc ra vss rppd w=1u l=68.3u b=0 ; about 90 ua in band 0, which sets the cells' current and swing
+xrr1 vcc rb1 vss rppd w=1u l=387u b=0 ; band0 adds 18 percent
 xmrb1 rb1 band0 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
-xrr2 vcc rb2 vss rppd w=1u l=118u b=0 ; band1 adds 57 percent
+xrr2 vcc rb2 vss rppd w=1u l=137u b=0 ; band1 adds 50 percent
 xmrb2 rb2 band1 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
 * the branch that needs both bits evens out the step from band 2 to band 3
-xrr3 vcc rb3 vss rppd w=1u l=712u b=0 ; 9.5 percent more
+xrr3 vcc rb3 vss rppd w=1u l=3387u b=0 ; 2 percent more
 xmrb3 rb3 band0 rb4 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmrb4 rb4 band1 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
 xqra ra ra re vss npn13G2 Nx=1

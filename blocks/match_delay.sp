@@ -1,13 +1,13 @@
 .subckt match_delay inp inn outp outn vload isteer_m band0 band1 trim0 trim1 vcc vss
 
 * copies of the oscillator's band reference and tail bias, on the third steering output
-xrr0 vcc ra vss rppd w=1u l=67.6u b=0 ; about 90 ua in band 0
-xrr1 vcc rb1 vss rppd w=1u l=296u b=0 ; band0 adds 23 percent
+xrr0 vcc ra vss rppd w=1u l=68.3u b=0 ; about 90 ua in band 0, which sets the cells' current and swing
+xrr1 vcc rb1 vss rppd w=1u l=387u b=0 ; band0 adds 18 percent
 xmrb1 rb1 band0 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
-xrr2 vcc rb2 vss rppd w=1u l=118u b=0 ; band1 adds 57 percent
+xrr2 vcc rb2 vss rppd w=1u l=137u b=0 ; band1 adds 50 percent
 xmrb2 rb2 band1 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
 * the branch that needs both bits evens out the step from band 2 to band 3
-xrr3 vcc rb3 vss rppd w=1u l=615u b=0 ; 11 percent more
+xrr3 vcc rb3 vss rppd w=1u l=3387u b=0 ; 2 percent more
 xmrb3 rb3 band0 rb4 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmrb4 rb4 band1 ra vss sg13_hv_nmos w=1u l=0.45u ng=1
 xqra ra ra re vss npn13G2 Nx=1
