@@ -19,6 +19,12 @@ LIMITS = ROOT / "signoff" / "pathgate.limits.toml"
 PAGE = ROOT / "doc" / "band_coverage.rst"
 CORNERS = ["typical", "slow", "fast", "cold"]
 TARGET = 8e9
+MARGIN = 0.03
+STEP_LIMIT = 0.005
+# a drawn ring node carries about 8 fF of wire against the 4 fF cw_ estimate in gvco_pair
+EXTRA_WIRE = 4e-15
+RING_NODES = [f"xosc.{ring}{cell}{side}" for ring in ("c", "rc") for cell in range(1, 5) for side in "pn"]
+RING_NODES += ["clkp", "clkn", "rclkp", "rclkn"]
 SETTLE = 0.8e-9
 STOP = 2.5e-9
 STEP = 0.5e-12
@@ -68,9 +74,12 @@ def idac_deck(corner, band, dac):
     return lines + [".option rshunt=1e9", ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
 
 
-def deck(corner, name, band, dac, nodeset):
-    """Both rings of gvco_pair with idac, the main ring in its select-high loop, each into a dcc."""
+def deck(corner, name, band, dac, nodeset, wire=0.0):
+    """Both rings of gvco_pair with idac, the main ring in its select-high loop, each into a dcc, with wire
+    farads added on every ring node."""
     lines = [f"replica band {band} dac {dac}"] + header(corner) + [nodeset]
+    if wire:
+        lines += [f"cx_{node.split('.')[-1]} {node} 0 {wire:g}" for node in RING_NODES]
     lines += [f".include {ROOT / 'blocks' / cell}.sp" for cell in ("gvco_pair", "idac", "dcc")]
     lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "rdd vdd 0 10k"]
     lines += levels(band, dac) + [
@@ -94,12 +103,12 @@ def deck(corner, name, band, dac, nodeset):
     return lines
 
 
-def measure(folder, corner, band, dac):
+def measure(folder, corner, band, dac, wire=0.0):
     """Replica and main frequency of one run."""
-    name = f"{corner['name']}_b{band}_d{dac}"
+    name = f"{corner['name']}_b{band}_d{dac}" + ("_wire" if wire else "")
     # the ring deck finds no operating point from zero at slow in band 0, so it starts from idac's own
     nodeset = idac_nodeset(run(folder, f"{name}_idac", idac_deck(corner, band, dac)))
-    run(folder, name, deck(corner, name, band, dac, nodeset))
+    run(folder, name, deck(corner, name, band, dac, nodeset, wire))
     waves = read_wrdata(folder / f"{name}.txt", ["replica", "main"])
     return tuple(frequency(waves["time"], waves[ring], SETTLE) for ring in ("replica", "main"))
 
@@ -113,12 +122,25 @@ def overlaps(limits):
     return shares
 
 
+def cover_margin(limits):
+    """The band that holds the target with the most room to its nearer end, and that room as a share of the
+    target; None when no band holds it."""
+    if not limits:
+        raise ValueError("no bands")
+    for low, high in limits:
+        if not (0 < low < high and np.isfinite(high)):
+            raise ValueError(f"band ends {low:g}, {high:g} are not a range")
+    room = [min(high - TARGET, TARGET - low) / TARGET for low, high in limits]
+    band = int(np.argmax(room))
+    return (band, room[band]) if room[band] >= 0 else None
+
+
 def nearest_code(limits):
     """Band whose range holds the target most centrally, and the dac by linear interpolation in it."""
-    fitting = [band for band, (low, high) in enumerate(limits) if low <= TARGET <= high]
-    if not fitting:
+    best = cover_margin(limits)
+    if best is None:
         return None
-    band = min(fitting, key=lambda b: abs(np.log(TARGET / limits[b][0]) - np.log(limits[b][1] / TARGET)))
+    band = best[0]
     low, high = limits[band]
     dac = int(round(63 * (high - TARGET) / (high - low)))
     return band, min(max(dac, 0), 63)
@@ -157,7 +179,13 @@ def sweep(folder):
     name, band = widest
     ends = [measure(folder, corners[name], band, dac)[0] for dac in (62, 31, 32)]
     steps = {"62 to 63": ends[0] / limits[name][band][0] - 1, "31 to 32": ends[1] / ends[2] - 1}
-    return table, limits, codes, widest, steps
+
+    # wire load at the two ends that bound the coverage, the top of the highest band at slow and the
+    # bottom of the lowest at fast
+    loaded = {("slow", 3, 0): None, ("fast", 0, 63): None}
+    for key in loaded:
+        loaded[key] = measure(folder, corners[key[0]], key[1], key[2], EXTRA_WIRE)[0] / table[key][0] - 1
+    return table, limits, codes, widest, steps, loaded
 
 
 def rst_table(headers, rows):
@@ -168,7 +196,7 @@ def rst_table(headers, rows):
     return [rule, text(cells[0]), rule] + [text(row) for row in cells[1:]] + [rule, ""]
 
 
-def page(table, limits, codes, widest, steps):
+def page(table, limits, codes, widest, steps, loaded):
     lines = [
         "Band coverage",
         "=============",
@@ -195,24 +223,26 @@ def page(table, limits, codes, widest, steps):
         "Coverage",
         "--------",
         "",
-        "The four bands must hold 8 GHz at every corner, and each band must overlap the next by at least a third of",
-        "its own width. The mean dac step is a band's width over 63 codes as a share of its lowest frequency.",
+        "At every corner one band must hold 8 GHz with at least 3 % of 8 GHz to spare at its nearer end, and each",
+        "band must overlap the next by at least a third of its own width. The margin is that of the band with the",
+        "most room. The mean dac step is a band's width over 63 codes as a share of its lowest frequency.",
         "",
     ]
-    rows, verdict = [], True
+    rows, verdict, room = [], True, {}
     for name in CORNERS:
         low = min(band[0] for band in limits[name])
         high = max(band[1] for band in limits[name])
-        holds = low <= TARGET <= high
+        best = cover_margin(limits[name])
         shares = overlaps(limits[name])
         step = max((band[1] - band[0]) / 63 / band[0] for band in limits[name])
-        verdict &= holds and min(shares) >= 1 / 3 and step <= 0.005
-        rows.append([name, f"{low / 1e9:.3f}", f"{high / 1e9:.3f}", "yes" if holds else "no",
-                     ", ".join(f"{share:.2f}" for share in shares), f"{100 * step:.3f}"])
-    lines += rst_table(["Corner", "Lowest, GHz", "Highest, GHz", "Holds 8 GHz", "Overlaps 0-1, 1-2, 2-3",
+        room[name] = best[1] if best else -1.0
+        verdict &= room[name] >= MARGIN and min(shares) >= 1 / 3 and step <= STEP_LIMIT
+        rows.append([name, f"{low / 1e9:.3f}", f"{high / 1e9:.3f}", "none" if best is None else best[0],
+                     f"{100 * room[name]:.2f}", ", ".join(f"{share:.3f}" for share in shares), f"{100 * step:.3f}"])
+    lines += rst_table(["Corner", "Lowest, GHz", "Highest, GHz", "Band", "Margin, %", "Overlaps 0-1, 1-2, 2-3",
                         "Mean step, %"], rows)
     name, band = widest
-    verdict &= max(steps.values()) <= 0.005
+    verdict &= max(steps.values()) <= STEP_LIMIT
     lines += textwrap.wrap(
         f"The widest band is band {band} at the {name} corner. Its measured step from dac 62 to 63 is "
         f"{100 * steps['62 to 63']:.3f} % of f, and from dac 31 to 32 {100 * steps['31 to 32']:.3f} %, against the "
@@ -221,6 +251,22 @@ def page(table, limits, codes, widest, steps):
         "",
         "Every corner meets the coverage, overlap and step rules." if verdict
         else "At least one corner misses the coverage, overlap or step rule, as the tables show.",
+        "",
+        "Wire load",
+        "---------",
+        "",
+    ]
+    shift_top, shift_bottom = loaded[("slow", 3, 0)], loaded[("fast", 0, 63)]
+    lines += textwrap.wrap(
+        f"The ring nodes carry 4 fF each as cw_ estimates. A drawn ring of this size is expected to carry about "
+        f"{(4e-15 + EXTRA_WIRE) * 1e15:.0f} fF a node (some 50 um of Metal2 and Metal3 from each cell to the next "
+        "and inside it, beside its differential partner). With that load the replica at slow band 3 dac 0 moves "
+        f"by {100 * shift_top:.2f} % and at fast band 0 dac 63 by {100 * shift_bottom:.2f} %. To leave 3 % after "
+        f"extraction, the schematic needs {100 * (MARGIN - shift_top):.2f} % at the top end at slow, and the "
+        f"same allowance is kept at the fast end. The schematic margin is {100 * room['slow']:.2f} % at slow and "
+        f"{100 * room['fast']:.2f} % at fast, so the allowance is "
+        + ("met." if min(room["slow"], room["fast"]) >= MARGIN - shift_top else "not met."), 112)
+    lines += [
         "",
         "Codes for gvco_ddj",
         "------------------",

@@ -47,14 +47,14 @@ cw_mseln mseln 0 10f
 * band and dac nearest 8 ghz at each corner from the band sweep, picked by temperature and vcc. the control
 * section sets dac to the code that brings this die's replica nearest 8 ghz
 .param dac=-1
-bband0 band0 0 v = {vcc}*(temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 0) : 1))
+bband0 band0 0 v = {vcc}*(temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 1) : 1))
 bband1 band1 0 v = {vcc}*(temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 1) : 0))
-bd0 d0 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 1)) : {floor(dac/1) - 2*floor(dac/2)})
-bd1 d1 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 1) : 0)) : {floor(dac/2) - 2*floor(dac/4)})
-bd2 d2 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 1) : 0)) : {floor(dac/4) - 2*floor(dac/8)})
-bd3 d3 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 0)) : {floor(dac/8) - 2*floor(dac/16)})
-bd4 d4 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 1) : 0)) : {floor(dac/16) - 2*floor(dac/32)})
-bd5 d5 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 1)) : {floor(dac/32) - 2*floor(dac/64)})
+bd0 d0 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 1) : 0)) : {floor(dac/1) - 2*floor(dac/2)})
+bd1 d1 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 0) : 1)) : {floor(dac/2) - 2*floor(dac/4)})
+bd2 d2 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 1)) : {floor(dac/4) - 2*floor(dac/8)})
+bd3 d3 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 0 : 0) : 1)) : {floor(dac/8) - 2*floor(dac/16)})
+bd4 d4 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 1 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 0) : 1)) : {floor(dac/16) - 2*floor(dac/32)})
+bd5 d5 0 v = {vcc}*({dac} < 0 ? (temper > 75 ? 0 : (temper < 0 ? ({vcc} > 2.5 ? 1 : 1) : 0)) : {floor(dac/32) - 2*floor(dac/64)})
 xdac d0 d1 d2 d3 d4 d5 band0 band1 0 0 0 0 0 vcc vload isteer isteer_r isteer_m vcc 0 idac
 * match_delay steering input
 xmis isteer_m isteer_m 0 0 sg13_hv_nmos w=5u l=0.45u ng=1

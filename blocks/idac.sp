@@ -3,24 +3,24 @@
 * isteer, isteer_r and isteer_m each source (code + 4)/108 of the band reference into a diode-connected
 * sg13_hv_nmos w=5u l=0.45u at the far end, about 55 ua at code 63 in band 0 at typical.
 
-* band reference. each branch has a shunt from ra to vss at 1/0.56 of its own resistance, so the current follows
-* vcc - 1.56 vbe rather than vcc - vbe. the loads that the replica sets then speed the rings up with temperature,
+* band reference. each branch has a shunt from ra to vss at 1/0.75 of its own resistance, so the current follows
+* vcc - 1.75 vbe rather than vcc - vbe. the loads that the replica sets then speed the rings up with temperature,
 * which moves the slow corner up against the fast one; the cells' own reference in gvco_pair keeps vcc - vbe, so
 * the steering share also grows with temperature and narrows the bands at -40 c
-xrr0 vcc ra vss rppd w=1u l=48.8u b=0 ; about 90 ua in band 0 at typical
-xrn0 ra vss vss rppd w=1u l=87u b=0
-xrr1 vcc rb1 vss rppd w=1u l=184.5u b=0
+xrr0 vcc ra vss rppd w=1u l=41.75u b=0 ; about 87 ua in band 0 at typical, the replica sets the ring frequency from it
+xrn0 ra vss vss rppd w=1u l=55.7u b=0
+xrr1 vcc rb1 vss rppd w=1u l=148.7u b=0
 xmrb1 rb1 band0 ra vss sg13_hv_nmos w=10u l=0.45u ng=2
-xrn1 ra nb1 vss rppd w=1u l=329u b=0
+xrn1 ra nb1 vss rppd w=1u l=198.3u b=0
 xmnb1 nb1 band0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xrr2 vcc rb2 vss rppd w=1u l=76.6u b=0
+xrr2 vcc rb2 vss rppd w=1u l=63.5u b=0
 xmrb2 rb2 band1 ra vss sg13_hv_nmos w=10u l=0.45u ng=2
-xrn2 ra nb2 vss rppd w=1u l=136.5u b=0
+xrn2 ra nb2 vss rppd w=1u l=84.7u b=0
 xmnb2 nb2 band1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xrr3 vcc rb3 vss rppd w=1u l=694u b=0
+xrr3 vcc rb3 vss rppd w=1u l=374.4u b=0
 xmrb3 rb3 band0 rb4 vss sg13_hv_nmos w=10u l=0.45u ng=2
 xmrb4 rb4 band1 ra vss sg13_hv_nmos w=10u l=0.45u ng=2
-xrn3 ra nb3 vss rppd w=1u l=1237u b=0
+xrn3 ra nb3 vss rppd w=1u l=499.2u b=0
 xmnb3 nb3 band0 nb4 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmnb4 nb4 band1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xqra ra ra re vss npn13G2 Nx=1
