@@ -64,5 +64,6 @@ proportional to absolute temperature, or from a dac law whose step is even in pe
 0 at fast steps 0.485 % at dac 62 to 63 and only 0.404 % at dac 31 to 32. Both are in idac's steering section.
 
 Two side effects were not run on a bench. vload at slow in band 3 is now 0.35 V, below the 0.45 V at which the
-replica amplifier's sink and loop were checked, and the cells' current is, by the two references' formulas, about 14 % above the replica's at
-cold, which raises the ring and clock-output swing there against the 0.3 V base-collector limit.
+replica amplifier's sink and loop were checked, and the cells' current is, by the two references' formulas,
+about 14 % above the replica's at cold, which raises the ring and clock-output swing there against the 0.3 V
+base-collector limit.
