@@ -22,7 +22,7 @@ RIPPLE_WINDOW = 1e-9
 PERIOD_TOLERANCE = 0.01
 
 # band and dac nearest 8 GHz on the replica at each corner (doc/band_coverage.rst)
-CODES = {"typical": (1, 33), "slow": (3, 9), "fast": (0, 61), "cold": (2, 22)}
+CODES = {"typical": (1, 30), "slow": (3, 20), "fast": (0, 52), "cold": (3, 33)}
 
 VECTORS = ["vload", "replica", "main", "pd", "isteer", "isteer_r", "isteer_m"]
 BIAS_NODES = ["pd", "isteer", "isteer_r", "isteer_m"]
