@@ -1,5 +1,6 @@
 CORNER ?= typical
 CONFIG := signoff/pathgate.toml
+PAIR_CONFIG := signoff/gvco_pair.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 MODEL_PARAMS ?= tests/cases/model_params.txt
@@ -25,10 +26,16 @@ check: setup
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the oscillator pair's own configuration runs beside the lane's, its output held until the lane's is done
 signoff:
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG) -j $(JOBS)
+	@mkdir -p build
+	signoff run $(PAIR_CONFIG) -j 4 > build/gvco_pair.signoff.log 2>&1 & pair=$$!; \
+	signoff run $(CONFIG) -j $(JOBS); lane=$$?; \
+	wait $$pair; paired=$$?; \
+	echo "signoff run $(PAIR_CONFIG):"; cat build/gvco_pair.signoff.log; \
+	test $$lane -eq 0 && test $$paired -eq 0
 
 bands:
 	$(PYTHON) -m benches.band_sweep
