@@ -67,3 +67,7 @@ Two side effects were not run on a bench. vload at slow in band 3 is now 0.35 V,
 replica amplifier's sink and loop were checked, and the cells' current is, by the two references' formulas,
 about 14 % above the replica's at cold, which raises the ring and clock-output swing there against the 0.3 V
 base-collector limit.
+
+gvco_ddj at slow on the schematic, with band 3 and dac 20 from the sweep, kept its code and gave 0.0576 UIpp of
+clock DDJ, no added or lost edges and a peak VCE of 1.17 V. Its six mismatch samples gave 0.113 to 0.240 UIpp
+against 0.027 to 0.201 before, at dac codes 3 to 24, with duty errors of -0.074 to 0.035 UI.
