@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 MODEL_PARAMS ?= tests/cases/model_params.txt
 
-.PHONY: lane check test signoff bands proof plots logic model jtol crossed eyes
+.PHONY: lane check test signoff bands proof plots logic model jtol crossed eyes phases
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -46,3 +46,7 @@ plots:
 	$(PYTHON) doc/plots/lane_eye.py
 	$(PYTHON) -m benches.logic --case long
 	$(PYTHON) doc/plots/training_trace.py
+
+phases:
+	for corner in typical slow fast cold; do signoff sim $(CONFIG) phase_sweep --corner $$corner || exit 1; done
+	$(PYTHON) -m benches.phase_sweep --page
