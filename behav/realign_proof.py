@@ -25,7 +25,7 @@ WIRINGS = {
         "c2": ("~c1", "c1", "data"),
         "c3": ("c2", "c2", "high"),
         "c4": ("c3", "c3", "high"),
-        "co": ("c2", "c2", "high"),
+        "co": ("c3", "c3", "high"),
     },
     "opposite": {
         "c1": ("c4", "~c4", "data"),

@@ -18,10 +18,10 @@ c1    c4, true                    c4, inverted                datp, datn
 c2    c1, inverted                c1, true                    datp, datn
 c3    c2, true                    c2, true                    tied high
 c4    c3, true                    c3, true                    tied high
-co    c2, true                    c2, true                    tied high
+co    c3, true                    c3, true                    tied high
 ====  ==========================  ==========================  ============
 
-The clock (clkp, clkn) is the output of co, which buffers the c2 output and drives the dcc. The c1 output is
+The clock (clkp, clkn) is the output of co, which buffers the c3 output and drives the dcc. The c1 output is
 never used as a clock, because it crosses zero right at each data edge and can cross twice there. The replica is the
 same netlist with the selects of its c1 and c2 tied high, and its co drives rclkp and rclkn into the dcc copy.
 Both data states give the same loop delay, so the replica runs at the frequency of the main oscillator in
@@ -31,11 +31,11 @@ either of its loops.
 
           datp/datn         datp/datn
               |                 |
-      +---> [ c1 ] --------> [ c2 ] --+--> [ c3 ] ---> [ c4 ] ---+
-      |     low: true        low: inv |                          |
-      |     high: inv        high: true                          |
-      |                               +--> [ co ] --> clkp/clkn  |
-      +----------------------------------------------------------+
+      +---> [ c1 ] --------> [ c2 ] -----> [ c3 ] --+--> [ c4 ] ---+
+      |     low: true        low: inv                |              |
+      |     high: inv        high: true              |              |
+      |                                              +--> [ co ] --> clkp/clkn
+      +-------------------------------------------------------------+
 
 Why it realigns
 ---------------
@@ -45,7 +45,7 @@ at its zero crossing when the select switches, the inversion leaves the ring und
 late, the inversion moves its crossing to the select edge, because a node that had not yet crossed is pushed
 across and a node that had just crossed is pushed back. The ring therefore settles with the c1 output crossing
 at each data edge, whatever its phase before and whichever way the data moves. Every clock edge then follows
-at the delay of c2 and co, and each ring node toggles once per UI, so the clock carries one edge per UI.
+at the delay of c2, c3 and co, and each ring node toggles once per UI, so the clock carries one edge per UI.
 
 The correction is strongest near lock and weakest when the ring is half a UI off, where the c1 output is at its
 peak when it is inverted. From that start the first clock edge after each of the first four data edges came
@@ -94,7 +94,7 @@ select switches with 25.6 ps edges (10 to 90 %). The stimulus is 16 UI of settli
 and 127 bits of PRBS7 (x^7 + x^6 + 1). The first data edge is placed at 32 phases spread over one clock period.
 A phase passes when there is exactly one clock edge per UI from the 8th bit after the idle zeros, and when
 every first clock edge after a data edge from that bit lies within 0.05 UI of a fixed delay. The fixed delay
-is the median over all runs, 0.504 UI from the select crossing to the clock crossing at co. The sinusoidal
+is the median over all runs, 0.754 UI from the select crossing to the clock crossing at co. The sinusoidal
 jitter is 0.5 UIpp at 160 MHz on the data, with its phase stepped with the start phase. The ring frequency is
 set by scaling every cell pole, and the measured free-running error is printed with the results.
 
@@ -106,11 +106,11 @@ adds or loses a clock edge or leaves the standard CML level.
 Condition                             Phases passing  Worst edge    Worst realignment   Worst distance
                                                       count error   spread (UIpp)       from fixed (UI)
 ====================================  ==============  ============  ==================  ==================
-Ring 0.4 % slow                       32 of 32        0             0.007               0.004
-Ring 0.4 % fast                       32 of 32        0             0.009               0.006
-0.5 UIpp at 160 MHz                   32 of 32        0             0.046               0.023
-0.5 UIpp at 160 MHz, ring 0.4 % slow  32 of 32        0             0.047               0.027
-0.5 UIpp at 160 MHz, ring 0.4 % fast  32 of 32        0             0.043               0.024
+Ring 0.4 % slow                       32 of 32        0             0.008               0.005
+Ring 0.4 % fast                       32 of 32        0             0.011               0.006
+0.5 UIpp at 160 MHz                   32 of 32        0             0.055               0.029
+0.5 UIpp at 160 MHz, ring 0.4 % slow  32 of 32        0             0.058               0.034
+0.5 UIpp at 160 MHz, ring 0.4 % fast  32 of 32        0             0.050               0.026
 ====================================  ==============  ============  ==================  ==================
 
 The spread with the ring off frequency and no jitter is the data-dependent jitter of the clock in this model.
@@ -139,8 +139,9 @@ No cross-coupled pair, gain 3      ``--latch 0 --vlin 0.1``        0.56         
 30 % cell, clock from c3           ``--tap c3``                    0.32          none           0.042 UI
 =================================  ==============================  ============  =============  ==============
 
-The two rows without a cross-coupled pair ran the first three conditions only. Taking the clock from c3 moves
-the fixed delay to 0.753 UI and changes nothing else, so the tap can serve the setting of d at the sampler.
+The two rows without a cross-coupled pair ran the first three conditions only. The variants were run with co
+on c2. Taking the clock from c3 moved the fixed delay to 0.753 UI and changed nothing else, so co was moved to
+c3 in both the transistor and the behavioural pair to set d at the sampler, and the proof above runs with it.
 
 The wirings that failed, and why, are kept in the design notes on the opposite polarity cells, the XOR reading,
 the idle branch one cell short and the ring cell latch share.
@@ -171,10 +172,10 @@ band1       Ignored, 1 Gohm to vss
 Figure (PRBS7, typical supply)                  Value
 ==============================================  ===============================
 Clock side, highest                             vcc - 0.051 V
-Clock side, lowest                              vcc - 0.309 V
+Clock side, lowest                              vcc - 0.311 V
 Main ring, idle                                 8.0008 GHz
 Replica                                         8.0010 GHz
-Delay from datp/datn to clkp/clkn crossing      0.505 UI
+Delay from datp/datn to clkp/clkn crossing      0.754 UI
 Realignment spread                              0.0003 UIpp
 Added and lost clock edges from the 8th bit     0 and 0
 ==============================================  ===============================

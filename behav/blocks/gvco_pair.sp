@@ -21,7 +21,8 @@ xc3 c2p c2n c2p c2n hp hn c3p c3n vcc vss gvco_pair_mux tau={tau}
 xc4 c3p c3n c3p c3n hp hn c4p c4n vcc vss gvco_pair_mux tau={tau}
 * co drives the dcc, so it has half the load resistance and leaves 10 fF a side of its pole to that input
 * its full swing is 0.32 V because the ring cells reach only about 80 % of theirs at 8 GHz
-xco c2p c2n c2p c2n hp hn outp outn vcc vss gvco_pair_mux tau={tau} r=500 cload=10f swing=0.32
+* co buffers c3, one cell after c2, as the transistor pair does
+xco c3p c3n c3p c3n hp hn outp outn vcc vss gvco_pair_mux tau={tau} r=500 cload=10f swing=0.32
 bhp hp vss v = v(vcc)-0.02
 bhn hn vss v = v(vcc)-0.32
 
