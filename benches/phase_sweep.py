@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import textwrap
 import time as clock_time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -354,8 +355,11 @@ def page(records):
         "share of the ring's idle swing, so a clean ring reads about 1. A first good bit above "
         f"{FAULT_BIT} is a design fault.",
         "",
-        f"Pair: blocks/gvco_pair.sp at commit {', '.join(commits) if commits else 'none'}.",
+        "Each corner is run by ``signoff sim signoff/pathgate.toml phase_sweep --corner CORNER``, which keeps "
+        f"a record in build/phase_sweep/, on the pair at commit {', '.join(commits) if commits else 'none'} "
+        "(blocks/gvco_pair.sp).",
     ]
+    text = text[:4] + [textwrap.fill(line, 110) if line else line for line in text[4:]]
     if missing:
         text += ["", f"Not run: {', '.join(missing)}."]
 

@@ -169,5 +169,5 @@ def test_page_lists_corners_not_run():
                          dict(result(4), delay_ps=3.9, settled_delay_ui=1.2, runt_after_edge_ui=0.3)]}
     text = phase_sweep.page({"slow": record})
     assert "Not run: typical, fast, cold." in text
-    assert "abc1234" in text
+    assert "abc1234" in text.replace("\n", " ")
     assert "3 (0)" in text
