@@ -147,7 +147,8 @@ part does not exist yet).
      - Sweep the first data edge over 32 phases of the clock period on the transistor oscillator at every
        corner, requiring one clock edge a UI from the 8th bit, and start the lane's burst at the worst phase.
      - 32-phase sweep on transistors.
-     - pending; 8 start phases at slow and typical in gvco_ddj, run outside CI, realigned
+     - printed; make phases on the schematic at typical, slow and cold (first good bit 11 at cold, phase
+       56), fast not run
    * - DR-19
      - If both the word latch and the logic used the rising edge of wclk, the word would change about 0.1 ns
        after the edge while the logic captures it after its clock tree.
@@ -245,7 +246,7 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - The first-edge sweep is refined down to 1/128 of the period around the smallest ring runt at every
        corner.
      - refined phase sweep at four corners, recorded by its make target.
-     - not built
+     - printed; typical, slow and cold on the schematic, worst first good bit 5, 5 and 11; fast not run
 
 Review of the third landing
 ---------------------------

@@ -6,8 +6,18 @@ found start phases at which the first bits of a burst are lost or sampled far fr
 typical this happens from phase 56 to 68 and from 120 round to 4 (of 128 in a period), and at slow from 125
 round to 4 and from 64 to 68, half a period on. The worst first good bit is 5 at both corners (typical phase 56, slow
 phase 125), with at most one added and two lost clock edges, and the first edge's d falls to -0.096 UI at
-typical. No phase has a bad bit past the 8th, so the lane's bar of the 8th bit holds in this bench, but the
-stretch bar of the 4th bit does not.
+typical. At typical and slow no phase has a bad bit past the 8th, but the stretch bar of the 4th bit is missed.
+
+At cold the sweep found a design fault. At phase 56 (54.6 ps after phase 0, idle period 124.7 ps, dac code 21
+from the deck's own search) the first good bit is 11, with no edge added or lost. The first data edge at the
+limamp output crosses at 2065.1 ps, and the ring output (clkp less clkn) leaves a runt of 0.017 of its idle
+swing, 8.8 ps wide, 1.34 UI later (crossings at 2149.0 and 2157.8 ps). The clock edges at the clkbuf output
+then sit -0.29, +0.38 and -0.44 UI from their settled place for bits 1 to 3, and -0.18, -0.23, -0.25, -0.24,
+-0.26, -0.24 and -0.26 UI for bits 4 to 10, which have no data edge (the six zeros after the preamble).
+Bits 8 and 10 fall just outside the quarter-UI window, and the data edge at bit 11 realigns the clock to
++0.005 UI. Phases 55 and 57, 1/128 of a period either side, give first good bit 3. Cold also loses up to two
+edges (phase 120, first good bit 4) and has the smallest runt of the sweep (0.002 of the swing, phase 59).
+The fast corner was not run within the time of this work.
 
 Cause
 -----
