@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 MODEL_PARAMS ?= tests/cases/model_params.txt
 SETUP := build/setup.stamp
 
-.PHONY: setup lane check test signoff bands proof plots logic model jtol crossed eyes margin main-trim
+.PHONY: setup lane check test signoff bands proof plots logic model jtol crossed eyes margin main-trim phases
 
 # python packages, installed again only when requirements.txt changes
 $(SETUP): requirements.txt
@@ -71,3 +71,7 @@ plots:
 
 margin:
 	$(PYTHON) doc/plots/margin_scan.py
+
+phases:
+	for corner in typical slow fast cold; do signoff sim $(CONFIG) phase_sweep --corner $$corner || exit 1; done
+	$(PYTHON) -m benches.phase_sweep --page

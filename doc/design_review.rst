@@ -172,8 +172,8 @@ are the following:
      - Sweep the first data edge over 32 phases of the clock period on the transistor oscillator at every
        corner, requiring one clock edge a UI from the 8th bit, and start the lane's burst at the worst phase.
      - 32-phase sweep on transistors.
-     - pending (burst_phase_sweep). gvco_ddj realigned from 8 start phases at slow and typical, outside CI.
-       The sweep is to be run with the clock outputs on c3 (DR-42).
+     - printed; make phases on the schematic at typical, slow and cold (first good bit 11 at cold, phase
+       56), fast not run
    * - DR-19
      - If both the word latch and the logic used the rising edge of wclk, the word would change about 0.1 ns
        after the edge while the logic captures it after its clock tree.
@@ -278,8 +278,8 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - serious
      - The first-edge sweep is refined down to 1/128 of the period around the smallest ring runt at every
        corner.
-     - Refined phase sweep at four corners, recorded by its make target.
-     - not built (burst_phase_sweep). It is to be run with the clock outputs on c3 (DR-42).
+     - refined phase sweep at four corners, recorded by its make target.
+     - printed; typical, slow and cold on the schematic, worst first good bit 5, 5 and 11; fast not run
 
 Review of the third landing
 ---------------------------
