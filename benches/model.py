@@ -282,16 +282,22 @@ def limamp_run(env, folder):
             "limamp_swing_v": characterise.limited_swing(sweep["out"])}
 
 
-def realign_deck(env, name, band, dac, bits, shifts=None, nodeset=None):
-    """Data through the limamp into the pair, match_delay, dcc and clkbuf."""
-    stop = (bits.size + 4) * UI
+def data_front(env, name, band, dac, bits, stop, nodeset=None, shifts=None):
+    """Header, control pins, idac and the data source through the limamp, up to datp and datn."""
     times, positive, negative = waveform(bits, amplitude=DATA_SWING, hold=stop + 1e-9, shifts=shifts)
-    lines = header(env, name.replace("_", " ")) + ([nodeset] if nodeset else []) + control_pins(band, dac) + [
+    return header(env, name.replace("_", " ")) + ([nodeset] if nodeset else []) + control_pins(band, dac) + [
         "vcm cm 0 {vcc-0.17}",
         pwl("vdp", "srcp", "cm", zip(times, positive)), pwl("vdn", "srcn", "cm", zip(times, negative)),
         "rsrcp srcp inp 60", "rsrcn srcn inn 60", "cw_inp inp 0 5f", "cw_inn inn 0 5f",
         "xlim inp inn datp datn vcc 0 limamp",
         IDAC,
+    ]
+
+
+def realign_deck(env, name, band, dac, bits, shifts=None, nodeset=None):
+    """Data through the limamp into the pair, match_delay, dcc and clkbuf."""
+    stop = (bits.size + 4) * UI
+    lines = data_front(env, name, band, dac, bits, stop, nodeset, shifts) + [
         f"xmd datp datn mdp mdn vload isteer_m b0 b1 {d_trim_pins(0)} vcc 0 match_delay",
         "cw_mdp mdp 0 10f", "cw_mdn mdn 0 10f",
         "xosc datp datn oscp oscn roscp roscn vload isteer isteer_r b0 b1 vcc 0 gvco_pair",
@@ -308,13 +314,7 @@ def realign_deck(env, name, band, dac, bits, shifts=None, nodeset=None):
 def d_trim_deck(env, name, band, dac, bits, nodeset=None):
     """Two match_delay copies at the ends of the d trim on one limamp, the idac's ring outputs on diodes."""
     stop = (bits.size + 4) * UI
-    times, positive, negative = waveform(bits, amplitude=DATA_SWING, hold=stop + 1e-9)
-    lines = header(env, name.replace("_", " ")) + ([nodeset] if nodeset else []) + control_pins(band, dac) + [
-        "vcm cm 0 {vcc-0.17}",
-        pwl("vdp", "srcp", "cm", zip(times, positive)), pwl("vdn", "srcn", "cm", zip(times, negative)),
-        "rsrcp srcp inp 60", "rsrcn srcn inn 60", "cw_inp inp 0 5f", "cw_inn inn 0 5f",
-        "xlim inp inn datp datn vcc 0 limamp",
-        IDAC,
+    lines = data_front(env, name, band, dac, bits, stop, nodeset) + [
         "xmis isteer isteer 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
         "xmisr isteer_r isteer_r 0 0 sg13_hv_nmos w=5u l=0.45u ng=1",
         f"xmdl datp datn lowp lown vload isteer_m b0 b1 {d_trim_pins(D_TRIM_LOW)} vcc 0 match_delay",

@@ -34,7 +34,8 @@ code0 .. code2                  VDD       CTLE boost code, 0 (least boost) to 7
 dac0 .. dac5                    VDD       oscillator steering DAC, shared by main, replica and match_delay
 band0, band1                    VDD       oscillator band
 trim0 .. trim3                  VDD       DCC trim, code 8 at the middle
-dtrim0, dtrim1                  VDD       sampling-point trim; a set bit delays the data by about 2.5 ps
+mtrim0 .. mtrim5                VDD       main ring trim, code 32 the zero, a higher code slows the main ring
+dtrim0 .. dtrim4                VDD       sampling-point trim, two's complement, a positive code samples later
 w0_0 .. w7_7                    VDD       64-bit word, stream s bit b is ws_b; latched on the falling wclk
 wclk                            VDD       word clock, 250 MHz
 fll_clk                         VDD       replica oscillator over 64, 125 MHz, for the frequency-locked loop
@@ -74,7 +75,7 @@ codes.
 
 The transistor lane takes its band, dac and CTLE code from the same training on the model, made by the lane
 bench itself from its own block simulations at its corner, with the dcc trim at its middle code 8 and the d trim
-at 0. The slice has no trim of the main ring, so the trim code acts on the model only.
+at 0. The trained main trim code drives idac's main trim in the transistor lane.
 
 Eye at the CTLE output by code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
