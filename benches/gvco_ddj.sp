@@ -93,13 +93,15 @@ ikickr xosc.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)
 
 * idac's nets start from their values at typical without mismatch. under mismatch, gmin stepping otherwise
 * ends in the main ring, where the cross-coupled pairs leave their balanced point as gmin falls
-.nodeset v(xdac.ra)=0.898 v(xdac.re)=0.103 v(xdac.pb)=0.990 v(xdac.rf)=0.103 v(xdac.na)=1.032 v(xdac.pd)=1.373
-+ v(xdac.sa0)=1.154 v(xdac.sa1)=1.186 v(xdac.sa2)=1.244 v(xdac.sa3)=1.320 v(xdac.sa4)=1.424 v(xdac.sa5)=1.587
-+ v(xdac.sr0)=1.154 v(xdac.sr1)=1.186 v(xdac.sr2)=1.244 v(xdac.sr3)=1.320 v(xdac.sr4)=1.424 v(xdac.sr5)=1.587
-+ v(xdac.sm0)=1.154 v(xdac.sm1)=1.186 v(xdac.sm2)=1.244 v(xdac.sm3)=1.320 v(xdac.sm4)=1.424 v(xdac.sm5)=1.587
-+ v(xdac.rep)=2.133 v(xdac.sref)=2.134 v(xdac.o1d)=1.477 v(xdac.o1)=1.493 v(xdac.at)=1.133 v(xdac.nsb)=0.738
-+ v(xdac.vz)=1.015
-+ v(vload)=1.015 v(isteer)=0.844 v(isteer_r)=0.844 v(isteer_m)=0.844
+.nodeset v(xdac.at)=1.134 v(xdac.na)=1.030 v(xdac.nb1)=0.030 v(xdac.nb2)=0.897 v(xdac.nb3)=0.896
++ v(xdac.nb4)=0.896 v(xdac.nsb)=0.737 v(xdac.nsk)=1.128 v(xdac.o1)=1.495 v(xdac.o1d)=1.480 v(xdac.pb)=0.995
++ v(xdac.pd)=1.375 v(xdac.ra)=0.897 v(xdac.rb1)=0.910 v(xdac.rb2)=2.500 v(xdac.rb3)=2.499 v(xdac.rb4)=1.822
++ v(xdac.re)=0.101 v(xdac.rep)=2.133 v(xdac.rf)=0.102 v(xdac.sa0)=1.142 v(xdac.sa1)=1.197 v(xdac.sa2)=1.255
++ v(xdac.sa3)=1.332 v(xdac.sa4)=1.438 v(xdac.sa5)=1.566 v(xdac.sks)=1.319 v(xdac.sm0)=1.142 v(xdac.sm1)=1.197
++ v(xdac.sm2)=1.255 v(xdac.sm3)=1.332 v(xdac.sm4)=1.438 v(xdac.sm5)=1.566 v(xdac.sr0)=1.142 v(xdac.sr1)=1.197
++ v(xdac.sr2)=1.255 v(xdac.sr3)=1.332 v(xdac.sr4)=1.438 v(xdac.sr5)=1.566 v(xdac.sref)=2.134 v(xdac.st0)=1.069
++ v(xdac.st1)=1.096 v(xdac.st2)=1.127 v(xdac.st3)=1.166 v(xdac.st4)=1.217 v(xdac.st5)=1.298 v(xdac.vz)=1.021
++ v(vload)=1.021 v(isteer)=0.833 v(isteer_r)=0.833 v(isteer_m)=0.833
 
 .option rshunt=1e9
 

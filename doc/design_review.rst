@@ -8,8 +8,8 @@ the design and the test or run that covers it.
 
 Each status gives the covering test's result in the CI run of commit 8706343, which ran the transistor lane at
 all four corners on the schematic, unless the row names another run. Since that run the clock outputs of both
-rings have been moved one cell later (DR-42), and no lane run with them is recorded here. The status words
-are the following:
+rings have been moved one cell later (DR-42), the main trim and the new band references are in, and DR-39 to
+DR-44 name the runs of those changes. The status words are the following:
 
 - met: the covering row or test passes.
 - partly met or partly built: part of the fix is in and passes, and the row says what is missing.
@@ -232,8 +232,9 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - serious
      - Each corner needs a band with 3 % to spare at the nearer end, on the extracted pair.
      - osc_coverage (gvco_tune, extracted pair) and the crossed-corner table.
-     - pending (band_margin). The pair is not drawn, and the schematic still leaves 2.6 % at slow and 1 % at
-       fast.
+     - partly met (band_margin). On the schematic every corner keeps 4.99 to 9.31 % (gvco_tune), but not the
+       7.6 % that an estimated 8 fF a ring node takes off in extraction, and the typical overlap of bands 1 and
+       2 is 0.330.
    * - DR-24
      - Setting the main trim while tracking holds the replica turns the replica's lock residual into a fixed
        main-to-replica offset.
@@ -403,8 +404,9 @@ corners. Each changed the design as stated, and none eases a requirement. Figure
      - The oscillator pair's configuration holds the same figure to its own row main_trim_need, at least
        1.5 %. The locked row of 1.0 % stays as it is.
      - gvco_tune at four corners, on the schematic now and on the extracted pair later.
-     - open. A 6-bit main trim is being added to idac, and bench gvco_tune in signoff/gvco_pair.toml
-       measures its reach and step.
+     - met on the schematic. gvco_tune reaches 1.90, 1.73, 2.65 and 1.83 % at typical, slow, fast and cold
+       (main_trim_need, signoff/gvco_pair.toml). The six mismatch samples spread 1.52 % (one sigma), far
+       past the 0.75 % of three sigma assumed here, and one ends 0.48 % off (pending, main_trim).
    * - DR-40
      - Every reference in idac scales with the band, so a trim unit that is a fixed share of a dac unit moves
        the ring by a share of the local dac step, from about 0.25 % (slow, band 3) to 0.48 % (fast, band 0).
@@ -414,7 +416,9 @@ corners. Each changed the design as stated, and none eases a requirement. Figure
        about 0.05 % a code and 1.5 % of reach at slow, and 0.1 % a code at fast. pg_fll, pg_regs and the
        model widen with it, and the model takes the measured trim step at each corner.
      - main_trim_reach and main_trim_step at four corners, and the logic case with the trim at an end code.
-     - open. The 6-bit trim of DR-39 is being added to idac, and gvco_tune measures its step at each corner.
+     - met on the schematic. The trim unit is 0.188 of a dac unit, and the largest step is 0.069, 0.062,
+       0.090 and 0.065 % at typical, slow, fast and cold (gvco_tune). The model bench measures the step at
+       its corner, and the logic case trim_end holds the trim at code 63.
    * - DR-41
      - pg_fll moves the main trim back by one step after each dac move (trim_after_faster and
        trim_after_slower). Under drift common to both rings the dac move is the correction, so the take-back
@@ -427,8 +431,9 @@ corners. Each changed the design as stated, and none eases a requirement. Figure
        only the main ring's own drift against the replica, so the main ring stays within the replica's
        tracking band plus that drift.
      - Logic bench drift case with gaps shorter than 768 ns, the main ring within 0.4 % throughout.
-     - open. pg_fll is being changed to drop the take-back, and the logic bench gains a case with bursts
-       0.5 us apart.
+     - met on the model with its test parameters. pg_fll has no take-back, trim tracking counts 64 ns
+       chunks, and the gaps_12k case (bursts 0.5 us apart, +12 K) keeps the main ring within 0.264 %. That
+       case runs the model without its idle stretch (pending, logic_short_gaps).
    * - DR-42
      - Centring d needs it 0.12 to 0.21 UI later (*Timing budget at the sampler*, Reading the budget), and
        still about 0.15 UI later over the compared bits alone (DR-44). match_delay cannot lose that much
@@ -441,8 +446,10 @@ corners. Each changed the design as stated, and none eases a requirement. Figure
        The pair changes before it is drawn, and the first-edge phase sweep (DR-29) is rerun.
      - Lane margins at four corners, each side at least 0.15 UI after random jitter, and the phase sweep at
        four corners.
-     - open. Both rings' clock outputs are tapped from c3 in gvco_pair, with no lane run yet. match_delay is
-       being lengthened and given a 5-bit signed d trim.
+     - partly met. Both rings' clock outputs are tapped from c3 and match_delay is lengthened. At typical
+       the lane keeps 0.217 UI early and 0.241 UI late after random jitter, before the band references
+       changed. The 5-bit signed d trim reaches only 5.5 to 7.4 ps either way against 9.4 ps (pending,
+       sampling_margin), and the phase sweep found first good bit 11 at cold (pending, burst_phase_sweep).
    * - DR-43
      - main_trim_step is the largest move between adjacent trim codes, so a gvco_tune run code by code costs
        about 43 ring runs a corner (every trim code, the band ends and the nearest dac). That is 11 to 43 CPU
@@ -451,7 +458,8 @@ corners. Each changed the design as stated, and none eases a requirement. Figure
      - gvco_tune steps the trim codes inside one transient a corner and measures the step at the carries and
        the end codes. It prints its CPU, and its budget comes from one measured corner.
      - cpu_s of gvco_tune, and the CI wall time.
-     - open. gvco_tune is being written to step the trim codes inside one transient.
+     - met. gvco_tune steps 18 trim codes inside one 130 ns transient a corner and takes 552 to 802 CPU s a
+       corner, more than planned, because at slow the steering node needs each code held for 7 ns.
    * - DR-44
      - The lane's early margin takes d_min over every data edge of the burst, and at typical and cold that
        minimum is the first preamble edge, whose clock edge comes from a free-running ring only partly
@@ -466,5 +474,6 @@ corners. Each changed the design as stated, and none eases a requirement. Figure
        them, the first edge's d as the lock margin. The timing budget gives both. Centring aims at the
        compared bits' margins, and the phase sweep prints the first edge's d at every start phase.
      - Lane margins at four corners, and the phase sweep.
-     - open. The lane is being changed to print the margins over the compared bits and the first edge's d
-       apart.
+     - met at typical. The lane prints early_margin_ui and late_margin_ui over the compared bits and
+       first_edge_d_ui apart (0.419 UI at typical), and the phase sweep prints the first edge's d at every
+       phase. The other corners come from the next CI run.

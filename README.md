@@ -94,8 +94,10 @@ doc/design_review.rst the review findings with the status of each covering test.
 
 The project needs the `signoff` command of this machine, which is its sign-off. `signoff run
 signoff/pathgate.toml` runs every bench at the corners of `signoff/pathgate.limits.toml` and judges each
-figure against the specification's rows. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
-means that everything that failed is listed in `signoff/pending`, which `make check` prints first.
+figure against the specification's rows, and `signoff run signoff/gvco_pair.toml` does the same for the
+oscillator pair's own rows (`signoff/gvco_pair.limits.toml`), on its schematic until the pair is drawn. `make
+check` runs both. Only the last line `SIGNOFF PASS` of each means signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, which `make check` prints first.
 
 ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest
 (`requirements.txt`), Verilator 5 (model and logic bench), Icarus Verilog (reset test), Yosys with read_slang
@@ -115,13 +117,19 @@ named, while the lane bench still prints its ctle-only and model figures at the 
 one corner and is not set by `make check`.
 
 Other targets: `make logic` runs the logic bench around the model, `make model` and `make jtol` run the model
-with its test parameters, `make crossed` runs the crossed corners, `make eyes` gives the eye at the CTLE output at every code on both
-channels at typical (doc/datasheet.rst), `make bands` sweeps the replica oscillator
-at dac 0 and 63 of every band at all four corners (results in `doc/band_coverage.rst`), `make proof` reruns
-the behavioural realignment proof of the oscillator wiring (`behav/realign_results.txt`), and `make plots`
-redraws the figures in `doc/img/`. `signoff sim signoff/pathgate.toml ring_step --corner CORNER` compares the
-rings' frequency at maximum time steps of 0.25 to 5 ps with a 0.5 ps run (doc/notes/lane-start.rst). It
-has no row, so `signoff run` leaves it out.
+with its test parameters, `make crossed` runs the crossed corners, `make eyes` gives the eye at the CTLE output
+at every code on both channels at typical (doc/datasheet.rst), `make bands` sweeps the replica oscillator at
+dac 0 and 63 of every band at all four corners (results in `doc/band_coverage.rst`), `make main-trim` runs the
+main trim's fixed-seed mismatch samples and fixed offsets (`doc/main_trim.rst`), `make phases` sweeps the first
+data edge over the clock period on the transistor pair at every corner (`doc/phase_sweep.rst`), `make margin`
+draws the model's margin scan against the d trim code, `make proof` reruns the behavioural realignment proof of
+the oscillator wiring (`behav/realign_results.txt`), and `make plots` redraws the figures in `doc/img/`. `make
+setup` installs the Python requirements, which `make lane` and `make check` do first. Benches with no row, so
+that `signoff run` leaves them out, are run by hand: `signoff sim signoff/pathgate.toml ring_step --corner
+CORNER` compares the rings' frequency at maximum time steps of 0.25 to 5 ps with a 0.5 ps run
+(doc/notes/lane-start.rst), and `signoff sim corners/match_delay.toml match_delay_trim --corner CORNER`
+measures match_delay's delay at every d trim code. `benches/cmos_demux.sp` is written by `python3 -m
+benches.cmos_demux_deck`.
 
 ## Layout
 
