@@ -153,6 +153,24 @@ def match_delay_terms(delays, intervals, data_rising, knots):
 
 
 OUTLIER_SPREAD = 6
+# edges' worth of weight that a phase knot needs to be fitted
+MIN_KNOT_SUPPORT = 0.3
+
+
+def end_knots_held(weights, kept, free):
+    """Phase columns of the fit. An end knot that no kept edge reaches is held at its inner neighbour's value,
+    its weight added to the neighbour's, because the stimulus need not reach the ends of the phase range at
+    every corner. Returns (columns, knots fitted, {held end knot: inner knot})."""
+    support = weights[kept].sum(axis=0)
+    held = {}
+    for end, inner in ((free[0], free[0] + 1), (free[-1], free[-1] - 1)):
+        if support[end] < MIN_KNOT_SUPPORT and inner in free and support[inner] >= MIN_KNOT_SUPPORT:
+            held[end] = inner
+    weights = weights.copy()
+    for end, inner in held.items():
+        weights[:, inner] += weights[:, end]
+    fitted = [index for index in free if index not in held]
+    return weights[:, fitted], fitted, held
 
 
 def realignment_phase_terms(data_edges, ring_edges, clock_edges, half, clock_delay, lengths, data_rising,
@@ -217,7 +235,8 @@ def realignment_phase_terms(data_edges, ring_edges, clock_edges, half, clock_del
                       < clock_edges[following] - ring_edges[moved] - clock_delay)
         phase = ring_edges[moved - 1] + half - target
         duty_sense = np.where(clock_rising[following], 0.5, -0.5)
-        matrix = np.column_stack(columns + [duty_sense, sense, hat_weights(phase, knots)[:, free]])
+        weights, fitted, held = end_knots_held(hat_weights(phase, knots), kept, free)
+        matrix = np.column_stack(columns + [duty_sense, sense, weights])
         delays = clock_edges[following] - data_edges
         if np.linalg.matrix_rank(matrix[kept]) < matrix.shape[1]:
             raise ValueError("the edges can't tell the run lengths, duty, skew and phase terms apart")
@@ -225,7 +244,9 @@ def realignment_phase_terms(data_edges, ring_edges, clock_edges, half, clock_del
         delay = fit[:longest] - clock_delay
         duty, skew = float(fit[longest]), float(fit[longest + 1])
         response = np.zeros(knots.size)
-        response[free] = fit[longest + 2:]
+        response[fitted] = fit[longest + 2:]
+        for end, inner in held.items():
+            response[end] = response[inner]
 
         # an edge whose ring slipped a cycle lies far off the fit, and is left out of the next round
         residual = np.abs(delays - matrix @ fit)

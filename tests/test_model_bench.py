@@ -378,3 +378,30 @@ def test_model_window_grid_holds_the_full_sweep_within_its_reach():
     assert np.diff(short).max() / (bench.WINDOW_FINE_POINTS + 1) < ddff_window.RESOLUTION / 1e-12
     assert 2 * bench.OFFSET_SPAN / bench.OFFSET_PERIODS == pytest.approx(
         2 * ddff_window.COARSE_SPAN / ddff_window.COARSE_PERIODS)
+
+
+def test_end_knots_held_at_their_inner_neighbour():
+    knots = np.array(PHASE_KNOTS_UI)
+    free = [index for index, knot in enumerate(knots) if knot != 0]
+    kept = np.ones(6, dtype=bool)
+
+    # nothing past +0.25 UI: the +0.5 knot takes the +0.25 knot's value, the -0.5 knot is fitted
+    weights = characterise.hat_weights(np.array([-0.5, -0.4, -0.2, 0.1, 0.2, 0.25]), knots)
+    columns, fitted, held = characterise.end_knots_held(weights, kept, free)
+    assert held == {4: 3}
+    assert fitted == [0, 1, 3]
+    assert columns.shape == (6, 3)
+
+    # the same from the other side
+    weights = characterise.hat_weights(np.array([-0.25, -0.2, 0.1, 0.3, 0.4, 0.5]), knots)
+    assert characterise.end_knots_held(weights, kept, free)[2] == {0: 1}
+
+    # a held end adds its weight to its neighbour, and a left-out edge does not count as support
+    weights = characterise.hat_weights(np.array([-0.5, -0.3, 0.25, 0.1, 0.2, 0.45]), knots)
+    columns, fitted, held = characterise.end_knots_held(weights, np.array([1, 1, 1, 1, 1, 0], bool), free)
+    assert held == {4: 3}
+    assert columns[5, fitted.index(3)] == pytest.approx(1.0)
+
+    # an inner knot with no support is not hidden, so the fit still refuses it
+    weights = characterise.hat_weights(np.zeros(6), knots)
+    assert characterise.end_knots_held(weights, kept, free)[2] == {}
