@@ -56,22 +56,21 @@ Codes
 The bring-up logic (doc/logic.rst) sets the codes by counting the replica oscillator against refclk, trimming
 the main ring in the idle input, and searching the CTLE codes with the PRBS checker. The model bench trains them
 on the real-number model with block parameters simulated at each corner (benches/model.py). The codes below
-come from the model bench run with signoff sim at each corner (model, on block parameters from the schematic).
-The transistor oscillators at those band and dac codes are within 0.21 % of 8 GHz at every corner
-(osc_freq_error).
+come from the model bench in the CI run of commit 4289336 at typical, fast and cold and from signoff sim at slow
+(model, on block parameters from the schematic). The transistor oscillators at those band, dac and trim codes
+are within 0.14 % of 8 GHz at every corner (osc_freq_error).
 
 ======= ==== === ==== ================ =================
 Corner  Band Dac Trim CTLE code, long  CTLE code, short
 ======= ==== === ==== ================ =================
-typical 1    33  16   3                3
-slow    3    10  17   3                3
-fast    0    60  13   3                3
-cold    2    21  16   3                3
+typical 1    30  32   2                3
+slow    3    20  33   3                3
+fast    0    52  35   3                3
+cold    3    33  33   2                3
 ======= ==== === ==== ================ =================
 
-Every CTLE code was error-free on both channels at every corner, so the search took the centre of codes 0 to
-7, which is code 3. The short channel's code falls below the long channel's only when crosstalk closes its top
-codes.
+At typical and cold the long channel's top codes are no longer error-free in the model, so the centre of the
+error-free codes falls to code 2 there, while the short channel keeps code 3.
 
 The transistor lane takes its band, dac and CTLE code from the same training on the model, made by the lane
 bench itself from its own block simulations at its corner, with the dcc trim at its middle code 8 and the d trim
@@ -107,36 +106,35 @@ penalty table below.
 Crosstalk penalty
 -----------------
 
-The eye at the CTLE output on the long channel at the trained code 3, with both neighbours switching, and its
-widening with them quiet come from the lane bench's ctle-only runs in the CI run of commit 8706343
-(schematic).
+The eye at the CTLE output on the long channel at the trained code, with both neighbours switching, and its
+widening with them quiet come from the lane bench's ctle-only runs in the CI run of commit 4289336
+(schematic). Slow was not run there.
 
-======= ========== =================
-Corner  Eye (UI)   Penalty (UI)
-======= ========== =================
-typical 0.814      0.100
-slow    0.825      0.094
-fast    0.830      0.091
-cold    0.812      0.089
-======= ========== =================
+======= ==== ========== =================
+Corner  Code Eye (UI)   Penalty (UI)
+======= ==== ========== =================
+typical 2    0.836      0.095
+fast    3    0.830      0.091
+cold    2    0.834      0.089
+======= ==== ========== =================
 
 Energy
 ------
 
-The lane at typical (lane bench in the CI run of commit 8706343, schematic, 0 errors in 124 bits) draws 22.0
+The lane at typical (lane bench in the CI run of commit 4289336, schematic, 0 errors in 124 bits) draws 21.96
 pJ/bit for the whole slice with the replica chain, the clock buffers and the CMOS demultiplexers.
 
 =================================== ==========
 Supply group                        pJ/bit
 =================================== ==========
-front end (rx_term, ctle, limamp)   3.19
-oscillators and idac                4.28
+front end (rx_term, ctle, limamp)   3.18
+oscillators and idac                4.18
 clock (dcc, clkbuf)                 2.70
-match_delay                         3.19
+match_delay                         3.17
 ddff                                1.35
 cml tree                            5.47
 cml2cmos, VCC side                  0.94
-controls, VCC side                  0.32
+controls, VCC side                  0.41
 cml2cmos, VDD side                  0.24
 tspc                                0.27
 controls, VDD side                  0.05

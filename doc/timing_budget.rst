@@ -18,31 +18,32 @@ realigned, and no bit that the comparison counts depends on it.
 Budget of the compared bits
 ---------------------------
 
-All figures are in UI (62.5 ps). The typical column is the lane bench on commit 12b8ec4
-(``signoff sim signoff/pathgate.toml lane --corner typical``, schematic, band 1, dac 33, main trim 33, CTLE
-code 3, d code 0), with the setup and hold times of the model bench's window search that the lane bench runs
-at its corner. The other corners come from the next CI run. Random jitter is 7.03 times 0.5 ps rms (BER
-1e-12), as in the model, and the drift is that of seven identical bits at 0.25 % frequency error.
+All figures are in UI (62.5 ps). Typical, fast and cold come from the lane bench in the CI run of commit
+4289336 (schematic, the codes that the logic trained on the model at each corner, d code 0), with the setup
+and hold times of the model bench's window search that the lane bench runs at its corner. That run gave no
+lane at slow, because its realignment fit stopped (*Realignment fit at slow: an unreached phase knot*), so slow is left
+for the next CI run. Random jitter is 7.03 times 0.5 ps rms (BER 1e-12), as in the model, and the drift is
+that of seven identical bits at 0.25 % frequency error.
 
-============================== ======= ============ ============ ============
-Item                           Typical Slow         Fast         Cold
-============================== ======= ============ ============ ============
-Early side: d_min              0.282   next CI run  next CI run  next CI run
-Setup time                     -0.010
-Early margin (lane)            0.273
-Random jitter                  -0.056
-Early side left                0.217
-Late side: narrowest bit       0.857
-d_max                          -0.531
-Hold time                      -0.011
-Late margin (lane)             0.315
-Random jitter                  -0.056
-Drift over seven bits          -0.018
-Late side left                 0.241
-============================== ======= ============ ============ ============
+============================== ======= ============ ======= =======
+Item                           Typical Slow         Fast    Cold
+============================== ======= ============ ======= =======
+Early side: d_min              0.310   next CI run  0.226   0.290
+Setup time                     -0.010               -0.021  -0.016
+Early margin (lane)            0.300                0.205   0.274
+Random jitter                  -0.056               -0.056  -0.056
+Early side left                0.244                0.149   0.218
+Late side: narrowest bit       0.806                0.812   0.815
+d_max                          -0.528               -0.555  -0.526
+Hold time                      -0.011               0.007   -0.011
+Late margin (lane)             0.266                0.264   0.278
+Random jitter                  -0.056               -0.056  -0.056
+Drift over seven bits          -0.018               -0.018  -0.018
+Late side left                 0.192                0.190   0.204
+============================== ======= ============ ======= =======
 
-The setup and hold times at typical are 0.595 ps and 0.707 ps. The early and late margins are the lane's own
-early_margin_ui and late_margin_ui.
+The early and late margins are the lane's own early_margin_ui and late_margin_ui, and the setup and hold
+rows are what separates them from d_min and from the narrowest bit less d_max.
 
 The narrowest bit and the highest d need not fall on the same bit, so the late side is counted
 conservatively.
@@ -50,21 +51,20 @@ conservatively.
 Lock margin
 -----------
 
-The first preamble edge's d (first_edge_d_ui) was 0.419 UI at typical in the same run. After the setup time
-and random jitter its early side keeps 0.354 UI. The first edge's d depends on the phase at which the burst
-finds the free-running ring, so a single run gives one phase only. The phase sweep prints it over every
-start phase, and the other corners come from the next CI run.
+The first preamble edge's d (first_edge_d_ui) was 0.238, 0.352 and 0.420 UI at typical, fast and cold in the
+same run. After the setup time and random jitter its early side keeps 0.172, 0.275 and 0.348 UI. The first
+edge's d depends on the phase at which the burst finds the free-running ring, so a single run gives one phase
+only. The phase sweep (*First-edge phase sweep*) prints it over every start phase.
 
 Reading the budget
 ------------------
 
-At typical both sides keep more than 0.15 UI after random jitter, 0.217 UI early and 0.241 UI late, and the
-two margins before jitter differ by 0.04 UI, so code 0 sits near the centre. The lane made no error in 124
-compared bits, with first good bit 1.
+At typical and cold both sides keep more than 0.15 UI after random jitter. At fast the early side keeps 0.149
+UI, 0.001 UI short of the aim, while the late side keeps 0.190 UI, so d sits about 0.02 UI early there. The
+lane made no error in 124 compared bits at each of the three corners, with first good bit 1.
 
-The spread of d over the compared bits is 0.249 UI, against about 0.2 UI before the tap change. The narrowest
-bit over the whole burst (0.750 UI) falls outside the compared bits and is left out of the late side, as is
-the first edge's d.
+The spread of d over the compared bits is 0.22 to 0.33 UI. The narrowest bit over the whole burst (0.68 to
+0.69 UI) falls outside the compared bits and is left out of the late side, as is the first edge's d.
 
 The d trim reaches 5.5 to 7.4 ps (0.09 to 0.12 UI) either way, short of the 0.15 UI aimed at, so it can take
 up a static error of d but not a full corner's imbalance. The model's jitter tolerance (jtol_160mhz) uses

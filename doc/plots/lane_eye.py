@@ -10,16 +10,24 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.lane import LANE_VECTORS, LAST_BIT, PREAMBLE_START, UI  # noqa: E402
+from benches.lane import LAST_BIT, PREAMBLE_START, UI  # noqa: E402
 from pathgate.eye import eye_centre, eye_width  # noqa: E402
 from pathgate.wave import read_wrdata  # noqa: E402
 
-# the lane run that make lane CORNER=typical leaves behind, unless another is named
-RUN = ROOT / "build" / "signoff" / "pathgate.sim.lane" / "spec" / "lane" / "typical" / "lane.txt"
+# the ctle-only run at the trained code, neighbours switching, that make lane CORNER=typical leaves behind,
+# unless another is named; the held start puts the lane's own burst far from the ctle-only run's times
+RUNS = ROOT / "build" / "signoff" / "pathgate.sim.lane" / "spec" / "lane" / "typical"
 
 
 def main():
-    waves = read_wrdata(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else RUN, LANE_VECTORS)
+    if len(sys.argv) > 1:
+        run = pathlib.Path(sys.argv[1])
+    else:
+        found = sorted(RUNS.glob("ctle_*_on.txt"))
+        if len(found) != 1:
+            raise SystemExit(f"lane_eye: {len(found)} ctle-only runs in {RUNS}, name one")
+        run = found[0]
+    waves = read_wrdata(run, ["eq"])
     time, value = waves["time"], waves["eq"]
     start, stop = (PREAMBLE_START + 2) * UI, (LAST_BIT + 1) * UI
     width = eye_width(time, value, UI, start, stop)

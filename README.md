@@ -20,64 +20,64 @@ control are sg13_lv CMOS on VDD (1.2 V).
 Figures marked schematic are from ngspice on the transistor schematic (estimated wire loads, no extracted
 layout) at the corners of the specification: typical (tt, 25 C), slow (ss, 125 C, VCC 2.375 V), fast (ff,
 -40 C, VCC 2.625 V) and cold (ss, -40 C, VCC 2.375 V). Figures marked model are from the real-number
-SystemVerilog model. The run that made each one is named in the table; "signoff sim" runs were made with
-`signoff sim signoff/pathgate.toml BENCH --corner CORNER` on the landed sources, outside the CI run. Rows of the
-specification that are not met stand in `signoff/pending` with their figures. "CI" marks the CI run of commit
-8706343 (`make check` on a clean clone with an empty HOME, 8 cores, 58 minutes 28 s of wall time, verdict
-SIGNOFF OPEN with every failure on the pending list), which ran the transistor lane at all four corners. The
-flow and the oscillator layout are not built yet. A short transistor run proves no error rate.
+SystemVerilog model. The run that made each one is named in the table. "CI" marks the CI run of commit
+4289336 (`make check` on a clean clone with an empty HOME, 8 cores, 97 minutes of wall time), which ended
+SIGNOFF FAIL for two reasons that are mended since: at slow the model bench's realignment fit stopped, so
+neither the model bench nor the lane ran there (doc/notes/model-realign-end-knot.rst), and gvco_tune hit its
+30-minute time-out beside the lanes. Slow figures marked "signoff sim" come from `signoff sim
+signoff/pathgate.toml BENCH --corner slow` after the fit was mended. Rows of the specification that are not
+met stand in `signoff/pending` with their figures. The flow and the oscillator layout are not built yet. A
+short transistor run proves no error rate.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
 |---|---|---|---|---|---|---|
 | Long channel loss at 8 GHz | 7.25 dB | | | | channel_long_loss, 7.0 to 7.5: met | channel bench, channel model |
 | Short channel loss at 8 GHz | 2.64 dB | | | | channel_short_loss, 2.5 to 2.8: met | channel bench, channel model |
 | Far-end coupling at 8 GHz, each neighbour | -25.58 dB | | | | channel_fext, -26 to -25: met | channel bench, channel model |
-| CTLE boost at code 0 | 0.22 dB | 0.19 dB | | | ctle_boost_low, at most 2 at slow: met | ctle_ac, schematic |
-| CTLE boost at code 7 | 9.98 dB | 8.25 dB | | | ctle_boost_high, at least 6 at slow: met | ctle_ac, schematic |
-| Clock DDJ, PRBS7 through the limamp | | 0.043 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, CI, schematic |
-| Clock DDJ, six mismatch samples, each at its own dac | 0.142, 0.066, 0.123, 0.034, 0.038, 0.040 UIpp | 0.201, 0.090, 0.133, 0.054, 0.027, 0.076 UIpp | | | clock_ddj_mismatch, at most 0.08: pending (samples 1 and 3 miss on duty error) | gvco_ddj, CI at typical, signoff sim at slow before the pd change, schematic |
+| CTLE boost at code 0 and 7 | | 0.19 and 8.25 dB | | | ctle_boost_low at most 2, ctle_boost_high at least 6: met | ctle_ac, CI, schematic |
+| Clock DDJ, PRBS7 through the limamp | 0.085 UIpp | 0.058 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, signoff sim, schematic |
+| Clock DDJ, six mismatch samples | 0.086 to 0.211 UIpp | 0.113 to 0.240 UIpp | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, CI at typical, signoff sim at slow, schematic |
+| Lane: errors, bits compared, first good bit | 0, 124, 1 | | 0, 124, 1 | 0, 124, 1 | prbs_typical, prbs_long, bits_compared, burst_lock: met where run | lane, CI, schematic |
+| Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 63 | | 0 in 60 | 0 in 69 | word_errors, at most 0: met where run | lane, CI, schematic |
+| Lane: runts at the ddff input, d over the compared bits | 0, 0.31 to 0.53 UI | | 0, 0.23 to 0.55 UI | 0, 0.29 to 0.53 UI | printed (DR-1, DR-21) | lane, CI, schematic |
+| Lane: narrowest compared bit at the ddff input | 0.81 UI | | 0.81 UI | 0.82 UI | printed (DR-1) | lane, CI, schematic |
+| Lane: early and late margin over the compared bits | 0.300, 0.266 UI | | 0.205, 0.264 UI | 0.274, 0.278 UI | printed (DR-32, DR-44), doc/timing_budget.rst | lane, CI, schematic |
+| Lane: first preamble edge's d (lock margin) | 0.238 UI | | 0.352 UI | 0.420 UI | printed (DR-44) | lane, CI, schematic |
+| Lane: clock jitter at the ddff, transistors and model | 0.219 and 0.207 UIpp | | 0.329 and 0.270 UIpp | 0.236 and 0.204 UIpp | model_jitter_agreement, at most 20 %: 5.3, 17.7 and 13.8 % | lane, CI, schematic and model |
+| Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | | 0.830 and 0.835 UI | 0.834 and 0.833 UI | model_eye_agreement, at most 20 %: 0.31, 0.69 and 0.06 % | lane, CI, schematic and model |
+| Lane start: main ring over the last idle ns against the flush | 0.033 % | | 0.025 % | 0.039 % | printed (DR-35: within 0.1 %, met) | lane, CI, schematic |
+| Lane start: largest bias drift from the release to the last compared bit | 0.13 mV | | 0.18 mV | 0.11 mV | printed (DR-35: within 1 mV, met) | lane, CI, schematic |
+| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI (code 2) | | 0.830 UI (code 3) | 0.834 UI (code 2) | ctle_eye, at least 0.55 at slow: not run at slow | lane, ctle-only runs, CI, schematic |
+| Crosstalk penalty on that eye | 0.095 UI | | 0.091 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
+| Lane energy, whole slice | 21.96 pJ/bit | | 26.74 pJ/bit | 17.91 pJ/bit | energy, at most 25 at typical: met | lane, CI, schematic |
+| Oscillator frequency error at the trained codes | 0.122 % | 0.111 % | 0.131 % | 0.110 % | osc_freq_error, at most 0.4: met | model bench, CI and signoff sim at slow, schematic beside model |
+| Jitter tolerance at 160 MHz | 1.66 UIpp | 1.62 UIpp | 1.49 UIpp | 1.46 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI and signoff sim at slow, model (0.5 ps rms) |
+| Trained codes: band, dac, main trim, CTLE long and short | 1, 30, 32, 2 and 3 | 3, 20, 33, 3 and 3 | 0, 52, 35, 3 and 3 | 3, 33, 33, 2 and 3 | ctle_code_long, ctle_code_short, printed | model bench, CI and signoff sim at slow, model |
+| Band coverage of 8 GHz, best band | 9.28 % | 6.38 % | 4.99 % | 9.31 % | osc_coverage, at least 3 (on the extracted pair): met on the schematic | gvco_tune, signoff sim, schematic |
+| Main trim reach and largest step | 1.90, 0.069 % | 1.73, 0.062 % | 2.65, 0.090 % | 1.83, 0.065 % | main_trim_reach at least 1.0, main_trim_need at least 1.5, main_trim_step at most 0.1: met on the schematic | gvco_tune, signoff sim, schematic |
+| Main ring after the trim, six mismatch samples | five within 0.02 %, one at -0.48 % | | | | printed (DR-26), doc/main_trim.rst | main_trim, make main-trim, schematic |
+| First-edge phase sweep, worst first good bit | 5 | 5 | not run | 11 | printed (DR-29), doc/phase_sweep.rst | make phases, schematic, before the band change |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
-| Largest voltage across an sg13_lv device, CMOS demultiplexer | 1.418 V | 1.359 V | 1.477 V | 1.416 V | printed (DR-4), 1.5 V | cmos_demux, CI, schematic |
-| Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | 0, 124, 1 | prbs_typical, prbs_long, bits_compared, burst_lock: met | lane, CI, schematic |
-| Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 52 | 0 in 100 | 0 in 62 | 0 in 63 | word_errors, at most 0: met | lane, CI, schematic |
-| Lane: runts at the ddff input, sampling point d (lowest to highest) | 0, 0.28 UI (0.09 to 0.35) | 0, 0.30 UI (0.18 to 0.37) | 0, 0.26 UI (0.15 to 0.34) | 0, 0.29 UI (0.06 to 0.34) | printed (DR-1, DR-21) | lane, CI, schematic |
-| Lane: narrowest bit at the ddff input | 0.84 UI | 0.85 UI | 0.80 UI | 0.85 UI | printed (DR-1) | lane, CI, schematic |
-| Lane: clock jitter at the ddff, transistors and model | 0.195 and 0.132 UIpp | 0.177 and 0.141 UIpp | 0.189 and 0.147 UIpp | 0.160 and 0.165 UIpp | model_jitter_agreement, at most 20 %: 32.3, 20.2, 21.8 and 3.3 %, pending | lane, CI, schematic and model |
-| Lane: eye at the CTLE output, transistors and model | 0.814 and 0.819 UI | 0.825 and 0.808 UI | 0.830 and 0.835 UI | 0.812 and 0.796 UI | model_eye_agreement, at most 20 %: 0.66, 2.11, 0.69 and 1.95 %, met | lane, CI, schematic and model |
-| Lane start: main ring over the last idle ns and in the flush | 7.9949 and 7.9941 GHz | 7.9789 and 7.9807 GHz | 8.0223 and 8.0182 GHz | 8.0077 and 8.0037 GHz | printed (DR-35: within 0.1 %, met: 0.010, -0.022, 0.050 and 0.050 %) | lane, CI, schematic |
-| Lane start: vload drift from the release to the last compared bit | -0.00 mV | -0.62 mV | -0.09 mV | 0.25 mV | printed (DR-35: every bias node within 1 mV, met) | lane, CI, schematic |
-| CTLE eye, long channel, neighbours on, chosen code (3) | 0.814 UI | 0.825 UI | 0.830 UI | 0.812 UI | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
-| Crosstalk penalty on that eye | 0.100 UI | 0.094 UI | 0.091 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
-| Lane energy, whole slice | 22.0 pJ/bit | 18.7 pJ/bit | 26.7 pJ/bit | 17.6 pJ/bit | energy, at most 25 at typical: met | lane, CI, schematic |
-| Main ring at the lane's 2.5 ps maximum step against a 0.5 ps run | -0.195 % | -0.159 % | -0.173 % | -0.202 % | printed (DR-36: within 0.05 %, missed; 1.25 ps is the largest step within it) | ring_step, signoff sim, schematic |
-| Sampler window: setup, hold, offset | 0.17 ps, 0.65 ps, -0.18 mV | -0.68 ps, 2.48 ps, -0.17 mV | 1.15 ps, -0.01 ps, 0.10 mV | 0.16 ps, 0.67 ps, -0.01 mV | printed (DR-32), doc/notes/ddff-window.rst | ddff_window, signoff sim, schematic |
-| Sampler margins against the lane's d: early, late | 0.076, 0.481 UI | 0.188, 0.436 UI | 0.126, 0.469 UI | 0.040, 0.498 UI | printed (DR-32, DR-37), doc/timing_budget.rst | lane with the model bench's window search, CI, schematic |
-| Power-up settling, vload, idac's pd and steering outputs, both rings | 22.8 ns | 33.6 ns | 19.6 ns | 24.5 ns | printed (DR-20), doc/power_up.rst | power_up, signoff sim, schematic |
-| Oscillator frequency error at the trained codes | 0.085 % | 0.206 % | 0.187 % | 0.088 % | osc_freq_error, at most 0.4: met | model bench, CI, schematic beside model |
-| Jitter tolerance at 160 MHz | 1.52 UIpp | 2.02 UIpp | 1.53 UIpp | 1.35 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI, model (0.5 ps rms) |
-| Trained codes, long and short channel | band 1, dac 33, trim 16, CTLE 3 and 3 | band 3, dac 10, trim 17, CTLE 3 and 3 | band 0, dac 60, trim 13, CTLE 3 and 3 | band 2, dac 21, trim 16, CTLE 3 and 3 | ctle_code_long, ctle_code_short, printed | model bench, CI, model |
-| Logic bench cases and failures | 9 cases, 0 failures | | | | logic_cases, logic_failures: met | logic bench, CI, model |
+| Logic bench cases and failures | 10 cases, 0 failures | | | | logic_cases, logic_failures: met | logic bench, CI, model |
 | Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, CI, Icarus |
-| Replica covers 8 GHz, four bands | yes | yes | yes | yes | printed (DR-2), step at most 0.488 % | make bands, schematic |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
 
-CPU of each bench in the CI run of 8706343 (`cpu_s`, the bench and its simulators; gvco_ddj's six mismatch
-samples run at typical):
+CPU of each bench in the CI run of 4289336 (`cpu_s`, the bench and its simulators; gvco_ddj's six mismatch
+samples run at typical; the slow lane stopped after its characterisation):
 
 | Bench | Typical | Slow | Fast | Cold | No corner |
 |---|---|---|---|---|---|
-| lane | 3091 s | 3534 s | 3282 s | 3473 s | |
-| model | 859 s | 962 s | 915 s | 854 s | |
-| cmos_demux | 352 s | 383 s | 444 s | 510 s | |
-| gvco_ddj | 157 to 253 s a sample, 1196 s for six | 177 s | | | |
-| ctle_ac | | 4 s | | | |
-| logic | | | | | 116 s |
-| channel | | | | | 14 s |
+| lane | 5099 s | 1584 s (stopped) | 5434 s | 5373 s | |
+| model | 1381 s | 1359 s (stopped) | 1552 s | 1282 s | |
+| cmos_demux | 496 s | 506 s | 630 s | 806 s | |
+| gvco_ddj | 241 to 437 s a sample | 382 s | | | |
+| gvco_tune | 552 to 802 s a corner (signoff sim) | | | | |
 
-These add up to about 336 CPU minutes, against an aim of 200, of which the four lane corners take 223. The
-lanes ran side by side and ended 51 to 57 minutes after CI started, and the planted faults took 62 s of wall
-time after them. The CPU seconds that a bench prints grow with the machine's load.
-ddff_window, power_up and ring_step have no row, so signoff run does not run them.
+The lanes grew by about a third against the CI run of 8706343 (3091 to 3534 s), because the held start now
+waits 33 to 43 ns for idac's main trim sink to settle (doc/power_up.rst), against 19 to 34 ns before. With the
+slow lane running as well, CI is expected to take about 100 minutes on 8 cores, over the aim of 90 and under
+the hard limit of 120. The CPU seconds that a bench prints grow with the machine's load. ddff_window,
+power_up, ring_step and phase_sweep have no row, so signoff run does not run them.
 
 The crossed corners (doc/crossed_corners.rst, `make crossed`, outside CI) held the CTLE boost rows and the
 CMOS demultiplexer at all four crossings. gvco_ddj missed at three of them because its deck takes the band and
@@ -86,8 +86,11 @@ the fourth; power_up has no codes for them.
 
 ![CTLE output eye at typical](doc/img/lane_eye.png)
 
-The eye above is the CTLE output in the transistor lane at typical (lane bench, `doc/plots/lane_eye.py`,
-schematic). The datasheet (doc/datasheet.rst) gives the ports, the trained codes and the crosstalk penalty, and
+The eye above is the CTLE output at typical on the long channel with both neighbours switching, at the trained
+code 2, from the lane bench's ctle-only run in the CI run of 4289336 (`doc/plots/lane_eye.py`, schematic, 0.84
+UI). The margin scan (`make margin`, doc/img/margin_scan.png) draws the model's early and late margins against
+the d trim code at each corner from the model parameters of that run (slow from signoff sim), with the
+transistor lane's margins at code 0 where the lane ran. The datasheet (doc/datasheet.rst) gives the ports, the trained codes and the crosstalk penalty, and
 doc/design_review.rst the review findings with the status of each covering test.
 
 ## Tools
