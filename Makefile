@@ -31,7 +31,7 @@ signoff:
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build
-	signoff run $(PAIR_CONFIG) -j 4 > build/gvco_pair.signoff.log 2>&1 & pair=$$!; \
+	signoff run $(PAIR_CONFIG) -j 2 > build/gvco_pair.signoff.log 2>&1 & pair=$$!; \
 	signoff run $(CONFIG) -j $(JOBS); lane=$$?; \
 	wait $$pair; paired=$$?; \
 	echo "signoff run $(PAIR_CONFIG):"; cat build/gvco_pair.signoff.log; \
