@@ -37,19 +37,19 @@ short transistor run proves no error rate.
 | CTLE boost at code 0 and 7 | | 0.19 and 8.25 dB | | | ctle_boost_low at most 2, ctle_boost_high at least 6: met | ctle_ac, CI, schematic |
 | Clock DDJ, PRBS7 through the limamp | 0.085 UIpp | 0.058 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, signoff sim, schematic |
 | Clock DDJ, six mismatch samples | 0.086 to 0.211 UIpp | 0.113 to 0.240 UIpp | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, CI at typical, signoff sim at slow, schematic |
-| Lane: errors, bits compared, first good bit | 0, 124, 1 | | 0, 124, 1 | 0, 124, 1 | prbs_typical, prbs_long, bits_compared, burst_lock: met where run | lane, CI, schematic |
-| Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 63 | | 0 in 60 | 0 in 69 | word_errors, at most 0: met where run | lane, CI, schematic |
-| Lane: runts at the ddff input, d over the compared bits | 0, 0.31 to 0.53 UI | | 0, 0.23 to 0.55 UI | 0, 0.29 to 0.53 UI | printed (DR-1, DR-21) | lane, CI, schematic |
-| Lane: narrowest compared bit at the ddff input | 0.81 UI | | 0.81 UI | 0.82 UI | printed (DR-1) | lane, CI, schematic |
-| Lane: early and late margin over the compared bits | 0.300, 0.266 UI | | 0.205, 0.264 UI | 0.274, 0.278 UI | printed (DR-32, DR-44), doc/timing_budget.rst | lane, CI, schematic |
-| Lane: first preamble edge's d (lock margin) | 0.238 UI | | 0.352 UI | 0.420 UI | printed (DR-44) | lane, CI, schematic |
-| Lane: clock jitter at the ddff, transistors and model | 0.219 and 0.207 UIpp | | 0.329 and 0.270 UIpp | 0.236 and 0.204 UIpp | model_jitter_agreement, at most 20 %: 5.3, 17.7 and 13.8 % | lane, CI, schematic and model |
-| Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | | 0.830 and 0.835 UI | 0.834 and 0.833 UI | model_eye_agreement, at most 20 %: 0.31, 0.69 and 0.06 % | lane, CI, schematic and model |
-| Lane start: main ring over the last idle ns against the flush | 0.033 % | | 0.025 % | 0.039 % | printed (DR-35: within 0.1 %, met) | lane, CI, schematic |
-| Lane start: largest bias drift from the release to the last compared bit | 0.13 mV | | 0.18 mV | 0.11 mV | printed (DR-35: within 1 mV, met) | lane, CI, schematic |
-| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI (code 2) | | 0.830 UI (code 3) | 0.834 UI (code 2) | ctle_eye, at least 0.55 at slow: not run at slow | lane, ctle-only runs, CI, schematic |
-| Crosstalk penalty on that eye | 0.095 UI | | 0.091 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
-| Lane energy, whole slice | 21.96 pJ/bit | | 26.74 pJ/bit | 17.91 pJ/bit | energy, at most 25 at typical: met | lane, CI, schematic |
+| Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 1 (signoff sim) | 0, 124, 1 | 0, 124, 1 | prbs_typical, prbs_long, bits_compared, burst_lock: met where run | lane, CI, schematic |
+| Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 63 | 0 in 72 (signoff sim) | 0 in 60 | 0 in 69 | word_errors, at most 0: met where run | lane, CI, schematic |
+| Lane: runts at the ddff input, d over the compared bits | 0, 0.31 to 0.53 UI | 0, 0.33 to 0.60 UI (signoff sim) | 0, 0.23 to 0.55 UI | 0, 0.29 to 0.53 UI | printed (DR-1, DR-21) | lane, CI, schematic |
+| Lane: narrowest compared bit at the ddff input | 0.81 UI | 0.82 UI (signoff sim) | 0.81 UI | 0.82 UI | printed (DR-1) | lane, CI, schematic |
+| Lane: early and late margin over the compared bits | 0.300, 0.266 UI | 0.345, 0.184 UI (signoff sim) | 0.205, 0.264 UI | 0.274, 0.278 UI | printed (DR-32, DR-44), doc/timing_budget.rst | lane, CI, schematic |
+| Lane: first preamble edge's d (lock margin) | 0.238 UI | 0.302 UI (signoff sim) | 0.352 UI | 0.420 UI | printed (DR-44) | lane, CI, schematic |
+| Lane: clock jitter at the ddff, transistors and model | 0.219 and 0.207 UIpp | 0.265 and 0.203 UIpp (signoff sim) | 0.329 and 0.270 UIpp | 0.236 and 0.204 UIpp | model_jitter_agreement, at most 20 %: 5.3, 23.5, 17.7 and 13.8 %, pending | lane, CI, schematic and model |
+| Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | 0.825 and 0.808 UI (signoff sim) | 0.830 and 0.835 UI | 0.834 and 0.833 UI | model_eye_agreement, at most 20 %: 0.31, 2.11, 0.69 and 0.06 % | lane, CI, schematic and model |
+| Lane start: main ring over the last idle ns against the flush | 0.033 % | -0.049 % (signoff sim) | 0.025 % | 0.039 % | printed (DR-35: within 0.1 %, met) | lane, CI, schematic |
+| Lane start: largest bias drift from the release to the last compared bit | 0.13 mV | 1.93 mV, missed (signoff sim) | 0.18 mV | 0.11 mV | printed (DR-35: within 1 mV, met) | lane, CI, schematic |
+| CTLE eye, long channel, neighbours on, chosen code | 0.836 UI (code 2) | 0.825 UI (code 3, signoff sim) | 0.830 UI (code 3) | 0.834 UI (code 2) | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
+| Crosstalk penalty on that eye | 0.095 UI | 0.094 UI (signoff sim) | 0.091 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
+| Lane energy, whole slice | 21.96 pJ/bit | 18.57 pJ/bit (signoff sim) | 26.74 pJ/bit | 17.91 pJ/bit | energy, at most 25 at typical: met | lane, CI, schematic |
 | Oscillator frequency error at the trained codes | 0.122 % | 0.111 % | 0.131 % | 0.110 % | osc_freq_error, at most 0.4: met | model bench, CI and signoff sim at slow, schematic beside model |
 | Jitter tolerance at 160 MHz | 1.66 UIpp | 1.62 UIpp | 1.49 UIpp | 1.46 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI and signoff sim at slow, model (0.5 ps rms) |
 | Trained codes: band, dac, main trim, CTLE long and short | 1, 30, 32, 2 and 3 | 3, 20, 33, 3 and 3 | 0, 52, 35, 3 and 3 | 3, 33, 33, 2 and 3 | ctle_code_long, ctle_code_short, printed | model bench, CI and signoff sim at slow, model |
