@@ -125,8 +125,12 @@ def hat_weights(positions, knots):
     return weights
 
 
+# edges' worth of weight that a knot needs to be fitted
+MIN_KNOT_SUPPORT = 0.3
+
+
 def _supported(weights, what, knots):
-    unsupported = [f"{knot:g}" for knot, total in zip(knots, weights.sum(axis=0)) if total < 0.3]
+    unsupported = [f"{knot:g}" for knot, total in zip(knots, weights.sum(axis=0)) if total < MIN_KNOT_SUPPORT]
     if unsupported:
         raise ValueError(f"no {what} near {', '.join(unsupported)}")
 
@@ -153,8 +157,6 @@ def match_delay_terms(delays, intervals, data_rising, knots):
 
 
 OUTLIER_SPREAD = 6
-# edges' worth of weight that a phase knot needs to be fitted
-MIN_KNOT_SUPPORT = 0.3
 
 
 def end_knots_held(weights, kept, free):
