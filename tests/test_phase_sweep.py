@@ -1,3 +1,5 @@
+import json
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -162,12 +164,52 @@ def test_a_short_or_missing_record_fails():
         read_wrdata(CASES / "phase_sweep_garbled.txt", phase_sweep.VECTORS)
 
 
+def page_record(corner, commit):
+    return {"corner": corner, "commit": commit, "period_ps": 125.0, "dac": [9], "refined_around": 8,
+            "summary": phase_sweep.summary({0: result(0, bit=3), 4: result(4)}),
+            "phases": [dict(result(0, bit=3), delay_ps=0.0, settled_delay_ui=1.2, runt_after_edge_ui=0.3),
+                       dict(result(4), delay_ps=3.9, settled_delay_ui=1.2, runt_after_edge_ui=0.3)]}
+
+
 def test_page_lists_corners_not_run():
-    record = {"corner": "slow", "pair_commit": "abc1234", "period_ps": 125.0, "dac": [9], "refined_around": 8,
-              "summary": phase_sweep.summary({0: result(0, bit=3), 4: result(4)}),
-              "phases": [dict(result(0, bit=3), delay_ps=0.0, settled_delay_ui=1.2, runt_after_edge_ui=0.3),
-                         dict(result(4), delay_ps=3.9, settled_delay_ui=1.2, runt_after_edge_ui=0.3)]}
-    text = phase_sweep.page({"slow": record})
+    text = phase_sweep.page({"slow": page_record("slow", "abc1234")})
     assert "Not run: typical, fast, cold." in text
-    assert "abc1234" in text.replace("\n", " ")
+    assert "Every corner below ran on commit abc1234." in text.replace("\n", " ")
     assert "3 (0)" in text
+
+
+def test_page_names_each_corner_commit():
+    text = phase_sweep.page({"slow": page_record("slow", "abc1234"), "cold": page_record("cold", "def5678")})
+    assert "different commits" in text.replace("\n", " ")
+    rows = [line for line in text.splitlines() if line.startswith(("slow ", "cold "))]
+    assert "abc1234" in rows[0] and "def5678" in rows[1]
+
+
+def test_a_record_without_its_commit_fails(tmp_path):
+    record = page_record("cold", "abc1234")
+    (tmp_path / "cold.json").write_text(json.dumps(record))
+    assert phase_sweep.read_records(tmp_path)["cold"]["commit"] == "abc1234"
+    del record["commit"]
+    (tmp_path / "cold.json").write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        phase_sweep.read_records(tmp_path)
+    with pytest.raises(ValueError):
+        phase_sweep.read_records(tmp_path / "empty")
+
+
+def test_the_commit_is_marked_when_a_source_changed(tmp_path):
+    def git(*arguments):
+        subprocess.run(["git", *arguments], cwd=tmp_path, check=True, capture_output=True)
+    with pytest.raises(RuntimeError):
+        phase_sweep.source_commit(tmp_path)
+    git("init", "-q")
+    (tmp_path / "blocks").mkdir()
+    (tmp_path / "blocks" / "dcc.sp").write_text(".subckt dcc\n.ends dcc\n")
+    git("add", ".")
+    git("-c", "user.name=test", "-c", "user.email=test@example.invalid", "commit", "-q", "-m", "dcc")
+    commit = phase_sweep.source_commit(tmp_path)
+    assert "with local changes" not in commit
+    (tmp_path / "notes.txt").write_text("not read by the sweep\n")
+    assert phase_sweep.source_commit(tmp_path) == commit
+    (tmp_path / "blocks" / "dcc.sp").write_text(".subckt dcc\nr1 a b 1\n.ends dcc\n")
+    assert phase_sweep.source_commit(tmp_path) == commit + " with local changes"
