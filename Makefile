@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 MODEL_PARAMS ?= tests/cases/model_params.txt
 SETUP := build/setup.stamp
 
-.PHONY: setup lane check test signoff bands proof plots logic model jtol crossed eyes margin main-trim phases
+.PHONY: setup lane check test signoff bands proof plots logic model jtol crossed eyes margin main-trim phases ddj-nodeset
 
 # python packages, installed again only when requirements.txt changes
 $(SETUP): requirements.txt
@@ -75,3 +75,8 @@ margin:
 phases:
 	for corner in typical slow fast cold; do signoff sim $(CONFIG) phase_sweep --corner $$corner || exit 1; done
 	$(PYTHON) -m benches.phase_sweep --page
+
+# gvco_ddj's node sets, taken again whenever idac changes
+ddj-nodeset:
+	signoff sim $(CONFIG) ddj_nodeset --corner typical,slow,fast,cold -j 4
+	$(PYTHON) -m benches.ddj_nodeset --write build/signoff/pathgate.sim.ddj_nodeset/spec/ddj_nodeset

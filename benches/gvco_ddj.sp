@@ -91,21 +91,75 @@ cw_rckn rckn 0 5f
 ikick xosc.c1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)
 ikickr xosc.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)
 
-* idac's nets start from their values at typical without mismatch. under mismatch, gmin stepping otherwise
-* ends in the main ring, where the cross-coupled pairs leave their balanced point as gmin falls
-.nodeset v(xdac.at)=1.134 v(xdac.na)=1.030 v(xdac.nb1)=0.030 v(xdac.nb2)=0.897 v(xdac.nb3)=0.896
-+ v(xdac.nb4)=0.896 v(xdac.nsb)=0.737 v(xdac.nsk)=1.128 v(xdac.o1)=1.495 v(xdac.o1d)=1.480 v(xdac.pb)=0.995
-+ v(xdac.pd)=1.375 v(xdac.ra)=0.897 v(xdac.rb1)=0.910 v(xdac.rb2)=2.500 v(xdac.rb3)=2.499 v(xdac.rb4)=1.822
-+ v(xdac.re)=0.101 v(xdac.rep)=2.133 v(xdac.rf)=0.102 v(xdac.sa0)=1.142 v(xdac.sa1)=1.197 v(xdac.sa2)=1.255
-+ v(xdac.sa3)=1.332 v(xdac.sa4)=1.438 v(xdac.sa5)=1.566 v(xdac.sks)=1.319 v(xdac.sm0)=1.142 v(xdac.sm1)=1.197
-+ v(xdac.sm2)=1.255 v(xdac.sm3)=1.332 v(xdac.sm4)=1.438 v(xdac.sm5)=1.566 v(xdac.sr0)=1.142 v(xdac.sr1)=1.197
-+ v(xdac.sr2)=1.255 v(xdac.sr3)=1.332 v(xdac.sr4)=1.438 v(xdac.sr5)=1.566 v(xdac.sref)=2.134 v(xdac.st0)=1.069
-+ v(xdac.st1)=1.096 v(xdac.st2)=1.127 v(xdac.st3)=1.166 v(xdac.st4)=1.217 v(xdac.st5)=1.298 v(xdac.vz)=1.021
-+ v(vload)=1.021 v(isteer)=0.833 v(isteer_r)=0.833 v(isteer_m)=0.833
+* idac's nets start from their values alone at the corner's codes. under mismatch, gmin stepping otherwise
+* ends in the main ring, where the cross-coupled pairs leave their balanced point as gmin falls, and at slow
+* no operating point is found from typical's values
+.param hot=0
+* node sets written by benches/ddj_nodeset.py (make ddj-nodeset) from idac alone at each corner's codes
+.if (hot == 1)
+* slow
+.nodeset v(isteer)=0.861 v(isteer_m)=0.861 v(isteer_r)=0.861 v(vload)=0.351 v(xdac.at)=0.969
++ v(xdac.na)=1.225 v(xdac.nb1)=0.041 v(xdac.nb2)=0.092 v(xdac.nb3)=0.033 v(xdac.nb4)=0.016
++ v(xdac.nsb)=0.794 v(xdac.nsk)=1.258 v(xdac.o1)=1.320 v(xdac.o1d)=1.287 v(xdac.pb)=0.585
++ v(xdac.pd)=1.164 v(xdac.ra)=0.865 v(xdac.rb1)=0.886 v(xdac.rb2)=0.915 v(xdac.rb3)=0.882
++ v(xdac.rb4)=0.874 v(xdac.re)=0.149 v(xdac.rep)=2.026 v(xdac.rf)=0.149 v(xdac.sa0)=1.125
++ v(xdac.sa1)=1.179 v(xdac.sa2)=1.263 v(xdac.sa3)=1.342 v(xdac.sa4)=1.489 v(xdac.sa5)=1.648
++ v(xdac.sks)=1.397 v(xdac.sm0)=1.125 v(xdac.sm1)=1.179 v(xdac.sm2)=1.263 v(xdac.sm3)=1.342
++ v(xdac.sm4)=1.489 v(xdac.sm5)=1.648 v(xdac.sr0)=1.125 v(xdac.sr1)=1.179 v(xdac.sr2)=1.263
++ v(xdac.sr3)=1.342 v(xdac.sr4)=1.489 v(xdac.sr5)=1.648 v(xdac.sref)=2.028 v(xdac.st0)=1.035
++ v(xdac.st1)=1.068 v(xdac.st2)=1.107 v(xdac.st3)=1.156 v(xdac.st4)=1.219 v(xdac.st5)=1.317
++ v(xdac.vz)=0.351
+.elseif (vcc > 2.55)
+* fast
+.nodeset v(isteer)=0.828 v(isteer_m)=0.828 v(isteer_r)=0.828 v(vload)=1.317 v(xdac.at)=1.285
++ v(xdac.na)=0.913 v(xdac.nb1)=0.934 v(xdac.nb2)=0.934 v(xdac.nb3)=0.934 v(xdac.nb4)=0.000
++ v(xdac.nsb)=0.682 v(xdac.nsk)=1.079 v(xdac.o1)=1.670 v(xdac.o1d)=1.647 v(xdac.pb)=1.254
++ v(xdac.pd)=1.542 v(xdac.ra)=0.934 v(xdac.rb1)=2.625 v(xdac.rb2)=2.625 v(xdac.rb3)=2.625
++ v(xdac.rb4)=0.000 v(xdac.re)=0.085 v(xdac.rep)=2.239 v(xdac.rf)=0.086 v(xdac.sa0)=1.137
++ v(xdac.sa1)=1.178 v(xdac.sa2)=1.244 v(xdac.sa3)=1.303 v(xdac.sa4)=1.416 v(xdac.sa5)=1.553
++ v(xdac.sks)=1.296 v(xdac.sm0)=1.137 v(xdac.sm1)=1.178 v(xdac.sm2)=1.244 v(xdac.sm3)=1.303
++ v(xdac.sm4)=1.416 v(xdac.sm5)=1.553 v(xdac.sr0)=1.137 v(xdac.sr1)=1.178 v(xdac.sr2)=1.244
++ v(xdac.sr3)=1.303 v(xdac.sr4)=1.416 v(xdac.sr5)=1.553 v(xdac.sref)=2.240 v(xdac.st0)=1.072
++ v(xdac.st1)=1.095 v(xdac.st2)=1.123 v(xdac.st3)=1.159 v(xdac.st4)=1.206 v(xdac.st5)=1.282
++ v(xdac.vz)=1.317
+.elseif (vcc < 2.45)
+* cold
+.nodeset v(isteer)=0.927 v(isteer_m)=0.927 v(isteer_r)=0.927 v(vload)=0.810 v(xdac.at)=0.961
++ v(xdac.na)=1.090 v(xdac.nb1)=0.026 v(xdac.nb2)=0.059 v(xdac.nb3)=0.021 v(xdac.nb4)=0.010
++ v(xdac.nsb)=0.830 v(xdac.nsk)=1.199 v(xdac.o1)=1.287 v(xdac.o1d)=1.236 v(xdac.pb)=0.813
++ v(xdac.pd)=1.170 v(xdac.ra)=0.980 v(xdac.rb1)=0.994 v(xdac.rb2)=1.013 v(xdac.rb3)=0.991
++ v(xdac.rb4)=0.985 v(xdac.re)=0.116 v(xdac.rep)=2.025 v(xdac.rf)=0.115 v(xdac.sa0)=1.224
++ v(xdac.sa1)=1.254 v(xdac.sa2)=1.308 v(xdac.sa3)=1.381 v(xdac.sa4)=1.481 v(xdac.sa5)=1.639
++ v(xdac.sks)=1.382 v(xdac.sm0)=1.224 v(xdac.sm1)=1.254 v(xdac.sm2)=1.308 v(xdac.sm3)=1.381
++ v(xdac.sm4)=1.481 v(xdac.sm5)=1.639 v(xdac.sr0)=1.224 v(xdac.sr1)=1.254 v(xdac.sr2)=1.308
++ v(xdac.sr3)=1.381 v(xdac.sr4)=1.481 v(xdac.sr5)=1.639 v(xdac.sref)=2.028 v(xdac.st0)=1.147
++ v(xdac.st1)=1.170 v(xdac.st2)=1.199 v(xdac.st3)=1.236 v(xdac.st4)=1.284 v(xdac.st5)=1.361
++ v(xdac.vz)=0.810
+.else
+* typical
+.nodeset v(isteer)=0.833 v(isteer_m)=0.832 v(isteer_r)=0.832 v(vload)=1.021 v(xdac.at)=1.134
++ v(xdac.na)=1.030 v(xdac.nb1)=0.030 v(xdac.nb2)=0.897 v(xdac.nb3)=0.896 v(xdac.nb4)=0.896
++ v(xdac.nsb)=0.737 v(xdac.nsk)=1.128 v(xdac.o1)=1.495 v(xdac.o1d)=1.480 v(xdac.pb)=0.995
++ v(xdac.pd)=1.375 v(xdac.ra)=0.897 v(xdac.rb1)=0.910 v(xdac.rb2)=2.500 v(xdac.rb3)=2.499
++ v(xdac.rb4)=1.822 v(xdac.re)=0.101 v(xdac.rep)=2.133 v(xdac.rf)=0.102 v(xdac.sa0)=1.142
++ v(xdac.sa1)=1.197 v(xdac.sa2)=1.255 v(xdac.sa3)=1.332 v(xdac.sa4)=1.438 v(xdac.sa5)=1.566
++ v(xdac.sks)=1.319 v(xdac.sm0)=1.142 v(xdac.sm1)=1.197 v(xdac.sm2)=1.255 v(xdac.sm3)=1.332
++ v(xdac.sm4)=1.438 v(xdac.sm5)=1.566 v(xdac.sr0)=1.142 v(xdac.sr1)=1.197 v(xdac.sr2)=1.255
++ v(xdac.sr3)=1.332 v(xdac.sr4)=1.438 v(xdac.sr5)=1.566 v(xdac.sref)=2.134 v(xdac.st0)=1.069
++ v(xdac.st1)=1.096 v(xdac.st2)=1.127 v(xdac.st3)=1.166 v(xdac.st4)=1.217 v(xdac.st5)=1.298
++ v(xdac.vz)=1.021
+.endif
+* end of the node sets
 
 .option rshunt=1e9
 
 .control
+* the netlist cannot read the temperature, so the slow corner's node set is picked here
+if $temp gt 75
+  alterparam hot = 1
+  reset
+end
+
 * dac search on the replica's idle clock, as the sequencer's: the run pauses at the end of the idle bits, and
 * if another code is nearer 8 ghz, short runs of the idle bits alone step there by the secant of the last two
 * codes before the whole run starts again
