@@ -328,5 +328,7 @@ step, it gave 2 failures in drift_5k on the lane model (the replica 272 counts o
 .. image:: img/training_trace.png
 
 The figure shows the long case's bring-up: the replica count error and the dac code through the band, dac and
-trim searches and in tracking, the word clock count error of the trim search, then the CTLE codes. It is made
-by ``doc/plots/training_trace.py`` from ``training_trace.csv``, which the bench writes in its work folder.
+trim searches and in tracking, the word clock count error and the main trim code of the trim search, then the
+CTLE codes. It is made by ``doc/plots/training_trace.py`` from ``training_trace.csv``, which
+``python3 -m benches.logic --case long`` writes in its work folder, and was last drawn from that run on the
+lane model with the 6-bit main trim (model, with the parameters in tests/cases/model_params.txt).

@@ -41,7 +41,12 @@ def main():
     dac = counts.twinx()
     dac.step(time, [int(row["dac"]) for row in replica], where="post", color="tab:red", linewidth=1,
              label="dac code")
-    dac.set_ylabel("dac code", color="tab:red")
+    trim_time = [float(row["time_us"]) for row in replica + main_ring]
+    trim_order = sorted(range(len(trim_time)), key=trim_time.__getitem__)
+    trims = [int(row["trim"]) for row in replica + main_ring]
+    dac.step([trim_time[index] for index in trim_order], [trims[index] for index in trim_order], where="post",
+             color="tab:purple", linewidth=1, linestyle="--", label="main trim code")
+    dac.set_ylabel("dac and trim code", color="tab:red")
     dac.set_ylim(0, 63)
     lines = counts.get_legend_handles_labels()[0] + dac.get_legend_handles_labels()[0]
     labels = counts.get_legend_handles_labels()[1] + dac.get_legend_handles_labels()[1]
