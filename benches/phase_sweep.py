@@ -203,15 +203,22 @@ def one_phase(env, folder, source, step, period):
 
 
 def refine(coarse, steps=STEPS, reach=REFINE):
-    """Phases within reach steps either side of the coarse phase with the smallest runt, not yet run."""
+    """Phases within reach steps either side of the coarse phase with the smallest runt and of the one with the
+    latest first good bit, not yet run.
+
+    The two can differ once the runt no longer marks the worst start. Where every coarse phase is good from the
+    first bit, the runt's phase stands for both. Returns both centres and the steps.
+    """
     if not coarse:
         raise ValueError("no coarse phase to refine around")
     ratios = {step: result["runt_ratio"] for step, result in coarse.items()}
     if not all(np.isfinite(value) for value in ratios.values()):
         raise ValueError("a coarse phase has no runt figure")
     worst = min(sorted(ratios), key=lambda step: ratios[step])
-    near = [(worst + offset) % steps for offset in range(-reach, reach + 1)]
-    return worst, sorted(step for step in set(near) if step not in coarse)
+    late = first_edges.worst_first_good_bit(result["first_good_bit"] for result in coarse.values())
+    latest = worst if late == 1 else min(step for step, result in coarse.items() if result["first_good_bit"] == late)
+    near = {(centre + offset) % steps for centre in {worst, latest} for offset in range(-reach, reach + 1)}
+    return worst, latest, sorted(step for step in near if step not in coarse)
 
 
 def summary(results):
@@ -262,6 +269,15 @@ def source_commit(root=ROOT):
     return commit + (" with local changes" if changed else "")
 
 
+def refined_text(record):
+    runt, bit = record["refined_around"], record.get("refined_around_bit")
+    if bit is None:
+        return f"phase {runt}"
+    if bit == runt:
+        return f"phase {runt} (smallest runt and latest first good bit)"
+    return f"phase {runt} (smallest runt) and phase {bit} (latest first good bit)"
+
+
 def bit_text(value):
     return "never" if value is None else str(value)
 
@@ -291,8 +307,9 @@ def sweep(env):
         for result in pool.map(lambda step: one_phase(env, folder, source, step, period), coarse):
             results[result["step"]] = result
             print(phase_line(result), flush=True)
-        worst, finer = refine(results)
-        print(f"refined around phase {worst}/{STEPS}", flush=True)
+        worst, latest, finer = refine(results)
+        print(f"refined around phases {worst}/{STEPS} (smallest runt) and {latest}/{STEPS} (latest first good bit)",
+              flush=True)
         for result in pool.map(lambda step: one_phase(env, folder, source, step, period), finer):
             results[result["step"]] = result
             print(phase_line(result), flush=True)
@@ -300,7 +317,7 @@ def sweep(env):
     figures = summary(results)
     record = {"corner": env["corner"], "commit": commit, "period_ps": period * 1e12,
               "dac": sorted({result["dac"] for result in results.values()}),
-              "refined_around": worst, "wall_s": clock_time.time() - started, "summary": figures,
+              "refined_around": worst, "refined_around_bit": latest, "wall_s": clock_time.time() - started, "summary": figures,
               "phases": [results[step] for step in sorted(results)]}
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / f"{env['corner']}.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -345,7 +362,8 @@ def page(records):
         "gvco_ddj's deck (gvco_pair, idac, a dcc and clkbuf load, PRBS7 through the limamp, at the corner's band "
         "and dac) on the schematic, with the data moved later in steps of 1/128 of the main ring's idle period. "
         f"It runs every {COARSE}th step (32 phases over one period), then the {2 * REFINE} steps around the "
-        "phase with the smallest runt at the ring output. The deck is built from benches/gvco_ddj.sp at run time "
+        "phase with the smallest runt at the ring output and those around the phase with the latest first good "
+        "bit, where the two differ. The deck is built from benches/gvco_ddj.sp at run time "
         f"and cut {BITS + 1} UI after the first preamble bit.",
         "",
         "Bits are counted from the first preamble bit (bit 1). The settled delay is the median delay from a "
@@ -388,7 +406,7 @@ def page(records):
         record = records[corner]
         title = f"{corner.capitalize()} corner"
         text += ["", title, "-" * len(title), "",
-                 f"Idle period {record['period_ps']:.2f} ps, refined around phase {record['refined_around']}. "
+                 f"Idle period {record['period_ps']:.2f} ps, refined around {refined_text(record)}. "
                  f"Total CPU {record['summary']['cpu_total_s'] / 60:.1f} minutes.", ""]
         phase_rows = [[result["step"], f"{result['delay_ps']:.2f}", bit_text(result["first_good_bit"]),
                        result["added"], result["lost"], f"{result['first_edge_d_ui']:.3f}",

@@ -71,15 +71,26 @@ def test_refinement_around_the_smallest_runt():
     coarse = {step: result(step) for step in range(0, 128, 4)}
     coarse[8]["runt_ratio"] = 0.1
     coarse[12]["runt_ratio"] = 0.2
-    assert phase_sweep.refine(coarse) == (8, [5, 6, 7, 9, 10, 11])
+    assert phase_sweep.refine(coarse) == (8, 8, [5, 6, 7, 9, 10, 11])
     coarse[8]["runt_ratio"], coarse[12]["runt_ratio"] = 0.2, 0.1
-    assert phase_sweep.refine(coarse) == (12, [9, 10, 11, 13, 14, 15])
+    coarse[12]["first_good_bit"] = 3
+    assert phase_sweep.refine(coarse) == (12, 12, [9, 10, 11, 13, 14, 15])
+
+
+def test_refinement_also_around_the_latest_first_good_bit():
+    coarse = {step: result(step) for step in range(0, 128, 4)}
+    coarse[48]["runt_ratio"] = 0.4
+    coarse[96]["first_good_bit"] = 4
+    coarse[100]["first_good_bit"] = 2
+    assert phase_sweep.refine(coarse) == (48, 96, [45, 46, 47, 49, 50, 51, 93, 94, 95, 97, 98, 99])
+    coarse[32]["first_good_bit"] = None
+    assert phase_sweep.refine(coarse)[1] == 32
 
 
 def test_refinement_wraps_round_the_period():
     coarse = {step: result(step) for step in range(0, 128, 4)}
     coarse[0]["runt_ratio"] = 0.05
-    assert phase_sweep.refine(coarse) == (0, [1, 2, 3, 125, 126, 127])
+    assert phase_sweep.refine(coarse) == (0, 0, [1, 2, 3, 125, 126, 127])
     with pytest.raises(ValueError):
         phase_sweep.refine({})
     coarse[4]["runt_ratio"] = float("nan")
@@ -183,6 +194,14 @@ def test_page_names_each_corner_commit():
     assert "different commits" in text.replace("\n", " ")
     rows = [line for line in text.splitlines() if line.startswith(("slow ", "cold "))]
     assert "abc1234" in rows[0] and "def5678" in rows[1]
+
+
+def test_page_names_both_refinement_centres():
+    record = dict(page_record("fast", "abc1234"), refined_around_bit=96)
+    text = phase_sweep.page({"fast": record}).replace("\n", " ")
+    assert "phase 8 (smallest runt) and phase 96 (latest first good bit)" in text
+    record["refined_around_bit"] = 8
+    assert "phase 8 (smallest runt and latest first good bit)" in phase_sweep.page({"fast": record})
 
 
 def test_a_record_without_its_commit_fails(tmp_path):
