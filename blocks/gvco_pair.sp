@@ -33,20 +33,6 @@ xmfn seln ta vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 cw_selp selp vss 6f
 cw_seln seln vss 6f
 
-* c2's select, later than c1's
-* c2 flips about half a cell after c1, so that the flip of the c1 output lands close to it. flipped together,
-* the c1 output cut c2's flip short and the runt could hold the ring half a UI off through the preamble
-xrc2bp datp c2basep vss rppd w=0.5u l=1.5u b=0 ; 1 kohm at cold, with the cap about 8 ps
-xrc2bn datn c2basen vss rppd w=0.5u l=1.5u b=0
-xcc2bp c2basep vss cap_cmim w=2.2u l=2.2u
-xcc2bn c2basen vss cap_cmim w=2.2u l=2.2u
-xqc2fp vcc c2basep c2selp vss npn13G2 Nx=1
-xqc2fn vcc c2basen c2seln vss npn13G2 Nx=1
-xmc2fp c2selp ta vss vss sg13_hv_nmos w=20u l=0.45u ng=4
-xmc2fn c2seln ta vss vss sg13_hv_nmos w=20u l=0.45u ng=4
-cw_c2selp c2selp vss 4f
-cw_c2seln c2seln vss 4f
-
 * select tied high
 * the follower's base goes through an rppd rather than straight to vcc, which the operating point needs to converge
 xrthb vcc hb vss rppd w=1u l=4u b=0
@@ -77,8 +63,8 @@ xqc2a0 c2n c1n c2_e0 vss npn13G2 Nx=1
 xqc2b0 c2p c1p c2_e0 vss npn13G2 Nx=1
 xqc2a1 c2n c1p c2_e1 vss npn13G2 Nx=1
 xqc2b1 c2p c1n c2_e1 vss npn13G2 Nx=1
-xqc2s0 c2_e0 c2seln c2_t vss npn13G2 Nx=1
-xqc2s1 c2_e1 c2selp c2_t vss npn13G2 Nx=1
+xqc2s0 c2_e0 seln c2_t vss npn13G2 Nx=1
+xqc2s1 c2_e1 selp c2_t vss npn13G2 Nx=1
 xmc2t c2_t ta vss vss sg13_hv_nmos w=40u l=0.45u ng=8
 xqc2xa c2p c2n c2_x vss npn13G2 Nx=1
 xqc2xb c2n c2p c2_x vss npn13G2 Nx=1
