@@ -25,8 +25,8 @@ npn13G2 alone                       -1.59 +0.52 -0.13 +2.10 +0.02 -0.66         
 MOS and rppd, no npn13G2            +1.00 -0.08 +0.69 +0.70 +0.85 +0.75          +0.65      0.37
 =================================== ============================================ ========== ========
 
-A device left out of the draw takes no random number, so the others' draws move and the rows are not the same
-dies split into parts, but the spreads compare. The spread comes from the npn13G2 devices. The kit draws
+The remaining devices did not keep the draws of the full samples (sample 1 moved from +0.67 to -1.59 % with
+the npn13G2 devices alone), so the rows are not the same dies split into parts, but their spreads compare. The spread comes from the npn13G2 devices. The kit draws
 their emitter area with a sigma of 10 % for every device whatever its Nx (qarea in the kit's HBT mismatch
 model), so a larger HBT in the rings does not reduce it, and the remedy is the trim's reach. The MOS and rppd
 devices add a spread of 0.37 % and shift the mean by +0.65 % against the +0.10 % of the nominal run, a shift
