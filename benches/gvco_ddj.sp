@@ -100,8 +100,8 @@ ikickr xosc.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)
 + v(xdac.sa3)=1.332 v(xdac.sa4)=1.438 v(xdac.sa5)=1.566 v(xdac.sks)=1.319 v(xdac.sm0)=1.142 v(xdac.sm1)=1.197
 + v(xdac.sm2)=1.255 v(xdac.sm3)=1.332 v(xdac.sm4)=1.438 v(xdac.sm5)=1.566 v(xdac.sr0)=1.142 v(xdac.sr1)=1.197
 + v(xdac.sr2)=1.255 v(xdac.sr3)=1.332 v(xdac.sr4)=1.438 v(xdac.sr5)=1.566 v(xdac.sref)=2.134 v(xdac.st0)=1.069
-+ v(xdac.st1)=1.096 v(xdac.st2)=1.127 v(xdac.st3)=1.166 v(xdac.st4)=1.217 v(xdac.st5)=1.298 v(xdac.vz)=1.021
-+ v(vload)=1.021 v(isteer)=0.833 v(isteer_r)=0.833 v(isteer_m)=0.833
++ v(xdac.st1)=1.096 v(xdac.st2)=1.127 v(xdac.st3)=1.166 v(xdac.st4)=1.217 v(xdac.pt)=1.375 v(xdac.vz)=1.021
++ v(xdac.skd)=1.516 v(vload)=1.021 v(isteer)=0.833 v(isteer_r)=0.833 v(isteer_m)=0.833
 
 .option rshunt=1e9
 

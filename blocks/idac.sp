@@ -33,11 +33,17 @@ xrrf rf vss vss rppd w=1u l=3.3u b=0
 xmpb pb pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 xmpn na pb vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 xmna na na vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-* pd drives 2000 um2 of steering and trim gate, so it gets eight times the reference; by gate area over current
-* that settles about a fifth slower than 600 um2 at four times did (19 to 34 ns after the ramp). 1 um devices
-* rather than wider ones keep the narrow-width offset that the bands are tuned with
+* pd drives the 600 um2 of the three steering banks alone and gets eight times the reference, so it settles in
+* about 20 ns after the ramp. 1 um devices rather than wider ones keep the narrow-width offset that the bands are
+* tuned with
 xmdn pd na vss vss sg13_hv_nmos w=1u l=0.45u m=32
 xmpd pd pd vcc vcc sg13_hv_pmos w=1u l=3u m=864 ; 864 units, so one unit is 1/108 of the reference
+
+* trim gate
+* the trim's long units sit on their own gate pt, a copy of pd at the same current density, because their 950 um2
+* would otherwise slow pd down by a third
+xmtn pt na vss vss sg13_hv_nmos w=1u l=0.45u m=16 ; half of xmdn
+xmtp pt pt vcc vcc sg13_hv_pmos w=1u l=3u m=432 ; half of xmpd, so pt sits at pd
 
 * bit inverters
 xmi0n d0b d0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -75,9 +81,11 @@ xmoa5 isteer d5b sa5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
 xmda5 vss d5 sa5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
 
 * main trim
-* each trim unit is five dac units long, a fifth of a dac unit from the same gate. the fixed sink takes 32 of
-* them back, so code 32 leaves isteer equal to isteer_r. below code 32 the sink eats into the always-on units:
-* at dac 0 to 2 with codes under about 12 it takes all of isteer and the main ring's cross-coupled pairs stop
+* each trim unit is five dac units long, a fifth of a dac unit from a gate at pd's voltage. bits 0 to 4 switch
+* binary groups into isteer. a fixed sink of 32 trim units is switched onto isteer while mtrim5 is low, so code
+* 32 and above leave isteer with no trim current of its own and code 32 gives isteer_r exactly. below code 32 the
+* sink eats into the always-on units: at dac 0 to 2 with codes under about 12 it takes all of isteer and the main
+* ring's cross-coupled pairs stop
 xmti0n mt0b mtrim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmti0p mt0b mtrim0 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
 xmti1n mt1b mtrim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -90,30 +98,42 @@ xmti4n mt4b mtrim4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmti4p mt4b mtrim4 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
 xmti5n mt5b mtrim5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmti5p mt5b mtrim5 vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1
-xmst0 st0 pd vcc vcc sg13_hv_pmos w=1u l=15u m=1
+xmst0 st0 pt vcc vcc sg13_hv_pmos w=1u l=15u m=1
 xmot0 isteer mt0b st0 vcc sg13_hv_pmos w=2u l=0.4u ng=1
 xmdt0 vss mtrim0 st0 vcc sg13_hv_pmos w=2u l=0.4u ng=1
-xmst1 st1 pd vcc vcc sg13_hv_pmos w=1u l=15u m=2
+xmst1 st1 pt vcc vcc sg13_hv_pmos w=1u l=15u m=2
 xmot1 isteer mt1b st1 vcc sg13_hv_pmos w=2u l=0.4u ng=1
 xmdt1 vss mtrim1 st1 vcc sg13_hv_pmos w=2u l=0.4u ng=1
-xmst2 st2 pd vcc vcc sg13_hv_pmos w=1u l=15u m=4
+xmst2 st2 pt vcc vcc sg13_hv_pmos w=1u l=15u m=4
 xmot2 isteer mt2b st2 vcc sg13_hv_pmos w=2u l=0.4u ng=1
 xmdt2 vss mtrim2 st2 vcc sg13_hv_pmos w=2u l=0.4u ng=1
-xmst3 st3 pd vcc vcc sg13_hv_pmos w=1u l=15u m=8
+xmst3 st3 pt vcc vcc sg13_hv_pmos w=1u l=15u m=8
 xmot3 isteer mt3b st3 vcc sg13_hv_pmos w=2u l=0.4u ng=1
 xmdt3 vss mtrim3 st3 vcc sg13_hv_pmos w=2u l=0.4u ng=1
-xmst4 st4 pd vcc vcc sg13_hv_pmos w=1u l=15u m=16
+xmst4 st4 pt vcc vcc sg13_hv_pmos w=1u l=15u m=16
 xmot4 isteer mt4b st4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
 xmdt4 vss mtrim4 st4 vcc sg13_hv_pmos w=2u l=0.4u ng=1
-xmst5 st5 pd vcc vcc sg13_hv_pmos w=1u l=15u m=32
-xmot5 isteer mt5b st5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
-xmdt5 vss mtrim5 st5 vcc sg13_hv_pmos w=2u l=0.4u ng=1
-xmsks sks pd vcc vcc sg13_hv_pmos w=1u l=15u m=32
-* the on switch's drop, so the sink reference sees the bit5 group's drain voltage
+xmsks sks pt vcc vcc sg13_hv_pmos w=1u l=15u m=32
+* the on switch's drop, so the sink reference sees a trim group's drain voltage
 xmsko nsk vss sks vcc sg13_hv_pmos w=2u l=0.4u ng=1
 * long sink devices keep the mirror's error small as isteer moves with the dac
 xmskd nsk nsk vss vss sg13_hv_nmos w=2u l=4u ng=1
-xmsk isteer nsk vss vss sg13_hv_nmos w=2u l=4u ng=1
+xmsk skd nsk vss vss sg13_hv_nmos w=2u l=4u ng=1
+* the sink's reference stays on and only its output is switched, so a code crossing 32 settles as fast as any
+* other. with mtrim5 high the output is fed from vcc
+xmsn isteer mt5b skd vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmsv vcc mtrim5 skd vss sg13_hv_nmos w=2u l=0.45u ng=1
+
+* drain clamps
+* as pt falls at power-up, the long units draw their channel charge from their drains, which sink to several volts
+* below vss and then take tens of nanoseconds to recover through the units' own current. each clamp feeds that
+* charge from vcc while its drain is below about na - vth and is off once the drain has settled
+xmct0 vcc na st0 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmct1 vcc na st1 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmct2 vcc na st2 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmct3 vcc na st3 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmct4 vcc na st4 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmcks vcc na sks vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * isteer_r steering
 xmsrf isteer_r pd vcc vcc sg13_hv_pmos w=1u l=3u m=4
@@ -179,8 +199,9 @@ xmsd nsb nsb vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xmos vload nsb vss vss sg13_hv_nmos w=128u l=0.45u ng=16
 
 * miller compensation with a 2.5 kohm nulling resistor
-* vload has no capacitor of its own, because the ring loads' 2 to 2.5 pf of gate is already the second pole
+* vload has no capacitor of its own, because the ring loads' 2 to 2.5 pf of gate is already the second pole.
+* the replica's gain at slow is a quarter of typical's, so the loop is slowest there
 xrz vload vz vss rppd w=1u l=10u b=0
-xcc vz o1 cap_cmim w=24u l=24u
+xcc vz o1 cap_cmim w=20u l=20u ; as small as the phase margin at fast allows (55 degrees)
 
 .ends idac
