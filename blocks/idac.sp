@@ -198,10 +198,12 @@ xmsb nsb pb vcc vcc sg13_hv_pmos w=5u l=1u ng=1
 xmsd nsb nsb vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xmos vload nsb vss vss sg13_hv_nmos w=128u l=0.45u ng=16
 
-* miller compensation with a 2.5 kohm nulling resistor
+* miller compensation with a nulling resistor
 * vload has no capacitor of its own, because the ring loads' 2 to 2.5 pf of gate is already the second pole.
-* the replica's gain at slow is a quarter of typical's, so the loop is slowest there
-xrz vload vz vss rppd w=1u l=10u b=0
-xcc vz o1 cap_cmim w=20u l=20u ; as small as the phase margin at fast allows (55 degrees)
+* the replica's gain at slow is a quarter of typical's, so the loop is slowest there, near 20 mhz. the pair is
+* sized so that vload at slow ends its start-up slew within a few mv of its final value. fast keeps about 45
+* degrees of phase margin, and a smaller capacitor or a larger resistor would leave it less
+xrz vload vz vss rppd w=1u l=15u b=0 ; 3.75 kohm
+xcc vz o1 cap_cmim w=20u l=20u ; 0.6 pf
 
 .ends idac
