@@ -49,7 +49,7 @@ HOLD_RELEASE = 1.5e-9
 FREE_RUN = 6e-9
 # the latest of vload, pd, the steering nodes and both rings to settle after the ramp in the power-up bench
 # at each corner (doc/power_up.rst), held 10 ns longer
-BIAS_SETTLE = {"typical": 38.7e-9, "slow": 43.0e-9, "fast": 33.2e-9, "cold": 35.7e-9}
+BIAS_SETTLE = {"typical": 21.7e-9, "slow": 19.9e-9, "fast": 18.9e-9, "cold": 24.2e-9}
 SETTLE_MARGIN = 10e-9
 # the start is judged on the main ring and on the bias after the release
 START_FREQUENCY_PCT = 0.1

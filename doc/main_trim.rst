@@ -9,11 +9,12 @@ refclk with the input idle, and is tracked on the main ring afterwards.
 Circuit
 -------
 
-The trim is a 6-bit code at vcc levels on mtrim0 to mtrim5. Each bit switches a binary group of trim units
-either into isteer or to vss, as the dac bits do. A trim unit is an sg13_hv PMOS five dac units long on the
-dac's own gate pd, so it follows the band reference and carries a fifth of a dac unit nominally (0.188 of a
-dac unit at typical in band 1). A fixed sink of 32 trim units, mirrored through a long sg13_hv NMOS pair,
-takes the same current back out of isteer, so code 32 is the trim's zero.
+The trim is a 6-bit code at vcc levels on mtrim0 to mtrim5. Bits 0 to 4 each switch a binary group of trim
+units either into isteer or to vss, as the dac bits do. A trim unit is an sg13_hv PMOS five dac units long on
+the gate pt, which a diode of dac units at pd's current density holds at pd's voltage. The unit therefore
+follows the band reference and carries a fifth of a dac unit nominally (0.188 of a dac unit at typical in band
+1). A sink of 32 trim units, mirrored through a long sg13_hv NMOS pair, is switched onto isteer while mtrim5 is
+low and is fed from vcc otherwise, so code 32 is the trim's zero.
 
 ======= =========== ================================================================================
 Code    isteer      Main ring
@@ -23,17 +24,21 @@ Code    isteer      Main ring
 63      +6.2 units  slower by the trim's reach
 ======= =========== ================================================================================
 
-At code 32 the DC operating point of idac alone gave isteer 0.10 % above isteer_r at typical in band 1 and
-dac 32, about 0.01 % of the ring's frequency. Below code 32 the sink takes current from the four always-on
-units as well. At dac 0 to 2 with trim codes below about 12 it takes all of isteer, and the main ring's
-cross-coupled pairs stop conducting. The band search and the dac search run at code 32, and the best band
-keeps 8 GHz at least 3 % inside its ends, which is several dac codes from dac 0, so a locked main ring does
-not reach that corner.
+At code 32 isteer carries neither trim nor sink current and equals isteer_r. The sink mirror takes about 0.5 %
+less than 32 trim units, because its diode sits 0.3 V above isteer, and this shows only below code 32. The
+step from code 31 to 32 is therefore about 0.82 of the others (170 against 208 nA in the DC operating point of
+idac alone at typical, band 1, dac 30). The other steps and the move to code 63 are those of a sink that is
+always on, and the move to code 0 is 0.5 % smaller. Below code 32 the sink takes current from the four
+always-on units as well. At dac 0 to 2 with trim codes below about 12 it takes all of isteer, and the main
+ring's cross-coupled pairs stop conducting. The band search and the dac search run at code 32, and the best
+band keeps 8 GHz at least 3 % inside its ends, which is several dac codes from dac 0, so a locked main ring
+does not reach that corner.
 
-The trim's gate load on pd is 1425 um2, more than twice the dac's own 600 um2. xmdn and xmpd were doubled
-together (32 and 864 units), which keeps a dac unit's current and gives pd eight times the reference. By gate
-area over current pd then settles about a fifth slower after power-up than it did. This is an estimate. The
-power-up bench was not rerun with the trim.
+The trim's long units would load pd with 950 um2 of gate, more than half again the dac's own 600 um2, so pt
+has its own feed, half of pd's (16 NMOS units from na into 432 diode units). An NMOS clamp from vcc, gated by
+na, holds each trim group's drain and the sink reference's above about na - vth while pt falls at power-up, so
+the long units draw their channel charge from vcc. Once a drain has settled its clamp is off. doc/power_up.rst
+has the settling times.
 
 Reach and step
 --------------

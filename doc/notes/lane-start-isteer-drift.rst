@@ -11,3 +11,6 @@ The main trim acts on isteer alone, and isteer is the only node past its limit, 
 the likely cause: it settles more slowly than the held start allows for, or it moves with the rings' start.
 This was not traced further here. The held start's settling times (power-up bench) were measured before the
 trim existed, so a power-up run with the trim would show whether the hold must grow at this corner.
+
+The power-up bench later traced it to the trim's long units, whose drains recover slowly after power-up, and
+idac was changed (doc/notes/idac-power-up-settling.rst).
