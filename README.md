@@ -73,9 +73,9 @@ samples run at typical; the slow lane stopped after its characterisation):
 | gvco_ddj | 241 to 437 s a sample | 382 s | | | |
 | gvco_tune | 552 to 802 s a corner (signoff sim) | | | | |
 
-The lanes grew by about a third against the CI run of 8706343 (3091 to 3534 s), because the held start
-waited 33 to 43 ns for idac's main trim sink to settle. The lane figures above are from that hold. idac's trim
-now has its own gate, and the held start waits 18.9 to 24.2 ns plus its 10 ns margin (doc/power_up.rst). With the
+The lanes grew by about a third against the CI run of 8706343 (3091 to 3534 s), because the held start waited
+33 to 43 ns for idac's main trim sink to settle. The lane figures above are from that hold. idac's trim now
+has its own gate, and the held start waits 18.9 to 24.2 ns plus its 10 ns margin (doc/power_up.rst). With the
 slow lane running as well, CI is expected to take about 100 minutes on 8 cores, over the aim of 90 and under
 the hard limit of 120. The CPU seconds that a bench prints grow with the machine's load. ddff_window,
 power_up, ring_step and phase_sweep have no row, so signoff run does not run them.
