@@ -75,6 +75,13 @@ away. Raising the trim unit by the 12 % that slow needs would put the fast step 
 present bands no single share of a dac unit meets both (doc/notes/idac-trim-window.rst). The coverage
 misses 3 % at slow and fast with the present band references; that figure belongs to the band retune.
 
+With the trim on its own gate, ``signoff sim signoff/gvco_pair.toml gvco_tune --corner typical,slow,fast,cold
+-j 2 --out build/signoff/gvco_tune_settle2`` at commit bdcfaba (schematic) gave a cover of 9.26, 6.38, 5.08
+and 9.29 %, a reach of 1.87, 1.74, 2.66 and 1.82 % and a largest step of 0.068, 0.059, 0.098 and 0.061 % at
+typical, slow, fast and cold. The largest step at fast is the one from code 62 to 63. It read 0.088 % in a run
+that differed only in idac's nulling resistor (build/signoff/gvco_tune_settle at commit 903d8ca) and 0.078 %
+before the change, so a single step reading scatters by about 0.01 %.
+
 The bench took 9 to 13 CPU minutes a corner, 45 for the four, against about 3 a corner in the plan. Most of
 it is the trim transient, because at slow the steering node settles with a time constant of about 1 ns and
 each code is held 7 ns (doc/notes/gvco-tune-trim-settling.rst).

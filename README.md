@@ -53,8 +53,8 @@ short transistor run proves no error rate.
 | Oscillator frequency error at the trained codes | 0.122 % | 0.111 % | 0.131 % | 0.110 % | osc_freq_error, at most 0.4: met | model bench, CI and signoff sim at slow, schematic beside model |
 | Jitter tolerance at 160 MHz | 1.66 UIpp | 1.62 UIpp | 1.49 UIpp | 1.46 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI and signoff sim at slow, model (0.5 ps rms) |
 | Trained codes: band, dac, main trim, CTLE long and short | 1, 30, 32, 2 and 3 | 3, 20, 33, 3 and 3 | 0, 52, 35, 3 and 3 | 3, 33, 33, 2 and 3 | ctle_code_long, ctle_code_short, printed | model bench, CI and signoff sim at slow, model |
-| Band coverage of 8 GHz, best band | 9.28 % | 6.38 % | 4.99 % | 9.31 % | osc_coverage, at least 3 (on the extracted pair): met on the schematic | gvco_tune, signoff sim, schematic |
-| Main trim reach and largest step | 1.90, 0.069 % | 1.73, 0.062 % | 2.65, 0.090 % | 1.83, 0.065 % | main_trim_reach at least 1.0, main_trim_need at least 1.5, main_trim_step at most 0.1: met on the schematic | gvco_tune, signoff sim, schematic |
+| Band coverage of 8 GHz, best band | 9.26 % | 6.38 % | 5.08 % | 9.29 % | osc_coverage, at least 3 (on the extracted pair): met on the schematic | gvco_tune, signoff sim, schematic |
+| Main trim reach and largest step | 1.87, 0.068 % | 1.74, 0.059 % | 2.66, 0.098 % | 1.82, 0.061 % | main_trim_reach at least 1.0, main_trim_need at least 1.5, main_trim_step at most 0.1: met on the schematic | gvco_tune, signoff sim, schematic |
 | Main ring after the trim, six mismatch samples | five within 0.02 %, one at -0.48 % | | | | printed (DR-26), doc/main_trim.rst | main_trim, make main-trim, schematic |
 | First-edge phase sweep, worst first good bit | 5 | 5 | not run | 11 | printed (DR-29), doc/phase_sweep.rst | make phases, schematic, before the band change |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
