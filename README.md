@@ -53,8 +53,8 @@ short transistor run proves no error rate.
 | Oscillator frequency error at the trained codes | 0.122 % | 0.111 % | 0.131 % | 0.110 % | osc_freq_error, at most 0.4: met | model bench, CI and signoff sim at slow, schematic beside model |
 | Jitter tolerance at 160 MHz | 1.66 UIpp | 1.62 UIpp | 1.49 UIpp | 1.46 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI and signoff sim at slow, model (0.5 ps rms) |
 | Trained codes: band, dac, main trim, CTLE long and short | 1, 30, 32, 2 and 3 | 3, 20, 33, 3 and 3 | 0, 52, 35, 3 and 3 | 3, 33, 33, 2 and 3 | ctle_code_long, ctle_code_short, printed | model bench, CI and signoff sim at slow, model |
-| Band coverage of 8 GHz, best band | 9.28 % | 6.38 % | 4.99 % | 9.31 % | osc_coverage, at least 3 (on the extracted pair): met on the schematic | gvco_tune, signoff sim, schematic |
-| Main trim reach and largest step | 1.90, 0.069 % | 1.73, 0.062 % | 2.65, 0.090 % | 1.83, 0.065 % | main_trim_reach at least 1.0, main_trim_need at least 1.5, main_trim_step at most 0.1: met on the schematic | gvco_tune, signoff sim, schematic |
+| Band coverage of 8 GHz, best band | 9.26 % | 6.38 % | 5.08 % | 9.29 % | osc_coverage, at least 3 (on the extracted pair): met on the schematic | gvco_tune, signoff sim, schematic |
+| Main trim reach and largest step | 1.87, 0.068 % | 1.74, 0.059 % | 2.66, 0.098 % | 1.82, 0.061 % | main_trim_reach at least 1.0, main_trim_need at least 1.5, main_trim_step at most 0.1: met on the schematic | gvco_tune, signoff sim, schematic |
 | Main ring after the trim, six mismatch samples | five within 0.02 %, one at -0.48 % | | | | printed (DR-26), doc/main_trim.rst | main_trim, make main-trim, schematic |
 | First-edge phase sweep, worst first good bit | 5 | 5 | not run | 11 | printed (DR-29), doc/phase_sweep.rst | make phases, schematic, before the band change |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
@@ -73,8 +73,9 @@ samples run at typical; the slow lane stopped after its characterisation):
 | gvco_ddj | 241 to 437 s a sample | 382 s | | | |
 | gvco_tune | 552 to 802 s a corner (signoff sim) | | | | |
 
-The lanes grew by about a third against the CI run of 8706343 (3091 to 3534 s), because the held start now
-waits 33 to 43 ns for idac's main trim sink to settle (doc/power_up.rst), against 19 to 34 ns before. With the
+The lanes grew by about a third against the CI run of 8706343 (3091 to 3534 s), because the held start waited
+33 to 43 ns for idac's main trim sink to settle. The lane figures above are from that hold. idac's trim now
+has its own gate, and the held start waits 18.9 to 24.2 ns plus its 10 ns margin (doc/power_up.rst). With the
 slow lane running as well, CI is expected to take about 100 minutes on 8 cores, over the aim of 90 and under
 the hard limit of 120. The CPU seconds that a bench prints grow with the machine's load. ddff_window,
 power_up, ring_step and phase_sweep have no row, so signoff run does not run them.
