@@ -384,7 +384,7 @@ def page(records):
         + (f"Every corner below ran on commit {commits[0]}." if len(commits) == 1 else
            "The corners ran on different commits, given in the table."),
     ]
-    text = text[:4] + [textwrap.fill(line, 110) if line else line for line in text[4:]]
+    text = text[:3] + [textwrap.fill(line, 110) if line else line for line in text[3:]]
     if missing:
         text += ["", f"Not run: {', '.join(missing)}."]
 
