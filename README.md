@@ -56,7 +56,7 @@ short transistor run proves no error rate.
 | Band coverage of 8 GHz, best band | 9.26 % | 6.38 % | 5.08 % | 9.29 % | osc_coverage, at least 3 (on the extracted pair): met on the schematic | gvco_tune, signoff sim, schematic |
 | Main trim reach and largest step | 1.87, 0.068 % | 1.74, 0.059 % | 2.66, 0.098 % | 1.82, 0.061 % | main_trim_reach at least 1.0, main_trim_need at least 1.5, main_trim_step at most 0.1: met on the schematic | gvco_tune, signoff sim, schematic |
 | Main ring after the trim, six mismatch samples | five within 0.02 %, one at -0.48 % | | | | printed (DR-26), doc/main_trim.rst | main_trim, make main-trim, schematic |
-| First-edge phase sweep, worst first good bit | 5 | 5 | not run | 11 | printed (DR-29), doc/phase_sweep.rst | make phases, schematic, before the band change |
+| First-edge phase sweep, worst first good bit | 4 (phase 60) | 11 (phase 3) | never (phase 47) | 11 (phase 121) | printed (DR-29), doc/phase_sweep.rst: past the 8th bit at slow, fast and cold, a design fault | phase_sweep, signoff sim, schematic, 324293a (slow 64ee758) |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
 | Logic bench cases and failures | 10 cases, 0 failures | | | | logic_cases, logic_failures: met | logic bench, CI, model |
 | Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, CI, Icarus |
