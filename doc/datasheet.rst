@@ -171,7 +171,8 @@ Block             Current Figures (schematic, own bench or private deck at the f
 ================= ======= =================================================================================
 ctle              5.7 mA  0.2 dB of boost at code 0 and 8.3 dB at code 7 at slow
 limamp            14.4 mA 18.6 dB and 12.1 GHz at typical, 13.6 dB and 11.3 GHz at slow
-gvco_pair, idac   16.0 mA both rings and the DAC, band 1 dac 33 at typical
+gvco_pair, idac   16.5 mA both rings and the DAC, band 1 dac 33 at typical: 16.0 mA before the trim got its own
+                          gate pt, whose diode adds 0.48 mA (idac's DC operating point at typical)
 dcc               5.0 mA  trim range -8.5 to +7.1 % of duty around code 8
 clkbuf            12.1 mA 5.1 to 9.5 ps of delay over the corners
 ddff              8.5 mA  0 errors in 254 bits at 19 ps after the data edge, 60 ps window, at every corner
