@@ -116,11 +116,11 @@ cold    11 (121)                     phase 121   1     1
 
 At fast phase 47 bits 1 and 4 and bits 24 to 32 were bad, and the settled delay read 0.82 UI against 1.10 to
 1.11 UI at every other phase. A single run of the same deck read against 1.10 UI shows the clock edges 0.43 to
-0.47 UI early from bit 3 to bit 23. The data edges at bits 11, 17, 19 and 23 pulled them only to 0.28 to 0.32 UI
-early, after which they drifted back, so the ring held a second, wrong phase at fast. The edges at bits 23 to
-26 brought it within 0.03 UI from bit 25 on.
-At slow phase 3 bits 1 to 6 were good, but bits 7, 9 and 10, in the run of zeros after the preamble, fell
-outside the quarter-UI window, and the first edge's d was 0.42 UI against about 0.3 UI settled.
+0.47 UI early from bit 3 to bit 23. The data edges at bits 11, 17, 19 and 23 pulled them only to 0.28 to 0.32
+UI early, after which they drifted back, so the ring held a second, wrong phase at fast. The edges at bits 23
+to 26 brought it within 0.03 UI from bit 25 on. At slow phase 3 bits 1 to 6 were good, but bits 7, 9 and 10,
+in the run of zeros after the preamble, fell outside the quarter-UI window, and the first edge's d was 0.42 UI
+against about 0.3 UI settled.
 
 The correction that flipping c1 and c2 gives the ring is a continuous function of its phase with an unstable
 point half a UI off. The timing of the two selects only moved the dead band round that point (the first
