@@ -80,11 +80,12 @@ c2's later select. At fast the sweep with the RC (commit 6633e4d, refined round 
 first good bit 4 at worst (phases 32 and 96), with one added edge at five phases.
 
 At phase 47 the c2 output crossed about 0.05 UI before each select crossing of the preamble, so the ring was
-half a UI off, and the four data edges left c2 alone. The later select made the flip of c2's polarity and the arrival
-of the flipped c1 output cancel more exactly, which removed the runt but also the small push that the runt had
-given the ring near that point. The clock edges at the clkbuf output ran 0.34 to 0.50 UI early for bits 1 to
-10, the data edge at bit 11 added an edge (-0.46 and +0.35 UI), and bit 12 came in at -0.02 UI. The later
-select trades the runt for a wider dead band round the same unstable point, so the attempt was taken out.
+half a UI off, and the four data edges left c2 alone. The later select made the flip of c2's polarity and the
+arrival of the flipped c1 output cancel more exactly, which removed the runt but also the small push that the
+runt had given the ring near that point. The clock edges at the clkbuf output ran 0.34 to 0.50 UI early for
+bits 1 to 10, the data edge at bit 11 added an edge (-0.46 and +0.35 UI), and bit 12 came in at -0.02 UI. The
+later select trades the runt for a wider dead band round the same unstable point, so the attempt was taken
+out.
 
 Before this attempt was drawn in kit devices, a few ideal variants were run at cold phase 57 alone. With c1's
 select delayed instead, the settled delay moved to 1.68 UI. An RC straight on c2's select bases, without
