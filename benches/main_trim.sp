@@ -52,7 +52,9 @@ ikick xosc.c1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)
 ikickr xosc.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)
 
 * idac's nets start from their values at typical, band 1, dac 33. from zero the operating point failed at
-* slow in bands 0 and 3, where gmin and source stepping both stopped
+* slow in bands 0 and 3, where gmin and source stepping both stopped. the trim sink's output skd sits at isteer
+* while the sink is switched on below code 32 and near vcc above, and under mismatch the search's runs below 32
+* found no operating point from the value above
 .nodeset v(xdac.ra)=0.8981 v(xdac.re)=0.1027 v(xdac.pb)=0.99 v(xdac.rf)=0.1027 v(xdac.na)=1.032 v(xdac.pd)=1.373
 + v(isteer)=0.8436 v(xdac.sa0)=1.154 v(xdac.sa1)=1.186 v(xdac.sa2)=1.244 v(xdac.sa3)=1.32 v(xdac.sa4)=1.424
 + v(xdac.sa5)=1.587 v(xdac.st0)=1.07 v(xdac.st1)=1.096 v(xdac.st2)=1.127 v(xdac.st3)=1.167 v(xdac.st4)=1.218
@@ -60,7 +62,7 @@ ikickr xosc.rc1p 0 pulse(0 0.3m 20p 10p 10p 30p 1)
 + v(xdac.sr1)=1.186 v(xdac.sr2)=1.244 v(xdac.sr3)=1.32 v(xdac.sr4)=1.424 v(xdac.sr5)=1.587 v(isteer_m)=0.8435
 + v(xdac.sm0)=1.154 v(xdac.sm1)=1.186 v(xdac.sm2)=1.244 v(xdac.sm3)=1.32 v(xdac.sm4)=1.424 v(xdac.sm5)=1.587
 + v(xdac.rep)=2.133 v(vload)=1.015 v(xdac.sref)=2.134 v(xdac.o1d)=1.477 v(xdac.at)=1.133 v(xdac.o1)=1.493
-+ v(xdac.nsb)=0.7381 v(xdac.vz)=1.015 v(xdac.skd)=1.516
++ v(xdac.nsb)=0.7381 v(xdac.vz)=1.015 v(xdac.skd)={trim < 32 ? 0.84 : 1.516}
 
 .option rshunt=1e9
 
