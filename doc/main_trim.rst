@@ -51,38 +51,27 @@ to the code nearest 8 GHz. At that code one transient steps the trim through cod
 replica over its last 1.5 ns. The reach is the smaller of the moves from code 32 to codes 0 and 63, and the
 step is the largest move of the pairs. The main ring runs in its select-low loop with the input idle.
 
-The figures below come from ``signoff run signoff/gvco_pair.toml -j 2`` on the schematic (no layout exists
-yet), with the band references of this branch.
-
-Cover is cover_margin_pct, offset the main ring against the replica at code 32 (select-low loop against
-the replica's select-high loop), up and down the moves to codes 0 and 63, and the CPU that of the whole
-bench at the corner.
+The figures below come from ``signoff sim signoff/gvco_pair.toml gvco_tune --corner typical,slow,fast,cold
+-j 2`` at commit bdcfaba, with the trim on its own gate and the band references that follow part of vbe
+(schematic, no layout exists yet). Cover is cover_margin_pct, offset the main ring against the replica at code
+32 (select-low loop against the replica's select-high loop), up and down the moves to codes 0 and 63, and the
+CPU that of the whole bench at the corner.
 
 ======= ==== === ============ ======== ========= ===== ======= ================ ======
 Corner  Band Dac Replica, GHz Cover, % Offset, % Up, % Down, % Largest step, %  CPU, s
 ======= ==== === ============ ======== ========= ===== ======= ================ ======
-typical 1    33  7.993        9.92     0.112     1.879 1.856   0.069 (55 to 56) 552
-slow    3    9   8.006        2.58     0.008     1.589 1.340   0.058 (7 to 8)   589
-fast    0    60  8.009        1.33     0.116     2.873 2.764   0.097 (62 to 63) 802
-cold    2    21  7.998        5.96     0.160     1.608 1.673   0.059 (55 to 56) 785
+typical 1    29  8.012        9.26     0.119     1.875 1.877   0.068            620
+slow    3    20  8.007        6.38     -0.023    1.757 1.737   0.059            576
+fast    0    52  8.002        5.08     0.154     2.730 2.659   0.098 (62 to 63) 751
+cold    3    33  7.988        9.29     0.164     1.824 1.858   0.061            741
 ======= ==== === ============ ======== ========= ===== ======= ================ ======
 
-The steps hold the locked limit of 0.1 % at every corner, with 3 % to spare at fast. The reach holds the
-locked 1.0 % at every corner but misses the project's 1.5 % at slow, where the move to code 63 is 1.34 %.
-At slow the main ring sits at dac 9 of band 3, where its frequency bends strongly with steering current: the
-steps fall from 0.058 % near code 0 to 0.039 % at code 63, so adding current moves it less than taking it
-away. Raising the trim unit by the 12 % that slow needs would put the fast step near 0.108 %. With the
-present bands no single share of a dac unit meets both (doc/notes/idac-trim-window.rst). The coverage
-misses 3 % at slow and fast with the present band references; that figure belongs to the band retune.
+The steps hold the locked limit of 0.1 % at every corner, and the reach holds the locked 1.0 % and the
+project's 1.5 % at every corner. The largest step at fast is the one from code 62 to 63. It read 0.088 % in a
+run that differed only in idac's nulling resistor (commit 903d8ca) and 0.078 % before the trim had its own
+gate, so a single step reading scatters by about 0.01 % and the fast step has little margin.
 
-With the trim on its own gate, ``signoff sim signoff/gvco_pair.toml gvco_tune --corner typical,slow,fast,cold
--j 2 --out build/signoff/gvco_tune_settle2`` at commit bdcfaba (schematic) gave a cover of 9.26, 6.38, 5.08
-and 9.29 %, a reach of 1.87, 1.74, 2.66 and 1.82 % and a largest step of 0.068, 0.059, 0.098 and 0.061 % at
-typical, slow, fast and cold. The largest step at fast is the one from code 62 to 63. It read 0.088 % in a run
-that differed only in idac's nulling resistor (build/signoff/gvco_tune_settle at commit 903d8ca) and 0.078 %
-before the change, so a single step reading scatters by about 0.01 %.
-
-The bench took 9 to 13 CPU minutes a corner, 45 for the four, against about 3 a corner in the plan. Most of
+The bench took 10 to 13 CPU minutes a corner, 45 for the four, against about 3 a corner in the plan. Most of
 it is the trim transient, because at slow the steering node settles with a time constant of about 1 ns and
 each code is held 7 ns (doc/notes/gvco-tune-trim-settling.rst).
 
