@@ -256,8 +256,12 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - serious
      - A 5-bit trim on the main ring alone, at least 1.0 % either way in steps of at most 0.1 %.
      - main_trim_reach and main_trim_step (gvco_tune), and a logic case with the trim at an end code.
-     - partly built. The logic case passes on the model. The trim is not in idac yet, and it grows to 6 bits
-       and 1.5 % of reach (DR-39, DR-40).
+     - met on the schematic. idac has a 6-bit trim on isteer alone, whose reach is 1.74 to 2.66 % and largest
+       step 0.059 to 0.098 % at the four corners (gvco_tune, signoff sim, schematic). Six fixed-seed mismatch
+       samples at typical and fixed +0.75 % and -0.75 % offsets at slow and fast all end within 0.05 % of
+       8 GHz (main_trim, signoff sim, schematic), and the logic case passes on the model. The kit's HBT area
+       draw spreads the offset by 0.7 to 1.5 % (one sigma) in three draws of six, so the reach covers about 1.7
+       sigma (doc/main_trim.rst).
    * - DR-27
      - A trim set at 25 C over-corrects by about 0.2 % at 85 C, because the offset falls with temperature.
      - serious

@@ -89,35 +89,38 @@ offset of +0.75 % or -0.75 % at trim code 32 (``--at offset=0.75,-0.75``). Every
 ring within 0.4 % of 8 GHz.
 
 The samples ran with ``signoff sim signoff/gvco_pair.toml main_trim --corner typical --samples 6`` on the
-schematic, each in band 1, and took 145 to 193 CPU seconds. The replica and main ring columns are the
-errors from 8 GHz at the dac and trim codes found, and the offset is the main ring against the replica at
-trim code 32.
+schematic with the trim on its own gate, each in band 1, and took 144 to 301 CPU seconds. The replica and main
+ring columns are the errors from 8 GHz at the dac and trim codes found, and the offset is the main ring against
+the replica at trim code 32.
 
 ====== === ========== ========= ========= ============
 Sample Dac Replica, % Offset, % Trim code Main ring, %
 ====== === ========== ========= ========= ============
-1      44  +0.112     -2.670    0         -0.483
-2      41  -0.150     +0.066    31        -0.018
-3      25  -0.139     +1.723    59        +0.003
-4      41  -0.022     +0.411    38        +0.007
-5      35  -0.029     +0.270    36        -0.009
-6      31  +0.041     -1.263    12        -0.008
+1      32  -0.168     -0.754    18        -0.001
+2      28  -0.083     +0.605    40        +0.015
+3      22  -0.088     -1.490    0         -0.042
+4      26  +0.077     -0.078    32        -0.000
+5      33  +0.078     -0.134    30        +0.023
+6      26  +0.067     -0.029    33        -0.019
 ====== === ========== ========= ========= ============
 
-Sample 1 misses the 0.4 % limit. Its offset of -2.67 % is beyond the trim's reach of 1.88 % at typical, so
-the search ends at code 0 and the main ring stays 0.48 % slow. The six offsets spread by 1.52 % (one sigma),
-six times the 0.25 % that the planned 0.75 % at three sigma implies (doc/notes/main-trim-mismatch-spread.rst).
+Every sample ends within 0.05 % of 8 GHz, against 0.4 %. Sample 3 needs all of the trim's reach at its dac.
+The six offsets spread by 0.72 % (one sigma). Earlier draws of the same bench, before the trim had its own
+gate, spread by 1.1 % and 1.52 %, and in one of them a sample ended at +0.397 % with the trim at code 63, and in
+the other a sample ended at -0.48 %, beyond the reach. The spread comes from the kit's draw of the HBT emitter
+area, which does not shrink with the device's size, and a reach of about 1.9 % at typical covers about 1.7
+sigma of it (doc/notes/main-trim-mismatch-spread.rst).
 
 The fixed offset cases ran with ``signoff sim signoff/gvco_pair.toml main_trim --corner slow,fast --at
-offset=0.75,-0.75``, without mismatch, and took 417 to 455 CPU seconds each. The bench current is drawn from
-the main ring's steering node (negative: fed into it), sized from a 1 uA trial to the wanted offset, and the
-offset column is what it gave. Every case ends within 0.05 % of 8 GHz.
+offset=0.75,-0.75``, without mismatch, with the deck's earlier fixed node set on the sink's output, and took 274 to 503 CPU seconds each. The bench current is drawn from the main ring's
+steering node (negative: fed into it), sized from a 1 uA trial to the wanted offset, and the offset column is
+what it gave. Every case ends within 0.05 % of 8 GHz.
 
 ====== ==== === ================= ========= ========= ============
 Corner Band Dac Bench current, uA Offset, % Trim code Main ring, %
 ====== ==== === ================= ========= ========= ============
-slow   3    9   -4.08             -0.737    17        -0.011
-slow   3    9   +3.72             +0.771    50        +0.017
-fast   0    60  -2.19             -0.750    25        -0.010
-fast   0    60  +1.62             +0.750    42        -0.044
+slow   3    20  -3.30             -0.752    20        -0.003
+slow   3    20  +3.38             +0.748    47        +0.012
+fast   0    52  -2.28             -0.748    23        +0.040
+fast   0    52  +1.52             +0.750    41        -0.004
 ====== ==== === ================= ========= ========= ============

@@ -22,10 +22,12 @@ layout) at the corners of the specification: typical (tt, 25 C), slow (ss, 125 C
 -40 C, VCC 2.625 V) and cold (ss, -40 C, VCC 2.375 V). Figures marked model are from the real-number
 SystemVerilog model. The run that made each one is named in the table. "CI" marks the CI run of commit
 4289336 (`make check` on a clean clone with an empty HOME, 8 cores, 97 minutes of wall time), which ended
-SIGNOFF FAIL for two reasons that are mended since: at slow the model bench's realignment fit stopped, so
-neither the model bench nor the lane ran there (doc/notes/model-realign-end-knot.rst), and gvco_tune hit its
-30-minute time-out beside the lanes. Slow figures marked "signoff sim" come from `signoff sim
-signoff/pathgate.toml BENCH --corner slow` after the fit was mended. Rows of the specification that are not
+SIGNOFF FAIL for reasons that are mended since: at slow the model bench's realignment fit stopped, so
+neither the model bench nor the lane ran there (doc/notes/model-realign-end-knot.rst), gvco_ddj found no
+operating point at slow from typical's node set (doc/notes/gvco-ddj-idac-nodeset.rst), and gvco_tune hit its
+30-minute time-out beside the lanes. Slow lane figures marked "signoff sim" come from `signoff sim
+signoff/pathgate.toml lane --corner slow` with idac's faster start, which releases the held start about 20 ns
+sooner than the CI run's lanes did. Rows of the specification that are not
 met stand in `signoff/pending` with their figures. The flow and the oscillator layout are not built yet. A
 short transistor run proves no error rate.
 
@@ -35,27 +37,27 @@ short transistor run proves no error rate.
 | Short channel loss at 8 GHz | 2.64 dB | | | | channel_short_loss, 2.5 to 2.8: met | channel bench, channel model |
 | Far-end coupling at 8 GHz, each neighbour | -25.58 dB | | | | channel_fext, -26 to -25: met | channel bench, channel model |
 | CTLE boost at code 0 and 7 | | 0.19 and 8.25 dB | | | ctle_boost_low at most 2, ctle_boost_high at least 6: met | ctle_ac, CI, schematic |
-| Clock DDJ, PRBS7 through the limamp | 0.085 UIpp | 0.058 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, signoff sim, schematic |
-| Clock DDJ, six mismatch samples | 0.086 to 0.211 UIpp | 0.113 to 0.240 UIpp | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, CI at typical, signoff sim at slow, schematic |
-| Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 1 (signoff sim) | 0, 124, 1 | 0, 124, 1 | prbs_typical, prbs_long, bits_compared, burst_lock: met where run | lane, CI, schematic |
-| Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 63 | 0 in 72 (signoff sim) | 0 in 60 | 0 in 69 | word_errors, at most 0: met where run | lane, CI, schematic |
-| Lane: runts at the ddff input, d over the compared bits | 0, 0.31 to 0.53 UI | 0, 0.33 to 0.60 UI (signoff sim) | 0, 0.23 to 0.55 UI | 0, 0.29 to 0.53 UI | printed (DR-1, DR-21) | lane, CI, schematic |
-| Lane: narrowest compared bit at the ddff input | 0.81 UI | 0.82 UI (signoff sim) | 0.81 UI | 0.82 UI | printed (DR-1) | lane, CI, schematic |
-| Lane: early and late margin over the compared bits | 0.300, 0.266 UI | 0.345, 0.184 UI (signoff sim) | 0.205, 0.264 UI | 0.274, 0.278 UI | printed (DR-32, DR-44), doc/timing_budget.rst | lane, CI, schematic |
-| Lane: first preamble edge's d (lock margin) | 0.238 UI | 0.302 UI (signoff sim) | 0.352 UI | 0.420 UI | printed (DR-44) | lane, CI, schematic |
-| Lane: clock jitter at the ddff, transistors and model | 0.219 and 0.207 UIpp | 0.265 and 0.203 UIpp (signoff sim) | 0.329 and 0.270 UIpp | 0.236 and 0.204 UIpp | model_jitter_agreement, at most 20 %: 5.3, 23.5, 17.7 and 13.8 %, pending | lane, CI, schematic and model |
+| Clock DDJ, PRBS7 through the limamp | 0.085 UIpp | 0.058 UIpp | | | clock_ddj, at most 0.08 at slow: met | gvco_ddj, signoff sim, schematic (slow with idac's faster start) |
+| Clock DDJ, six mismatch samples | 0.117 to 0.324 UIpp | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, signoff sim with idac's faster start, schematic |
+| Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 2 (signoff sim) | 0, 124, 1 | 0, 124, 1 | prbs_typical, prbs_long, bits_compared, burst_lock: met where run | lane, CI, schematic |
+| Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 63 | 0 in 66 (signoff sim) | 0 in 60 | 0 in 69 | word_errors, at most 0: met where run | lane, CI, schematic |
+| Lane: runts at the ddff input, d over the compared bits | 0, 0.31 to 0.53 UI | 0, 0.34 to 1.32 UI, the first edge lost (signoff sim) | 0, 0.23 to 0.55 UI | 0, 0.29 to 0.53 UI | printed (DR-1, DR-21) | lane, CI, schematic |
+| Lane: narrowest compared bit at the ddff input | 0.81 UI | 0.78 UI (signoff sim) | 0.81 UI | 0.82 UI | printed (DR-1) | lane, CI, schematic |
+| Lane: early and late margin over the compared bits | 0.300, 0.266 UI | 0.347, 0.186 UI (signoff sim) | 0.205, 0.264 UI | 0.274, 0.278 UI | printed (DR-32, DR-44), doc/timing_budget.rst | lane, CI, schematic |
+| Lane: first preamble edge's d (lock margin) | 0.238 UI | 1.322 UI, lost (signoff sim) | 0.352 UI | 0.420 UI | printed (DR-44) | lane, CI, schematic |
+| Lane: clock jitter at the ddff, transistors and model | 0.219 and 0.207 UIpp | 0.261 and 0.202 UIpp (signoff sim) | 0.329 and 0.270 UIpp | 0.236 and 0.204 UIpp | model_jitter_agreement, at most 20 %: 5.3, 22.4, 17.7 and 13.8 %, pending | lane, CI, schematic and model |
 | Lane: eye at the CTLE output, transistors and model | 0.836 and 0.838 UI | 0.825 and 0.808 UI (signoff sim) | 0.830 and 0.835 UI | 0.834 and 0.833 UI | model_eye_agreement, at most 20 %: 0.31, 2.11, 0.69 and 0.06 % | lane, CI, schematic and model |
-| Lane start: main ring over the last idle ns against the flush | 0.033 % | -0.049 % (signoff sim) | 0.025 % | 0.039 % | printed (DR-35: within 0.1 %, met) | lane, CI, schematic |
-| Lane start: largest bias drift from the release to the last compared bit | 0.13 mV | 1.93 mV, missed (signoff sim) | 0.18 mV | 0.11 mV | printed (DR-35: within 1 mV, met) | lane, CI, schematic |
+| Lane start: main ring over the last idle ns against the flush | 0.033 % | 0.059 % (signoff sim) | 0.025 % | 0.039 % | printed (DR-35: within 0.1 %, met) | lane, CI, schematic |
+| Lane start: largest bias drift from the release to the last compared bit | 0.13 mV | 7.53 mV, missed (signoff sim) | 0.18 mV | 0.11 mV | printed (DR-35: within 1 mV, met) | lane, CI, schematic |
 | CTLE eye, long channel, neighbours on, chosen code | 0.836 UI (code 2) | 0.825 UI (code 3, signoff sim) | 0.830 UI (code 3) | 0.834 UI (code 2) | ctle_eye, at least 0.55 at slow: met | lane, ctle-only runs, CI, schematic |
 | Crosstalk penalty on that eye | 0.095 UI | 0.094 UI (signoff sim) | 0.091 UI | 0.089 UI | crosstalk_penalty, printed | lane, ctle-only runs, CI, schematic |
-| Lane energy, whole slice | 21.96 pJ/bit | 18.57 pJ/bit (signoff sim) | 26.74 pJ/bit | 17.91 pJ/bit | energy, at most 25 at typical: met | lane, CI, schematic |
+| Lane energy, whole slice | 21.96 pJ/bit | 18.65 pJ/bit (signoff sim) | 26.74 pJ/bit | 17.91 pJ/bit | energy, at most 25 at typical: met | lane, CI, schematic |
 | Oscillator frequency error at the trained codes | 0.122 % | 0.111 % | 0.131 % | 0.110 % | osc_freq_error, at most 0.4: met | model bench, CI and signoff sim at slow, schematic beside model |
 | Jitter tolerance at 160 MHz | 1.66 UIpp | 1.62 UIpp | 1.49 UIpp | 1.46 UIpp | jtol_160mhz, at least 0.5: met | model bench, CI and signoff sim at slow, model (0.5 ps rms) |
 | Trained codes: band, dac, main trim, CTLE long and short | 1, 30, 32, 2 and 3 | 3, 20, 33, 3 and 3 | 0, 52, 35, 3 and 3 | 3, 33, 33, 2 and 3 | ctle_code_long, ctle_code_short, printed | model bench, CI and signoff sim at slow, model |
 | Band coverage of 8 GHz, best band | 9.26 % | 6.38 % | 5.08 % | 9.29 % | osc_coverage, at least 3 (on the extracted pair): met on the schematic | gvco_tune, signoff sim, schematic |
 | Main trim reach and largest step | 1.87, 0.068 % | 1.74, 0.059 % | 2.66, 0.098 % | 1.82, 0.061 % | main_trim_reach at least 1.0, main_trim_need at least 1.5, main_trim_step at most 0.1: met on the schematic | gvco_tune, signoff sim, schematic |
-| Main ring after the trim, six mismatch samples | five within 0.02 %, one at -0.48 % | | | | printed (DR-26), doc/main_trim.rst | main_trim, make main-trim, schematic |
+| Main ring after the trim, six mismatch samples and fixed offsets of 0.75 % | all six within 0.05 % | both within 0.02 % | both within 0.04 % | | printed (DR-26), within 0.4 %, doc/main_trim.rst | main_trim, signoff sim, schematic |
 | First-edge phase sweep, worst first good bit | 4 (phase 60) | 11 (phase 3) | never (phase 47) | 11 (phase 121) | printed (DR-29), doc/phase_sweep.rst: past the 8th bit at slow, fast and cold, a design fault | phase_sweep, signoff sim, schematic, 324293a (slow 64ee758) |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
 | Logic bench cases and failures | 10 cases, 0 failures | | | | logic_cases, logic_failures: met | logic bench, CI, model |
@@ -71,13 +73,13 @@ samples run at typical; the slow lane stopped after its characterisation):
 | model | 1381 s | 1359 s (stopped) | 1552 s | 1282 s | |
 | cmos_demux | 496 s | 506 s | 630 s | 806 s | |
 | gvco_ddj | 241 to 437 s a sample | 382 s | | | |
-| gvco_tune | 552 to 802 s a corner (signoff sim) | | | | |
+| gvco_tune | 576 to 751 s a corner (signoff sim) | | | | |
 
 The lanes grew by about a third against the CI run of 8706343 (3091 to 3534 s), because the held start waited
-33 to 43 ns for idac's main trim sink to settle. The lane figures above are from that hold. idac's trim now
-has its own gate, and the held start waits 18.9 to 24.2 ns plus its 10 ns margin (doc/power_up.rst). With the
-slow lane running as well, CI is expected to take about 100 minutes on 8 cores, over the aim of 90 and under
-the hard limit of 120. The CPU seconds that a bench prints grow with the machine's load. ddff_window,
+33 to 43 ns for idac's main trim sink to settle. The typical, fast and cold lane figures above are from that
+hold. idac's trim now has its own gate, and the held start waits 18.9 to 24.2 ns plus its 10 ns margin
+(doc/power_up.rst). The slow lane with that hold took 2868 CPU seconds (signoff sim, on a shared machine). The
+CPU seconds that a bench prints grow with the machine's load. ddff_window,
 power_up, ring_step and phase_sweep have no row, so signoff run does not run them.
 
 The crossed corners (doc/crossed_corners.rst, `make crossed`, outside CI) held the CTLE boost rows and the
