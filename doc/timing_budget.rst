@@ -22,24 +22,25 @@ All figures are in UI (62.5 ps). Typical, fast and cold come from the lane bench
 4289336 (schematic, the codes that the logic trained on the model at each corner, d code 0), with the setup
 and hold times of the model bench's window search that the lane bench runs at its corner. That run gave no
 lane at slow, because its realignment fit stopped (*Realignment fit at slow: an unreached phase knot*), so the slow
-column comes from ``signoff sim signoff/pathgate.toml lane --corner slow`` after that fit was mended. Random jitter is 7.03 times 0.5 ps rms (BER 1e-12), as in the model, and the drift is
+column comes from ``signoff sim signoff/pathgate.toml lane --corner slow`` after that fit was mended, with
+idac's faster start. Random jitter is 7.03 times 0.5 ps rms (BER 1e-12), as in the model, and the drift is
 that of seven identical bits at 0.25 % frequency error.
 
 ============================== ======= ============ ======= =======
 Item                           Typical Slow         Fast    Cold
 ============================== ======= ============ ======= =======
-Early side: d_min              0.310   0.333        0.226   0.290
+Early side: d_min              0.310   0.335        0.226   0.290
 Setup time                     -0.010  0.012        -0.021  -0.016
-Early margin (lane)            0.300   0.345        0.205   0.274
+Early margin (lane)            0.300   0.347        0.205   0.274
 Random jitter                  -0.056  -0.056       -0.056  -0.056
-Early side left                0.244   0.289        0.149   0.218
+Early side left                0.244   0.291        0.149   0.218
 Late side: narrowest bit       0.806   0.825        0.812   0.815
-d_max                          -0.528  -0.598       -0.555  -0.526
+d_max                          -0.528  -0.596       -0.555  -0.526
 Hold time                      -0.011  -0.043       0.007   -0.011
-Late margin (lane)             0.266   0.184        0.264   0.278
+Late margin (lane)             0.266   0.186        0.264   0.278
 Random jitter                  -0.056  -0.056       -0.056  -0.056
 Drift over seven bits          -0.018  -0.018       -0.018  -0.018
-Late side left                 0.192   0.110        0.190   0.204
+Late side left                 0.192   0.112        0.190   0.204
 ============================== ======= ============ ======= =======
 
 The early and late margins are the lane's own early_margin_ui and late_margin_ui, and the setup and hold
@@ -60,9 +61,10 @@ Reading the budget
 ------------------
 
 At typical and cold both sides keep more than 0.15 UI after random jitter. At fast the early side keeps 0.149
-UI, 0.001 UI short of the aim, while the late side keeps 0.190 UI, so d sits about 0.02 UI early there. At slow the late side keeps only 0.110 UI against 0.289 UI early, so d
+UI, 0.001 UI short of the aim, while the late side keeps 0.190 UI, so d sits about 0.02 UI early there. At slow the late side keeps only 0.112 UI against 0.291 UI early, so d
 sits about 0.09 UI late there, and no single code 0 centres every corner. The lane made no error in 124
-compared bits at any corner, with first good bit 1.
+compared bits at any corner, with first good bit 1 at typical, fast and cold and 2 at slow, where the first
+preamble edge was lost.
 
 The spread of d over the compared bits is 0.22 to 0.33 UI. The narrowest bit over the whole burst (0.68 to
 0.69 UI) falls outside the compared bits and is left out of the late side, as is the first edge's d.
