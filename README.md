@@ -41,8 +41,8 @@ short transistor run proves no error rate.
 | Clock DDJ, six mismatch samples | 0.117 to 0.324 UIpp | | | | clock_ddj_mismatch, at most 0.08: pending | gvco_ddj, signoff sim with idac's faster start, schematic |
 | Lane: errors, bits compared, first good bit | 0, 124, 1 | 0, 124, 2 (signoff sim) | 0, 124, 1 | 0, 124, 1 | prbs_typical, prbs_long, bits_compared, burst_lock: met where run | lane, CI, schematic |
 | Lane: 64-bit words read on wclk in error, compared bits they cover | 0 in 63 | 0 in 66 (signoff sim) | 0 in 60 | 0 in 69 | word_errors, at most 0: met where run | lane, CI, schematic |
-| Lane: runts at the ddff input, d over the compared bits | 0, 0.31 to 0.53 UI | 0, 0.34 to 1.32 UI, the first edge lost (signoff sim) | 0, 0.23 to 0.55 UI | 0, 0.29 to 0.53 UI | printed (DR-1, DR-21) | lane, CI, schematic |
-| Lane: narrowest compared bit at the ddff input | 0.81 UI | 0.78 UI (signoff sim) | 0.81 UI | 0.82 UI | printed (DR-1) | lane, CI, schematic |
+| Lane: runts at the ddff input, d over the compared bits | 0, 0.31 to 0.53 UI | 0, 0.34 to 0.60 UI (signoff sim) | 0, 0.23 to 0.55 UI | 0, 0.29 to 0.53 UI | printed (DR-1, DR-21) | lane, CI, schematic |
+| Lane: narrowest compared bit at the ddff input | 0.81 UI | 0.83 UI (signoff sim) | 0.81 UI | 0.82 UI | printed (DR-1) | lane, CI, schematic |
 | Lane: early and late margin over the compared bits | 0.300, 0.266 UI | 0.347, 0.186 UI (signoff sim) | 0.205, 0.264 UI | 0.274, 0.278 UI | printed (DR-32, DR-44), doc/timing_budget.rst | lane, CI, schematic |
 | Lane: first preamble edge's d (lock margin) | 0.238 UI | 1.322 UI, lost (signoff sim) | 0.352 UI | 0.420 UI | printed (DR-44) | lane, CI, schematic |
 | Lane: clock jitter at the ddff, transistors and model | 0.219 and 0.207 UIpp | 0.261 and 0.202 UIpp (signoff sim) | 0.329 and 0.270 UIpp | 0.236 and 0.204 UIpp | model_jitter_agreement, at most 20 %: 5.3, 22.4, 17.7 and 13.8 %, pending | lane, CI, schematic and model |
