@@ -65,22 +65,24 @@ four second-rank cml_demux   ck2p (outp)  ck2n (outn)  straight
 The second-rank outputs change on the rising edge of ck2p - ck2n, so the tspc_demux8 must sample on the falling
 edge of ck2p - ck2n.
 
-With ddff q0 carrying the earlier bit of each pair, the eight streams carry consecutive bits in this order,
-earliest first. The first-rank demux on ddff q0 is A and the one on ddff q1 is B. Each bit leaves through the
-second-rank demux that hangs on the first-rank output given in the table.
+The ddff's align latch moves q1 to the rising edge, so ddff q1 carries the earlier bit of each pair and ddff
+q0 the later one, as in cml_demux. The first-rank demux on ddff q1 is A and the one on ddff q0 is B. The eight
+streams then carry consecutive bits in the order below, earliest first. Each bit leaves through the
+second-rank demux that hangs on the first-rank output given in the table, and reaches the CMOS stream named
+in rx_slice.
 
-===== ============================== ===================
-Bit   First-rank demux and output    Second-rank output
-===== ============================== ===================
-0     A, q1                          q1
-1     B, q1                          q1
-2     A, q0                          q1
-3     B, q0                          q1
-4     A, q1                          q0
-5     B, q1                          q0
-6     A, q0                          q0
-7     B, q0                          q0
-===== ============================== ===================
+===== ============================== =================== ======
+Bit   First-rank demux and output    Second-rank output  Stream
+===== ============================== =================== ======
+0     A, q1                          q1                  s7
+1     B, q1                          q1                  s3
+2     A, q0                          q1                  s5
+3     B, q0                          q1                  s1
+4     A, q1                          q0                  s6
+5     B, q1                          q0                  s2
+6     A, q0                          q0                  s4
+7     B, q0                          q0                  s0
+===== ============================== =================== ======
 
 Which group of eight lands in a word depends on the phases that the two dividers take at power-up, so the lane
 still finds the rotation. The order inside the group does not change.

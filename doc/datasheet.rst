@@ -3,8 +3,15 @@ pathgate datasheet
 
 pathgate receives one 16 Gb/s NRZ lane of a chiplet link and delivers it as a 64-bit word at 250 MHz. Its
 clock is a half-rate gated oscillator that the data realigns at every edge, so the slice needs no phase
-tracking and delivers correct bits from the eighth bit of a burst. The CML path runs from VCC (2.5 V) and the
-CMOS demultiplexer and controls from VDD (1.2 V).
+tracking. The CML path runs from VCC (2.5 V) and the CMOS demultiplexer and controls from VDD (1.2 V).
+
+In the lane bench's runs at typical, slow, fast and cold (CI run of commit 59378d9, schematic), every bit is
+correct from the first or second preamble bit. Each of those runs starts its burst at one phase of the
+free-running clock. The first-edge phase sweep (phase_sweep by signoff sim on the schematic, commit 324293a,
+slow on 64ee758) finds start phases where the first good bit comes after the eighth. At slow and at cold one
+phase each gives first good bit 11, and at fast one phase gives no good bit within the run (*First-edge phase
+sweep*, Corners). This is a design fault of the ring's realignment, not fixed and listed in signoff/pending
+under burst_phase_sweep.
 
 Every figure below comes from a transistor simulation of the schematic in ngspice, with estimated wire loads
 and no extracted layout. The run that made each figure is named with it. ngspice's devices are silent in a
@@ -46,9 +53,9 @@ vcc_*, vdd_*, vss               supply    one VCC or VDD port a block group, so 
 Bit order
 ---------
 
-Each group of eight consecutive bits leaves on the eight CMOS streams in a fixed order, set by the ddff and
-the CML tree (doc/cml_tree.rst). Which group of eight starts a word depends on the dividers' start phase, so
-the word boundary is found by the comparison or by the logic.
+Each group of eight consecutive bits leaves on the CMOS streams in the order s7, s3, s5, s1, s6, s2, s4, s0,
+earliest bit first (*CML demultiplexer tree*, Clock edges). Which group of eight starts a word depends on the
+dividers' start phase, so the word boundary is found by the comparison or by the logic.
 
 Codes
 -----
