@@ -64,23 +64,25 @@ short transistor run proves no error rate.
 | Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, CI, Icarus |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
 
-CPU of each bench in the CI run of 4289336 (`cpu_s`, the bench and its simulators; gvco_ddj's six mismatch
-samples run at typical; the slow lane stopped after its characterisation):
+CPU of each bench in the CI run of commit f2683c1 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 79
+minutes of wall time and 503 CPU minutes; `cpu_s`, the bench and its simulators; gvco_ddj's six mismatch
+samples run at typical):
 
 | Bench | Typical | Slow | Fast | Cold | No corner |
 |---|---|---|---|---|---|
-| lane | 5099 s | 1584 s (stopped) | 5434 s | 5373 s | |
-| model | 1381 s | 1359 s (stopped) | 1552 s | 1282 s | |
-| cmos_demux | 496 s | 506 s | 630 s | 806 s | |
-| gvco_ddj | 241 to 437 s a sample | 382 s | | | |
-| gvco_tune | 576 to 751 s a corner (signoff sim) | | | | |
+| lane | 3989 s | 3800 s | 4289 s | 4283 s | |
+| model | 1392 s | 1425 s | 1414 s | 1262 s | |
+| cmos_demux | 426 s | 439 s | 509 s | 580 s | |
+| gvco_ddj | 271 to 390 s a sample | 243 s | | | |
+| gvco_tune | 886 s | 833 s | 975 s | 965 s | |
+| ctle_ac | | 4 s | | | |
+| channel | | | | | 16 s |
+| logic | | | | | 242 s |
 
-The lanes grew by about a third against the CI run of 8706343 (3091 to 3534 s), because the held start waited
-33 to 43 ns for idac's main trim sink to settle. The typical, fast and cold lane figures above are from that
-hold. idac's trim now has its own gate, and the held start waits 18.9 to 24.2 ns plus its 10 ns margin
-(doc/power_up.rst). The slow lane with that hold took 2868 CPU seconds (signoff sim, on a shared machine). The
-CPU seconds that a bench prints grow with the machine's load. ddff_window,
-power_up, ring_step and phase_sweep have no row, so signoff run does not run them.
+The lanes hold their start for idac's settling time in the power-up bench plus 10 ns (doc/power_up.rst). The
+CPU seconds that a bench prints grow with the machine's load, and in this run the lanes took 10 to 14 % more than
+in the CI run of 59378d9 (3348 to 3895 s) with the same circuits. ddff_window, power_up, ring_step and
+phase_sweep have no row, so signoff run does not run them.
 
 The crossed corners (doc/crossed_corners.rst, `make crossed`, outside CI) held the CTLE boost rows and the
 CMOS demultiplexer at all four crossings. gvco_ddj missed at three of them because its deck takes the band and
