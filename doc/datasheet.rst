@@ -7,11 +7,12 @@ tracking. The CML path runs from VCC (2.5 V) and the CMOS demultiplexer and cont
 
 In the lane bench's runs at typical, slow, fast and cold (CI run of commit 59378d9, schematic), every bit is
 correct from the first or second preamble bit. Each of those runs starts its burst at one phase of the
-free-running clock. The first-edge phase sweep (phase_sweep by signoff sim on the schematic, commit 324293a,
-slow on 64ee758) finds start phases where the first good bit comes after the eighth. At slow and at cold one
-phase each gives first good bit 11, and at fast one phase gives no good bit within the run (*First-edge phase
-sweep*, Corners). This is a design fault of the ring's realignment, not fixed and listed in signoff/pending
-under burst_phase_sweep.
+free-running clock. The first-edge phase sweep (phase_sweep by signoff sim on the schematic, commit 867f28d,
+every corner) finds the first good bit at or before the fourth at typical, fast and cold over every phase run.
+At slow one phase gives first good bit 11, because the preamble leaves the clock about a quarter UI early and
+it stays there through the zeros that follow until the data edge of bit 11 (*First-edge phase sweep*,
+Corners). This is a design fault of the ring's realignment, not fixed and listed in signoff/pending under
+burst_phase_sweep.
 
 Every figure below comes from a transistor simulation of the schematic in ngspice, with estimated wire loads
 and no extracted layout. The run that made each figure is named with it. ngspice's devices are silent in a

@@ -284,8 +284,8 @@ oscillator at cold. Figures named here come from the schematic unless the row sa
      - The first-edge sweep is refined down to 1/128 of the period around the smallest ring runt at every
        corner.
      - refined phase sweep at four corners, recorded by its make target.
-     - printed; four corners on the schematic, worst first good bit 4, 11, never and 11 at typical,
-       slow, fast and cold; the fault is open (pending, burst_phase_sweep)
+     - printed; four corners on the schematic (commit 867f28d), worst first good bit 4, 11, 4 and 4 at
+       typical, slow, fast and cold; the fault is open at slow (pending, burst_phase_sweep)
 
 Review of the third landing
 ---------------------------
@@ -454,7 +454,7 @@ corners. Each changed the design as stated, and none eases a requirement. Figure
      - partly met. Both rings' clock outputs are tapped from c3 and match_delay is lengthened. At typical
        the lane keeps 0.217 UI early and 0.241 UI late after random jitter, before the band references
        changed. The 5-bit signed d trim reaches only 5.5 to 7.4 ps either way against 9.4 ps (pending,
-       sampling_margin), and the phase sweep finds bad bits past the 8th at slow, fast and cold (pending,
+       sampling_margin), and the phase sweep finds bad bits past the 8th at slow (pending,
        burst_phase_sweep).
    * - DR-43
      - main_trim_step is the largest move between adjacent trim codes, so a gvco_tune run code by code costs
