@@ -15,6 +15,8 @@ module pg_prbs_check (
   logic [63:0] newest, checked, previous, oldest;
   logic [63:0] flags;
   logic        flags_valid;
+  logic [7:0][3:0] byte_count;
+  logic        byte_valid;
   logic [6:0]  flag_count;
   logic        count_valid;
 
@@ -41,10 +43,16 @@ module pg_prbs_check (
     end
   endfunction
 
-  function automatic logic [6:0] ones(input logic [63:0] value);
+  function automatic logic [3:0] ones(input logic [7:0] value);
     ones = '0;
-    for (int i = 0; i < 64; i++)
-      ones = ones + 7'(value[i]);
+    for (int i = 0; i < 8; i++)
+      ones = ones + 4'(value[i]);
+  endfunction
+
+  function automatic logic [6:0] total(input logic [7:0][3:0] counts);
+    total = '0;
+    for (int b = 0; b < 8; b++)
+      total = total + 7'(counts[b]);
   endfunction
 
   // word pipeline
@@ -63,17 +71,24 @@ module pg_prbs_check (
 
   // a word is judged only inside a burst (the two words before it and the one after it carry ones),
   // because the idle zeros and the preamble break each stream's recurrence for seven of its bits.
+  // the flags are counted a byte at a time and summed a cycle later, because a 64-bit count in one wclk
+  // cycle misses setup at the slow corner.
   always_ff @(posedge wclk or negedge wclk_rst_n)
     if (!wclk_rst_n) begin
       flags <= '0;
       flags_valid <= 1'b0;
+      byte_count <= '0;
+      byte_valid <= 1'b0;
       flag_count <= '0;
       count_valid <= 1'b0;
     end else begin
       flags <= prbs7_flags(checked, previous);
       flags_valid <= |newest && |previous && |oldest;
-      flag_count <= flags_valid ? ones(flags) : 7'd0;
-      count_valid <= flags_valid;
+      for (int b = 0; b < 8; b++)
+        byte_count[b] <= flags_valid ? ones(flags[8 * b +: 8]) : 4'd0;
+      byte_valid <= flags_valid;
+      flag_count <= total(byte_count);
+      count_valid <= byte_valid;
     end
 
   // sums since the last transfer
