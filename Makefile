@@ -2,11 +2,12 @@ CORNER ?= typical
 CONFIG := signoff/pathgate.toml
 PAIR_CONFIG := signoff/gvco_pair.toml
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 JOBS ?= $(shell nproc)
 MODEL_PARAMS ?= tests/cases/model_params.txt
 SETUP := build/setup.stamp
 
-.PHONY: setup lane check test signoff bands proof plots logic model jtol crossed eyes margin main-trim phases ddj-nodeset
+.PHONY: setup lane check test signoff bands proof plots logic model jtol crossed eyes margin main-trim phases ddj-nodeset flow layout layout-check
 
 # python packages, installed again only when requirements.txt changes
 $(SETUP): requirements.txt
@@ -42,6 +43,19 @@ bands:
 
 logic:
 	$(PYTHON) -m benches.logic
+
+flow:
+	sh flow/run.sh
+
+layout:
+	$(PYTHON_EXE) layout/gvco_pair.py
+	$(PYTHON_EXE) layout/plot.py
+
+# drc, lvs and extraction of the drawn pair, and gvco_tune on the extracted rings at every corner
+layout-check: layout
+	grep -v '^cw_' blocks/gvco_pair.sp > build/layout/gvco_pair.sp
+	signoff run layout/gvco_pair.toml --only drawn -j 1
+	signoff sim layout/gvco_pair.toml gvco_tune --corner typical,slow,fast,cold -j 4
 
 model:
 	$(PYTHON) -m pathgate.model $(MODEL_PARAMS) --jtol-mhz 160

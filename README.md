@@ -28,8 +28,9 @@ operating point at slow from typical's node set (doc/notes/gvco-ddj-idac-nodeset
 30-minute time-out beside the lanes. Slow lane figures marked "signoff sim" come from `signoff sim
 signoff/pathgate.toml lane --corner slow` with idac's faster start, which releases the held start about 20 ns
 sooner than the CI run's lanes did. Rows of the specification that are not
-met stand in `signoff/pending` with their figures. The flow and the oscillator layout are not built yet. A
-short transistor run proves no error rate.
+met stand in `signoff/pending` with their figures. The oscillator pair is drawn and checked outside CI
+(`doc/gvco_layout.rst`), and every bench still runs its schematic. The logic goes through the kit's stock
+OpenROAD flow in the bench flow (`flow/`, `make flow`). A short transistor run proves no error rate.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -58,10 +59,11 @@ short transistor run proves no error rate.
 | Band coverage of 8 GHz, best band | 9.26 % | 6.38 % | 5.08 % | 9.29 % | osc_coverage, at least 3 (on the extracted pair): met on the schematic | gvco_tune, signoff sim, schematic |
 | Main trim reach and largest step | 1.87, 0.068 % | 1.74, 0.059 % | 2.66, 0.098 % | 1.82, 0.061 % | main_trim_reach at least 1.0, main_trim_need at least 1.5, main_trim_step at most 0.1: met on the schematic | gvco_tune, signoff sim, schematic |
 | Main ring after the trim, six mismatch samples and fixed offsets of 0.75 % | all six within 0.05 % | both within 0.02 % | both within 0.04 % | | printed (DR-26), within 0.4 %, doc/main_trim.rst | main_trim, signoff sim, schematic |
-| First-edge phase sweep, worst first good bit | 4 (phase 60) | 11 (phase 3) | never (phase 47) | 11 (phase 121) | printed (DR-29), doc/phase_sweep.rst: past the 8th bit at slow, fast and cold, a design fault | phase_sweep, signoff sim, schematic, 324293a (slow 64ee758) |
+| First-edge phase sweep, worst first good bit | 4 (phase 60) | 11 (phase 3) | 4 (phase 47) | 4 (phase 121) | printed (DR-29), doc/phase_sweep.rst: past the 8th bit at slow, a design fault | phase_sweep, signoff sim, schematic, 867f28d |
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
 | Logic bench cases and failures | 10 cases, 0 failures | | | | logic_cases, logic_failures: met | logic bench, CI, model |
 | Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, CI, Icarus |
+| Routed logic: worst slack, route violations | | 0.044 ns | 0.060 ns | | slack_slow and slack_fast at least 0, route_violations 0: met, 0 violations | flow, signoff sim, kit's slow and fast Liberty with a 5 % derate |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
 
 CPU of each bench in the CI run of commit f2683c1 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 79
@@ -137,7 +139,8 @@ that `signoff run` leaves them out, are run by hand: `signoff sim signoff/pathga
 CORNER` compares the rings' frequency at maximum time steps of 0.25 to 5 ps with a 0.5 ps run
 (doc/notes/lane-start.rst), and `signoff sim corners/match_delay.toml match_delay_trim --corner CORNER`
 measures match_delay's delay at every d trim code. `benches/cmos_demux.sp` is written by `python3 -m
-benches.cmos_demux_deck`.
+benches.cmos_demux_deck`. `make layout` draws the oscillator pair and its PNG, and `make layout-check` runs signoff's DRC, LVS
+and extraction on it and gvco_tune on the extracted pair at every corner, outside CI (`doc/gvco_layout.rst`).
 
 ## Layout
 
