@@ -101,30 +101,74 @@ second attempt was recorded.
 Present state
 -------------
 
-The pair is as it was before the attempts. The whole sweep was run at the four corners (signoff sim,
-schematic, doc/phase_sweep.rst), fast for the first time. Fast, cold and typical ran on commit 324293a, and
-slow on commit 64ee758, which also carries idac's faster start-up and its trim on its own gate from
-main.
+The pair is as it was before the attempts. The whole sweep was run again at the four corners on commit 867f28d
+(signoff sim, schematic, doc/phase_sweep.rst), which carries idac's faster start-up and its trim on its own gate
+at every corner. Before that, fast, cold and typical had run on commit 324293a and slow on commit 64ee758.
 
-======= ============================ =========== ===== ====
-Corner  Worst first good bit (phase) Past the 8th Added Lost
-======= ============================ =========== ===== ====
-typical 4 (60)                       none        1     1
-slow    11 (3)                       phase 3     0     1
-fast    never (47)                   phase 47    1     2
-cold    11 (121)                     phase 121   1     1
-======= ============================ =========== ===== ====
+======= =========================== =========================== ===========
+Corner  Worst first good bit before Worst first good bit now    Past the 8th
+======= =========================== =========================== ===========
+typical 4 (phase 60)                4 (phase 60)                none
+slow    11 (phase 3)                11 (phase 3)                phase 3
+fast    never (phase 47)            4 (phase 47)                none
+cold    11 (phase 121)              4 (phase 121)               none
+======= =========================== =========================== ===========
 
-At fast phase 47 bits 1 and 4 and bits 24 to 32 were bad, and the settled delay read 0.82 UI against 1.10 to
-1.11 UI at every other phase. A single run of the same deck read against 1.10 UI shows the clock edges 0.43 to
-0.47 UI early from bit 3 to bit 23. The data edges at bits 11, 17, 19 and 23 pulled them only to 0.28 to 0.32
-UI early, after which they drifted back, so the ring held a second, wrong phase at fast. The edges at bits 23
-to 26 brought it within 0.03 UI from bit 25 on. At slow phase 3 bits 1 to 6 were good, but bits 7, 9 and 10,
-in the run of zeros after the preamble, fell outside the quarter-UI window, and the first edge's d was 0.42 UI
-against about 0.3 UI settled.
+The fast and cold faults went away with changes outside the ring, at the same phases, so they sit at a knife
+edge of the start phase that a step of 1/128 of the period can step over. The sweep does not show that the
+dead band is gone at those corners.
 
-The correction that flipping c1 and c2 gives the ring is a continuous function of its phase with an unstable
-point half a UI off. The timing of the two selects only moved the dead band round that point (the first
-attempt) or made the correction worse (c1 later). A first edge that realigns fully needs the data edge to set
-a ring node outright rather than invert a link between two cells, which changes the ring wiring in
-gvco_pair.sp and with it the pair's frequency rows (band coverage, trim reach).
+At slow phase 3 (run again alone with the same deck) the clock edges at the clkbuf output sat 0.16 to 0.19 UI
+early for bits 1 to 3, against the settled delay of 1.325 UI of the other phases, and 0.26 to 0.28 UI early
+for bits 4 to 9, which have no data edge of their own. The data edge of bit 11 brought them to -0.03 UI. The
+ring's idle frequency was 8.013 GHz, 0.16 % above the data rate, which accounts for about 0.01 UI of that
+drift, so most of it is the ring settling after an incomplete correction.
+
+Cause, continued
+----------------
+
+The inversion hands c2 a pulse one cell delay wide (about a quarter UI). When the ring edge at c2 lies in that
+window or next to it, it merges with one edge of the pulse and the other edge survives, so the ring snaps to
+the data. With ideal edges, when the ring is between about 0.37 and 0.63 UI off, the pulse's own two edges lie
+closer to each other than to the ring edge, and they cancel each other, so the data edge leaves the ring where
+it was. A pulse wider than a third of a UI avoids that dead band, but it then leaves the ring at either of two
+places a pulse width apart. In the transistor ring the cells' regeneration decides how sharp the band is. The
+cross-coupled pairs carry 6.1 % of a cell's current at slow, 8.5 % at typical, 9.0 % at cold and 14.2 % at
+fast (c1 of the main ring at phase 0 in the sweep's deck, mean over 1.5 to 1.9 ns with the input idle), which
+is below the 10 to 30 % for which the behavioural ring passed every phase (doc/gvco_wiring.rst) at every
+corner but fast.
+
+Second attempt: a larger cross-coupled share
+--------------------------------------------
+
+Each cross-coupled tail took three times isteer instead of twice (sg13_hv_nmos w=15u ng=3 in place of w=10u
+ng=2 in all ten cells), and the copy taken out of ta grew to one and a half times isteer (xmms and xmrms
+w=7.5u) so that a cell's current holds. The deck's dac search brought the replica back to 8 GHz at a lower dac
+code (slow 12 against 20, typical 17 against 30, cold 20 against 33). Single runs of the sweep's deck
+(schematic, the netlist of commit 867f28d with these changes, at the phases of the old ring's period):
+
+======= ====== ============== ==============
+Corner  Phase  First good bit First good bit
+               before         with the change
+======= ====== ============== ==============
+slow    3      11             1
+slow    0      1              1
+slow    8      2              1
+slow    16     1              2
+slow    24     1              1
+slow    32     1              1
+cold    121    4              1
+typical 60     4              2
+======= ====== ============== ==============
+
+A coarser sweep at slow with the change (the same deck, 26 phases: every 8th step of 1/128 of the old ring's
+period, steps 68, 72 and 76, and steps 0 to 6 and 124 and 126 round the old fault) gave first good bit 2 at
+worst, at phases 16, 76 and 80, where the first bit had no clock edge, and 1 at every other phase. It was not
+refined round its worst phases, and fast was not run with the change.
+
+The larger share slows the ring at a given dac code, and the slow corner's best band already has the least
+room at its fast end (6.38 % on the schematic, 2.90 % on the extracted pair, doc/gvco_layout.rst). gvco_tune
+with the change was started at slow and fast and stopped before it printed, to leave the machine to the
+runs above, so its band coverage is not known. The change is not taken into blocks/gvco_pair.sp: it needs the
+whole sweep at four corners, gvco_tune, gvco_ddj's clock DDJ and the lane, and the rings must gain speed at
+slow for the drawn loads first.
