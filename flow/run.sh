@@ -4,6 +4,7 @@ set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mkdir -p "${FLOW_WORK:-$root/build/flow}" && cd "${FLOW_WORK:-$root/build/flow}" && pwd)
 : "${FLOW_HOME:=/opt/orfs/flow}"
+export FLOW_HOME
 [ -f "$FLOW_HOME/Makefile" ] || { echo "no flow Makefile in $FLOW_HOME" >&2; exit 1; }
 
 # every run starts from the RTL
