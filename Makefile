@@ -45,7 +45,7 @@ logic:
 	$(PYTHON) -m benches.logic
 
 flow:
-	sh flow/run.sh
+	$(PYTHON) -m benches.flow
 
 layout:
 	$(PYTHON_EXE) layout/gvco_pair.py

@@ -27,10 +27,10 @@ neither the model bench nor the lane ran there (doc/notes/model-realign-end-knot
 operating point at slow from typical's node set (doc/notes/gvco-ddj-idac-nodeset.rst), and gvco_tune hit its
 30-minute time-out beside the lanes. Slow lane figures marked "signoff sim" come from `signoff sim
 signoff/pathgate.toml lane --corner slow` with idac's faster start, which releases the held start about 20 ns
-sooner than the CI run's lanes did. Rows of the specification that are not
-met stand in `signoff/pending` with their figures. The oscillator pair is drawn and checked outside CI
-(`doc/gvco_layout.rst`), and every bench still runs its schematic. The logic goes through the kit's stock
-OpenROAD flow in the bench flow (`flow/`, `make flow`). A short transistor run proves no error rate.
+sooner than the CI run's lanes did. Rows of the specification that are not met stand in `signoff/pending` with their figures. The oscillator pair
+is drawn and checked outside CI (`doc/gvco_layout.rst`), and every bench still runs its schematic. The logic
+goes through the kit's stock OpenROAD flow by `make flow` (`flow/`), which CI does not run yet
+(`signoff/pending`). A short transistor run proves no error rate.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ OpenROAD flow in the bench flow (`flow/`, `make flow`). A short transistor run p
 | Converter and TSPC errors, offset swept | 0 of 360 | 0 of 360 | 0 of 360 | 0 of 360 | demux_errors 0 and demux_bits 64: met | cmos_demux, CI, schematic |
 | Logic bench cases and failures | 10 cases, 0 failures | | | | logic_cases, logic_failures: met | logic bench, CI, model |
 | Logic outputs unknown after reset | 0 | | | | logic_reset: met | logic bench, CI, Icarus |
-| Routed logic: worst slack, route violations | | 0.044 ns | 0.060 ns | | slack_slow and slack_fast at least 0, route_violations 0: met, 0 violations | flow, signoff sim, kit's slow and fast Liberty with a 5 % derate |
+| Routed logic: worst slack, route violations | | 0.044 ns | 0.060 ns | | slack_slow and slack_fast at least 0, route_violations 0: met in that run, pending because CI does not run the flow | flow, signoff sim, kit's slow and fast Liberty with a 5 % derate |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
 
 CPU of each bench in the CI run of commit f2683c1 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 79
