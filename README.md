@@ -27,8 +27,8 @@ neither the model bench nor the lane ran there (doc/notes/model-realign-end-knot
 operating point at slow from typical's node set (doc/notes/gvco-ddj-idac-nodeset.rst), and gvco_tune hit its
 30-minute time-out beside the lanes. Slow lane figures marked "signoff sim" come from `signoff sim
 signoff/pathgate.toml lane --corner slow` with idac's faster start, which releases the held start about 20 ns
-sooner than the CI run's lanes did. Rows of the specification that are not met stand in `signoff/pending` with their figures. The oscillator pair
-is drawn and checked outside CI (`doc/gvco_layout.rst`), and every bench still runs its schematic. The logic
+sooner than the CI run's lanes did. Rows of the specification that are not met stand in `signoff/pending` with
+their figures. The oscillator pair is drawn and checked outside CI (`doc/gvco_layout.rst`), and every bench still runs its schematic. The logic
 goes through the kit's stock OpenROAD flow by `make flow` (`flow/`), which CI does not run yet
 (`signoff/pending`). A short transistor run proves no error rate.
 
