@@ -19,18 +19,18 @@ control are sg13_lv CMOS on VDD (1.2 V).
 
 Figures marked schematic are from ngspice on the transistor schematic (estimated wire loads, no extracted
 layout) at the corners of the specification: typical (tt, 25 C), slow (ss, 125 C, VCC 2.375 V), fast (ff,
--40 C, VCC 2.625 V) and cold (ss, -40 C, VCC 2.375 V). Figures marked model are from the real-number
-SystemVerilog model. The run that made each one is named in the table. "CI" marks the CI run of commit
-4289336 (`make check` on a clean clone with an empty HOME, 8 cores, 97 minutes of wall time), which ended
-SIGNOFF FAIL for reasons that are mended since: at slow the model bench's realignment fit stopped, so
-neither the model bench nor the lane ran there (doc/notes/model-realign-end-knot.rst), gvco_ddj found no
-operating point at slow from typical's node set (doc/notes/gvco-ddj-idac-nodeset.rst), and gvco_tune hit its
-30-minute time-out beside the lanes. Slow lane figures marked "signoff sim" come from `signoff sim
-signoff/pathgate.toml lane --corner slow` with idac's faster start, which releases the held start about 20 ns
-sooner than the CI run's lanes did. Rows of the specification that are not met stand in `signoff/pending` with
-their figures. The oscillator pair is drawn and checked outside CI (`doc/gvco_layout.rst`), and every bench still runs its schematic. The logic
-goes through the kit's stock OpenROAD flow by `make flow` (`flow/`), which CI does not run yet
-(`signoff/pending`). A short transistor run proves no error rate.
+-40 C, VCC 2.625 V) and cold (ss, -40 C, VCC 2.375 V). Figures marked model are from the real-number SystemVerilog
+model. The run that made each one is named in the table. "CI" marks the CI run of commit 4289336 (`make check`
+on a clean clone with an empty HOME, 8 cores, 97 minutes of wall time), which ended SIGNOFF FAIL for reasons
+that are mended since: at slow the model bench's realignment fit stopped, so neither the model bench nor the
+lane ran there (doc/notes/model-realign-end-knot.rst), gvco_ddj found no operating point at slow from
+typical's node set (doc/notes/gvco-ddj-idac-nodeset.rst), and gvco_tune hit its 30-minute time-out beside the
+lanes. Slow lane figures marked "signoff sim" come from `signoff sim signoff/pathgate.toml lane --corner slow`
+with idac's faster start, which releases the held start about 20 ns sooner than the CI run's lanes did. Rows
+of the specification that are not met stand in `signoff/pending` with their figures. The oscillator pair is
+drawn and checked outside CI (`doc/gvco_layout.rst`), and every bench still runs its schematic. The logic goes
+through the kit's stock OpenROAD flow by `make flow` (`flow/`), which CI does not run yet (`signoff/pending`).
+A short transistor run proves no error rate.
 
 | Figure | Typical | Slow | Fast | Cold | Row and limit | Run, view |
 |---|---|---|---|---|---|---|
