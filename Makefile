@@ -27,12 +27,13 @@ check: setup
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the oscillator pair's own configuration runs beside the lane's, its output held until the lane's is done
+# the oscillator pair's own configuration runs beside the lane's, its output held until the lane's is done, at a
+# lower priority, because the four lanes are the longest path of the run
 signoff:
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build
-	signoff run $(PAIR_CONFIG) -j 2 > build/gvco_pair.signoff.log 2>&1 & pair=$$!; \
+	nice -n 10 signoff run $(PAIR_CONFIG) -j 2 > build/gvco_pair.signoff.log 2>&1 & pair=$$!; \
 	signoff run $(CONFIG) -j $(JOBS); lane=$$?; \
 	wait $$pair; paired=$$?; \
 	echo "signoff run $(PAIR_CONFIG):"; cat build/gvco_pair.signoff.log; \

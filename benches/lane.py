@@ -335,7 +335,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # block simulations and the logic's training on the model come first, as in the model bench
-    trained, model, _ = model_bench.train(env, folder)
+    trained, model, _ = model_bench.train(env, folder, "lane")
     if not trained or not model:
         print("lane: transistor lane not run: the logic found no codes on the model", file=sys.stderr)
         return

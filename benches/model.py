@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import ddff_window, logic
+from benches import ddff_window, logic, share
 from benches.rings import frequency, kicks
 from benches.spice import corner_temperature, run, signoff_env
 from pathgate import characterise, cpu, edges
@@ -22,9 +22,9 @@ from pathgate.wave import read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TARGET_HZ = 8e9
+# block runs at a time; the lane and model benches at a corner share one characterisation (benches/share.py), so
+# only one of them runs it
 PARALLEL = 4
-# the model bench alone runs two at a time, because the lane bench, signoff run's longest path, starts beside it
-MODEL_PARALLEL = 2
 STEP = 0.5e-12
 
 # ring runs: 1.6 ns gave the same replica frequency as the lane's 2.5 ns run within 0.002 % at typical
@@ -607,32 +607,53 @@ def training(folder, params):
         return results, model.result()
 
 
-def train(env, folder, parallel=PARALLEL):
+def characterised(env, folder, params, parallel=PARALLEL):
+    """Every block run here, its figures printed and the parameter file written; returns the figures, the names
+    of the blocks that failed, the number of problems and the parameter file's text (None when there is none)."""
+    results, failed = characterisation(env, folder, parallel)
+    figures = print_characterisation(results)
+    problems = len(failed)
+    try:
+        write_parameters(params, parameters(results, figures))
+    except KeyError as error:
+        fail("no parameter file", f"blocks not measured: {error.args[0]}")
+        problems += 1
+    except ValueError as error:
+        fail("no parameter file", error)
+        problems += 1
+    return {"figures": figures, "failed": failed, "problems": problems,
+            "params": params.read_text() if params.is_file() else None}
+
+
+def train(env, folder, bench, parallel=PARALLEL):
     """Block simulations into the parameter file, then the logic's training on the model on both channels.
 
-    Returns the trained codes (None when training gave none), the model built for the long channel (None when
-    there is none) and the number of problems met.
+    The blocks are run by whichever of the lane and model benches comes first at this corner of the signoff run,
+    and the other takes its record. Returns the trained codes (None when training gave none), the model built
+    for the long channel (None when there is none) and the number of problems met.
     """
     params = folder / "model_params.txt"
     params.unlink(missing_ok=True)
     for built in ("model", "logic"):
         shutil.rmtree(folder / built, ignore_errors=True)
-    problems = 0
 
     with stage("characterisation"):
-        results, failed = characterisation(env, folder, parallel)
-        figures = print_characterisation(results)
-        problems += len(failed)
-        try:
-            write_parameters(params, parameters(results, figures))
+        record, source = share.once(share.slot(env), bench,
+                                    lambda: characterised(env, folder, params, parallel))
+        problems = record["problems"]
+        if source is not None:
+            print(f"model: blocks characterised by the {source} bench of this signoff run at this corner, from the"
+                  " same header, netlist and bench code; its figures follow")
+            report(record["figures"])
+            for name in record["failed"]:
+                fail(f"{name} not measured", f"in the {source} bench's characterisation")
+            if record["params"] is None:
+                fail("no parameter file", f"the {source} bench's characterisation wrote none")
+            else:
+                params.write_text(record["params"])
+        if params.is_file():
             print(f"model: parameters written to {params}; the offset scale {OFFSET_SCALE_PER_K} /K is not"
                   " simulated here")
-        except KeyError as error:
-            fail("no parameter file", f"blocks not measured: {error.args[0]}")
-            problems += 1
-        except ValueError as error:
-            fail("no parameter file", error)
-            problems += 1
 
     codes = None
     model = None
@@ -670,7 +691,7 @@ def main():
     env = corner()
     folder = pathlib.Path(env["dir"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    codes, model, problems = train(env, folder, MODEL_PARALLEL)
+    codes, model, problems = train(env, folder, "model")
 
     if codes and model:
         with stage("oscillators"):
