@@ -1,4 +1,5 @@
 import contextlib
+import os
 import pathlib
 import re
 import shutil
@@ -26,6 +27,11 @@ TARGET_HZ = 8e9
 # only one of them runs it
 PARALLEL = 4
 STEP = 0.5e-12
+# the model bench's priority drop once the blocks are characterised, under the lanes' transistor runs
+LATER_NICE = 10
+# the ring decks' maximum step: ring_step puts both rings within 0.025 % of a 0.5 ps run at 1 ps, inside the
+# 0.05 % that the design review asks for, at about two thirds of the CPU
+RING_STEP = 1e-12
 
 # ring runs: 1.6 ns gave the same replica frequency as the lane's 2.5 ns run within 0.002 % at typical
 RING_SETTLE = 0.8e-9
@@ -157,7 +163,8 @@ def idac_start(env, folder, name, band, dac, temperature=None, trim=TRIM_MIDDLE)
     return idac_nodeset(run(folder, f"{name}_idac", idac_deck(env, f"{name}_idac", band, dac, temperature, trim)))
 
 
-def ring_deck(env, name, band, dac, data_high=True, temperature=None, step=STEP, nodeset=None, trim=TRIM_MIDDLE):
+def ring_deck(env, name, band, dac, data_high=True, temperature=None, step=RING_STEP, nodeset=None,
+              trim=TRIM_MIDDLE):
     """Both rings with the idac and a dcc on each, the main ring held in one data loop."""
     high, low = ("datp", "datn") if data_high else ("datn", "datp")
     lines = header(env, f"ring band {band} dac {dac} trim {trim} data {'high' if data_high else 'low'}")
@@ -625,12 +632,14 @@ def characterised(env, folder, params, parallel=PARALLEL):
             "params": params.read_text() if params.is_file() else None}
 
 
-def train(env, folder, bench, parallel=PARALLEL):
+def train(env, folder, bench, parallel=PARALLEL, later_nice=0):
     """Block simulations into the parameter file, then the logic's training on the model on both channels.
 
     The blocks are run by whichever of the lane and model benches comes first at this corner of the signoff run,
-    and the other takes its record. Returns the trained codes (None when training gave none), the model built
-    for the long channel (None when there is none) and the number of problems met.
+    and the other takes its record. With later_nice, the bench lowers its priority by that much once the blocks
+    are in hand, so that what it runs after them gives way to the lanes' transistor runs. Returns the trained
+    codes (None when training gave none), the model built for the long channel (None when there is none) and the
+    number of problems met.
     """
     params = folder / "model_params.txt"
     params.unlink(missing_ok=True)
@@ -654,6 +663,8 @@ def train(env, folder, bench, parallel=PARALLEL):
         if params.is_file():
             print(f"model: parameters written to {params}; the offset scale {OFFSET_SCALE_PER_K} /K is not"
                   " simulated here")
+    if later_nice:
+        os.nice(later_nice)
 
     codes = None
     model = None
@@ -691,7 +702,8 @@ def main():
     env = corner()
     folder = pathlib.Path(env["dir"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    codes, model, problems = train(env, folder, "model")
+    # training, the oscillators and the jitter tolerance are no part of the longest path of a signoff run
+    codes, model, problems = train(env, folder, "model", later_nice=LATER_NICE)
 
     if codes and model:
         with stage("oscillators"):

@@ -110,6 +110,14 @@ def test_ring_deck_holds_each_loop():
     assert ".temp 35" in bench.ring_deck(ENV, "r", 1, 33, temperature=35)
 
 
+def test_ring_decks_take_the_ring_step_and_the_data_decks_the_fine_step():
+    ring = bench.ring_deck(ENV, "r", 1, 33)
+    assert "tran 1e-12 1.6e-09 0 1e-12" in ring
+    assert "tran 5e-13 1.6e-09 0 5e-13" in bench.ring_deck(ENV, "r", 1, 33, step=0.5e-12)
+    realign = bench.realign_deck(ENV, "a", 1, 33, np.array([0, 1, 0, 1]))
+    assert any(line.startswith("tran 5e-13 ") and line.endswith(" 0 5e-13") for line in realign)
+
+
 def test_ring_deck_sets_the_main_trim():
     middle = bench.ring_deck(ENV, "r", 1, 33)
     assert "vmt5 mt5 0 {vcc}" in middle and all(f"vmt{index} mt{index} 0 0" in middle for index in range(5))
@@ -405,3 +413,15 @@ def test_end_knots_held_at_their_inner_neighbour():
     # an inner knot with no support is not hidden, so the fit still refuses it
     weights = characterise.hat_weights(np.zeros(6), knots)
     assert characterise.end_knots_held(weights, kept, free)[2] == {}
+
+
+@pytest.mark.parametrize("later_nice, calls", [(10, [10]), (0, [])])
+def test_train_lowers_its_priority_only_when_asked_and_after_the_blocks(monkeypatch, tmp_path, later_nice, calls):
+    seen = []
+    record = {"problems": 0, "figures": {}, "failed": [], "params": None}
+    monkeypatch.setattr(bench.share, "slot", lambda env: None)
+    monkeypatch.setattr(bench.share, "once", lambda place, name, compute: (seen.append("blocks"), (record, "lane"))[1])
+    monkeypatch.setattr(bench.os, "nice", lambda step: seen.append(step))
+    codes, model, problems = bench.train(ENV, tmp_path, "model", later_nice=later_nice)
+    assert (codes, model) == (None, None)
+    assert seen == ["blocks"] + calls

@@ -5,7 +5,7 @@ The model bench (``python3 -m benches.model``) simulates each block at the bench
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes the model's parameter file with
 ``pathgate.model_params.write_parameters``, trains the logic on the model, runs both oscillators on
 transistors at the trained codes and estimates the jitter tolerance. Every run is one ngspice thread, four at a
-time, with a 0.5 ps time step.
+time, with a 0.5 ps time step, but for the ring runs, which take 1 ps (below).
 
 ================================ ===========================================================================
 Parameter                        Source
@@ -48,7 +48,9 @@ driven by the limamp through 60 ohm, with match_delay on the limamp output. It c
 run of nine zeros, runs of 1 to 7 bits of each sense and a run of eight ones, 78 bits in all, so every run
 length of the table is seen in both senses after a settled ring. A run of 1.6 ns
 gave the same replica frequency as the lane's run of 2.5 ns within 0.002 % at typical (band 1, dac 32,
-8.0182 GHz). A 1 ps time step moved it by 0.025 %, so the rings keep the 0.5 ps step.
+8.0182 GHz). A 1 ps time step moves the rings by 0.020 to 0.025 % against a 0.5 ps run at the four corners
+(ring_step, doc/notes/lane-start.rst), inside the 0.05 % that the design review asks for, so the ring runs take
+1 ps; the realignment, phase and d trim runs keep 0.5 ps (doc/notes/model-bench-step.rst).
 
 Parameters that are not simulated
 ---------------------------------
