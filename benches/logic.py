@@ -18,6 +18,8 @@ STANDIN = BENCH / "plant_standin.sv"
 STANDIN_PARAMS = ROOT / "tests" / "cases" / "logic_standin.params"
 
 PARALLEL = 2
+# the cases that simulate the longest time, about four and one minutes of the bench's six in a CI run
+LONGEST_CASES = ("gaps_12k", "ramp_60k")
 # ramp rate of the ring under a temperature ramp, % of f per microsecond
 RAMP_DRIFT_PCT_PER_US = 0.001
 LARGEST_DAC_STEP_PCT = 0.5
@@ -202,6 +204,11 @@ def cases(lane):
     ]
 
 
+def started_first(chosen):
+    """The cases in the order they are started: the longest ones first, so that the others run beside them."""
+    return sorted(chosen, key=lambda case: case[0] not in LONGEST_CASES)
+
+
 def run(command, log, cwd):
     result = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     pathlib.Path(log).write_text(result.stdout)
@@ -255,8 +262,8 @@ def main():
         chosen = [case for case in cases(lane) if not arguments.case or case[0] in arguments.case]
         with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             futures = {name: pool.submit(run_case, binary, lane, folder, name, plusargs, changes, name == "long")
-                       for name, plusargs, changes in chosen}
-            results = {name: future.result() for name, future in futures.items()}
+                       for name, plusargs, changes in started_first(chosen)}
+            results = {name: futures[name].result() for name, _, _ in chosen}
         unknown = reset_test(folder)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)

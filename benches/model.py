@@ -439,13 +439,9 @@ def characterisation(env, folder, parallel=PARALLEL):
     results = {"replica_hz": {band: {} for band in range(BANDS)}, "ctle_step": {}, "pulse": {}}
     failed = []
     with ThreadPoolExecutor(parallel) as pool:
-        # band ends first, then the blocks that need no code
+        # band ends first, because the longest runs need the code nearest 8 GHz; the rest longest first, so that
+        # the phase run, the longest of them, starts as soon as the band ends are in
         ends = {(band, dac): pool.submit(ring_run, env, folder, band, dac) for band in range(BANDS) for dac in (0, 63)}
-        channels = {channel: pool.submit(channel_run, env, folder, channel) for channel in ("long", "short")}
-        limamp = pool.submit(limamp_run, env, folder)
-        window = pool.submit(ddff_window.window_search, env, folder, WINDOW_COARSE, WINDOW_FINE_POINTS,
-                             WINDOW_ROUNDS)
-        offset = pool.submit(ddff_window.offset_search, env, folder, OFFSET_SPAN, OFFSET_PERIODS, OFFSET_FINE_PERIODS)
 
         for (band, dac), future in ends.items():
             try:
@@ -462,11 +458,15 @@ def characterisation(env, folder, parallel=PARALLEL):
             band = min(fitting, key=lambda band: abs(np.log(TARGET_HZ ** 2 / (limits[band][0] * limits[band][1]))))
             dac = characterise.interpolated_dac(*limits[band], TARGET_HZ)
             results["near_code"] = (band, dac)
-            later["realign"] = pool.submit(realign_run, env, folder, band, dac)
             later["phase"] = pool.submit(phase_run, env, folder, band, dac)
+            later["realign"] = pool.submit(realign_run, env, folder, band, dac)
+        window = pool.submit(ddff_window.window_search, env, folder, WINDOW_COARSE, WINDOW_FINE_POINTS,
+                             WINDOW_ROUNDS)
+        offset = pool.submit(ddff_window.offset_search, env, folder, OFFSET_SPAN, OFFSET_PERIODS, OFFSET_FINE_PERIODS)
+        if fitting:
+            later["d_trim_ps"] = pool.submit(d_trim_run, env, folder, band, dac)
             later["main_low"] = pool.submit(ring_run, env, folder, band, dac, False)
             later["main_trim"] = pool.submit(ring_run, env, folder, band, dac, False, None, TRIM_FAR_CODE)
-            later["d_trim_ps"] = pool.submit(d_trim_run, env, folder, band, dac)
             results["drift_kelvin"] = drift_kelvin(env)
             later["hot"] = pool.submit(ring_run, env, folder, band, dac, False,
                                        corner_temperature(env) + results["drift_kelvin"])
@@ -478,6 +478,8 @@ def characterisation(env, folder, parallel=PARALLEL):
         else:
             fail("oscillator", "no band brackets 8 GHz at dac 0 and 63, so the ring is characterised no further")
             failed.append("oscillator")
+        channels = {channel: pool.submit(channel_run, env, folder, channel) for channel in ("long", "short")}
+        limamp = pool.submit(limamp_run, env, folder)
         ctle = {code: pool.submit(ctle_run, env, folder, code) for code in range(CODES)}
 
         for key, future in later.items():

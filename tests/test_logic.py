@@ -5,7 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches.logic import LaneModel, StandIn, clean_codes, parse_case, parse_reset, read_standin_params
+from benches.logic import (LONGEST_CASES, LaneModel, StandIn, cases, clean_codes, parse_case, parse_reset,
+                           read_standin_params, started_first)
 from pathgate.model_params import read_parameters
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -124,3 +125,13 @@ def test_standin_crosstalk_closes_the_top_of_the_window(tmp_path):
     params = read_standin_params(written)
     assert params["ctle_window_long"] == [1.0, 5.0]
     assert params["ctle_window_short"] == [1.0, 3.0]
+
+
+def test_longest_cases_start_first_and_none_is_lost():
+    chosen = cases(LaneModel())
+    order = [case[0] for case in started_first(chosen)]
+    assert order[:len(LONGEST_CASES)] == list(LONGEST_CASES)
+    assert sorted(order) == sorted(case[0] for case in chosen)
+    rest = [case[0] for case in chosen if case[0] not in LONGEST_CASES]
+    assert order[len(LONGEST_CASES):] == rest
+    assert set(LONGEST_CASES) <= {case[0] for case in chosen}

@@ -425,3 +425,37 @@ def test_train_lowers_its_priority_only_when_asked_and_after_the_blocks(monkeypa
     codes, model, problems = bench.train(ENV, tmp_path, "model", later_nice=later_nice)
     assert (codes, model) == (None, None)
     assert seen == ["blocks"] + calls
+
+
+def test_characterisation_starts_the_phase_run_first_after_the_band_ends(monkeypatch, tmp_path):
+    started = []
+    ends = {0: (7.6e9, 6.2e9), 1: (8.7e9, 7.1e9), 2: (10.0e9, 8.2e9), 3: (11.0e9, 9.1e9)}
+
+    def ring(env, folder, band, dac, data_high=True, temperature=None, trim=bench.TRIM_MIDDLE):
+        started.append(("ring", band, dac, data_high, temperature is not None, trim))
+        high, low = ends[band]
+        return (high * (low / high) ** (dac / 63),) * 2
+
+    def named(name, value=None):
+        return lambda *args, **kwargs: (started.append((name,)), value)[1]
+
+    monkeypatch.setattr(bench, "ring_run", ring)
+    for name in ("phase_run", "realign_run", "d_trim_run", "channel_run", "limamp_run", "ctle_run"):
+        monkeypatch.setattr(bench, name, named(name, {}))
+    monkeypatch.setattr(bench.ddff_window, "window_search", named("window_search", ([], None, None)))
+    monkeypatch.setattr(bench.ddff_window, "offset_search", named("offset_search", {}))
+    monkeypatch.setattr(bench, "realign_figures", lambda realign, phase: {})
+    monkeypatch.setattr(bench, "sampler_figures", lambda trials, flips, folder: {})
+    monkeypatch.setattr(bench, "corner_temperature", lambda env: 25.0)
+    results, failed = bench.characterisation(ENV, tmp_path, parallel=1)
+
+    band_ends = [entry for entry in started[:8] if entry[0] == "ring"]
+    assert sorted((entry[1], entry[2]) for entry in band_ends) == [(band, dac) for band in range(4) for dac in (0, 63)]
+    assert [entry[0] for entry in started[8:12]] == ["phase_run", "realign_run", "window_search", "offset_search"]
+    assert started[12] == ("d_trim_run",)
+    assert results["near_code"][0] == 1 and not failed
+    # every run of the characterisation is still made, each once
+    names = [entry[0] for entry in started]
+    assert names.count("ctle_run") == bench.CODES and names.count("channel_run") == 2
+    assert names.count("limamp_run") == 1 and names.count("phase_run") == 1
+    assert ("ring", 1, results["near_code"][1], False, True, bench.TRIM_MIDDLE) in started

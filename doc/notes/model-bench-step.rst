@@ -34,3 +34,15 @@ The frequency error row is at most 0.4 % and the jitter tolerance at least 0.5 U
 (0.23 %) at typical. The ring runs went from 87 to 110 s to 52 to 74 s each. The wall time of the
 characterisation barely moved, because the phase run (about 590 s) is its longest chain; across a signoff
 run the four corners are limited by their CPU, which fell by 12 %.
+
+Order of the runs
+-----------------
+
+In the CI run of c8be25e the characterisation took 25 to 27 minutes at each corner, four runs at a time beside
+the other corners and benches. The phase run took 1165 to 1220 s and ended last, within a minute of the end,
+but it started 6.0 to 7.1 minutes in, because the channel, limamp, window and offset runs had been queued ahead
+of it while the band ends ran. The runs that need the code nearest 8 GHz now start first once the band ends are
+in, the longest first (phase, realignment), then the window and offset searches, the d trim and the rings, and
+the channel, limamp and CTLE runs last. A schedule of four workers with the cold corner's run times of that
+run (worked out, not run) ends 2.2 minutes sooner in the new order: 23.4 against 25.6 minutes. The runs and
+their decks are unchanged, and tests/test_model_bench.py holds the order.
