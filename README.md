@@ -66,25 +66,34 @@ A short transistor run proves no error rate.
 | Routed logic: worst slack, route violations | | 0.044 ns | 0.060 ns | | slack_slow and slack_fast at least 0, route_violations 0: met in that run, pending because CI does not run the flow | flow, signoff sim, kit's slow and fast Liberty with a 5 % derate |
 | Oscillator realignment, 32 start phases | 32 of 32 in each of five conditions | | | | printed (DR-15) | make proof, behavioural model |
 
-CPU of each bench in the CI run of commit f2683c1 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 79
-minutes of wall time and 503 CPU minutes; `cpu_s`, the bench and its simulators; gvco_ddj's six mismatch
-samples run at typical):
+CPU of each bench in the CI run of commit c8be25e (`.ci/run` on a clean clone with an empty HOME, 8 cores, 125
+minutes of wall time and 774 CPU minutes, with one further lane deck of 34 ns run beside it for 26 minutes;
+`cpu_s`, the bench and its simulators; gvco_ddj's six mismatch samples run at typical). The lane's figure holds
+the block characterisation that the lane and model benches share at a corner (2196 to 2518 s) and the training
+(180 to 237 s); the model bench took the lane's record:
 
 | Bench | Typical | Slow | Fast | Cold | No corner |
 |---|---|---|---|---|---|
-| lane | 3989 s | 3800 s | 4289 s | 4283 s | |
-| model | 1392 s | 1425 s | 1414 s | 1262 s | |
-| cmos_demux | 426 s | 439 s | 509 s | 580 s | |
-| gvco_ddj | 271 to 390 s a sample | 243 s | | | |
-| gvco_tune | 886 s | 833 s | 975 s | 965 s | |
-| ctle_ac | | 4 s | | | |
-| channel | | | | | 16 s |
-| logic | | | | | 242 s |
+| lane | 7131 s | 6628 s | 7635 s | 7601 s | |
+| model | 372 s | 300 s | 325 s | 259 s | |
+| cmos_demux | 657 s | 680 s | 813 s | 1004 s | |
+| gvco_ddj | 591 to 774 s a sample | 453 s | | | |
+| gvco_tune | 1756 s | 1634 s | 2027 s | 1961 s | |
+| ctle_ac | | 8 s | | | |
+| channel | | | | | 32 s |
+| logic | | | | | 582 s |
 
-The lanes hold their start for idac's settling time in the power-up bench plus 10 ns (doc/power_up.rst). The
-CPU seconds that a bench prints grow with the machine's load, and in this run the lanes took 10 to 14 % more than
-in the CI run of 59378d9 (3348 to 3895 s) with the same circuits. ddff_window, power_up, ring_step and
-phase_sweep have no row, so signoff run does not run them.
+The run took longer than CI's 120-minute limit allows. The lanes characterised in 25 to 27 minutes and their
+transistor runs (from 21:17 to 21:19) then took 67, 77, 83 and 90 minutes at slow, typical, fast and cold. The
+logic fault ran after them for 6 minutes. Every bench's CPU seconds were half as large again or more than in the
+CI run of f2683c1 (79 minutes, 503 CPU minutes), whose lanes took 3800 to 4289 s in all with the same blocks.
+The circuits did not change in between, and the cause of the slower runs was not traced.
+
+The lanes hold their start for idac's settling time in the power-up bench plus 10 ns (doc/power_up.rst). The held
+start is a third or more of a lane's time: the typical lane deck of that run, cut off at the end of the release
+(34.2 of 52.9 ns), had taken 23.5 CPU minutes and not yet ended when it was stopped. The CPU seconds that a bench
+prints grow with the machine's load. ddff_window, power_up, ring_step and phase_sweep have no row, so signoff run
+does not run them.
 
 The crossed corners (doc/crossed_corners.rst, `make crossed`, outside CI) held the CTLE boost rows and the
 CMOS demultiplexer at all four crossings. gvco_ddj missed at three of them because its deck takes the band and
