@@ -90,10 +90,11 @@ CI run of f2683c1 (79 minutes, 503 CPU minutes), whose lanes took 3800 to 4289 s
 The circuits did not change in between, and the cause of the slower runs was not traced.
 
 The lanes hold their start for idac's settling time in the power-up bench plus 10 ns (doc/power_up.rst). The held
-start is a third or more of a lane's time: the typical lane deck of that run, cut off at the end of the release
-(34.2 of 52.9 ns), had taken 23.5 CPU minutes and not yet ended when it was stopped. The CPU seconds that a bench
-prints grow with the machine's load. ddff_window, power_up, ring_step and phase_sweep have no row, so signoff run
-does not run them.
+start is a large part of a lane's time. The typical lane deck of the CI run of c8be25e, cut off at the end of the
+release (34.2 of 52.9 ns), took 2366 CPU s on 8 cores with at most two other decks running, at the 2.5 ps maximum
+step throughout (13,700 steps, 0.17 s a step); the whole deck, run beside it, had taken 59 CPU minutes and not
+ended when this was written. The CPU seconds that a bench prints grow with the machine's load. ddff_window,
+power_up, ring_step and phase_sweep have no row, so signoff run does not run them.
 
 The crossed corners (doc/crossed_corners.rst, `make crossed`, outside CI) held the CTLE boost rows and the
 CMOS demultiplexer at all four crossings. gvco_ddj missed at three of them because its deck takes the band and
