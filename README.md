@@ -83,11 +83,11 @@ the block characterisation that the lane and model benches share at a corner (21
 | channel | | | | | 32 s |
 | logic | | | | | 582 s |
 
-The run took longer than CI's 120-minute limit allows. The lanes characterised in 25 to 27 minutes and their
-transistor runs (from 21:17 to 21:19) then took 67, 77, 83 and 90 minutes at slow, typical, fast and cold. The
-logic fault ran after them for 6 minutes. Every bench's CPU seconds were half as large again or more than in the
-CI run of f2683c1 (79 minutes, 503 CPU minutes), whose lanes took 3800 to 4289 s in all with the same blocks.
-The circuits did not change in between, and the cause of the slower runs was not traced.
+The run took longer than CI's 120-minute limit allows. The lanes characterised in 25 to 27 minutes, and their
+transistor runs, started 26 to 28 minutes into signoff run, took 67, 77, 83 and 90 minutes at slow, typical, fast
+and cold. The logic fault ran after them for 6 minutes. Every bench's CPU seconds were half as large again or
+more than in the CI run of f2683c1 (79 minutes, 503 CPU minutes), whose lanes took 3800 to 4289 s in all with the
+same blocks. The circuits did not change in between, and the cause of the slower runs was not traced.
 
 The lanes hold their start for idac's settling time in the power-up bench plus 10 ns (doc/power_up.rst). The held
 start is a large part of a lane's time. The typical lane deck of the CI run of c8be25e, cut off at the end of the
